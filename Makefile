@@ -1,0 +1,29 @@
+# Pinor build, characterisation and tests
+
+PINOR := target/release/pinor
+CARGO ?= cargo
+
+.PHONY: all build lib test unit ci-lib clean
+
+all: build
+
+build:
+	$(CARGO) build --release --locked
+
+# Characterise the built-in run into lib/ and keep its report
+lib: build
+	$(PINOR) characterize --floor --lib-dir lib
+	mkdir -p reports
+	cp build/runs/baseline/report.md reports/baseline.md
+
+# What CI runs: unit tests, then the CI sample characterised again into build/lib/ci
+test: unit ci-lib
+
+unit: build
+	$(CARGO) test --release --locked
+
+ci-lib: build
+	$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci
+
+clean:
+	rm -rf build

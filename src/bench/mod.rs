@@ -1,0 +1,4 @@
+// Runs and reports
+
+pub mod report;
+pub mod run;

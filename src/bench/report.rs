@@ -1,0 +1,73 @@
+// Run reports
+
+use std::fmt::Write as _;
+
+use crate::characterize::{Outcome, TableRow};
+
+fn unseen_text(row: &TableRow) -> (String, String) {
+    match &row.unseen {
+        Some(miss) => (format!("{:.2}", miss.percent()), format!("{:.3}", miss.picoseconds())),
+        None => ("-".to_string(), "-".to_string()),
+    }
+}
+
+/// A short Markdown report of one run: a row for each pin pair.
+pub fn markdown(run: &str, outcome: &Outcome, floor: bool) -> String {
+    let mut text = String::new();
+    let _ = writeln!(text, "# Characterisation run {run}\n");
+    let _ = writeln!(
+        text,
+        "Written by `pinor characterize` for run `{run}` with {} workers. Times are ngspice wall seconds on one core a deck, model loads included.",
+        outcome.workers
+    );
+    if !floor {
+        let _ = writeln!(text, "The floor was not timed in this run, so the ratio to the floor is not given.");
+    }
+    let _ = writeln!(text);
+    let _ = writeln!(
+        text,
+        "| library | corner | cell | arc | states | grid | worst unseen (%) | worst unseen (ps) | points | s per point | ratio to floor | peak MB | late retries | outcome |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for row in &outcome.rows {
+        let (percent, picoseconds) = unseen_text(row);
+        let per_point = if row.points > 0 { row.seconds / row.points as f64 } else { f64::NAN };
+        let ratio = match row.floor_seconds {
+            Some(floor) if floor > 0.0 => format!("{:.2}", row.seconds / floor),
+            _ => "-".to_string(),
+        };
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} |",
+            row.library,
+            row.corner,
+            row.cell,
+            row.arc,
+            row.states,
+            row.slews,
+            row.loads,
+            percent,
+            picoseconds,
+            row.points,
+            per_point,
+            ratio,
+            row.peak_kb as f64 / 1024.0,
+            row.late_retries,
+            row.outcome
+        );
+    }
+    let omitted: Vec<&String> = outcome.libraries.iter().flat_map(|(_, _, _, omitted)| omitted).collect();
+    if !omitted.is_empty() {
+        let _ = writeln!(text, "\n## Cells left out\n");
+        for line in omitted {
+            let _ = writeln!(text, "- {line}");
+        }
+    }
+    if !outcome.log.is_empty() {
+        let _ = writeln!(text, "\n## Retries\n");
+        for line in &outcome.log {
+            let _ = writeln!(text, "- {line}");
+        }
+    }
+    text
+}

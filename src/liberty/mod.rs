@@ -1,0 +1,139 @@
+// Liberty
+
+pub mod arcs;
+pub mod function;
+pub mod interp;
+pub mod writer;
+
+use crate::kit::header::{Header, PgPin};
+use crate::{Error, Result};
+
+/// A 2D NLDM table: index_1 is the input transition in library time units, index_2 the load in
+/// library capacitance units, and values[i1][i2].
+#[derive(Clone, Debug, PartialEq)]
+pub struct Table {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table {
+    /// Fails unless both indices are non-empty, finite and strictly increasing and the values
+    /// are finite and exactly index_1 rows of index_2 entries.
+    pub fn check(&self) -> Result<()> {
+        check_axis("index_1", &self.index_1)?;
+        check_axis("index_2", &self.index_2)?;
+
+        if self.values.len() != self.index_1.len() {
+            return Err(Error::new(format!(
+                "table has {} rows of values but index_1 has {} points",
+                self.values.len(),
+                self.index_1.len()
+            )));
+        }
+        for (row_number, row) in self.values.iter().enumerate() {
+            if row.len() != self.index_2.len() {
+                return Err(Error::new(format!(
+                    "table row {row_number} has {} values but index_2 has {} points",
+                    row.len(),
+                    self.index_2.len()
+                )));
+            }
+            if let Some(bad) = row.iter().position(|v| !v.is_finite()) {
+                return Err(Error::new(format!(
+                    "table value [{row_number}][{bad}] is not finite ({})",
+                    row[bad]
+                )));
+            }
+        }
+        Ok(())
+    }
+
+    pub fn same_grid(&self, other: &Table) -> bool {
+        self.index_1 == other.index_1 && self.index_2 == other.index_2
+    }
+}
+
+fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
+    if axis.is_empty() {
+        return Err(Error::new(format!("table {name} is empty")));
+    }
+    if let Some(bad) = axis.iter().position(|v| !v.is_finite()) {
+        return Err(Error::new(format!(
+            "table {name} point {bad} is not finite ({})",
+            axis[bad]
+        )));
+    }
+    if let Some(bad) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
+        return Err(Error::new(format!(
+            "table {name} is not strictly increasing at point {} ({} after {})",
+            bad + 1,
+            axis[bad + 1],
+            axis[bad]
+        )));
+    }
+    Ok(())
+}
+
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+    NonUnate,
+}
+
+impl Sense {
+    pub fn liberty_name(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+            Sense::NonUnate => "non_unate",
+        }
+    }
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct TimingArc {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub timing_sense: Sense,
+    pub when: Option<String>,
+    pub sdf_cond: Option<String>,
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+}
+
+/// One pin of a written cell. The plain `capacitance` attribute is written as the larger of
+/// rise and fall.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Pin {
+    pub name: String,
+    pub direction: String,
+    pub function: Option<String>,
+    pub three_state: Option<String>,
+    pub rise_capacitance: Option<f64>,
+    pub fall_capacitance: Option<f64>,
+    pub max_capacitance: Option<f64>,
+    pub max_transition: Option<f64>,
+    pub timings: Vec<TimingArc>,
+}
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    pub area: f64,
+    pub pg_pins: Vec<PgPin>,
+    pub pins: Vec<Pin>,
+}
+
+/// A library ready to be written. The comment is written as the first line and names the
+/// program and the run that made the file.
+#[derive(Clone, Debug, PartialEq)]
+pub struct LibraryOut {
+    pub name: String,
+    pub header: Header,
+    pub comment: String,
+    pub cells: Vec<Cell>,
+}

@@ -1,0 +1,1072 @@
+// Liberty writer
+
+use std::collections::BTreeSet;
+use std::fmt::Write;
+
+use super::function;
+use super::{Cell, LibraryOut, Pin, Table, TimingArc};
+use crate::kit::header::Header;
+use crate::{Error, Result};
+
+/// Renders a library as Liberty text. Cells are written in name order, and pins, pg_pins and
+/// timing groups in the order given.
+pub fn write(lib: &LibraryOut) -> Result<String> {
+    check_library(lib)?;
+
+    let mut cells: Vec<&Cell> = lib.cells.iter().collect();
+    cells.sort_by(|a, b| a.name.cmp(&b.name));
+    let templates = Templates::collect(&cells);
+
+    let mut out = String::new();
+    writeln!(out, "/* {} */", lib.comment).unwrap();
+    writeln!(out, "library ({}) {{", quote(&lib.name)?).unwrap();
+    write_header(&mut out, &lib.header)?;
+
+    for (name, grid) in templates.names.iter().zip(&templates.grids) {
+        writeln!(out, "    lu_table_template ({}) {{", quote(name)?).unwrap();
+        writeln!(out, "        variable_1 : \"input_net_transition\";").unwrap();
+        writeln!(
+            out,
+            "        variable_2 : \"total_output_net_capacitance\";"
+        )
+        .unwrap();
+        writeln!(out, "        index_1 (\"{}\");", grid.0).unwrap();
+        writeln!(out, "        index_2 (\"{}\");", grid.1).unwrap();
+        writeln!(out, "    }}").unwrap();
+    }
+
+    for cell in cells {
+        write_cell(&mut out, cell, &templates)?;
+    }
+    writeln!(out, "}}").unwrap();
+    Ok(out)
+}
+
+/// Formats a number with at least seven significant digits and at least ten decimals, so
+/// 0.1 fs in ns and 0.001 fF in pF are kept, and drops trailing zeros.
+pub fn number(value: f64) -> Result<String> {
+    if !value.is_finite() {
+        return Err(Error::new(format!("number {value} is not finite")));
+    }
+    if value == 0.0 {
+        return Ok("0".to_string());
+    }
+
+    let exponent = value.abs().log10().floor() as i32;
+    let decimals = (6 - exponent).clamp(10, 40) as usize;
+    let mut text = format!("{value:.decimals$}");
+    if text.contains('.') {
+        let trimmed = text.trim_end_matches('0').trim_end_matches('.').len();
+        text.truncate(trimmed);
+    }
+    if text == "-0" {
+        text = "0".to_string();
+    }
+    Ok(text)
+}
+
+fn number_list(values: &[f64]) -> Result<String> {
+    let parts = values
+        .iter()
+        .map(|v| number(*v))
+        .collect::<Result<Vec<_>>>()?;
+    Ok(parts.join(", "))
+}
+
+fn quote(text: &str) -> Result<String> {
+    if text.is_empty() || text.contains(['"', '\\', '\n', '\r']) {
+        return Err(Error::new(format!(
+            "'{text}' cannot be written as a Liberty string"
+        )));
+    }
+    Ok(format!("\"{text}\""))
+}
+
+// Grid of one table as written, keyed by its printed indices
+type Grid = (String, String);
+
+struct Templates {
+    grids: Vec<Grid>,
+    names: Vec<String>,
+}
+
+impl Templates {
+    fn collect(cells: &[&Cell]) -> Templates {
+        let mut templates = Templates {
+            grids: Vec::new(),
+            names: Vec::new(),
+        };
+        for cell in cells {
+            for pin in &cell.pins {
+                for arc in &pin.timings {
+                    for table in arc_tables(arc) {
+                        // Tables were checked before, so the indices print
+                        let grid = grid_of(table).expect("checked table");
+                        if !templates.grids.contains(&grid) {
+                            let name = format!(
+                                "pinor_del_{}x{}_{}",
+                                table.index_1.len(),
+                                table.index_2.len(),
+                                templates.grids.len()
+                            );
+                            templates.grids.push(grid);
+                            templates.names.push(name);
+                        }
+                    }
+                }
+            }
+        }
+        templates
+    }
+
+    fn name_of(&self, table: &Table) -> Result<&str> {
+        let grid = grid_of(table)?;
+        let at = self
+            .grids
+            .iter()
+            .position(|g| *g == grid)
+            .expect("template for every table");
+        Ok(&self.names[at])
+    }
+}
+
+fn grid_of(table: &Table) -> Result<Grid> {
+    Ok((number_list(&table.index_1)?, number_list(&table.index_2)?))
+}
+
+fn arc_tables(arc: &TimingArc) -> [&Table; 4] {
+    [
+        &arc.cell_rise,
+        &arc.rise_transition,
+        &arc.cell_fall,
+        &arc.fall_transition,
+    ]
+}
+
+// Checks
+
+fn check_library(lib: &LibraryOut) -> Result<()> {
+    if lib.comment.trim().is_empty() || lib.comment.contains("*/") || lib.comment.contains('\n') {
+        return Err(Error::new(format!(
+            "library {}: the comment must be one non-empty line without '*/'",
+            lib.name
+        )));
+    }
+    quote(&lib.name)?;
+
+    let mut names = BTreeSet::new();
+    for cell in &lib.cells {
+        if !names.insert(cell.name.as_str()) {
+            return Err(Error::new(format!(
+                "library {}: cell {} appears twice",
+                lib.name, cell.name
+            )));
+        }
+        check_cell(cell)
+            .map_err(|err| Error::new(format!("cell {}: {}", cell.name, err.message)))?;
+    }
+    Ok(())
+}
+
+fn check_cell(cell: &Cell) -> Result<()> {
+    quote(&cell.name)?;
+    if !cell.area.is_finite() || cell.area < 0.0 {
+        return Err(Error::new(format!(
+            "area {} is not a finite non-negative number",
+            cell.area
+        )));
+    }
+
+    let mut names = BTreeSet::new();
+    for pg_pin in &cell.pg_pins {
+        if !names.insert(pg_pin.name.as_str()) {
+            return Err(Error::new(format!("pg_pin {} appears twice", pg_pin.name)));
+        }
+    }
+    for pin in &cell.pins {
+        if !names.insert(pin.name.as_str()) {
+            return Err(Error::new(format!("pin {} appears twice", pin.name)));
+        }
+    }
+
+    let pin_names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+    for pin in &cell.pins {
+        check_pin(pin, &pin_names)
+            .map_err(|err| Error::new(format!("pin {}: {}", pin.name, err.message)))?;
+    }
+    Ok(())
+}
+
+fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
+    if !["input", "output", "inout", "internal"].contains(&pin.direction.as_str()) {
+        return Err(Error::new(format!(
+            "direction '{}' is not a Liberty direction",
+            pin.direction
+        )));
+    }
+    for (attribute, value) in [
+        ("rise_capacitance", pin.rise_capacitance),
+        ("fall_capacitance", pin.fall_capacitance),
+        ("max_capacitance", pin.max_capacitance),
+        ("max_transition", pin.max_transition),
+    ] {
+        if let Some(value) = value
+            && (!value.is_finite() || value < 0.0)
+        {
+            return Err(Error::new(format!(
+                "{attribute} {value} is not a finite non-negative number"
+            )));
+        }
+    }
+    for (attribute, text) in [
+        ("function", &pin.function),
+        ("three_state", &pin.three_state),
+    ] {
+        if let Some(text) = text {
+            check_expression(attribute, text, pin_names)?;
+        }
+    }
+
+    for arc in &pin.timings {
+        let label = format!("timing from {}", arc.related_pin);
+        let fail = |message: String| Error::new(format!("{label}: {message}"));
+        if !pin_names.contains(&arc.related_pin.as_str()) || arc.related_pin == pin.name {
+            return Err(fail(
+                "related_pin is not another pin of the cell".to_string(),
+            ));
+        }
+        quote(&arc.timing_type).map_err(|err| fail(err.message))?;
+        if let Some(when) = &arc.when {
+            check_expression("when", when, pin_names).map_err(|err| fail(err.message))?;
+        }
+        if let Some(sdf_cond) = &arc.sdf_cond {
+            quote(sdf_cond).map_err(|err| fail(err.message))?;
+        }
+        let names = [
+            "cell_rise",
+            "rise_transition",
+            "cell_fall",
+            "fall_transition",
+        ];
+        for (name, table) in names.iter().zip(arc_tables(arc)) {
+            table
+                .check()
+                .map_err(|err| fail(format!("{name}: {}", err.message)))?;
+        }
+    }
+    Ok(())
+}
+
+fn check_expression(attribute: &str, text: &str, pin_names: &[&str]) -> Result<()> {
+    quote(text)?;
+    let expr =
+        function::parse(text).map_err(|err| Error::new(format!("{attribute}: {}", err.message)))?;
+    if let Some(unknown) = expr
+        .variables()
+        .iter()
+        .find(|name| !pin_names.contains(&name.as_str()))
+    {
+        return Err(Error::new(format!(
+            "{attribute} '{text}' uses {unknown}, which is not a pin of the cell"
+        )));
+    }
+    Ok(())
+}
+
+// Sections
+
+fn write_header(out: &mut String, header: &Header) -> Result<()> {
+    let simple = |out: &mut String, name: &str, value: f64| -> Result<()> {
+        writeln!(out, "    {name} : {};", number(value)?).unwrap();
+        Ok(())
+    };
+    let string = |out: &mut String, name: &str, value: &str| -> Result<()> {
+        writeln!(out, "    {name} : {};", quote(value)?).unwrap();
+        Ok(())
+    };
+
+    writeln!(out, "    technology (\"cmos\");").unwrap();
+    string(out, "delay_model", &header.delay_model)?;
+    string(out, "time_unit", &header.time_unit)?;
+    string(out, "voltage_unit", &header.voltage_unit)?;
+    string(out, "current_unit", &header.current_unit)?;
+    string(out, "leakage_power_unit", &header.leakage_power_unit)?;
+    string(
+        out,
+        "pulling_resistance_unit",
+        &header.pulling_resistance_unit,
+    )?;
+    let (scale, unit) = &header.capacitive_load_unit;
+    writeln!(
+        out,
+        "    capacitive_load_unit ({}, {});",
+        number(*scale)?,
+        quote(unit)?
+    )
+    .unwrap();
+
+    // Thresholds
+    simple(
+        out,
+        "input_threshold_pct_rise",
+        header.input_threshold_pct_rise,
+    )?;
+    simple(
+        out,
+        "input_threshold_pct_fall",
+        header.input_threshold_pct_fall,
+    )?;
+    simple(
+        out,
+        "output_threshold_pct_rise",
+        header.output_threshold_pct_rise,
+    )?;
+    simple(
+        out,
+        "output_threshold_pct_fall",
+        header.output_threshold_pct_fall,
+    )?;
+    simple(
+        out,
+        "slew_lower_threshold_pct_rise",
+        header.slew_lower_threshold_pct_rise,
+    )?;
+    simple(
+        out,
+        "slew_lower_threshold_pct_fall",
+        header.slew_lower_threshold_pct_fall,
+    )?;
+    simple(
+        out,
+        "slew_upper_threshold_pct_rise",
+        header.slew_upper_threshold_pct_rise,
+    )?;
+    simple(
+        out,
+        "slew_upper_threshold_pct_fall",
+        header.slew_upper_threshold_pct_fall,
+    )?;
+    simple(
+        out,
+        "slew_derate_from_library",
+        header.slew_derate_from_library,
+    )?;
+
+    // Nominal and operating conditions
+    simple(out, "nom_process", header.nom_process)?;
+    simple(out, "nom_temperature", header.nom_temperature)?;
+    simple(out, "nom_voltage", header.nom_voltage)?;
+    let conditions = &header.operating_conditions;
+    writeln!(
+        out,
+        "    operating_conditions ({}) {{",
+        quote(&conditions.name)?
+    )
+    .unwrap();
+    writeln!(out, "        process : {};", number(conditions.process)?).unwrap();
+    writeln!(
+        out,
+        "        temperature : {};",
+        number(conditions.temperature)?
+    )
+    .unwrap();
+    writeln!(out, "        voltage : {};", number(conditions.voltage)?).unwrap();
+    writeln!(
+        out,
+        "        tree_type : {};",
+        quote(&conditions.tree_type)?
+    )
+    .unwrap();
+    writeln!(out, "    }}").unwrap();
+    string(
+        out,
+        "default_operating_conditions",
+        &header.default_operating_conditions,
+    )?;
+
+    for (name, voltage) in &header.voltage_map {
+        writeln!(
+            out,
+            "    voltage_map ({}, {});",
+            quote(name)?,
+            number(*voltage)?
+        )
+        .unwrap();
+    }
+    Ok(())
+}
+
+fn write_cell(out: &mut String, cell: &Cell, templates: &Templates) -> Result<()> {
+    writeln!(out, "    cell ({}) {{", quote(&cell.name)?).unwrap();
+    writeln!(out, "        area : {};", number(cell.area)?).unwrap();
+
+    for pg_pin in &cell.pg_pins {
+        writeln!(out, "        pg_pin ({}) {{", quote(&pg_pin.name)?).unwrap();
+        writeln!(out, "            pg_type : {};", quote(&pg_pin.pg_type)?).unwrap();
+        writeln!(
+            out,
+            "            voltage_name : {};",
+            quote(&pg_pin.voltage_name)?
+        )
+        .unwrap();
+        if let Some(bias) = &pg_pin.related_bias_pin {
+            writeln!(out, "            related_bias_pin : {};", quote(bias)?).unwrap();
+        }
+        if let Some(connection) = &pg_pin.physical_connection {
+            writeln!(
+                out,
+                "            physical_connection : {};",
+                quote(connection)?
+            )
+            .unwrap();
+        }
+        writeln!(out, "        }}").unwrap();
+    }
+
+    // Supplies of the signal pins
+    let supply = |pg_type: &str| {
+        cell.pg_pins
+            .iter()
+            .find(|p| p.pg_type == pg_type)
+            .map(|p| p.name.as_str())
+    };
+    let power = supply("primary_power");
+    let ground = supply("primary_ground");
+
+    for pin in &cell.pins {
+        writeln!(out, "        pin ({}) {{", quote(&pin.name)?).unwrap();
+        writeln!(out, "            direction : {};", quote(&pin.direction)?).unwrap();
+        let capacitance = match (pin.rise_capacitance, pin.fall_capacitance) {
+            (Some(rise), Some(fall)) => Some(rise.max(fall)),
+            (rise, fall) => rise.or(fall),
+        };
+        if let Some(value) = capacitance {
+            writeln!(out, "            capacitance : {};", number(value)?).unwrap();
+        }
+        if let Some(value) = pin.rise_capacitance {
+            writeln!(out, "            rise_capacitance : {};", number(value)?).unwrap();
+        }
+        if let Some(value) = pin.fall_capacitance {
+            writeln!(out, "            fall_capacitance : {};", number(value)?).unwrap();
+        }
+        if let Some(name) = power {
+            writeln!(out, "            related_power_pin : {};", quote(name)?).unwrap();
+        }
+        if let Some(name) = ground {
+            writeln!(out, "            related_ground_pin : {};", quote(name)?).unwrap();
+        }
+        if let Some(text) = &pin.function {
+            writeln!(out, "            function : {};", quote(text)?).unwrap();
+        }
+        if let Some(text) = &pin.three_state {
+            writeln!(out, "            three_state : {};", quote(text)?).unwrap();
+        }
+        if let Some(value) = pin.max_capacitance {
+            writeln!(out, "            max_capacitance : {};", number(value)?).unwrap();
+        }
+        if let Some(value) = pin.max_transition {
+            writeln!(out, "            max_transition : {};", number(value)?).unwrap();
+        }
+
+        for arc in &pin.timings {
+            write_timing(out, arc, templates)?;
+        }
+        writeln!(out, "        }}").unwrap();
+    }
+
+    writeln!(out, "    }}").unwrap();
+    Ok(())
+}
+
+fn write_timing(out: &mut String, arc: &TimingArc, templates: &Templates) -> Result<()> {
+    writeln!(out, "            timing () {{").unwrap();
+    writeln!(
+        out,
+        "                related_pin : {};",
+        quote(&arc.related_pin)?
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "                timing_sense : {};",
+        quote(arc.timing_sense.liberty_name())?
+    )
+    .unwrap();
+    writeln!(
+        out,
+        "                timing_type : {};",
+        quote(&arc.timing_type)?
+    )
+    .unwrap();
+    if let Some(when) = &arc.when {
+        writeln!(out, "                when : {};", quote(when)?).unwrap();
+    }
+    if let Some(sdf_cond) = &arc.sdf_cond {
+        writeln!(out, "                sdf_cond : {};", quote(sdf_cond)?).unwrap();
+    }
+
+    let names = [
+        "cell_rise",
+        "rise_transition",
+        "cell_fall",
+        "fall_transition",
+    ];
+    for (name, table) in names.iter().zip(arc_tables(arc)) {
+        writeln!(
+            out,
+            "                {name} ({}) {{",
+            quote(templates.name_of(table)?)?
+        )
+        .unwrap();
+        writeln!(
+            out,
+            "                    index_1 (\"{}\");",
+            number_list(&table.index_1)?
+        )
+        .unwrap();
+        writeln!(
+            out,
+            "                    index_2 (\"{}\");",
+            number_list(&table.index_2)?
+        )
+        .unwrap();
+        let rows = table
+            .values
+            .iter()
+            .map(|row| Ok(format!("\"{}\"", number_list(row)?)))
+            .collect::<Result<Vec<_>>>()?;
+        let separator = ", \\\n                        ";
+        writeln!(
+            out,
+            "                    values ({});",
+            rows.join(separator)
+        )
+        .unwrap();
+        writeln!(out, "                }}").unwrap();
+    }
+
+    writeln!(out, "            }}").unwrap();
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use std::path::{Path, PathBuf};
+    use std::process::Command;
+
+    use super::*;
+    use crate::kit::header::{OperatingConditions, PgPin, kit_header};
+    use crate::kit::liberty::{self, Group};
+    use crate::kit::{Corner, Library};
+    use crate::liberty::Sense;
+
+    fn header() -> Header {
+        Header {
+            library: "sky130_fd_sc_hd__tt_025C_1v80".to_string(),
+            delay_model: "table_lookup".to_string(),
+            time_unit: "1ns".to_string(),
+            voltage_unit: "1V".to_string(),
+            current_unit: "1mA".to_string(),
+            leakage_power_unit: "1nW".to_string(),
+            pulling_resistance_unit: "1kohm".to_string(),
+            capacitive_load_unit: (1.0, "pf".to_string()),
+            input_threshold_pct_rise: 50.0,
+            input_threshold_pct_fall: 50.0,
+            output_threshold_pct_rise: 50.0,
+            output_threshold_pct_fall: 50.0,
+            slew_lower_threshold_pct_rise: 20.0,
+            slew_lower_threshold_pct_fall: 20.0,
+            slew_upper_threshold_pct_rise: 80.0,
+            slew_upper_threshold_pct_fall: 80.0,
+            slew_derate_from_library: 1.0,
+            nom_process: 1.0,
+            nom_temperature: 25.0,
+            nom_voltage: 1.8,
+            operating_conditions: OperatingConditions {
+                name: "tt_025C_1v80".to_string(),
+                voltage: 1.8,
+                process: 1.0,
+                temperature: 25.0,
+                tree_type: "balanced_tree".to_string(),
+            },
+            default_operating_conditions: "tt_025C_1v80".to_string(),
+            voltage_map: vec![
+                ("VGND".to_string(), 0.0),
+                ("VNB".to_string(), 0.0),
+                ("VPB".to_string(), 1.8),
+                ("VPWR".to_string(), 1.8),
+            ],
+        }
+    }
+
+    fn pg_pin(name: &str, pg_type: &str, bias: Option<&str>, connection: Option<&str>) -> PgPin {
+        PgPin {
+            name: name.to_string(),
+            pg_type: pg_type.to_string(),
+            voltage_name: name.to_string(),
+            related_bias_pin: bias.map(str::to_string),
+            physical_connection: connection.map(str::to_string),
+        }
+    }
+
+    // Every table differs, with a sub-picosecond entry and a load step of 0.1 fF
+    fn table(offset: f64) -> Table {
+        Table {
+            index_1: vec![0.01, 0.1, 1.5],
+            index_2: vec![0.0005, 0.0006],
+            values: vec![
+                vec![0.0001234 + offset, 0.0213579 + offset],
+                vec![0.0456789 + offset, 0.0612345 + offset],
+                vec![0.3141593 + offset, 0.4271828 + offset],
+            ],
+        }
+    }
+
+    fn arc(
+        related_pin: &str,
+        when: Option<&str>,
+        sdf_cond: Option<&str>,
+        offset: f64,
+    ) -> TimingArc {
+        TimingArc {
+            related_pin: related_pin.to_string(),
+            timing_type: "combinational".to_string(),
+            timing_sense: Sense::Negative,
+            when: when.map(str::to_string),
+            sdf_cond: sdf_cond.map(str::to_string),
+            cell_rise: table(offset),
+            cell_fall: table(offset + 0.001),
+            rise_transition: table(offset + 0.002),
+            fall_transition: table(offset + 0.003),
+        }
+    }
+
+    fn input(name: &str, rise: f64, fall: f64) -> Pin {
+        Pin {
+            name: name.to_string(),
+            direction: "input".to_string(),
+            function: None,
+            three_state: None,
+            rise_capacitance: Some(rise),
+            fall_capacitance: Some(fall),
+            max_capacitance: None,
+            max_transition: Some(1.5),
+            timings: Vec::new(),
+        }
+    }
+
+    fn sample() -> LibraryOut {
+        let output = Pin {
+            name: "Y".to_string(),
+            direction: "output".to_string(),
+            function: Some("!(A&B)".to_string()),
+            three_state: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: Some(0.0686745),
+            max_transition: Some(1.5),
+            timings: vec![
+                arc("A", Some("B"), Some("B == 1'b1"), 0.0),
+                arc("A", None, None, 0.01),
+                arc("B", None, None, 0.02),
+            ],
+        };
+        let cell = Cell {
+            name: "pinor_sample_nand2".to_string(),
+            area: 3.7536,
+            pg_pins: vec![
+                pg_pin("VGND", "primary_ground", Some("VNB"), None),
+                pg_pin("VNB", "pwell", None, Some("device_layer")),
+                pg_pin("VPB", "nwell", None, Some("device_layer")),
+                pg_pin("VPWR", "primary_power", Some("VPB"), None),
+            ],
+            pins: vec![
+                input("A", 0.0023456, 0.0023446),
+                input("B", 0.0021, 0.0022),
+                output,
+            ],
+        };
+        LibraryOut {
+            name: "pinor_sample_tt".to_string(),
+            header: header(),
+            comment: "Generated by pinor, run writer-test, corner tt".to_string(),
+            cells: vec![cell],
+        }
+    }
+
+    fn scratch(test: &str) -> PathBuf {
+        let folder =
+            std::env::temp_dir().join(format!("pinor-liberty-{}-{test}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        folder
+    }
+
+    fn write_sample(test: &str) -> PathBuf {
+        let path = scratch(test).join("sample.lib");
+        std::fs::write(&path, write(&sample()).unwrap()).unwrap();
+        println!("wrote {}", path.display());
+        path
+    }
+
+    fn floats(group: &Group, name: &str) -> Vec<f64> {
+        let args = group
+            .complex(name)
+            .unwrap_or_else(|| panic!("no {name} in {}", group.kind));
+        args.iter()
+            .flat_map(|arg| liberty::parse_floats(arg).unwrap())
+            .collect()
+    }
+
+    fn run(program: &str, args: &[&str], env: &[(&str, &Path)]) -> String {
+        let mut command = Command::new(program);
+        command.args(args);
+        for (name, value) in env {
+            command.env(name, value);
+        }
+        let output = match command.output() {
+            Ok(output) => output,
+            Err(err) => panic!("{program} is missing or cannot run ({err}); it must be on PATH"),
+        };
+        let text = format!(
+            "{}{}",
+            String::from_utf8_lossy(&output.stdout),
+            String::from_utf8_lossy(&output.stderr)
+        );
+        println!("{program} said:\n{text}");
+        assert!(
+            output.status.success(),
+            "{program} exited with {}",
+            output.status
+        );
+        text
+    }
+
+    #[test]
+    fn numbers_keep_small_steps() {
+        println!("formatting numbers");
+        assert_eq!(number(0.0).unwrap(), "0");
+        assert_eq!(number(-0.0).unwrap(), "0");
+        assert_eq!(number(1.5).unwrap(), "1.5");
+        assert_eq!(number(25.0).unwrap(), "25");
+        assert_eq!(number(0.0000001).unwrap(), "0.0000001");
+        assert_eq!(number(0.000001).unwrap(), "0.000001");
+        assert_eq!(number(0.01234567891).unwrap(), "0.0123456789");
+        assert_eq!(number(1.234567e-12).unwrap(), "0.000000000001234567");
+        assert_eq!(number(-0.0456789).unwrap(), "-0.0456789");
+        assert_eq!(number(12345.6789).unwrap(), "12345.6789");
+        assert!(number(f64::NAN).is_err());
+        assert!(number(f64::NEG_INFINITY).is_err());
+
+        // Steps of 0.1 fs in ns and 0.001 fF in pF survive a round trip
+        for value in [0.0123456, 0.0123457, 1.4999999, 0.000500001, 0.000500002] {
+            assert_eq!(number(value).unwrap().parse::<f64>().unwrap(), value);
+        }
+    }
+
+    #[test]
+    fn writes_and_rereads() {
+        println!("writing and re-reading the sample library");
+        let path = write_sample("reread");
+        let text = std::fs::read_to_string(&path).unwrap();
+        assert!(text.starts_with("/* Generated by pinor, run writer-test, corner tt */\n"));
+        assert_eq!(text, write(&sample()).unwrap(), "two writes differ");
+
+        let library = liberty::parse(&text, &path.display().to_string()).unwrap();
+        assert_eq!(library.kind, "library");
+        assert_eq!(library.args, ["pinor_sample_tt"]);
+        assert_eq!(library.simple("time_unit"), Some("1ns"));
+        assert_eq!(
+            library.simple("default_operating_conditions"),
+            Some("tt_025C_1v80")
+        );
+        assert_eq!(library.simple("slew_upper_threshold_pct_fall"), Some("80"));
+        assert_eq!(
+            library.complex("capacitive_load_unit").unwrap(),
+            ["1", "pf"]
+        );
+        assert_eq!(library.complex_all("voltage_map").count(), 4);
+
+        // One template for the one grid
+        let templates: Vec<&Group> = library.groups("lu_table_template").collect();
+        assert_eq!(templates.len(), 1);
+        assert_eq!(templates[0].args, ["pinor_del_3x2_0"]);
+        assert_eq!(floats(templates[0], "index_1"), [0.01, 0.1, 1.5]);
+        assert_eq!(floats(templates[0], "index_2"), [0.0005, 0.0006]);
+
+        let cell = library.group("cell", "pinor_sample_nand2").unwrap();
+        assert_eq!(cell.simple("area"), Some("3.7536"));
+        let ground = cell.group("pg_pin", "VGND").unwrap();
+        assert_eq!(ground.simple("pg_type"), Some("primary_ground"));
+        assert_eq!(ground.simple("related_bias_pin"), Some("VNB"));
+        assert_eq!(
+            cell.group("pg_pin", "VNB")
+                .unwrap()
+                .simple("physical_connection"),
+            Some("device_layer")
+        );
+
+        let a = cell.group("pin", "A").unwrap();
+        assert_eq!(a.simple("capacitance"), Some("0.0023456"));
+        assert_eq!(a.simple("fall_capacitance"), Some("0.0023446"));
+        assert_eq!(a.simple("related_power_pin"), Some("VPWR"));
+        assert_eq!(a.simple("related_ground_pin"), Some("VGND"));
+        assert_eq!(
+            cell.group("pin", "B").unwrap().simple("capacitance"),
+            Some("0.0022")
+        );
+
+        let y = cell.group("pin", "Y").unwrap();
+        assert_eq!(y.simple("function"), Some("!(A&B)"));
+        assert_eq!(y.simple("max_capacitance"), Some("0.0686745"));
+        let timings: Vec<&Group> = y.groups("timing").collect();
+        assert_eq!(timings.len(), 3);
+        assert_eq!(timings[0].simple("when"), Some("B"));
+        assert_eq!(timings[0].simple("sdf_cond"), Some("B == 1'b1"));
+        assert_eq!(timings[0].simple("timing_sense"), Some("negative_unate"));
+        assert_eq!(timings[1].simple("when"), None);
+        assert_eq!(timings[2].simple("related_pin"), Some("B"));
+
+        // Every table comes back as written
+        let original = sample();
+        let arcs = &original.cells[0].pins[2].timings;
+        for (group, arc) in timings.iter().zip(arcs) {
+            let names = [
+                "cell_rise",
+                "rise_transition",
+                "cell_fall",
+                "fall_transition",
+            ];
+            for (name, table) in names.iter().zip(arc_tables(arc)) {
+                let read = group.groups(name).next().unwrap();
+                assert_eq!(read.args, ["pinor_del_3x2_0"]);
+                assert_eq!(floats(read, "index_1"), table.index_1);
+                assert_eq!(floats(read, "index_2"), table.index_2);
+                let values = floats(read, "values");
+                let want: Vec<f64> = table.values.iter().flatten().copied().collect();
+                assert_eq!(values.len(), want.len());
+                for (got, want) in values.iter().zip(&want) {
+                    assert!(
+                        (got - want).abs() < 1e-12,
+                        "{name}: read {got}, wrote {want}"
+                    );
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn cell_order_is_fixed() {
+        println!("checking that cell order does not depend on input order");
+        let mut library = sample();
+        let mut second = library.cells[0].clone();
+        second.name = "pinor_sample_a_first".to_string();
+        second.pins[2].timings[0].cell_rise.index_2 = vec![0.0005, 0.0007];
+        library.cells.push(second);
+        let forward = write(&library).unwrap();
+        library.cells.reverse();
+        assert_eq!(write(&library).unwrap(), forward);
+
+        let first_cell = forward.find("cell (\"pinor_sample_a_first\")").unwrap();
+        assert!(first_cell < forward.find("cell (\"pinor_sample_nand2\")").unwrap());
+        assert!(forward.contains("lu_table_template (\"pinor_del_3x2_0\")"));
+        assert!(forward.contains("lu_table_template (\"pinor_del_3x2_1\")"));
+        assert!(!forward.contains("pinor_del_3x2_2"));
+    }
+
+    fn with_library(change: impl Fn(&mut LibraryOut)) -> Result<String> {
+        let mut library = sample();
+        change(&mut library);
+        write(&library)
+    }
+
+    fn with_arc(change: impl Fn(&mut TimingArc)) -> Result<String> {
+        with_library(|library| change(&mut library.cells[0].pins[2].timings[0]))
+    }
+
+    #[test]
+    fn bad_libraries_fail() {
+        println!("rejecting bad tables, names and expressions");
+        assert!(write(&sample()).is_ok());
+
+        // Tables
+        assert!(with_arc(|a| a.cell_rise.values[1][0] = f64::NAN).is_err());
+        assert!(with_arc(|a| a.fall_transition.values[2][1] = f64::INFINITY).is_err());
+        assert!(with_arc(|a| a.rise_transition.values[0].push(0.1)).is_err());
+        assert!(with_arc(|a| a.cell_fall.values.truncate(2)).is_err());
+        assert!(with_arc(|a| a.cell_rise.index_2 = vec![0.0005]).is_err());
+        assert!(with_arc(|a| a.cell_rise.index_1 = vec![0.01, 0.1, 0.1]).is_err());
+
+        // Arcs
+        assert!(with_arc(|a| a.when = Some("B &".to_string())).is_err());
+        assert!(with_arc(|a| a.when = Some("C".to_string())).is_err());
+        assert!(with_arc(|a| a.related_pin = "C".to_string()).is_err());
+        assert!(with_arc(|a| a.related_pin = "Y".to_string()).is_err());
+
+        // Pins, cells and library
+        assert!(
+            with_library(|l| l.cells[0].pins[2].function = Some("!(A&&B)".to_string())).is_err()
+        );
+        assert!(with_library(|l| l.cells[0].pins[0].direction = "in".to_string()).is_err());
+        assert!(with_library(|l| l.cells[0].pins[0].rise_capacitance = Some(f64::NAN)).is_err());
+        assert!(with_library(|l| l.cells[0].pins[1].name = "A".to_string()).is_err());
+        assert!(with_library(|l| l.cells[0].area = f64::NAN).is_err());
+        assert!(with_library(|l| l.cells.push(l.cells[0].clone())).is_err());
+        assert!(with_library(|l| l.comment = "ends */ early".to_string()).is_err());
+        assert!(with_library(|l| l.comment = String::new()).is_err());
+        assert!(with_library(|l| l.header.nom_voltage = f64::NAN).is_err());
+        assert!(with_library(|l| l.name = "quote\"d".to_string()).is_err());
+    }
+
+    #[test]
+    fn opensta_reads_written_library() {
+        println!("reading the sample library in OpenSTA");
+        let path = write_sample("opensta");
+        let script =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/read_liberty.tcl");
+        let script = script.to_str().unwrap();
+        let text = run(
+            "sta",
+            &["-no_init", "-no_splash", "-exit", script],
+            &[("PINOR_LIBERTY", &path)],
+        );
+
+        for line in text.lines() {
+            assert!(
+                !line.contains("Warning") && !line.contains("Error"),
+                "OpenSTA complained: {line}"
+            );
+        }
+        assert!(
+            text.lines().any(|l| l == "cell pinor_sample_nand2"),
+            "OpenSTA did not list the cell"
+        );
+        assert!(
+            text.lines().any(|l| l == "PINOR_LIBERTY_READ"),
+            "OpenSTA did not reach the end of the script"
+        );
+    }
+
+    #[test]
+    fn opensta_lookups_match_bilinear() {
+        println!("comparing OpenSTA table lookups with bilinear");
+        let path = write_sample("lookups");
+        let script =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/interpolate.tcl");
+        let points = [
+            (0.3, 0.00055),
+            (1.2, 0.00058),
+            (0.1, 0.0005),
+            (2.0, 0.0008),
+            (0.005, 0.0004),
+            (0.05, 0.00065),
+        ];
+        let list: Vec<String> = points
+            .iter()
+            .map(|(slew, load)| format!("{slew} {load}"))
+            .collect();
+        let list = list.join(" ");
+        let text = run(
+            "sta",
+            &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()],
+            &[("PINOR_LIBERTY", &path), ("PINOR_POINTS", Path::new(&list))],
+        );
+        for line in text.lines() {
+            assert!(
+                !line.contains("Warning") && !line.contains("Error"),
+                "OpenSTA complained: {line}"
+            );
+        }
+        assert!(
+            text.lines().any(|l| l == "PINOR_INTERPOLATE_DONE"),
+            "OpenSTA did not reach the end of the script"
+        );
+
+        // Collect the table values reported after each point marker
+        let mut reported: Vec<Vec<f64>> = Vec::new();
+        for line in text.lines() {
+            if line.starts_with("PINOR_POINT ") {
+                reported.push(Vec::new());
+            } else if let Some(value) = line.strip_prefix("Table value = ") {
+                let current = reported
+                    .last_mut()
+                    .expect("table value before the first point");
+                current.push(value.trim().parse().unwrap());
+            }
+        }
+        assert_eq!(reported.len(), points.len());
+
+        // Both arcs from A, four tables each, compared in sorted order because every table differs
+        let library = sample();
+        let arcs: Vec<&TimingArc> = library.cells[0].pins[2]
+            .timings
+            .iter()
+            .filter(|a| a.related_pin == "A")
+            .collect();
+        for ((slew, load), mut got) in points.iter().zip(reported) {
+            let mut want: Vec<f64> = arcs
+                .iter()
+                .flat_map(|arc| arc_tables(arc))
+                .map(|table| crate::liberty::interp::bilinear(table, *slew, *load).unwrap())
+                .collect();
+            got.sort_by(f64::total_cmp);
+            want.sort_by(f64::total_cmp);
+            println!("at slew {slew} load {load}: OpenSTA {got:?}, bilinear {want:?}");
+            assert_eq!(got.len(), want.len());
+            for (g, w) in got.iter().zip(&want) {
+                assert!(
+                    (g - w).abs() <= 2e-7 + 1e-6 * w.abs(),
+                    "slew {slew} load {load}: OpenSTA {g}, bilinear {w}"
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn opensta_reads_kit_headers() {
+        println!("reading the sample cell under each kit header in OpenSTA");
+        let script =
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/read_liberty.tcl");
+        let folder = scratch("kit-headers");
+        for kit in [Library::Hd, Library::Hdll] {
+            for corner in ["tt", "ff", "ss"] {
+                let mut library = sample();
+                library.header = kit_header(kit, &Corner::standard(corner).unwrap()).unwrap();
+                library.name = format!("pinor_{kit}_{corner}");
+                let path = folder.join(format!("{kit}_{corner}.lib"));
+                std::fs::write(&path, write(&library).unwrap()).unwrap();
+                println!("wrote {}", path.display());
+
+                let text = run(
+                    "sta",
+                    &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()],
+                    &[("PINOR_LIBERTY", &path)],
+                );
+                for line in text.lines() {
+                    assert!(
+                        !line.contains("Warning") && !line.contains("Error"),
+                        "OpenSTA complained about the {kit} {corner} header: {line}"
+                    );
+                }
+                assert!(text.lines().any(|l| l == "PINOR_LIBERTY_READ"));
+            }
+        }
+    }
+
+    #[test]
+    fn yosys_reads_written_library() {
+        println!("reading the sample library in Yosys");
+        let path = write_sample("yosys");
+        let command = format!("read_liberty -lib {}", path.display());
+        let text = run("yosys", &["-p", &command], &[]);
+        for line in text.lines() {
+            assert!(
+                !line.contains("ERROR") && !line.contains("Warning"),
+                "Yosys complained: {line}"
+            );
+        }
+        assert!(
+            text.contains("Imported 1 cell types"),
+            "Yosys did not import the cell"
+        );
+    }
+}

@@ -1,0 +1,5 @@
+// Decks, ngspice runner and measurement
+
+pub mod deck;
+pub mod measure;
+pub mod runner;

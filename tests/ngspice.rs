@@ -1,0 +1,134 @@
+// Decks against ngspice
+
+use std::path::{Path, PathBuf};
+
+use pinor::characterize::sweep::{CellSetup, PointPlan, Settings, StateJob};
+use pinor::kit::header::kit_header;
+use pinor::kit::{Corner, Library, model_file, netlist, pdk_root};
+use pinor::liberty::Sense;
+use pinor::spice::measure;
+use pinor::spice::runner::Runner;
+
+fn root() -> &'static Path {
+    Path::new(env!("CARGO_MANIFEST_DIR"))
+}
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("pinor-ngspice-{name}-{}", std::process::id()));
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn nand3_2(library: Library, folder: &Path) -> CellSetup {
+    let corner = Corner::standard("tt").unwrap();
+    let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
+    let cell = library.cell_name("nand3_2");
+    let subckt = netlist::load(library, &pdk, &cell).unwrap();
+    let path = folder.join(format!("{cell}.sp"));
+    std::fs::write(&path, &subckt.body).unwrap();
+    CellSetup {
+        library,
+        header: kit_header(library, &corner).unwrap(),
+        corner,
+        cell,
+        ports: subckt.ports.clone(),
+        netlist: path,
+        models: model_file(&pdk),
+        transistors: subckt.transistors,
+    }
+}
+
+fn a_to_y(setup: &CellSetup) -> StateJob<'_> {
+    StateJob {
+        setup,
+        input: "A".to_string(),
+        output: "Y".to_string(),
+        sides: vec![("B".to_string(), true), ("C".to_string(), true)],
+        sense: Sense::Negative,
+        label: "nand3_2_a".to_string(),
+    }
+}
+
+fn run_ngspice(folder: &Path, name: &str, text: &str) -> String {
+    std::fs::write(folder.join(name), text).unwrap();
+    std::fs::copy(root().join("decks/spiceinit"), folder.join(".spiceinit")).unwrap();
+    let output = std::process::Command::new("ngspice")
+        .args(["-b", name])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .output()
+        .expect("ngspice must be on PATH");
+    assert!(output.status.success(), "ngspice failed on {name}");
+    String::from_utf8_lossy(&output.stdout).into_owned()
+}
+
+fn close(a: f64, b: f64, share: f64) -> bool {
+    (a - b).abs() <= share * b.abs()
+}
+
+#[test]
+fn input_ramp_crosses_slew_thresholds_derate_times_index_apart() {
+    // Take the source line of the table template and drive nothing with it
+    let template = std::fs::read_to_string(root().join("decks/table.sp")).unwrap();
+    let source = template.lines().find(|line| line.starts_with("vin ")).expect("table deck has a vin source");
+    let folder = scratch("ramp");
+
+    for library in [Library::Hd, Library::Hdll] {
+        let setup = nand3_2(library, &folder);
+        let index = 0.5;
+        let ramp = setup.ramp_seconds(index).unwrap();
+        let deck = format!(
+            "* ramp alone\n.param ramp={ramp:e} vfrom=0 vto=1.8 start=1p\n{source}\nrload in 0 1meg\n.control\n\
+             tran 1p 6n 0 1p\n\
+             meas tran rise trig v(in) val=0.36 rise=1 targ v(in) val=1.44 rise=1\n\
+             echo \"pinor point=0 rise=$&rise\"\n\
+             alterparam vfrom=1.8\nalterparam vto=0\nreset\ntran 1p 6n 0 1p\n\
+             meas tran fall trig v(in) val=1.44 fall=1 targ v(in) val=0.36 fall=1\n\
+             echo \"pinor point=0 fall=$&fall\"\n.endc\n.end\n"
+        );
+        let lines = measure::parse(&run_ngspice(&folder, &format!("ramp_{library}.sp"), &deck)).unwrap();
+        let expected = setup.header.slew_derate_from_library * index * 1e-9;
+        let rise = lines[0].require("rise").unwrap();
+        let fall = lines[0].require("fall").unwrap();
+        println!("{library}: 20-80 % rise {rise:e} s, fall {fall:e} s, expected {expected:e} s");
+        assert!(close(rise, expected, 1e-3) && close(fall, expected, 1e-3), "{library}: {rise} {fall} against {expected}");
+    }
+}
+
+#[test]
+fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
+    let folder = scratch("second");
+    let pdk = pdk_root().unwrap();
+    let second = std::fs::read_to_string(root().join("tests/cases/spice/nand3_2_point.sp"))
+        .unwrap()
+        .replace("{pdk_root}", &pdk.display().to_string());
+    let lines = measure::parse(&run_ngspice(&folder, "second.sp", &second.replace("echo \"second ", "echo \"pinor point=0 "))).unwrap();
+    let fall_delay = lines[0].require("fall_delay").unwrap() * 1e9;
+    let fall_slew = lines[0].require("fall_slew").unwrap() * 1e9;
+    let rise_delay = lines[0].require("rise_delay").unwrap() * 1e9;
+    let rise_slew = lines[0].require("rise_slew").unwrap() * 1e9;
+    println!("second deck: cell_fall {fall_delay} cell_rise {rise_delay} fall_transition {fall_slew} rise_transition {rise_slew} ns");
+
+    // The edges differ by more than the tolerance, so a swap would show
+    assert!(!close(rise_delay, fall_delay, 0.03));
+
+    let setup = nand3_2(Library::Hd, &folder);
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point], None).unwrap();
+    let table = result.measured[0];
+    println!("table deck:  cell_fall {} cell_rise {} fall_transition {} rise_transition {} ns", table.cell_fall, table.cell_rise, table.fall_transition, table.rise_transition);
+    assert_eq!(result.late_retries, 0);
+    assert!(close(table.cell_fall, fall_delay, 0.015), "cell_fall {} against {fall_delay}", table.cell_fall);
+    assert!(close(table.cell_rise, rise_delay, 0.015), "cell_rise {} against {rise_delay}", table.cell_rise);
+    assert!(close(table.fall_transition, fall_slew, 0.015), "fall_transition {} against {fall_slew}", table.fall_transition);
+    assert!(close(table.rise_transition, rise_slew, 0.015), "rise_transition {} against {rise_slew}", table.rise_transition);
+
+    // A window too short by half must be doubled, and give the same point
+    let short = PointPlan { window: 0.13e-9, ..point };
+    let retried = a_to_y(&setup).run(&runner, &Settings::base(), &[short], None).unwrap();
+    println!("short window: {} late retries", retried.late_retries);
+    assert!(retried.late_retries >= 1);
+    let again = retried.measured[0];
+    assert!(close(again.cell_fall, table.cell_fall, 2e-3) && close(again.cell_rise, table.cell_rise, 2e-3));
+}
