@@ -3,7 +3,7 @@
 PINOR := target/release/pinor
 CARGO ?= cargo
 
-.PHONY: all build lib test unit ci-lib clean
+.PHONY: all build lib test unit ci-lib signoff-report clean
 
 all: build
 
@@ -24,6 +24,10 @@ unit: build
 
 ci-lib: build
 	$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci
+
+# Summarise the last signoff runs of both configurations
+signoff-report:
+	python3 scripts/signoff_figures.py build/signoff/hd/report.json build/signoff/hdll/report.json > reports/signoff.md
 
 clean:
 	rm -rf build

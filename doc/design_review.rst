@@ -90,9 +90,9 @@ Limits, errors and mode changes
    * - L5
      - A point whose output has not crossed by the stop time was retried with the same deck.
      - medium
-     - A point whose output is not within 1 % of its rail before the second edge or at the stop
-       time is run again with twice its window, at most three times. A crash is retried once with
-       the same deck. Every retry is written in the run's report.
+     - A point whose output has not crossed its last slew threshold by the stop time is run again
+       with twice its window, at most three times. A crash is retried once with the same deck.
+       Every retry is written in the run's report.
      - ``characterize::sweep`` tests ``late_point_doubles_its_window_and_succeeds``,
        ``late_retry_limit_is_judged_just_past_its_limit``, ``one_crash_is_retried_with_the_same_deck``
        and ``crash_is_retried_once_and_then_fails``, and the ngspice test

@@ -58,7 +58,9 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             std::fs::create_dir_all(&work)?;
             eprintln!("pinor: run {} into {}", spec.name, work.display());
 
+            let started = std::time::Instant::now();
             let outcome = characterize::characterize(&spec, &root, &work, floor)?;
+            let wall_seconds = started.elapsed().as_secs_f64();
             let mut left_out = 0;
             for (library, corner, written, omitted) in &outcome.libraries {
                 let path = characterize::library_path(&lib_dir, *library, corner);
@@ -69,7 +71,7 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
                 eprintln!("pinor: wrote {} ({} cells, {} left out)", path.display(), written.cells.len(), omitted.len());
                 left_out += omitted.len();
             }
-            let text = report::markdown(&spec.name, &outcome, floor);
+            let text = report::markdown(&spec.name, &outcome, floor, wall_seconds);
             std::fs::write(work.join("report.md"), &text)?;
             print!("{text}");
             Ok(if left_out == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })

@@ -4,15 +4,15 @@ use std::fmt::Write as _;
 
 use crate::characterize::{Outcome, TableRow};
 
-fn unseen_text(row: &TableRow) -> (String, String) {
+fn unseen_text(row: &TableRow) -> (String, String, String) {
     match &row.unseen {
-        Some(miss) => (format!("{:.2}", miss.percent()), format!("{:.3}", miss.picoseconds())),
-        None => ("-".to_string(), "-".to_string()),
+        Some(miss) => (format!("{:.2}", miss.ratio), format!("{:.2}", miss.percent()), format!("{:.3}", miss.picoseconds())),
+        None => ("-".to_string(), "-".to_string(), "-".to_string()),
     }
 }
 
 /// A short Markdown report of one run: a row for each pin pair.
-pub fn markdown(run: &str, outcome: &Outcome, floor: bool) -> String {
+pub fn markdown(run: &str, outcome: &Outcome, floor: bool, wall_seconds: f64) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Characterisation run {run}\n");
     let _ = writeln!(
@@ -20,17 +20,33 @@ pub fn markdown(run: &str, outcome: &Outcome, floor: bool) -> String {
         "Written by `pinor characterize` for run `{run}` with {} workers. Times are ngspice wall seconds on one core a deck, model loads included.",
         outcome.workers
     );
+    let _ = writeln!(
+        text,
+        "The worst unseen point of a pin pair is the one whose interpolation error is the largest share of its bound (5 % or 2 ps, whichever is larger), over every side state and the largest-of-states table."
+    );
     if !floor {
         let _ = writeln!(text, "The floor was not timed in this run, so the ratio to the floor is not given.");
+    } else {
+        let _ = writeln!(
+            text,
+            "The floor of a pin pair is the time of one plain deck of its final grid points, times its number of side states."
+        );
     }
+    let points: usize = outcome.rows.iter().map(|row| row.points).sum();
+    let seconds: f64 = outcome.rows.iter().map(|row| row.seconds).sum();
+    let _ = writeln!(
+        text,
+        "\nIn all, {points} points took {seconds:.0} ngspice seconds ({:.3} s a point) and the run took {wall_seconds:.0} s of wall time.",
+        seconds / points.max(1) as f64
+    );
     let _ = writeln!(text);
     let _ = writeln!(
         text,
-        "| library | corner | cell | arc | states | grid | worst unseen (%) | worst unseen (ps) | points | s per point | ratio to floor | peak MB | late retries | outcome |"
+        "| library | corner | cell | arc | states | grid | worst unseen share of bound | worst unseen (%) | worst unseen (ps) | points | s per point | ratio to floor | peak MB | late retries | outcome |"
     );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for row in &outcome.rows {
-        let (percent, picoseconds) = unseen_text(row);
+        let (share, percent, picoseconds) = unseen_text(row);
         let per_point = if row.points > 0 { row.seconds / row.points as f64 } else { f64::NAN };
         let ratio = match row.floor_seconds {
             Some(floor) if floor > 0.0 => format!("{:.2}", row.seconds / floor),
@@ -38,7 +54,7 @@ pub fn markdown(run: &str, outcome: &Outcome, floor: bool) -> String {
         };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} |",
             row.library,
             row.corner,
             row.cell,
@@ -46,6 +62,7 @@ pub fn markdown(run: &str, outcome: &Outcome, floor: bool) -> String {
             row.states,
             row.slews,
             row.loads,
+            share,
             percent,
             picoseconds,
             row.points,

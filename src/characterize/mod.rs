@@ -52,6 +52,27 @@ pub struct PairWork {
     pub wants_capacitance: bool,
 }
 
+impl PairWork {
+    fn state_job<'a>(&self, setup: &'a CellSetup, state: usize, suffix: &str) -> StateJob<'a> {
+        let (side_state, sense) = &self.spec.states[state];
+        StateJob {
+            setup,
+            input: self.input.clone(),
+            output: self.output.clone(),
+            sides: side_state.values.clone(),
+            sense: *sense,
+            label: format!(
+                "{}_{}_{}_{}_{}_{suffix}",
+                setup.library,
+                setup.corner.name,
+                short_name(&setup.cell),
+                self.input,
+                self.output
+            ),
+        }
+    }
+}
+
 #[derive(Clone, Debug)]
 pub enum PairStatus {
     Active,
@@ -181,19 +202,7 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, floor: bool) -> Res
             jobs.par_iter()
                 .map(|(pair_index, state, plans, capacitance)| {
                     let pair = &pairs[*pair_index];
-                    let setup = &setups[pair.setup_index];
-                    let (side_state, sense) = &pair.spec.states[*state];
-                    let job = StateJob {
-                        setup,
-                        input: pair.input.clone(),
-                        output: pair.output.clone(),
-                        sides: side_state.values.clone(),
-                        sense: *sense,
-                        label: format!(
-                            "{}_{}_{}_{}_{}_s{}_r{}",
-                            setup.library, setup.corner.name, short_name(&setup.cell), pair.input, pair.output, state, round
-                        ),
-                    };
+                    let job = pair.state_job(&setups[pair.setup_index], *state, &format!("s{state}_r{round}"));
                     job.run(&runner, &settings, plans, *capacitance)
                 })
                 .collect()
@@ -442,16 +451,7 @@ fn floor_seconds(runner: &Runner, settings: &Settings, setups: &[CellSetup], pai
             plans.push(PointPlan { slew, load, window: window(setup, &pair.refiner, slew, load)? });
         }
     }
-    let (side_state, sense) = &pair.spec.states[0];
-    let job = StateJob {
-        setup,
-        input: pair.input.clone(),
-        output: pair.output.clone(),
-        sides: side_state.values.clone(),
-        sense: *sense,
-        label: format!("{}_{}_{}_{}_{}_floor", setup.library, setup.corner.name, short_name(&setup.cell), pair.input, pair.output),
-    };
-    let result = job.run(runner, settings, &plans, None)?;
+    let result = pair.state_job(setup, 0, "floor").run(runner, settings, &plans, None)?;
     Ok(result.seconds * pair.spec.states.len() as f64)
 }
 

@@ -16,6 +16,8 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | `make test` | what CI runs: the unit tests, then the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/` |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and prints the pending list.
+After a `signoff run` of both configurations, `make signoff-report` writes their figures (verdict,
+kit median error, worst arcs error) to `reports/signoff.md`.
 
 ## Sign-off
 
@@ -61,12 +63,21 @@ an arc without `when` that holds, entry by entry, the largest delay and slew of 
 The input is a straight ramp. For an index value T the ramp crosses the lower and upper slew
 thresholds `slew_derate_from_library` x T apart, so the full ramp lasts 1.67 T in hd (derate 1.0)
 and 1.25 T in hdll (derate 0.75). Delay runs from the input's 50 % crossing to the output's. A
-written slew is the output's 20 % to 80 % time divided by the derate. Each point drives a rising
-and then a falling input edge in one transient, with a 1 ps step and maximum step and reltol 1e-4.
-A point whose output has not settled within 1 % of the rail before the next edge, or by the stop
-time, is run again with twice the window, at most three times. A crash is retried once with the same
-deck. Every retry is written in the run's report. A point that fails after its retries stops its
-table with an error that names the cell, arc, edge and point, and no value is ever filled in.
+written slew is the output's 20 % to 80 % time divided by the derate. Each point is simulated as two
+transients, one for the rising and one for the falling input edge, each from its own DC operating
+point, with a 1 ps step and maximum step and reltol 1e-4. The plan drove both edges in one transient,
+but then the first edge's output must settle within 1 % of its rail before the second edge starts.
+On hd nand3_2 at tt with a 260 fF load that transient ran 13.2 ns in the first baseline run, while
+each output crossed its last threshold within 1.7 ns of its input edge. Separate transients also
+start every edge from DC, as signoff's arcs check does.
+
+The stop time of each point is the input ramp plus 1.2 times the output's delay and 0.6 of its
+threshold-to-threshold time at the nearest point already simulated, scaled up by the load ratio. The
+first grid of a table is simulated alone with a generous estimate, so that every later point has
+measured neighbours. A point whose output has not crossed its last slew threshold by the stop time
+is run again with twice the window, at most three times. A crash is retried once with the same deck.
+Every retry is written in the run's report. A point that fails after its retries stops its table with
+an error that names the cell, arc, edge and point, and no value is ever filled in.
 
 The grid of a pin pair starts from the kit's index with the midpoints of slew intervals 2 to 5
 added. The centre of every interval in each axis is then simulated at every grid line of the other
@@ -78,7 +89,8 @@ cell with a table that misses is left out of the written library, listed in
 `build/lib/LIB/CORNER.omitted` and in the run's report with its measured error.
 
 Pin capacitance is the charge delivered by the input source over the swing, for the rising and the
-falling edge, at the first index point, with the output switching.
+falling edge, at the first index point, with the output switching and settled within 1 % of its rail
+at the end of the window.
 
 ## Layout
 
@@ -94,5 +106,6 @@ falling edge, at the first index point, with the output switching.
 | `lib` | committed Liberty written by Pinor |
 | `signoff` | sign-off configurations and the pending list |
 | `reports` | short reports, each naming the run that made it |
+| `scripts` | the generator of `reports/signoff.md` |
 | `doc` | the design review table |
 | `tests/cases` | test inputs written for Pinor |
