@@ -4,6 +4,14 @@ import json
 import sys
 
 
+def first_line(path):
+    try:
+        with open(path) as handle:
+            return handle.readline().strip()
+    except OSError:
+        return "(file not found)"
+
+
 def summary(path):
     report = json.load(open(path))
     checks = report["checks"]
@@ -37,6 +45,13 @@ def main(paths):
         if worst is None:
             raise SystemExit(f"{path}: no arcs items with table values")
         print(f"| {report['name']} | {report['verdict']} | {median} | {len(arcs)} | {worst[0]:.2f} | {worst[1]:.2f} | {worst[2]:.2f} | {worst[3]} |")
+    print()
+    print("| configuration | input | its first line |")
+    print("|---|---|---|")
+    for path in paths:
+        report = summary(path)[0]
+        for name in sorted(report["inputs"]):
+            print(f"| {report['name']} | {name} | {first_line(name)} |")
     print()
     print("| configuration | " + " | ".join(sorted(summary(paths[0])[4])) + " |")
     print("|---|" + "---|" * len(summary(paths[0])[4]))

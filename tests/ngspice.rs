@@ -132,3 +132,25 @@ fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
     let again = retried.measured[0];
     assert!(close(again.cell_fall, table.cell_fall, 2e-3) && close(again.cell_rise, table.cell_rise, 2e-3));
 }
+
+#[test]
+fn pin_capacitance_agrees_with_a_second_deck() {
+    let folder = scratch("capacitance");
+    let pdk = pdk_root().unwrap();
+    let second = std::fs::read_to_string(root().join("tests/cases/spice/nand3_2_capacitance.sp"))
+        .unwrap()
+        .replace("{pdk_root}", &pdk.display().to_string())
+        .replace("echo \"second ", "echo \"pinor point=0 ");
+    let lines = measure::parse(&run_ngspice(&folder, "capacitance.sp", &second)).unwrap();
+    let second_rise = lines[0].require("rise_ff").unwrap();
+
+    let setup = nand3_2(Library::Hd, &folder);
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let capacitance = PointPlan { slew: 0.01, load: 0.0005, window: 1.0e-9 };
+    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point], Some(capacitance)).unwrap();
+    let (rise, fall) = result.capacitance.expect("a capacitance point was asked for");
+    println!("pin A rise capacitance {:.4} fF against {second_rise:.4} fF from the second deck, fall {:.4} fF", rise * 1e3, fall * 1e3);
+    assert!(close(rise * 1e3, second_rise, 0.02), "rise capacitance {} fF against {second_rise} fF", rise * 1e3);
+    assert!(fall > 0.5 * rise && fall < 2.0 * rise);
+}

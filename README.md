@@ -68,7 +68,7 @@ transients, one for the rising and one for the falling input edge, each from its
 point, with a 1 ps step and maximum step and reltol 1e-4. The plan drove both edges in one transient,
 but then the first edge's output must settle within 1 % of its rail before the second edge starts.
 On hd nand3_2 at tt with a 260 fF load that transient ran 13.2 ns in the first baseline run, while
-each output crossed its last threshold within 1.7 ns of its input edge. Separate transients also
+each edge's delay was about 1.0 ns and its 20 % to 80 % time 1.34 ns. Separate transients also
 start every edge from DC, as signoff's arcs check does.
 
 The stop time of each point is the input ramp plus 1.2 times the output's delay and 0.6 of its
@@ -91,6 +91,19 @@ cell with a table that misses is left out of the written library, listed in
 Pin capacitance is the charge delivered by the input source over the swing, for the rising and the
 falling edge, at the first index point, with the output switching and settled within 1 % of its rail
 at the end of the window.
+
+## Faults
+
+Each planted bug is a patch under `tests/faults/` whose first lines say that it is a deliberate test
+bug. signoff applies it to a copy of the project, runs its build and expects the named check to fail.
+
+| fault | build | caught by |
+|---|---|---|
+| `twin_netlist`: the hd netlist is loaded under an hdll cell's name | characterises hdll a21oi_4 alone (`tests/cases/twin_netlist.toml`) into the copy's `lib/` | signoff's arcs check on `lib/hdll/tt.lib` |
+
+The twin cell was chosen by running the patched program on hdll nand3_2 and a21oi_4 and comparing
+its tables with the baseline run at their shared grid points. The fall delays of a21oi_4 moved most
+(median -10.8 % on A1 and -11.5 % on A2, against -7.5 % to -7.8 % on nand3_2).
 
 ## Layout
 
