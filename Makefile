@@ -20,7 +20,7 @@ lib: build
 test: unit ci-lib
 
 unit: build
-	$(CARGO) test --release --locked
+	$(CARGO) test --release --locked --lib --test ngspice
 
 ci-lib: build
 	$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci
