@@ -21,13 +21,15 @@ test: unit ci-lib
 
 unit: build
 	$(CARGO) test --release --locked --lib --test ngspice
+	python3 scripts/test_signoff_figures.py
 
 ci-lib: build
 	$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci
 
 # Summarise the last signoff runs of both configurations
 signoff-report:
-	python3 scripts/signoff_figures.py build/signoff/hd/report.json build/signoff/hdll/report.json > reports/signoff.md
+	python3 scripts/signoff_figures.py build/signoff/hd/report.json build/signoff/hdll/report.json > build/signoff.md
+	mv build/signoff.md reports/signoff.md
 
 clean:
 	rm -rf build

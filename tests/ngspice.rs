@@ -62,6 +62,18 @@ fn run_ngspice(folder: &Path, name: &str, text: &str) -> String {
     String::from_utf8_lossy(&output.stdout).into_owned()
 }
 
+/// Run a separately written deck from tests/cases/spice, whose values it echoes as "second ...".
+fn second_deck(folder: &Path, file: &str) -> measure::EchoLine {
+    let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
+    let text = std::fs::read_to_string(root().join("tests/cases/spice").join(file))
+        .unwrap()
+        .replace("{pdk_root}", &pdk.display().to_string())
+        .replace("echo \"second ", "echo \"pinor point=0 ");
+    let mut lines = measure::parse(&run_ngspice(folder, file, &text)).unwrap();
+    assert_eq!(lines.len(), 1, "{file} must print one point");
+    lines.remove(0)
+}
+
 fn close(a: f64, b: f64, share: f64) -> bool {
     (a - b).abs() <= share * b.abs()
 }
@@ -98,15 +110,11 @@ fn input_ramp_crosses_slew_thresholds_derate_times_index_apart() {
 #[test]
 fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
     let folder = scratch("second");
-    let pdk = pdk_root().unwrap();
-    let second = std::fs::read_to_string(root().join("tests/cases/spice/nand3_2_point.sp"))
-        .unwrap()
-        .replace("{pdk_root}", &pdk.display().to_string());
-    let lines = measure::parse(&run_ngspice(&folder, "second.sp", &second.replace("echo \"second ", "echo \"pinor point=0 "))).unwrap();
-    let fall_delay = lines[0].require("fall_delay").unwrap() * 1e9;
-    let fall_slew = lines[0].require("fall_slew").unwrap() * 1e9;
-    let rise_delay = lines[0].require("rise_delay").unwrap() * 1e9;
-    let rise_slew = lines[0].require("rise_slew").unwrap() * 1e9;
+    let second = second_deck(&folder, "nand3_2_point.sp");
+    let fall_delay = second.require("fall_delay").unwrap() * 1e9;
+    let fall_slew = second.require("fall_slew").unwrap() * 1e9;
+    let rise_delay = second.require("rise_delay").unwrap() * 1e9;
+    let rise_slew = second.require("rise_slew").unwrap() * 1e9;
     println!("second deck: cell_fall {fall_delay} cell_rise {rise_delay} fall_transition {fall_slew} rise_transition {rise_slew} ns");
 
     // The edges differ by more than the tolerance, so a swap would show
@@ -136,21 +144,20 @@ fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
 #[test]
 fn pin_capacitance_agrees_with_a_second_deck() {
     let folder = scratch("capacitance");
-    let pdk = pdk_root().unwrap();
-    let second = std::fs::read_to_string(root().join("tests/cases/spice/nand3_2_capacitance.sp"))
-        .unwrap()
-        .replace("{pdk_root}", &pdk.display().to_string())
-        .replace("echo \"second ", "echo \"pinor point=0 ");
-    let lines = measure::parse(&run_ngspice(&folder, "capacitance.sp", &second)).unwrap();
-    let second_rise = lines[0].require("rise_ff").unwrap();
+    let second = second_deck(&folder, "nand3_2_capacitance.sp");
+    let second_rise = second.require("rise_ff").unwrap();
+    let second_fall = second.require("fall_ff").unwrap();
 
     let setup = nand3_2(Library::Hd, &folder);
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
-    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
     let capacitance = PointPlan { slew: 0.01, load: 0.0005, window: 1.0e-9 };
-    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point], Some(capacitance)).unwrap();
+    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[], Some(capacitance)).unwrap();
     let (rise, fall) = result.capacitance.expect("a capacitance point was asked for");
-    println!("pin A rise capacitance {:.4} fF against {second_rise:.4} fF from the second deck, fall {:.4} fF", rise * 1e3, fall * 1e3);
+    println!(
+        "pin A capacitance: rise {:.4} fF against {second_rise:.4} fF, fall {:.4} fF against {second_fall:.4} fF from the second deck",
+        rise * 1e3,
+        fall * 1e3
+    );
     assert!(close(rise * 1e3, second_rise, 0.02), "rise capacitance {} fF against {second_rise} fF", rise * 1e3);
-    assert!(fall > 0.5 * rise && fall < 2.0 * rise);
+    assert!(close(fall * 1e3, second_fall, 0.02), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
 }

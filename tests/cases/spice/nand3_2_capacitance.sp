@@ -1,4 +1,4 @@
-* second deck: hd nand3_2 pin A capacitance with B and C high, charge through a sense source
+* second deck: hd nand3_2 pin A capacitance with B and C high, charge through a sense source, each edge from its own DC start
 .lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {pdk_root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .temp 25
@@ -20,5 +20,11 @@ tran 1p 1n 0 1p
 meas tran charge integ i(vsense) from=0 to=1n
 let rise_ff = charge / 1.8 * 1e15
 echo "second rise_ff=$&rise_ff"
+destroy all
+alter @va[pwl] = [ 0 1.8 0.1n 1.8 0.1167n 0 ]
+tran 1p 1n 0 1p
+meas tran charge integ i(vsense) from=0 to=1n
+let fall_ff = -charge / 1.8 * 1e15
+echo "second fall_ff=$&fall_ff"
 .endc
 .end

@@ -119,6 +119,6 @@ its tables with the baseline run at their shared grid points. The fall delays of
 | `lib` | committed Liberty written by Pinor |
 | `signoff` | sign-off configurations and the pending list |
 | `reports` | short reports, each naming the run that made it |
-| `scripts` | the generator of `reports/signoff.md` |
+| `scripts` | the generator of `reports/signoff.md` and its test |
 | `doc` | the design review table |
 | `tests/cases` | test inputs written for Pinor |
