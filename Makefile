@@ -3,7 +3,11 @@
 PINOR := target/release/pinor
 CARGO ?= cargo
 
-.PHONY: all build lib test unit ci-lib signoff-report clean
+# Run a recipe's commands and print their wall seconds
+timed = @echo "make: $(1)"; started=$$(date +%s); $(2); status=$$?; \
+	echo "make: $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
+
+.PHONY: all build lib test unit ci-lib committed-sample signoff-report clean
 
 all: build
 
@@ -16,15 +20,19 @@ lib: build
 	mkdir -p reports
 	cp build/runs/baseline/report.md reports/baseline.md
 
-# What CI runs: unit tests, then the CI sample characterised again into build/lib/ci
-test: unit ci-lib
+# What CI runs: unit tests, the CI sample characterised again into build/lib/ci, and the same
+# cells cut out of the committed libraries into build/lib/committed for signoff's [[rebuilt]]
+test: unit ci-lib committed-sample
 
 unit: build
-	$(CARGO) test --release --locked --lib --test ngspice
-	python3 scripts/test_signoff_figures.py
+	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice \
+		&& python3 scripts/test_signoff_figures.py && python3 scripts/test_pending_gates.py)
 
 ci-lib: build
-	$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci
+	$(call timed,CI sample,$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci)
+
+committed-sample: build
+	$(call timed,committed sample,$(PINOR) subset --run runs/ci.toml --from lib --to build/lib/committed)
 
 # Summarise the last signoff runs of both configurations
 signoff-report:

@@ -1,4 +1,4 @@
-* pinor table deck {cell} {arc} {state}
+* pinor table deck {cell} {arc} {state} {sense}
 .lib {models} {section}
 .include {netlist}
 .temp {temp}

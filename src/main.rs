@@ -3,12 +3,12 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use pinor::bench::report;
 use pinor::bench::run::RunSpec;
 use pinor::characterize;
-use pinor::liberty::writer;
+use pinor::liberty::reader;
 
 #[derive(Parser)]
 #[command(name = "pinor", about = "Standard-cell characterisation and regression bench for sky130")]
@@ -30,6 +30,30 @@ enum Command {
         #[arg(long)]
         floor: bool,
     },
+    /// Cut cells out of a Liberty file that pinor wrote, as if they alone had been characterised
+    Subset(SubsetArgs),
+}
+
+#[derive(Args)]
+struct SubsetArgs {
+    /// Liberty file written by pinor
+    #[arg(required_unless_present = "run", conflicts_with = "run", requires_all = ["cells", "output"])]
+    lib: Option<PathBuf>,
+    /// Full cell names, separated by commas
+    #[arg(long, value_delimiter = ',')]
+    cells: Vec<String>,
+    /// File for the subset
+    #[arg(short, long)]
+    output: Option<PathBuf>,
+    /// Cut the cells of a run out of each of its libraries and corners instead
+    #[arg(long, requires_all = ["from", "to"])]
+    run: Option<PathBuf>,
+    /// Folder of the libraries to cut from (LIB/CORNER.lib)
+    #[arg(long)]
+    from: Option<PathBuf>,
+    /// Folder for the cut libraries
+    #[arg(long)]
+    to: Option<PathBuf>,
 }
 
 fn main() -> ExitCode {
@@ -59,22 +83,42 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             eprintln!("pinor: run {} into {}", spec.name, work.display());
 
             let started = std::time::Instant::now();
-            let outcome = characterize::characterize(&spec, &root, &work, floor)?;
+            let options = characterize::Options { floor, ..Default::default() };
+            let outcome = characterize::characterize(&spec, &root, &work, &options)?;
             let wall_seconds = started.elapsed().as_secs_f64();
-            let mut left_out = 0;
-            for (library, corner, written, omitted) in &outcome.libraries {
-                let path = characterize::library_path(&lib_dir, *library, corner);
-                std::fs::create_dir_all(path.parent().expect("library folder"))?;
-                std::fs::write(&path, writer::write(written)?)?;
-                let omitted_path = path.with_extension("omitted");
-                std::fs::write(&omitted_path, omitted.iter().map(|line| format!("{line}\n")).collect::<String>())?;
-                eprintln!("pinor: wrote {} ({} cells, {} left out)", path.display(), written.cells.len(), omitted.len());
-                left_out += omitted.len();
-            }
-            let text = report::markdown(&spec.name, &outcome, floor, wall_seconds);
-            std::fs::write(work.join("report.md"), &text)?;
+            let text = report::markdown(&spec.name, &report::code_version(&root), &outcome, floor, wall_seconds);
             print!("{text}");
-            Ok(if left_out == 0 { ExitCode::SUCCESS } else { ExitCode::from(1) })
+            for path in characterize::finish(&outcome, &lib_dir, &work, &text)? {
+                eprintln!("pinor: wrote {}", path.display());
+            }
+            for (_, _, written, omitted) in &outcome.libraries {
+                eprintln!("pinor: {}: {} cells written, {} left out", written.name, written.cells.len(), omitted.len());
+                for line in omitted {
+                    eprintln!("pinor:   left out {line}");
+                }
+            }
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Subset(args) => {
+            if let (Some(run), Some(from), Some(to)) = (&args.run, &args.from, &args.to) {
+                for path in characterize::subset_run(&RunSpec::read(run)?, from, to)? {
+                    eprintln!("pinor: wrote {}", path.display());
+                }
+                return Ok(ExitCode::SUCCESS);
+            }
+            let (Some(lib), Some(output)) = (&args.lib, &args.output) else {
+                return Err(pinor::Error::new("subset needs a library and -o, or --run with --from and --to".to_string()));
+            };
+            let text = std::fs::read_to_string(lib)
+                .map_err(|err| pinor::Error::new(format!("cannot read {}: {err}", lib.display())))?;
+            let written = reader::subset(&text, &lib.display().to_string(), &args.cells)?;
+            let cannot_write = |err| pinor::Error::new(format!("cannot write {}: {err}", output.display()));
+            if let Some(folder) = output.parent() {
+                std::fs::create_dir_all(folder).map_err(cannot_write)?;
+            }
+            std::fs::write(output, written).map_err(cannot_write)?;
+            eprintln!("pinor: wrote {} ({} cells)", output.display(), args.cells.len());
+            Ok(ExitCode::SUCCESS)
         }
     }
 }

@@ -108,7 +108,7 @@ fn input_ramp_crosses_slew_thresholds_derate_times_index_apart() {
 }
 
 #[test]
-fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
+fn one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone() {
     let folder = scratch("second");
     let second = second_deck(&folder, "nand3_2_point.sp");
     let fall_delay = second.require("fall_delay").unwrap() * 1e9;
@@ -120,25 +120,46 @@ fn one_point_agrees_with_a_second_deck_and_survives_a_short_window() {
     // The edges differ by more than the tolerance, so a swap would show
     assert!(!close(rise_delay, fall_delay, 0.03));
 
+    // The second point's window is too short by half: it alone must run again with a longer one
     let setup = nand3_2(Library::Hd, &folder);
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
-    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point], None).unwrap();
+    let short = PointPlan { window: 0.13e-9, ..point };
+    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point, short], None).unwrap();
     let table = result.measured[0];
     println!("table deck:  cell_fall {} cell_rise {} fall_transition {} rise_transition {} ns", table.cell_fall, table.cell_rise, table.fall_transition, table.rise_transition);
-    assert_eq!(result.late_retries, 0);
     assert!(close(table.cell_fall, fall_delay, 0.015), "cell_fall {} against {fall_delay}", table.cell_fall);
     assert!(close(table.cell_rise, rise_delay, 0.015), "cell_rise {} against {rise_delay}", table.cell_rise);
     assert!(close(table.fall_transition, fall_slew, 0.015), "fall_transition {} against {fall_slew}", table.fall_transition);
     assert!(close(table.rise_transition, rise_slew, 0.015), "rise_transition {} against {rise_slew}", table.rise_transition);
 
-    // A window too short by half must be doubled, and give the same point
-    let short = PointPlan { window: 0.13e-9, ..point };
-    let retried = a_to_y(&setup).run(&runner, &Settings::base(), &[short], None).unwrap();
-    println!("short window: {} late retries", retried.late_retries);
-    assert!(retried.late_retries >= 1);
-    let again = retried.measured[0];
+    println!("short window: {} late retries in {} decks", result.late_retries, result.decks);
+    assert!(result.late_retries >= 1);
+    let retry = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_1.sp")).unwrap();
+    assert!(retry.contains("* point 1:") && !retry.contains("* point 0:"), "the retry deck must hold the late point alone");
+    let again = result.measured[1];
     assert!(close(again.cell_fall, table.cell_fall, 2e-3) && close(again.cell_rise, table.cell_rise, 2e-3));
+}
+
+#[test]
+fn misspelt_parameter_fails_the_deck() {
+    // ngspice exits 0 after a failed alterparam and measures the circuit it had
+    let folder = scratch("misspelt");
+    let decks = folder.join("decks");
+    std::fs::create_dir_all(&decks).unwrap();
+    for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
+        std::fs::copy(root().join("decks").join(name), decks.join(name)).unwrap();
+    }
+    let point_deck = std::fs::read_to_string(decks.join("table_point.sp")).unwrap();
+    assert!(point_deck.contains("alterparam load={load}"));
+    std::fs::write(decks.join("table_point.sp"), point_deck.replace("alterparam load={load}", "alterparam lod={load}")).unwrap();
+
+    let setup = nand3_2(Library::Hd, &folder);
+    let runner = Runner::new(&decks, &folder.join("work"));
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let err = a_to_y(&setup).run(&runner, &Settings::base(), &[point], None).err().expect("a misspelt parameter must fail");
+    println!("{err}");
+    assert!(err.message.contains("nand3_2_a_0: line ") && err.message.contains("Error: parameter 'lod' not found"), "{err}");
 }
 
 #[test]

@@ -1,6 +1,8 @@
 // Run reports
 
 use std::fmt::Write as _;
+use std::path::Path;
+use std::process::Command;
 
 use crate::characterize::{Outcome, TableRow};
 
@@ -11,13 +13,31 @@ fn unseen_text(row: &TableRow) -> (String, String, String) {
     }
 }
 
+/// The commit of the working tree, and whether it holds uncommitted changes.
+pub fn code_version(root: &Path) -> String {
+    let git = |args: &[&str]| {
+        Command::new("git")
+            .args(args)
+            .current_dir(root)
+            .output()
+            .ok()
+            .filter(|output| output.status.success())
+            .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
+    };
+    match (git(&["rev-parse", "--short=12", "HEAD"]), git(&["status", "--porcelain", "--untracked-files=no"])) {
+        (Some(commit), Some(changes)) if changes.is_empty() => format!("commit {commit}"),
+        (Some(commit), Some(_)) => format!("commit {commit} with uncommitted changes"),
+        _ => "a tree outside git".to_string(),
+    }
+}
+
 /// A short Markdown report of one run: a row for each pin pair.
-pub fn markdown(run: &str, outcome: &Outcome, floor: bool, wall_seconds: f64) -> String {
+pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seconds: f64) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Characterisation run {run}\n");
     let _ = writeln!(
         text,
-        "Written by `pinor characterize` for run `{run}` with {} workers. Times are ngspice wall seconds on one core a deck, model loads included.",
+        "Written by `pinor characterize` for run `{run}` from {code} with {} workers. Times are ngspice wall seconds on one core a deck, model loads included.",
         outcome.workers
     );
     let _ = writeln!(
@@ -72,6 +92,19 @@ pub fn markdown(run: &str, outcome: &Outcome, floor: bool, wall_seconds: f64) ->
             row.late_retries,
             row.outcome
         );
+    }
+    if !outcome.failures.is_empty() {
+        let _ = writeln!(text, "\n## Failed tables\n");
+        let _ = writeln!(text, "Because these tables failed, the run wrote no library.\n");
+        for line in &outcome.failures {
+            let _ = writeln!(text, "- {line}");
+        }
+    }
+    if !outcome.partial.is_empty() {
+        let _ = writeln!(text, "\n## Cells characterised in part\n");
+        for line in &outcome.partial {
+            let _ = writeln!(text, "- {line}");
+        }
     }
     let omitted: Vec<&String> = outcome.libraries.iter().flat_map(|(_, _, _, omitted)| omitted).collect();
     if !omitted.is_empty() {

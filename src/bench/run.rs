@@ -14,12 +14,22 @@ pub const BASELINE: &str = include_str!("../../runs/baseline.toml");
 #[serde(deny_unknown_fields)]
 struct RunFile {
     name: String,
-    libraries: Vec<String>,
-    corners: Vec<String>,
-    cells: Vec<String>,
+    libraries: Option<Vec<String>>,
+    corners: Option<Vec<String>>,
+    cells: Option<Vec<String>>,
+    cell: Option<Vec<CellFile>>,
     netlist: String,
     models: String,
     options: OptionsFile,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CellFile {
+    library: String,
+    corner: String,
+    name: String,
+    arcs: Option<Vec<String>>,
 }
 
 #[derive(Deserialize)]
@@ -30,12 +40,20 @@ struct OptionsFile {
     reltol: f64,
 }
 
+/// One cell of a run in one library and corner. `arcs` limits the cell to some pin pairs
+/// (`A1->Y`); without it every pin pair is characterised.
+#[derive(Clone, Debug, PartialEq)]
+pub struct CellRequest {
+    pub library: Library,
+    pub corner: Corner,
+    pub cell: String,
+    pub arcs: Option<Vec<String>>,
+}
+
 #[derive(Clone, Debug)]
 pub struct RunSpec {
     pub name: String,
-    pub libraries: Vec<Library>,
-    pub corners: Vec<Corner>,
-    pub cells: Vec<String>,
+    pub cells: Vec<CellRequest>,
     pub models: PathBuf,
     pub settings: Settings,
 }
@@ -46,9 +64,6 @@ impl RunSpec {
         if file.netlist != "plain" {
             return Err(Error::new(format!("{origin}: netlist kind '{}' is not characterised yet (only plain)", file.netlist)));
         }
-        if file.libraries.is_empty() || file.corners.is_empty() || file.cells.is_empty() {
-            return Err(Error::new(format!("{origin}: libraries, corners and cells must not be empty")));
-        }
         let positive = |name: &str, value: f64| {
             if value.is_finite() && value > 0.0 { Ok(value) } else { Err(Error::new(format!("{origin}: {name} must be a positive number"))) }
         };
@@ -58,15 +73,59 @@ impl RunSpec {
             reltol: positive("reltol", file.options.reltol)?,
             start_steps: 1.0,
         };
-        let models = expand(&file.models)?;
-        Ok(RunSpec {
-            name: file.name,
-            libraries: file.libraries.iter().map(|name| Library::parse(name)).collect::<Result<_>>()?,
-            corners: file.corners.iter().map(|name| Corner::standard(name)).collect::<Result<_>>()?,
-            cells: file.cells,
-            models,
-            settings,
-        })
+
+        // Take every library, corner and cell, or the listed sample
+        let mut cells = Vec::new();
+        match (file.libraries, file.corners, file.cells, file.cell) {
+            (Some(libraries), Some(corners), Some(names), None) => {
+                if libraries.is_empty() || corners.is_empty() || names.is_empty() {
+                    return Err(Error::new(format!("{origin}: libraries, corners and cells must not be empty")));
+                }
+                for library in &libraries {
+                    for corner in &corners {
+                        for name in &names {
+                            cells.push(CellRequest {
+                                library: Library::parse(library)?,
+                                corner: Corner::standard(corner)?,
+                                cell: name.clone(),
+                                arcs: None,
+                            });
+                        }
+                    }
+                }
+            }
+            (None, None, None, Some(listed)) => {
+                if listed.is_empty() {
+                    return Err(Error::new(format!("{origin}: the [[cell]] list is empty")));
+                }
+                for entry in listed {
+                    if entry.arcs.as_ref().is_some_and(|arcs| arcs.is_empty()) {
+                        return Err(Error::new(format!("{origin}: {} lists no arcs", entry.name)));
+                    }
+                    cells.push(CellRequest {
+                        library: Library::parse(&entry.library)?,
+                        corner: Corner::standard(&entry.corner)?,
+                        cell: entry.name,
+                        arcs: entry.arcs,
+                    });
+                }
+            }
+            _ => {
+                return Err(Error::new(format!(
+                    "{origin}: give either libraries, corners and cells, or a [[cell]] list, not both or a part"
+                )));
+            }
+        }
+        for (index, request) in cells.iter().enumerate() {
+            let again = cells[..index]
+                .iter()
+                .any(|earlier| (earlier.library, &earlier.corner.name, &earlier.cell) == (request.library, &request.corner.name, &request.cell));
+            if again {
+                return Err(Error::new(format!("{origin}: {} {} {} is given twice", request.library, request.corner.name, request.cell)));
+            }
+        }
+
+        Ok(RunSpec { name: file.name, cells, models: expand(&file.models)?, settings })
     }
 
     pub fn baseline() -> Result<RunSpec> {
@@ -76,6 +135,17 @@ impl RunSpec {
     pub fn read(path: &Path) -> Result<RunSpec> {
         let text = std::fs::read_to_string(path).map_err(|err| Error::new(format!("{}: {err}", path.display())))?;
         RunSpec::parse(&text, &path.display().to_string())
+    }
+
+    /// Every library and corner of the run, in the order first named.
+    pub fn library_corners(&self) -> Vec<(Library, Corner)> {
+        let mut found: Vec<(Library, Corner)> = Vec::new();
+        for request in &self.cells {
+            if !found.iter().any(|(library, corner)| *library == request.library && corner.name == request.corner.name) {
+                found.push((request.library, request.corner.clone()));
+            }
+        }
+        found
     }
 }
 
@@ -93,33 +163,70 @@ fn expand(path: &str) -> Result<PathBuf> {
 mod tests {
     use super::*;
 
+    fn root() -> &'static Path {
+        Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
     #[test]
     fn baseline_is_built_in() {
         let run = RunSpec::baseline().unwrap();
         assert_eq!(run.name, "baseline");
-        assert_eq!(run.libraries, vec![Library::Hd, Library::Hdll]);
-        assert_eq!(run.corners[0].name, "tt");
+        let pairs: Vec<(Library, String)> = run.library_corners().into_iter().map(|(library, corner)| (library, corner.name)).collect();
+        assert_eq!(pairs, vec![(Library::Hd, "tt".to_string()), (Library::Hdll, "tt".to_string())]);
         assert_eq!(run.settings.step, 1e-12);
+        assert!(run.cells.iter().all(|request| request.arcs.is_none()));
     }
 
     #[test]
-    fn ci_sample_matches_the_baseline_but_for_its_name() {
-        let ci = RunSpec::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("runs/ci.toml")).unwrap();
+    fn ci_sample_is_a_part_of_the_baseline_with_its_settings() {
+        let ci = RunSpec::read(&root().join("runs/ci.toml")).unwrap();
         let baseline = RunSpec::baseline().unwrap();
+        println!("CI sample: {:?}", ci.cells.iter().map(|r| format!("{} {} {}", r.library, r.corner.name, r.cell)).collect::<Vec<_>>());
         assert_eq!(ci.name, "ci");
-        assert_eq!(ci.libraries, baseline.libraries);
-        assert_eq!(ci.corners, baseline.corners);
-        assert_eq!(ci.cells, baseline.cells);
         assert_eq!(ci.settings, baseline.settings);
+        assert_eq!(ci.models, baseline.models);
+        assert!(ci.cells.len() < baseline.cells.len(), "the CI sample must be smaller than the baseline");
+        for request in &ci.cells {
+            assert!(request.arcs.is_none(), "the CI sample holds whole cells");
+            assert!(baseline.cells.contains(request), "{} {} {} is not in the baseline", request.library, request.corner.name, request.cell);
+        }
+        for (library, corner) in baseline.library_corners() {
+            assert!(
+                ci.cells.iter().any(|request| request.corner.name == corner.name),
+                "corner {} of {library} is written but not in the CI sample",
+                corner.name
+            );
+        }
+    }
+
+    #[test]
+    fn listed_cells_and_arcs_are_read() {
+        let text = "name = \"pick\"\nnetlist = \"plain\"\nmodels = \"models.lib\"\n\
+                    [options]\nstep_ps = 1.0\nmaxstep_ps = 1.0\nreltol = 1e-4\n\
+                    [[cell]]\nlibrary = \"hdll\"\ncorner = \"tt\"\nname = \"a21oi_4\"\narcs = [\"A1->Y\"]\n\
+                    [[cell]]\nlibrary = \"hd\"\ncorner = \"tt\"\nname = \"nand3_2\"\n";
+        let run = RunSpec::parse(text, "test").unwrap();
+        assert_eq!(run.cells.len(), 2);
+        assert_eq!(run.cells[0].library, Library::Hdll);
+        assert_eq!(run.cells[0].arcs, Some(vec!["A1->Y".to_string()]));
+        assert_eq!(run.cells[1].arcs, None);
+
+        assert!(RunSpec::parse(&text.replace("[\"A1->Y\"]", "[]"), "test").is_err());
+        assert!(RunSpec::parse(&text.replace("\"a21oi_4\"", "\"nand3_2\"").replace("\"hdll\"", "\"hd\""), "test").is_err());
+        assert!(RunSpec::parse(&format!("libraries = [\"hd\"]\n{text}"), "test").is_err());
+        assert!(RunSpec::parse(&text.replace("library = \"hd\"", "library = \"nokit\""), "test").is_err());
     }
 
     #[test]
     fn garbled_run_files_fail() {
         let good = BASELINE;
+        assert!(RunSpec::parse(good, "test").is_ok());
         assert!(RunSpec::parse(&good.replace("\"tt\"", "\"nokit\""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("\"hdll\"", "\"nokit\""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("reltol = 1e-4", "reltol = -1"), "test").is_err());
         assert!(RunSpec::parse(&good.replace("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("cells = [\"nand3_2\", \"a21oi_4\"]", "cells = []"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("corners = [\"tt\"]\n", ""), "test").is_err());
         assert!(RunSpec::parse(&format!("{good}\nunknown = 1\n"), "test").is_err());
         assert!(RunSpec::parse("name = \"x\"", "test").is_err());
     }

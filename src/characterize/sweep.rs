@@ -95,6 +95,9 @@ pub struct StateResult {
 
 const CAPACITANCE_POINT: usize = 999_999;
 
+/// ngspice echoes six significant digits, so a value it holds may differ from the plan by this share
+const HELD_SHARE: f64 = 1e-5;
+
 impl StateJob<'_> {
     fn rising_output_first(&self) -> Result<bool> {
         match self.sense {
@@ -102,6 +105,30 @@ impl StateJob<'_> {
             Sense::Negative => Ok(false),
             Sense::NonUnate => Err(Error::new(format!("{}: a side state must have one sense", self.label))),
         }
+    }
+
+    /// Compare the ramp, supplies, load and side inputs that ngspice holds after its `alterparam`
+    /// lines with the plan.
+    fn check_held(&self, line: &measure::EchoLine, plan: &PointPlan, vdd: f64) -> Result<()> {
+        let ramp = self.setup.ramp_seconds(plan.slew)?;
+        let load = plan.load * self.setup.header.cap_scale_f();
+        let mut expected: Vec<(String, f64, f64)> = Vec::new();
+        for (edge, from, to) in [("first", 0.0, vdd), ("second", vdd, 0.0)] {
+            expected.push((format!("ramp_{edge}"), ramp, ramp));
+            expected.push((format!("load_{edge}"), load, load));
+            expected.push((format!("vfrom_{edge}"), from, vdd));
+            expected.push((format!("vto_{edge}"), to, vdd));
+        }
+        for (pin, high) in &self.sides {
+            expected.push((side_node(pin), if *high { vdd } else { 0.0 }, vdd));
+        }
+        for (key, planned, scale) in expected {
+            let held = line.require(&key)?;
+            if !held_close(held, planned, scale) {
+                return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
+            }
+        }
+        Ok(())
     }
 
     fn port_nodes(&self) -> Result<String> {
@@ -112,7 +139,7 @@ impl StateJob<'_> {
                 "VGND" | "VNB" => "0".to_string(),
                 name if name == self.input => "in".to_string(),
                 name if name == self.output => "out".to_string(),
-                name if self.sides.iter().any(|(side, _)| side == name) => format!("side_{}", name.to_lowercase()),
+                name if self.sides.iter().any(|(side, _)| side == name) => side_node(name),
                 name => return Err(Error::new(format!("{}: port {name} has no connection in the table deck", self.label))),
             };
             nodes.push(node);
@@ -143,6 +170,14 @@ impl StateJob<'_> {
         };
         let start = settings.start_steps * settings.step;
 
+        let read_sides: Vec<String> = self
+            .sides
+            .iter()
+            .map(|(pin, _)| format!("let {0} = @v{0}[dc]", side_node(pin)))
+            .collect();
+        let read_sides = read_sides.join("\n");
+        let echo_sides: String = self.sides.iter().map(|(pin, _)| format!(" {0}=$&{0}", side_node(pin))).collect();
+
         let (from_first, to_first) = slew_from_to(edge_out_first);
         let (from_second, to_second) = slew_from_to(edge_out_second);
         let mut blocks = String::new();
@@ -167,6 +202,8 @@ impl StateJob<'_> {
             values.insert("v_slew_to_first", number(to_first));
             values.insert("v_slew_from_second", number(from_second));
             values.insert("v_slew_to_second", number(to_second));
+            values.insert("read_sides", read_sides.clone());
+            values.insert("echo_sides", echo_sides.clone());
             blocks.push_str(&deck::fill(&point_template, &values)?);
         }
         if let Some(plan) = capacitance {
@@ -179,6 +216,8 @@ impl StateJob<'_> {
             values.insert("maxstep", number(settings.maxstep));
             values.insert("stop", number(start + plan.window));
             values.insert("t_end", number(end_time(start, plan.window)));
+            values.insert("read_sides", read_sides.clone());
+            values.insert("echo_sides", echo_sides.clone());
             blocks.push_str(&deck::fill(&capacitance_template, &values)?);
         }
 
@@ -186,7 +225,7 @@ impl StateJob<'_> {
             .sides
             .iter()
             .map(|(pin, high)| {
-                let node = format!("side_{}", pin.to_lowercase());
+                let node = side_node(pin);
                 format!("v{node} {node} 0 {}", if *high { number(vdd) } else { number(0.0) })
             })
             .collect();
@@ -195,6 +234,7 @@ impl StateJob<'_> {
         values.insert("cell", setup.cell.clone());
         values.insert("arc", format!("{}->{}", self.input, self.output));
         values.insert("state", if self.sides.is_empty() { "-".to_string() } else { self.label.clone() });
+        values.insert("sense", self.sense.liberty_name().to_string());
         values.insert("models", setup.models.display().to_string());
         values.insert("section", setup.corner.section.clone());
         values.insert("netlist", setup.netlist.display().to_string());
@@ -242,28 +282,28 @@ impl StateJob<'_> {
             result.peak_kb = result.peak_kb.max(run.peak_kb);
             result.decks += 1;
 
-            let lines = measure::parse(&run.stdout)?;
+            let scan = measure::scan(&run.log, &name)?;
             let mut late = Vec::new();
             let mut late_capacitance = None;
             for (index, plan) in &plans {
-                let line = lines
-                    .iter()
-                    .find(|line| line.point == *index)
+                let line = scan
+                    .line(*index)
                     .ok_or_else(|| Error::new(format!("{}: point {index} printed nothing", self.label)))?;
                 let (edge_first, edge_second) = if rise_first { ("rise", "fall") } else { ("fall", "rise") };
+                let at = format!("at ramp {} and load {} (point {index})", plan.slew, plan.load);
                 let value = |key: &str, edge: &str| -> Result<f64> {
-                    line.require(key).map_err(|err| {
-                        Error::new(format!(
-                            "{}: output {edge} at ramp {} and load {} (point {index}): {err}",
-                            self.label, plan.slew, plan.load
-                        ))
-                    })
+                    line.require(key)
+                        .map_err(|err| Error::new(format!("{}: output {edge} {at}: {err}{}", self.label, ngspice_said(&scan, *index))))
                 };
+                self.check_held(line, plan, vdd).map_err(|err| Error::new(format!("{}: {at}: {err}", self.label)))?;
                 let end_first = value("end_first", edge_first)?;
                 let end_second = value("end_second", edge_second)?;
                 if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
                     late.push((*index, PointPlan { window: 2.0 * plan.window, ..*plan }));
                     continue;
+                }
+                if scan.failed.contains_key(index) {
+                    return Err(Error::new(format!("{}: {at}: a measurement failed{}", self.label, ngspice_said(&scan, *index))));
                 }
                 let d_first = value("d_first", edge_first)? / time_scale;
                 let s_first = value("s_first", edge_first)? / time_scale / derate;
@@ -276,15 +316,26 @@ impl StateJob<'_> {
                 });
             }
             if let Some(plan) = capacitance_plan {
-                let line = lines
-                    .iter()
-                    .find(|line| line.point == CAPACITANCE_POINT)
+                let line = scan
+                    .line(CAPACITANCE_POINT)
                     .ok_or_else(|| Error::new(format!("{}: the capacitance point printed nothing", self.label)))?;
-                let value = |key: &str| line.require(key).map_err(|err| Error::new(format!("{}: capacitance: {err}", self.label)));
-                let settled = (value("end_first")? - rail_first).abs() <= SETTLED_SHARE * vdd
-                    && (value("end_second")? - rail_second).abs() <= SETTLED_SHARE * vdd;
-                if settled {
-                    capacitance_value = Some((value("q_first")?.abs() / vdd / cap_scale, value("q_second")?.abs() / vdd / cap_scale));
+                let value = |key: &str| {
+                    line.require(key).map_err(|err| {
+                        Error::new(format!("{}: capacitance: {err}{}", self.label, ngspice_said(&scan, CAPACITANCE_POINT)))
+                    })
+                };
+                self.check_held(line, &plan, vdd).map_err(|err| Error::new(format!("{}: capacitance: {err}", self.label)))?;
+                if settled(value("end_first")?, rail_first, vdd) && settled(value("end_second")?, rail_second, vdd) {
+                    if scan.failed.contains_key(&CAPACITANCE_POINT) {
+                        return Err(Error::new(format!(
+                            "{}: capacitance: a measurement failed{}",
+                            self.label,
+                            ngspice_said(&scan, CAPACITANCE_POINT)
+                        )));
+                    }
+                    let charge = input_charge(value("q_first")?, value("q_second")?)
+                        .map_err(|err| Error::new(format!("{}: capacitance: {err}", self.label)))?;
+                    capacitance_value = Some((charge.0 / vdd / cap_scale, charge.1 / vdd / cap_scale));
                 } else {
                     late_capacitance = Some(PointPlan { window: 2.0 * plan.window, ..plan });
                 }
@@ -320,6 +371,45 @@ impl StateJob<'_> {
         result.capacitance = capacitance_value;
         Ok(result)
     }
+}
+
+fn side_node(pin: &str) -> String {
+    format!("side_{}", pin.to_lowercase())
+}
+
+/// The first ngspice error inside a point's measurements, for a message.
+fn ngspice_said(scan: &measure::Scan, point: usize) -> String {
+    match scan.failed.get(&point).and_then(|errors| errors.first()) {
+        Some(error) => format!(" (ngspice: {error})"),
+        None => String::new(),
+    }
+}
+
+/// Share of the supply within which the output counts as settled on its rail.
+fn settled(end: f64, rail: f64, vdd: f64) -> bool {
+    (end - rail).abs() <= SETTLED_SHARE * vdd
+}
+
+/// Charge delivered by the input source on its rising edge and returned on its falling one. ngspice
+/// counts a source's current from its positive node through the source, so a source that drives
+/// charge into the pin reads negative.
+pub fn input_charge(rising: f64, falling: f64) -> Result<(f64, f64)> {
+    if !(rising < 0.0) {
+        return Err(Error::new(format!("the input source drew no charge on the rising edge ({rising:e} C)")));
+    }
+    if !(falling > 0.0) {
+        return Err(Error::new(format!("the input source took back no charge on the falling edge ({falling:e} C)")));
+    }
+    Ok((-rising, falling))
+}
+
+/// Largest rise and largest fall capacitance over the side states, each on its own.
+pub fn largest_capacitance(states: &[(f64, f64)]) -> Option<(f64, f64)> {
+    states.iter().copied().reduce(|kept, next| (kept.0.max(next.0), kept.1.max(next.1)))
+}
+
+fn held_close(held: f64, planned: f64, scale: f64) -> bool {
+    (held - planned).abs() <= HELD_SHARE * planned.abs().max(scale)
 }
 
 /// Read the output a little before the stop time, where every transient has a point.
@@ -403,6 +493,57 @@ mod tests {
     }
 
     #[test]
+    fn positive_arc_maps_first_edge_to_rise() {
+        let setup = setup(Library::Hdll);
+        let runner = fake_runner("positive", &[]);
+        let mut positive = job(&setup);
+        positive.sense = Sense::Positive;
+        let result = positive.run(&runner, &Settings::base(), &plan(), None).unwrap();
+        let first = result.measured[0];
+        let derate = setup.derate();
+        assert!((first.cell_rise - 0.020).abs() < 1e-9, "{first:?}");
+        assert!((first.cell_fall - 0.040).abs() < 1e-9, "{first:?}");
+        assert!((first.rise_transition - 0.030 / derate).abs() < 1e-9, "{first:?}");
+        assert!((first.fall_transition - 0.050 / derate).abs() < 1e-9, "{first:?}");
+    }
+
+    #[test]
+    fn error_beside_valid_values_outside_a_point_fails_the_deck() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("error-outside", &[("FAKE_MODE", "error-outside".to_string())]);
+        let err = job(&setup).run(&runner, &Settings::base(), &plan(), None).err().expect("must fail");
+        assert!(err.message.contains("test_0: line 2: Error: parameter 'lod' not found"), "{err}");
+    }
+
+    #[test]
+    fn held_value_that_differs_from_the_plan_fails() {
+        let setup = setup(Library::Hd);
+        let load = fake_runner("wrong-load", &[("FAKE_MODE", "wrong-load".to_string())]);
+        let err = job(&setup).run(&load, &Settings::base(), &plan(), None).err().expect("must fail");
+        assert!(err.message.contains("ngspice holds load_first"), "{err}");
+        let side = fake_runner("wrong-side", &[("FAKE_MODE", "wrong-side".to_string())]);
+        let err = job(&setup).run(&side, &Settings::base(), &plan(), None).err().expect("must fail");
+        assert!(err.message.contains("ngspice holds side_b"), "{err}");
+    }
+
+    #[test]
+    fn late_point_is_run_again_alone() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("late-alone", &[("FAKE_SETTLE_S", format!("{:e}", WIDTH))]);
+        let points = vec![
+            PointPlan { slew: 0.1, load: 0.01, window: 2.0 * WIDTH },
+            PointPlan { slew: 0.5, load: 0.02, window: 0.5 * WIDTH },
+            PointPlan { slew: 0.9, load: 0.03, window: 2.0 * WIDTH },
+        ];
+        let result = job(&setup).run(&runner, &Settings::base(), &points, None).unwrap();
+        assert_eq!((result.late_retries, result.decks), (1, 2));
+        assert_eq!(result.measured.len(), 3);
+        assert!(result.measured.iter().all(|measured| (measured.cell_fall - 0.020).abs() < 1e-9));
+        let retry = std::fs::read_to_string(runner.work.join("worker0/test_1.sp")).unwrap();
+        assert!(retry.contains("* point 1:") && !retry.contains("* point 0:") && !retry.contains("* point 2:"));
+    }
+
+    #[test]
     fn late_point_doubles_its_window_and_succeeds() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("late", &[("FAKE_SETTLE_S", format!("{:e}", 1.5 * WIDTH))]);
@@ -457,6 +598,42 @@ mod tests {
         let (rise, fall) = result.capacitance.unwrap();
         // 9 fC over 1.8 V is 5 fF, written in pF
         assert!((rise - 0.005).abs() < 1e-12 && (fall - 0.005).abs() < 1e-12);
+    }
+
+    #[test]
+    fn capacitance_charge_must_have_the_sign_of_its_edge() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("capacitance-sign", &[("FAKE_CHARGE_SIGN", "-1".to_string())]);
+        let point = PointPlan { slew: 0.01, load: 0.0005, window: WIDTH };
+        let err = job(&setup).run(&runner, &Settings::base(), &[], Some(point)).err().expect("must fail");
+        assert!(err.message.contains("drew no charge on the rising edge"), "{err}");
+
+        assert_eq!(input_charge(-2e-15, 3e-15).unwrap(), (2e-15, 3e-15));
+        assert!(input_charge(2e-15, 3e-15).is_err());
+        assert!(input_charge(-2e-15, -3e-15).is_err());
+        assert!(input_charge(0.0, 3e-15).is_err());
+        assert!(input_charge(f64::NAN, 3e-15).is_err());
+    }
+
+    #[test]
+    fn capacitance_settling_is_judged_just_past_its_limit() {
+        let setup = setup(Library::Hd);
+        let vdd = setup.corner.vdd;
+        let point = PointPlan { slew: 0.01, load: 0.0005, window: WIDTH };
+        let inside = fake_runner("settle-inside", &[("FAKE_CAP_END_OFFSET", format!("{:e}", 0.0099 * vdd))]);
+        assert!(job(&setup).run(&inside, &Settings::base(), &[], Some(point)).is_ok());
+        let past = fake_runner("settle-past", &[("FAKE_CAP_END_OFFSET", format!("{:e}", 0.0101 * vdd))]);
+        let err = job(&setup).run(&past, &Settings::base(), &[], Some(point)).err().expect("must fail");
+        assert!(err.message.contains("has not crossed"), "{err}");
+    }
+
+    #[test]
+    fn largest_capacitance_takes_rise_and_fall_apart_in_both_orders() {
+        let states = [(0.004, 0.007), (0.006, 0.005)];
+        assert_eq!(largest_capacitance(&states), Some((0.006, 0.007)));
+        let reversed = [states[1], states[0]];
+        assert_eq!(largest_capacitance(&reversed), Some((0.006, 0.007)));
+        assert_eq!(largest_capacitance(&[]), None);
     }
 
     #[test]

@@ -315,10 +315,14 @@ pub struct KitPin {
     pub max_capacitance: Option<f64>,
 }
 
+/// One timing table. The variables name the index_1 and index_2 axes in that order and are empty for a
+/// scalar table. A delay or transition table is always stored with index_1 the input transition and
+/// index_2 the load, and its values as [transition][load], whatever order its template gives.
 #[derive(Clone, Debug, PartialEq)]
 pub struct KitTable {
     pub kind: String,
     pub template: String,
+    pub variables: Vec<String>,
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
     pub values: Vec<Vec<f64>>,
@@ -338,6 +342,7 @@ pub struct KitTiming {
 pub struct KitCell {
     pub name: String,
     pub area: f64,
+    pub sequential: bool,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<KitPin>,
     pub timings: Vec<KitTiming>,
@@ -348,7 +353,7 @@ impl KitCell {
         self.pins.iter().find(|pin| pin.name == name)
     }
 
-    /// Input transition and load index of the first arc from related_pin to pin with a cell_rise table.
+    /// Input transitions and loads of the first arc from related_pin to pin with a cell_rise table.
     pub fn grid(&self, pin: &str, related_pin: &str) -> Option<(Vec<f64>, Vec<f64>)> {
         self.timings
             .iter()
@@ -360,8 +365,11 @@ impl KitCell {
 }
 
 const DIRECTIONS: &[&str] = &["input", "output", "inout", "internal"];
-const TABLE_KINDS: &[&str] =
-    &["cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_constraint", "fall_constraint"];
+const DELAY_KINDS: &[&str] = &["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+const CONSTRAINT_KINDS: &[&str] = &["rise_constraint", "fall_constraint"];
+const DELAY_VARIABLES: &[&str] = &["input_net_transition", "total_output_net_capacitance"];
+const CONSTRAINT_VARIABLES: &[&str] = &["related_pin_transition", "constrained_pin_transition"];
+const SEQUENTIAL_GROUPS: &[&str] = &["ff", "latch", "ff_bank", "latch_bank", "statetable"];
 
 fn text(group: &Group, file: &str, key: &str) -> crate::Result<String> {
     Ok(single(group, file, key)?.0.to_string())
@@ -395,16 +403,91 @@ fn index(group: &Group, file: &str, key: &str) -> crate::Result<Option<Vec<f64>>
     Ok(Some(numbers))
 }
 
+/// Refuse a third axis, which the tables below have no place for.
+fn refuse_index_3(group: &Group, file: &str) -> crate::Result<()> {
+    if let Some((_, line)) = group.complex_all("index_3").next() {
+        let kind = &group.kind;
+        return Err(Error::new(format!("{file}:{line}: index_3 of {kind} is given, but only two axes are read")));
+    }
+    Ok(())
+}
+
+/// Variables of a template with their lines, in file order.
+fn template_variables(shape: &Group, file: &str, template: &str) -> crate::Result<Vec<(String, usize)>> {
+    if let Some((variable, line)) = shape.simple_all("variable_3").next() {
+        return Err(Error::new(format!(
+            "{file}:{line}: variable_3 '{variable}' of lu_table_template {template} is given, \
+             but only two axes are read"
+        )));
+    }
+    let mut variables = vec![single(shape, file, "variable_1")?];
+    variables.extend(optional(shape, file, "variable_2")?);
+    Ok(variables.into_iter().map(|(variable, line)| (variable.to_string(), line)).collect())
+}
+
+/// Check a template's variables against the kind of table that uses it.
+fn check_variables(file: &str, table: &Group, template: &str, variables: &[(String, usize)]) -> crate::Result<()> {
+    let allowed = if DELAY_KINDS.contains(&table.kind.as_str()) { DELAY_VARIABLES } else { CONSTRAINT_VARIABLES };
+    for (number, (variable, line)) in variables.iter().enumerate() {
+        if !allowed.contains(&variable.as_str()) {
+            return Err(Error::new(format!(
+                "{file}:{line}: variable_{} '{variable}' of lu_table_template {template} cannot index {} \
+                 at line {}, which takes {}",
+                number + 1,
+                table.kind,
+                table.line,
+                allowed.join(" or ")
+            )));
+        }
+        if variables[..number].iter().any(|(earlier, _)| earlier == variable) {
+            return Err(Error::new(format!(
+                "{file}:{line}: variable_{} '{variable}' of lu_table_template {template} repeats variable_1",
+                number + 1
+            )));
+        }
+    }
+    if allowed == DELAY_VARIABLES && variables.len() != 2 {
+        return Err(Error::new(format!(
+            "{file}:{}: {} needs both {} from its template, but {template} gives only {}",
+            table.line,
+            table.kind,
+            DELAY_VARIABLES.join(" and "),
+            variables.iter().map(|(variable, _)| variable.as_str()).collect::<Vec<_>>().join(", ")
+        )));
+    }
+    Ok(())
+}
+
 fn read_table(lib: &Group, file: &str, table: &Group) -> crate::Result<KitTable> {
     let template = group_name(table, file)?.to_string();
+    refuse_index_3(table, file)?;
+
+    // Find the template, whose variables name the axes even when the table gives its own indices
+    let mut shape = None;
+    let mut variables = Vec::new();
+    if template != "scalar" {
+        let mut named = lib
+            .groups("lu_table_template")
+            .filter(|group| group.args.first().is_some_and(|name| *name == template));
+        let Some(found) = named.next() else {
+            return Err(Error::new(format!("{file}:{}: no lu_table_template {template}", table.line)));
+        };
+        if let Some(again) = named.next() {
+            return Err(Error::new(format!(
+                "{file}:{}: lu_table_template {template} is given again (first at line {})",
+                again.line, found.line
+            )));
+        }
+        refuse_index_3(found, file)?;
+        variables = template_variables(found, file, &template)?;
+        check_variables(file, table, &template, &variables)?;
+        shape = Some(found);
+    }
 
     // Take each index from the table, else from its template
     let mut index_1 = index(table, file, "index_1")?;
     let mut index_2 = index(table, file, "index_2")?;
-    if template != "scalar" && (index_1.is_none() || index_2.is_none()) {
-        let Some(shape) = lib.group("lu_table_template", &template) else {
-            return Err(Error::new(format!("{file}:{}: no lu_table_template {template}", table.line)));
-        };
+    if let Some(shape) = shape {
         if index_1.is_none() {
             index_1 = index(shape, file, "index_1")?;
         }
@@ -412,12 +495,21 @@ fn read_table(lib: &Group, file: &str, table: &Group) -> crate::Result<KitTable>
             index_2 = index(shape, file, "index_2")?;
         }
     }
-    let index_1 = index_1.unwrap_or_default();
-    let index_2 = index_2.unwrap_or_default();
+    if index_1.is_some() != (!variables.is_empty()) || index_2.is_some() != (variables.len() == 2) {
+        let given = usize::from(index_1.is_some()) + usize::from(index_2.is_some());
+        return Err(Error::new(format!(
+            "{file}:{}: {} with template {template} needs {} index lists, found {given}",
+            table.line,
+            table.kind,
+            variables.len()
+        )));
+    }
+    let mut index_1 = index_1.unwrap_or_default();
+    let mut index_2 = index_2.unwrap_or_default();
 
     // Check the values against the grid
     let (rows, line) = single_complex(table, file, "values")?;
-    let values = rows
+    let mut values = rows
         .iter()
         .map(|row| parse_floats(row).map_err(|err| Error::new(format!("{file}:{line}: {err}"))))
         .collect::<crate::Result<Vec<Vec<f64>>>>()?;
@@ -432,11 +524,17 @@ fn read_table(lib: &Group, file: &str, table: &Group) -> crate::Result<KitTable>
             table.kind
         )));
     }
-    if index_1.is_empty() && !index_2.is_empty() {
-        return Err(Error::new(format!("{file}:{}: {} has index_2 without index_1", table.line, table.kind)));
+
+    // Turn a load-first delay table to transition first
+    let mut variables: Vec<String> = variables.into_iter().map(|(variable, _)| variable).collect();
+    let load_first = variables.first().is_some_and(|first| first == DELAY_VARIABLES[1]);
+    if DELAY_KINDS.contains(&table.kind.as_str()) && load_first {
+        values = (0..index_2.len()).map(|column| values.iter().map(|row| row[column]).collect()).collect();
+        std::mem::swap(&mut index_1, &mut index_2);
+        variables.swap(0, 1);
     }
 
-    Ok(KitTable { kind: table.kind.clone(), template, index_1, index_2, values })
+    Ok(KitTable { kind: table.kind.clone(), template, variables, index_1, index_2, values })
 }
 
 fn read_pg_pin(group: &Group, file: &str, supplies: &[String]) -> crate::Result<PgPin> {
@@ -475,7 +573,7 @@ fn read_timing(lib: &Group, file: &str, pin: &str, group: &Group) -> crate::Resu
     let mut tables = Vec::new();
     for item in &group.items {
         if let liberty::Item::Group(table) = item {
-            if !TABLE_KINDS.contains(&table.kind.as_str()) {
+            if !DELAY_KINDS.contains(&table.kind.as_str()) && !CONSTRAINT_KINDS.contains(&table.kind.as_str()) {
                 return Err(Error::new(format!(
                     "{file}:{}: timing table {} is not understood",
                     table.line, table.kind
@@ -512,6 +610,9 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         return Err(Error::new(format!("{file}:{}: {} pins of {cell} are not read", bus.line, bus.kind)));
     }
 
+    // Mark flip-flops and latches
+    let sequential = SEQUENTIAL_GROUPS.iter().any(|kind| group.groups(kind).next().is_some());
+
     let area = single_number(group, file, "area")?;
     if area <= 0.0 {
         return Err(Error::new(format!("{file}:{}: area of {cell} is {area}", single(group, file, "area")?.1)));
@@ -534,7 +635,7 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         pins.push(pin);
     }
 
-    Ok(KitCell { name: cell.to_string(), area, pg_pins, pins, timings })
+    Ok(KitCell { name: cell.to_string(), area, sequential, pg_pins, pins, timings })
 }
 
 #[cfg(test)]
@@ -584,7 +685,7 @@ mod tests {
         println!("reading the header of a small case");
         let (group, file) = read_case("header.lib");
         let header = read_header(&group, &file).unwrap();
-        assert_eq!(header.library, "demo__tt");
+        assert_eq!(header.library, "nokit__tt");
         assert_eq!(header.time_scale_s(), 1e-9);
         assert_eq!(header.cap_scale_f(), 1e-12);
         assert_eq!(header.voltage_scale_v(), 1.0);
@@ -706,13 +807,14 @@ mod tests {
     fn read_cell_takes_template_index_and_checks_values() {
         println!("reading cells of the small case");
         let (group, file) = read_case("header.lib");
-        let cell = read_cell(&group, &file, "demo__inv").unwrap();
+        let cell = read_cell(&group, &file, "nokit__inv").unwrap();
         assert_eq!(cell.area, 3.75);
         assert_eq!(cell.pins[1].three_state.as_deref(), Some("EN"));
         let timing = &cell.timings[0];
         assert_eq!(timing.related_pin, "A");
         let rise = &timing.tables[0];
         assert_eq!(rise.kind, "cell_rise");
+        assert_eq!(rise.variables, DELAY_VARIABLES);
         assert_eq!(rise.index_1, vec![0.01, 0.02]);
         assert_eq!(rise.index_2, vec![0.5, 0.75]);
         assert_eq!(rise.values, vec![vec![1.0, 2.0], vec![3.0, 4.0]]);
@@ -721,18 +823,185 @@ mod tests {
         assert_eq!(fall.index_2, vec![0.001, 0.002]);
         let scalar = &timing.tables[2];
         assert_eq!((scalar.template.as_str(), scalar.values.clone()), ("scalar", vec![vec![0.25]]));
+        assert!(scalar.variables.is_empty());
+        assert!(!cell.sequential);
         assert_eq!(cell.grid("Y", "A"), Some((vec![0.01, 0.02], vec![0.5, 0.75])));
 
         for (name, line, words) in [
-            ("demo__short_values", 75, "cell_rise values do not fill a 2 by 2 table"),
-            ("demo__bad_direction", 83, "direction 'sideways' is not understood"),
-            ("demo__no_area", 86, "cell group has no area"),
-            ("demo__bad_supply", 95, "voltage_name VDDX is not in the voltage_map"),
+            ("nokit__short_values", 75, "cell_rise values do not fill a 2 by 2 table"),
+            ("nokit__bad_direction", 83, "direction 'sideways' is not understood"),
+            ("nokit__no_area", 86, "cell group has no area"),
+            ("nokit__bad_supply", 95, "voltage_name VDDX is not in the voltage_map"),
         ] {
             let err = read_cell(&group, &file, name).unwrap_err();
             println!("  {name}: {err}");
             assert!(err.message.starts_with(&format!("{file}:{line}: ")), "{err}");
             assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    fn table<'a>(cell: &'a KitCell, pin: &str, kind: &str) -> &'a KitTable {
+        cell.timings
+            .iter()
+            .filter(|timing| timing.pin == pin)
+            .flat_map(|timing| timing.tables.iter())
+            .find(|table| table.kind == kind)
+            .unwrap_or_else(|| panic!("{} has no {kind} on {pin}", cell.name))
+    }
+
+    #[test]
+    fn read_table_keeps_a_transition_first_template() {
+        println!("reading tables of a transition-first template");
+        let (group, file) = read_case("templates.lib");
+        let cell = read_cell(&group, &file, "nokit__usual").unwrap();
+        let rise = table(&cell, "Y", "cell_rise");
+        assert_eq!(rise.variables, ["input_net_transition", "total_output_net_capacitance"]);
+        assert_eq!(rise.index_1, [0.01, 0.1]);
+        assert_eq!(rise.index_2, [0.001, 0.01, 0.1]);
+        assert_eq!(rise.values, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]);
+        let transition = table(&cell, "Y", "rise_transition");
+        assert_eq!(transition.index_2, [0.002, 0.02, 0.2]);
+        assert_eq!(transition.values, [[11.0, 12.0, 13.0], [14.0, 15.0, 16.0]]);
+        assert_eq!(cell.grid("Y", "A"), Some((vec![0.01, 0.1], vec![0.001, 0.01, 0.1])));
+    }
+
+    #[test]
+    fn read_table_transposes_a_load_first_template() {
+        println!("reading tables of a load-first template");
+        let (group, file) = read_case("templates.lib");
+        let usual = read_cell(&group, &file, "nokit__usual").unwrap();
+        let swapped = read_cell(&group, &file, "nokit__swapped").unwrap();
+        for kind in ["cell_rise", "rise_transition"] {
+            let want = table(&usual, "Y", kind);
+            let got = table(&swapped, "Y", kind);
+            println!("  {kind}: {:?} by {:?}", got.index_1, got.index_2);
+            assert_eq!(got.template, "del_swapped");
+            assert_eq!(got.variables, want.variables);
+            assert_eq!(got.index_1, want.index_1);
+            assert_eq!(got.index_2, want.index_2);
+            assert_eq!(got.values, want.values);
+        }
+        assert_eq!(swapped.grid("Y", "A"), Some((vec![0.01, 0.1], vec![0.001, 0.01, 0.1])));
+    }
+
+    #[test]
+    fn read_table_keeps_constraint_variables_in_file_order() {
+        println!("reading constraint tables");
+        let (group, file) = read_case("templates.lib");
+        let cell = read_cell(&group, &file, "nokit__constraints").unwrap();
+        let [setup, pulse] = cell.timings.as_slice() else { panic!("{:?}", cell.timings) };
+
+        let rise = &setup.tables[0];
+        assert_eq!(rise.variables, ["related_pin_transition", "constrained_pin_transition"]);
+        assert_eq!((rise.index_1.as_slice(), rise.index_2.as_slice()), (&[0.01, 0.5][..], &[0.01, 0.5, 1.5][..]));
+        assert_eq!(rise.values, [[1.0, 2.0, 3.0], [4.0, 5.0, 6.0]]);
+        let fall = &setup.tables[1];
+        assert_eq!(fall.variables, ["constrained_pin_transition", "related_pin_transition"]);
+        assert_eq!((fall.index_1.as_slice(), fall.index_2.as_slice()), (&[0.01, 0.5, 1.5][..], &[0.01, 0.5][..]));
+        assert_eq!(fall.values, [[1.0, 4.0], [2.0, 5.0], [3.0, 6.0]]);
+
+        let [rise, fall] = pulse.tables.as_slice() else { panic!("{:?}", pulse.tables) };
+        assert_eq!(rise.variables, ["related_pin_transition"]);
+        assert_eq!(rise.index_1, [0.01, 0.5, 1.5]);
+        assert!(rise.index_2.is_empty());
+        assert_eq!(rise.values, [[0.1, 0.2, 0.3]]);
+        assert_eq!(fall.index_1, [0.02, 0.6, 1.6]);
+        assert_eq!(fall.values, [[0.4, 0.5, 0.6]]);
+    }
+
+    #[test]
+    fn read_table_refuses_bad_templates() {
+        println!("rejecting tables whose templates do not fit");
+        let (group, file) = read_case("templates.lib");
+        for (name, line, words) in [
+            ("nokit__other_variable", 20, "variable_1 'input_transition_time' of lu_table_template del_time"),
+            ("nokit__variable_twice", 27, "variable_2 'input_net_transition' of lu_table_template del_twice repeats"),
+            ("nokit__third_variable", 34, "variable_3 'related_out_total_output_net_capacitance' of"),
+            ("nokit__missing_template", 137, "no lu_table_template del_missing"),
+            ("nokit__one_delay_variable", 151, "cell_fall needs both input_net_transition and total_output_net_"),
+            ("nokit__constraint_on_delay", 8, "del_usual cannot index rise_constraint at line 164"),
+            ("nokit__delay_on_constraint", 48, "'related_pin_transition' of lu_table_template vio_usual cannot"),
+            ("nokit__missing_index", 188, "cell_rise with template del_no_index_2 needs 2 index lists, found 1"),
+            ("nokit__indexed_scalar", 200, "cell_rise with template scalar needs 0 index lists, found 1"),
+            ("nokit__constraint_twice", 249, "'constrained_pin_transition' of lu_table_template vio_repeated repeats"),
+            ("nokit__template_twice", 271, "lu_table_template del_again is given again (first at line 267)"),
+            ("nokit__third_index", 282, "index_3 of cell_rise is given"),
+            ("nokit__no_variables", 288, "lu_table_template group has no variable_1"),
+        ] {
+            let err = read_cell(&group, &file, name).unwrap_err();
+            println!("  {name}: {err}");
+            assert!(err.message.starts_with(&format!("{file}:{line}: ")), "{err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    #[test]
+    fn read_cell_marks_sequential_cells() {
+        println!("marking sequential cells of the small case");
+        let (group, file) = read_case("sequential.lib");
+        for (name, sequential) in [
+            ("nokit__ff", true),
+            ("nokit__latch", true),
+            ("nokit__ff_bank", true),
+            ("nokit__latch_bank", true),
+            ("nokit__statetable", true),
+            ("nokit__and", false),
+        ] {
+            let cell = read_cell(&group, &file, name).unwrap();
+            println!("  {name}: sequential {}", cell.sequential);
+            assert_eq!(cell.sequential, sequential, "{name}");
+        }
+    }
+
+    #[test]
+    fn read_cell_reads_the_bench_cells_of_both_kits() {
+        let cells = ["a21oi_4", "mux2i_1", "nand3_2", "o22ai_1", "ebufn_2", "dfrtp_1", "inv_1", "buf_1", "nand2_1"];
+        for lib in [Library::Hd, Library::Hdll] {
+            let (group, file) = kit_tt(lib);
+            for short in cells {
+                let name = lib.cell_name(short);
+                let cell = read_cell(group, file, &name).unwrap();
+                println!("  {name}: {} arcs, sequential {}", cell.timings.len(), cell.sequential);
+                assert_eq!(cell.sequential, short == "dfrtp_1", "{name}");
+                assert!(!cell.timings.is_empty(), "{name}");
+
+                // Check the axes of every table
+                for timing in &cell.timings {
+                    for table in &timing.tables {
+                        let context = format!("{name} {} to {} {}", timing.related_pin, timing.pin, table.kind);
+                        if table.template == "scalar" {
+                            assert!(table.variables.is_empty(), "{context}");
+                        } else if DELAY_KINDS.contains(&table.kind.as_str()) {
+                            assert_eq!(table.variables, DELAY_VARIABLES, "{context}");
+                        } else {
+                            assert_eq!(table.variables[0], "related_pin_transition", "{context}");
+                        }
+                    }
+                }
+
+                let outputs: Vec<&KitPin> = cell.pins.iter().filter(|pin| pin.direction == "output").collect();
+                assert_eq!(outputs.len(), 1, "{name}");
+                let three_state = outputs[0].three_state.as_deref();
+                if short == "ebufn_2" {
+                    assert_eq!(three_state, Some("(TE_B)"), "{name}");
+                } else {
+                    assert_eq!(three_state, None, "{name}");
+                }
+            }
+
+            // Check the flip-flop's constraint arcs
+            let dfrtp = read_cell(group, file, &lib.cell_name("dfrtp_1")).unwrap();
+            let setup = dfrtp
+                .timings
+                .iter()
+                .find(|timing| timing.pin == "D" && timing.timing_type.as_deref() == Some("setup_rising"))
+                .unwrap();
+            for table in &setup.tables {
+                assert_eq!(table.variables, ["related_pin_transition", "constrained_pin_transition"]);
+                assert_eq!((table.index_1.len(), table.index_2.len(), table.values.len()), (3, 3, 3));
+            }
+            let (slews, loads) = dfrtp.grid("Q", "CLK").unwrap();
+            assert_eq!((slews[0], loads[0], slews.len(), loads.len()), (0.01, 0.0005, 7, 7));
         }
     }
 }

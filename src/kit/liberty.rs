@@ -277,7 +277,7 @@ mod tests {
     use crate::kit::{Library, pdk_root};
 
     const SMALL: &str = r#"/* header */
-library ("demo") {
+library ("nokit") {
     define(def_sim_opt,library,string);
     time_unit : "1ns";
     default_wire_load_mode : top;
@@ -288,7 +288,7 @@ library ("demo") {
         index_1("1, 2");
         index_2("1, 2");
     }
-    cell ("demo__inv") {
+    cell ("nokit__inv") {
         area : 3.75 ; /* trailing */
         pin ("Y") {
             function : "!A";
@@ -311,7 +311,7 @@ library ("demo") {
         println!("parsing a small library");
         let lib = parse(SMALL, "small.lib").unwrap();
         assert_eq!(lib.kind, "library");
-        assert_eq!(lib.args, vec!["demo"]);
+        assert_eq!(lib.args, vec!["nokit"]);
         assert_eq!(lib.line, 2);
         assert_eq!(lib.simple("time_unit"), Some("1ns"));
         assert_eq!(lib.simple("default_wire_load_mode"), Some("top"));
@@ -320,7 +320,7 @@ library ("demo") {
         assert_eq!(lib.complex("define").unwrap(), ["def_sim_opt", "library", "string"]);
         assert_eq!(lib.simple_all("time_unit").collect::<Vec<_>>(), vec![("1ns", 4)]);
 
-        let cell = lib.group("cell", "demo__inv").unwrap();
+        let cell = lib.group("cell", "nokit__inv").unwrap();
         assert_eq!(cell.line, 13);
         assert_eq!(cell.simple("area"), Some("3.75"));
         let timing = cell.group("pin", "Y").unwrap().groups("timing").next().unwrap();
@@ -328,7 +328,7 @@ library ("demo") {
         let table = timing.group("cell_rise", "del_1_2_2").unwrap();
         assert_eq!(table.complex("values").unwrap(), ["1.0, 2.0", "3.0, 4.0"]);
         assert_eq!(lib.groups("lu_table_template").count(), 1);
-        assert!(lib.group("cell", "demo__buf").is_none());
+        assert!(lib.group("cell", "nokit__buf").is_none());
     }
 
     #[test]

@@ -3,6 +3,7 @@
 pub mod arcs;
 pub mod function;
 pub mod interp;
+pub mod reader;
 pub mod writer;
 
 use crate::kit::header::{Header, PgPin};

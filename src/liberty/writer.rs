@@ -1,6 +1,6 @@
 // Liberty writer
 
-use std::collections::BTreeSet;
+use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
 use super::function;
@@ -8,21 +8,21 @@ use super::{Cell, LibraryOut, Pin, Table, TimingArc};
 use crate::kit::header::Header;
 use crate::{Error, Result};
 
-/// Renders a library as Liberty text. Cells are written in name order, and pins, pg_pins and
-/// timing groups in the order given.
+/// Renders a library as Liberty text. Cells and templates are written in name order, and pins,
+/// pg_pins and timing groups in the order given.
 pub fn write(lib: &LibraryOut) -> Result<String> {
     check_library(lib)?;
 
     let mut cells: Vec<&Cell> = lib.cells.iter().collect();
     cells.sort_by(|a, b| a.name.cmp(&b.name));
-    let templates = Templates::collect(&cells);
+    let templates = collect_templates(&cells)?;
 
     let mut out = String::new();
     writeln!(out, "/* {} */", lib.comment).unwrap();
     writeln!(out, "library ({}) {{", quote(&lib.name)?).unwrap();
     write_header(&mut out, &lib.header)?;
 
-    for (name, grid) in templates.names.iter().zip(&templates.grids) {
+    for (name, grid) in &templates {
         writeln!(out, "    lu_table_template ({}) {{", quote(name)?).unwrap();
         writeln!(out, "        variable_1 : \"input_net_transition\";").unwrap();
         writeln!(
@@ -36,7 +36,7 @@ pub fn write(lib: &LibraryOut) -> Result<String> {
     }
 
     for cell in cells {
-        write_cell(&mut out, cell, &templates)?;
+        write_cell(&mut out, cell)?;
     }
     writeln!(out, "}}").unwrap();
     Ok(out)
@@ -82,52 +82,61 @@ fn quote(text: &str) -> Result<String> {
     Ok(format!("\"{text}\""))
 }
 
-// Grid of one table as written, keyed by its printed indices
+// Grid of one table as written, as its printed index_1 and index_2
 type Grid = (String, String);
 
-struct Templates {
-    grids: Vec<Grid>,
-    names: Vec<String>,
-}
-
-impl Templates {
-    fn collect(cells: &[&Cell]) -> Templates {
-        let mut templates = Templates {
-            grids: Vec::new(),
-            names: Vec::new(),
-        };
-        for cell in cells {
-            for pin in &cell.pins {
-                for arc in &pin.timings {
-                    for table in arc_tables(arc) {
-                        // Tables were checked before, so the indices print
-                        let grid = grid_of(table).expect("checked table");
-                        if !templates.grids.contains(&grid) {
-                            let name = format!(
-                                "pinor_del_{}x{}_{}",
-                                table.index_1.len(),
-                                table.index_2.len(),
-                                templates.grids.len()
-                            );
-                            templates.grids.push(grid);
-                            templates.names.push(name);
-                        }
-                    }
+fn collect_templates(cells: &[&Cell]) -> Result<BTreeMap<String, Grid>> {
+    let mut templates = BTreeMap::new();
+    for cell in cells {
+        for pin in &cell.pins {
+            for arc in &pin.timings {
+                for table in arc_tables(arc) {
+                    let grid = grid_of(table)?;
+                    let name = grid_name(table, &grid);
+                    add_template(&mut templates, name, grid)
+                        .map_err(|err| Error::new(format!("cell {}: {}", cell.name, err.message)))?;
                 }
             }
         }
-        templates
     }
+    Ok(templates)
+}
 
-    fn name_of(&self, table: &Table) -> Result<&str> {
-        let grid = grid_of(table)?;
-        let at = self
-            .grids
-            .iter()
-            .position(|g| *g == grid)
-            .expect("template for every table");
-        Ok(&self.names[at])
+/// Fails when the name already stands for another grid, because two tables with different
+/// indices must never share a template.
+fn add_template(templates: &mut BTreeMap<String, Grid>, name: String, grid: Grid) -> Result<()> {
+    match templates.get(&name) {
+        Some(known) if *known != grid => Err(Error::new(format!(
+            "lu_table_template {name} would stand for two grids, (\"{}\"; \"{}\") and (\"{}\"; \"{}\")",
+            known.0, known.1, grid.0, grid.1
+        ))),
+        Some(_) => Ok(()),
+        None => {
+            templates.insert(name, grid);
+            Ok(())
+        }
     }
+}
+
+/// Names the template of a table from its size and a hash of its printed indices, so the name
+/// does not depend on the other tables of the library.
+pub(super) fn template_name(table: &Table) -> Result<String> {
+    Ok(grid_name(table, &grid_of(table)?))
+}
+
+fn grid_name(table: &Table, grid: &Grid) -> String {
+    let hash = fnv1a(&[grid.0.as_bytes(), b";", grid.1.as_bytes()]);
+    format!("pinor_del_{}x{}_{hash:08x}", table.index_1.len(), table.index_2.len())
+}
+
+// 32-bit FNV-1a, written out so names stay the same across Rust releases
+fn fnv1a(parts: &[&[u8]]) -> u32 {
+    let mut hash: u32 = 0x811c_9dc5;
+    for byte in parts.iter().flat_map(|part| part.iter()) {
+        hash ^= u32::from(*byte);
+        hash = hash.wrapping_mul(0x0100_0193);
+    }
+    hash
 }
 
 fn grid_of(table: &Table) -> Result<Grid> {
@@ -168,7 +177,7 @@ fn check_library(lib: &LibraryOut) -> Result<()> {
     Ok(())
 }
 
-fn check_cell(cell: &Cell) -> Result<()> {
+pub(super) fn check_cell(cell: &Cell) -> Result<()> {
     quote(&cell.name)?;
     if !cell.area.is_finite() || cell.area < 0.0 {
         return Err(Error::new(format!(
@@ -396,7 +405,7 @@ fn write_header(out: &mut String, header: &Header) -> Result<()> {
     Ok(())
 }
 
-fn write_cell(out: &mut String, cell: &Cell, templates: &Templates) -> Result<()> {
+fn write_cell(out: &mut String, cell: &Cell) -> Result<()> {
     writeln!(out, "    cell ({}) {{", quote(&cell.name)?).unwrap();
     writeln!(out, "        area : {};", number(cell.area)?).unwrap();
 
@@ -469,7 +478,7 @@ fn write_cell(out: &mut String, cell: &Cell, templates: &Templates) -> Result<()
         }
 
         for arc in &pin.timings {
-            write_timing(out, arc, templates)?;
+            write_timing(out, arc)?;
         }
         writeln!(out, "        }}").unwrap();
     }
@@ -478,7 +487,7 @@ fn write_cell(out: &mut String, cell: &Cell, templates: &Templates) -> Result<()
     Ok(())
 }
 
-fn write_timing(out: &mut String, arc: &TimingArc, templates: &Templates) -> Result<()> {
+fn write_timing(out: &mut String, arc: &TimingArc) -> Result<()> {
     writeln!(out, "            timing () {{").unwrap();
     writeln!(
         out,
@@ -515,7 +524,7 @@ fn write_timing(out: &mut String, arc: &TimingArc, templates: &Templates) -> Res
         writeln!(
             out,
             "                {name} ({}) {{",
-            quote(templates.name_of(table)?)?
+            quote(&template_name(table)?)?
         )
         .unwrap();
         writeln!(
@@ -550,7 +559,7 @@ fn write_timing(out: &mut String, arc: &TimingArc, templates: &Templates) -> Res
 }
 
 #[cfg(test)]
-mod tests {
+pub(super) mod tests {
     use std::path::{Path, PathBuf};
     use std::process::Command;
 
@@ -560,7 +569,7 @@ mod tests {
     use crate::kit::{Corner, Library};
     use crate::liberty::Sense;
 
-    fn header() -> Header {
+    pub(crate) fn header() -> Header {
         Header {
             library: "sky130_fd_sc_hd__tt_025C_1v80".to_string(),
             delay_model: "table_lookup".to_string(),
@@ -599,7 +608,7 @@ mod tests {
         }
     }
 
-    fn pg_pin(name: &str, pg_type: &str, bias: Option<&str>, connection: Option<&str>) -> PgPin {
+    pub(crate) fn pg_pin(name: &str, pg_type: &str, bias: Option<&str>, connection: Option<&str>) -> PgPin {
         PgPin {
             name: name.to_string(),
             pg_type: pg_type.to_string(),
@@ -641,7 +650,7 @@ mod tests {
         }
     }
 
-    fn input(name: &str, rise: f64, fall: f64) -> Pin {
+    pub(crate) fn input(name: &str, rise: f64, fall: f64) -> Pin {
         Pin {
             name: name.to_string(),
             direction: "input".to_string(),
@@ -694,7 +703,7 @@ mod tests {
         }
     }
 
-    fn scratch(test: &str) -> PathBuf {
+    pub(crate) fn scratch(test: &str) -> PathBuf {
         let folder =
             std::env::temp_dir().join(format!("pinor-liberty-{}-{test}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
@@ -717,7 +726,7 @@ mod tests {
             .collect()
     }
 
-    fn run(program: &str, args: &[&str], env: &[(&str, &Path)]) -> String {
+    pub(crate) fn run(program: &str, args: &[&str], env: &[(&str, &Path)]) -> String {
         let mut command = Command::new(program);
         command.args(args);
         for (name, value) in env {
@@ -786,10 +795,10 @@ mod tests {
         );
         assert_eq!(library.complex_all("voltage_map").count(), 4);
 
-        // One template for the one grid
+        // One template for the one grid, named by FNV-1a of "0.01, 0.1, 1.5;0.0005, 0.0006"
         let templates: Vec<&Group> = library.groups("lu_table_template").collect();
         assert_eq!(templates.len(), 1);
-        assert_eq!(templates[0].args, ["pinor_del_3x2_0"]);
+        assert_eq!(templates[0].args, ["pinor_del_3x2_00d8ee73"]);
         assert_eq!(floats(templates[0], "index_1"), [0.01, 0.1, 1.5]);
         assert_eq!(floats(templates[0], "index_2"), [0.0005, 0.0006]);
 
@@ -838,7 +847,7 @@ mod tests {
             ];
             for (name, table) in names.iter().zip(arc_tables(arc)) {
                 let read = group.groups(name).next().unwrap();
-                assert_eq!(read.args, ["pinor_del_3x2_0"]);
+                assert_eq!(read.args, ["pinor_del_3x2_00d8ee73"]);
                 assert_eq!(floats(read, "index_1"), table.index_1);
                 assert_eq!(floats(read, "index_2"), table.index_2);
                 let values = floats(read, "values");
@@ -868,9 +877,95 @@ mod tests {
 
         let first_cell = forward.find("cell (\"pinor_sample_a_first\")").unwrap();
         assert!(first_cell < forward.find("cell (\"pinor_sample_nand2\")").unwrap());
-        assert!(forward.contains("lu_table_template (\"pinor_del_3x2_0\")"));
-        assert!(forward.contains("lu_table_template (\"pinor_del_3x2_1\")"));
-        assert!(!forward.contains("pinor_del_3x2_2"));
+
+        // Two templates in name order, although the grid of the first cell sorts last
+        let first = forward.find("lu_table_template (\"pinor_del_3x2_00d8ee73\")").unwrap();
+        let second = forward.find("lu_table_template (\"pinor_del_3x2_ffd8ece0\")").unwrap();
+        assert!(first < second);
+        assert_eq!(forward.matches("lu_table_template (").count(), 2);
+    }
+
+    fn table_name(index_1: &[f64], index_2: &[f64]) -> String {
+        let values = vec![vec![0.0; index_2.len()]; index_1.len()];
+        template_name(&Table { index_1: index_1.to_vec(), index_2: index_2.to_vec(), values }).unwrap()
+    }
+
+    fn template_names(text: &str) -> Vec<String> {
+        let library = liberty::parse(text, "names.lib").unwrap();
+        library.groups("lu_table_template").map(|group| group.args[0].clone()).collect()
+    }
+
+    #[test]
+    fn template_name_ignores_other_cells() {
+        println!("naming a grid with and without other cells in the library");
+        let alone = write(&sample()).unwrap();
+
+        // Add cells whose grids sort before and after the sample's own
+        let mut library = sample();
+        for (name, loads) in [("pinor_sample_a_first", [0.0004, 0.0006]), ("pinor_sample_z_last", [0.0005, 0.0009])] {
+            let mut other = library.cells[0].clone();
+            other.name = name.to_string();
+            for arc in &mut other.pins[2].timings {
+                arc.cell_fall.index_2 = loads.to_vec();
+                arc.fall_transition.index_2 = loads.to_vec();
+            }
+            library.cells.push(other);
+        }
+        let together = write(&library).unwrap();
+
+        let own = table_name(&[0.01, 0.1, 1.5], &[0.0005, 0.0006]);
+        println!("  grid alone: {:?}", template_names(&alone));
+        println!("  with others: {:?}", template_names(&together));
+        assert_eq!(template_names(&alone), std::slice::from_ref(&own));
+        assert_eq!(template_names(&together).len(), 3);
+        assert!(template_names(&together).contains(&own));
+        let cell = together.find("cell (\"pinor_sample_nand2\")").unwrap();
+        let end = together[cell..].find("cell (\"pinor_sample_z_last\")").unwrap() + cell;
+        assert_eq!(together[cell..end].matches(&format!("(\"{own}\")")).count(), 12);
+        assert_eq!(together[cell..end].matches("pinor_del_").count(), 12);
+    }
+
+    #[test]
+    fn grids_of_one_size_get_different_names() {
+        println!("naming grids of the same size");
+        let names = [
+            table_name(&[0.01, 0.1, 1.5], &[0.0005, 0.0006]),
+            table_name(&[0.01, 0.1, 1.5], &[0.0005, 0.0007]),
+            table_name(&[0.01, 0.2, 1.5], &[0.0005, 0.0006]),
+            table_name(&[0.01, 0.1, 1.5], &[0.0005, 0.00051]),
+        ];
+        println!("  {names:?}");
+        for (at, name) in names.iter().enumerate() {
+            assert!(name.starts_with("pinor_del_3x2_") && name.len() == "pinor_del_3x2_".len() + 8, "{name}");
+            assert!(!names[at + 1..].contains(name), "{name} is given to two grids");
+        }
+        assert_eq!(names[0], "pinor_del_3x2_00d8ee73");
+
+        // Published FNV-1a vectors
+        assert_eq!(fnv1a(&[b""]), 0x811c_9dc5);
+        assert_eq!(fnv1a(&[b"a"]), 0xe40c_292c);
+        assert_eq!(fnv1a(&[b"foo", b"bar"]), 0xbf9c_f968);
+        assert_eq!(table_name(&[0.5], &[0.001, 0.002]), table_name(&[0.5], &[0.001, 0.002]));
+    }
+
+    #[test]
+    fn template_name_collision_fails() {
+        println!("forcing two grids onto one template name");
+        let mut templates = BTreeMap::new();
+        let grid = ("0.01, 0.1".to_string(), "0.0005, 0.0006".to_string());
+        let other = ("0.01, 0.1".to_string(), "0.0005, 0.0007".to_string());
+        add_template(&mut templates, "pinor_del_2x2_forced".to_string(), grid.clone()).unwrap();
+        add_template(&mut templates, "pinor_del_2x2_forced".to_string(), grid.clone()).unwrap();
+        let err = add_template(&mut templates, "pinor_del_2x2_forced".to_string(), other.clone()).unwrap_err();
+        println!("  {err}");
+        assert!(err.message.contains("would stand for two grids"), "{err}");
+        assert_eq!(templates.len(), 1);
+        assert_eq!(templates["pinor_del_2x2_forced"], grid);
+
+        // The other order fails the same way
+        let mut templates = BTreeMap::new();
+        add_template(&mut templates, "pinor_del_2x2_forced".to_string(), other).unwrap();
+        assert!(add_template(&mut templates, "pinor_del_2x2_forced".to_string(), grid).is_err());
     }
 
     fn with_library(change: impl Fn(&mut LibraryOut)) -> Result<String> {

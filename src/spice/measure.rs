@@ -61,6 +61,66 @@ pub fn parse(stdout: &str) -> Result<Vec<EchoLine>> {
     Ok(lines)
 }
 
+/// What one deck's log holds: the echo lines of every point, and the ngspice errors printed inside
+/// each point's measurements.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Scan {
+    pub lines: Vec<EchoLine>,
+    pub failed: BTreeMap<usize, Vec<String>>,
+}
+
+impl Scan {
+    pub fn line(&self, point: usize) -> Option<&EchoLine> {
+        self.lines.iter().find(|line| line.point == point)
+    }
+}
+
+fn marker_point(raw: &str, marker: &str) -> Result<Option<usize>> {
+    let Some(rest) = raw.trim().strip_prefix(marker) else { return Ok(None) };
+    rest.trim()
+        .strip_prefix("point=")
+        .and_then(|number| number.parse::<usize>().ok())
+        .map(Some)
+        .ok_or_else(|| Error::new(format!("garbled marker line: {raw}")))
+}
+
+/// Read a deck's log, in which ngspice wrote its output and its errors in order. Each edge of a
+/// point opens with `pinor-begin`, and `pinor-measure` opens its measurements, which end at the
+/// point's next echo line. An error inside a point's measurements marks that point only; any other
+/// error fails the whole deck, because ngspice exits 0 after a failed `alterparam` or `alter` and
+/// then measures the previous circuit.
+pub fn scan(log: &str, deck: &str) -> Result<Scan> {
+    let mut current: Option<(usize, bool)> = None;
+    let mut failed: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+    let mut echoed = String::new();
+    for (number, raw) in log.lines().enumerate() {
+        let text = raw.trim();
+        if let Some(point) = marker_point(text, "pinor-begin ")? {
+            current = Some((point, false));
+        } else if let Some(point) = marker_point(text, "pinor-measure ")? {
+            match current {
+                Some((open, _)) if open == point => current = Some((point, true)),
+                _ => return Err(Error::new(format!("{deck}: line {}: measurements of point {point} outside its point", number + 1))),
+            }
+        } else if text.starts_with("pinor ") {
+            echoed.push_str(text);
+            echoed.push('\n');
+            if let Some((open, true)) = current {
+                let line = parse(text)?;
+                if line.first().is_some_and(|line| line.point == open) {
+                    current = Some((open, false));
+                }
+            }
+        } else if text.to_ascii_lowercase().starts_with("error") {
+            match current {
+                Some((point, true)) => failed.entry(point).or_default().push(text.to_string()),
+                _ => return Err(Error::new(format!("{deck}: line {}: {text}", number + 1))),
+            }
+        }
+    }
+    Ok(Scan { lines: parse(&echoed)?, failed })
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -97,5 +157,51 @@ mod tests {
         let lines = parse("pinor point=0 d_first=nan s_first=abc").unwrap();
         assert_eq!(lines[0].get("d_first"), None);
         assert_eq!(lines[0].get("s_first"), None);
+    }
+
+    const POINT: &str = "pinor-begin point=0\nReset re-loads circuit\npinor point=0 load_first=1E-12\n\
+                         pinor-measure point=0\npinor point=0 d_first=1.5E-11 end_first=1.8\n";
+
+    #[test]
+    fn scan_reads_points_between_markers() {
+        let read = scan(POINT, "deck").unwrap();
+        assert_eq!(read.line(0).unwrap().get("load_first"), Some(1e-12));
+        assert_eq!(read.line(0).unwrap().get("d_first"), Some(1.5e-11));
+        assert!(read.failed.is_empty());
+    }
+
+    #[test]
+    fn error_outside_measurements_fails_the_deck() {
+        // ngspice goes on after a failed alterparam, so its error beside valid values must fail
+        let log = POINT.replace("Reset re-loads", "Error: parameter 'lod' not found,\nReset re-loads");
+        let err = scan(&log, "nand3_2_r0").unwrap_err();
+        assert!(err.message.contains("nand3_2_r0: line 2: Error: parameter 'lod' not found"), "{err}");
+
+        let after = format!("{POINT}Error: no such vector x\n");
+        assert!(scan(&after, "deck").unwrap_err().message.contains("line 6"));
+        assert!(scan("Error: incomplete or empty netlist\n", "deck").is_err());
+    }
+
+    #[test]
+    fn error_inside_measurements_marks_its_point_only() {
+        let log = format!(
+            "{POINT}pinor-begin point=1\npinor-measure point=1\nError: measure  d_first  trig(TARG) : out of interval\n\
+             Error: &d_first: no such variable.\npinor point=1 d_first= end_first=0.9\n"
+        );
+        let read = scan(&log, "deck").unwrap();
+        assert_eq!(read.failed.keys().copied().collect::<Vec<_>>(), vec![1]);
+        assert_eq!(read.failed[&1].len(), 2);
+        assert_eq!(read.line(1).unwrap().get("d_first"), None);
+
+        // the window closes at the point's echo line
+        let late = format!("{log}Error: after the echo\n");
+        assert!(scan(&late, "deck").is_err());
+    }
+
+    #[test]
+    fn garbled_or_misplaced_markers_fail() {
+        assert!(scan("pinor-begin point=x\n", "deck").is_err());
+        assert!(scan("pinor-measure point=0\n", "deck").is_err());
+        assert!(scan("pinor-begin point=0\npinor-measure point=1\n", "deck").is_err());
     }
 }

@@ -11,7 +11,7 @@ use crate::{Error, Result};
 pub const CRASH_RETRIES: usize = 1;
 
 pub struct DeckRun {
-    pub stdout: String,
+    pub log: String,
     pub peak_kb: u64,
     pub seconds: f64,
 }
@@ -70,10 +70,21 @@ impl Runner {
         }
     }
 
+    /// ngspice writes its output and its errors to one log with `-o`, in the order it printed
+    /// them, which two pipes would not keep.
     fn run_once(&self, folder: &Path, name: &str) -> Result<DeckRun> {
+        let log_path = folder.join(format!("{name}.log"));
+        let time_path = folder.join(format!("{name}.time"));
+        for stale in [&log_path, &time_path] {
+            if stale.exists() {
+                std::fs::remove_file(stale)?;
+            }
+        }
+
         let started = Instant::now();
         let output = Command::new("time")
-            .args(["-f", "pinor-peak-kb %M", &self.program, "-b", &format!("{name}.sp")])
+            .args(["-f", "pinor-peak-kb %M", "-o", &format!("{name}.time")])
+            .args([self.program.as_str(), "-b", "-o", &format!("{name}.log"), &format!("{name}.sp")])
             .current_dir(folder)
             .env("OMP_NUM_THREADS", "1")
             .envs(self.environment.iter().map(|(key, value)| (key.as_str(), value.as_str())))
@@ -82,19 +93,20 @@ impl Runner {
             .map_err(|err| Error::new(format!("cannot start '{}' under 'time': {err}", self.program)))?;
         let seconds = started.elapsed().as_secs_f64();
 
-        let stdout = String::from_utf8_lossy(&output.stdout).into_owned();
-        let stderr = String::from_utf8_lossy(&output.stderr).into_owned();
-        std::fs::write(folder.join(format!("{name}.log")), format!("{stdout}\n{stderr}"))?;
-
         if !output.status.success() {
+            let stderr = String::from_utf8_lossy(&output.stderr);
             let tail: Vec<&str> = stderr.lines().rev().take(3).collect();
             return Err(Error::new(format!("ngspice exited with {} ({})", output.status, tail.join(" | "))));
         }
-        let peak_kb = stderr
+        let log = std::fs::read_to_string(&log_path)
+            .map_err(|err| Error::new(format!("ngspice left no log {}: {err}", log_path.display())))?;
+        let timing = std::fs::read_to_string(&time_path)
+            .map_err(|err| Error::new(format!("'time' left no report {}: {err}", time_path.display())))?;
+        let peak_kb = timing
             .lines()
             .find_map(|line| line.strip_prefix("pinor-peak-kb "))
             .and_then(|value| value.trim().parse().ok())
             .ok_or_else(|| Error::new("no peak memory line from 'time'".to_string()))?;
-        Ok(DeckRun { stdout, peak_kb, seconds })
+        Ok(DeckRun { log, peak_kb, seconds })
     }
 }

@@ -1,9 +1,6 @@
-# Run of the twin-netlist fault: hdll a21oi_4 alone, whose fall delays moved most (median
-# -10.8 % on A1) when the hd netlist stood in for the hdll one against the baseline run.
+# Run of the twin-netlist fault: the one table that signoff's arcs check catches when the hd
+# netlist stands in for the hdll one (hdll a21oi_4, A1 to Y).
 name = "twin_netlist"
-libraries = ["hdll"]
-corners = ["tt"]
-cells = ["a21oi_4"]
 netlist = "plain"
 models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
@@ -11,3 +8,9 @@ models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 step_ps = 1.0
 maxstep_ps = 1.0
 reltol = 1e-4
+
+[[cell]]
+library = "hdll"
+corner = "tt"
+name = "a21oi_4"
+arcs = ["A1->Y"]

@@ -1,4 +1,4 @@
-library ("demo__tt") {
+library ("nokit__tt") {
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";
@@ -34,7 +34,7 @@ library ("demo__tt") {
         index_1("0.1, 0.2");
         index_2("0.001, 0.002");
     }
-    cell ("demo__inv") {
+    cell ("nokit__inv") {
         area : 3.75;
         pg_pin ("VPWR") {
             pg_type : "primary_power";
@@ -65,7 +65,7 @@ library ("demo__tt") {
             }
         }
     }
-    cell ("demo__short_values") {
+    cell ("nokit__short_values") {
         area : 1.0;
         pin ("Y") {
             direction : "output";
@@ -77,18 +77,18 @@ library ("demo__tt") {
             }
         }
     }
-    cell ("demo__bad_direction") {
+    cell ("nokit__bad_direction") {
         area : 1.0;
         pin ("Y") {
             direction : "sideways";
         }
     }
-    cell ("demo__no_area") {
+    cell ("nokit__no_area") {
         pin ("Y") {
             direction : "output";
         }
     }
-    cell ("demo__bad_supply") {
+    cell ("nokit__bad_supply") {
         area : 1.0;
         pg_pin ("VDDX") {
             pg_type : "primary_power";

@@ -1,4 +1,4 @@
-library ("demo__tt") {
+library ("nokit__tt") {
     technology("cmos");
     delay_model : "table_lookup";
     time_unit : "1ns";

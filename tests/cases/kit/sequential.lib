@@ -1,0 +1,56 @@
+library ("nokit__tt") {
+    delay_model : "table_lookup";
+    time_unit : "1ns";
+    capacitive_load_unit(1.0000000000, "pf");
+    voltage_map("VPWR", 1.8);
+    voltage_map("VGND", 0.0);
+    cell ("nokit__ff") {
+        area : 1.0;
+        ff ("IQ", "IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+    }
+    cell ("nokit__latch") {
+        area : 1.0;
+        latch ("IQ", "IQ_N") {
+            enable : "GATE";
+            data_in : "D";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+    }
+    cell ("nokit__ff_bank") {
+        area : 1.0;
+        ff_bank ("IQ", "IQ_N", 2) {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+    }
+    cell ("nokit__latch_bank") {
+        area : 1.0;
+        latch_bank ("IQ", "IQ_N", 2) {
+            enable : "GATE";
+            data_in : "D";
+        }
+    }
+    cell ("nokit__statetable") {
+        area : 1.0;
+        statetable ("D CLK", "IQ") {
+            table : "H R : - : H, L R : - : L";
+        }
+    }
+    cell ("nokit__and") {
+        area : 1.0;
+        pin ("Y") {
+            direction : "output";
+            function : "A&B";
+        }
+    }
+}
