@@ -1,12 +1,17 @@
 #!/usr/bin/env python3
-"""Tests of the sign-off figures summary: errors with and without `when`, the worst pick in both orders, garbled reports."""
+# Sign-off figures report tests
 import json
 import os
+import shutil
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import signoff_figures  # noqa: E402
+
+folder = tempfile.mkdtemp(prefix="test_signoff_figures.")
+passed = 0
+failures = 0
 
 
 def report(items):
@@ -15,28 +20,51 @@ def report(items):
 
 
 def write(data):
-    handle = tempfile.NamedTemporaryFile("w", suffix=".json", delete=False)
-    json.dump(data, handle)
+    handle = tempfile.NamedTemporaryFile("w", suffix=".json", dir=folder, delete=False)
+    if isinstance(data, str):
+        handle.write(data)
+    else:
+        json.dump(data, handle)
     handle.close()
     return handle.name
 
 
-small = {"name": "small", "table_ps": 10.0, "ngspice_ps": [11.0, 11.0]}   # 1 ps of a 2 ps bound
-large = {"name": "large", "table_ps": 100.0, "ngspice_ps": [104.0, 90.0]}  # 4 ps of 5 % of 104 ps
-failures = 0
-passed = 0
-for order in ([small, large], [large, small]):
-    worst = signoff_figures.summary(write(report(order)))[2]
-    if worst[3] == "large" and abs(worst[0] - 4.0 / 5.2) < 1e-9:
+def check(what, ok, detail):
+    global passed, failures
+    if ok:
         passed += 1
-        print(f"ok   worst pick, order {[item['name'] for item in order]}: {worst[3]}")
+        print(f"ok   {what}: {detail}")
     else:
         failures += 1
-        print(f"FAIL worst pick wrong for order {[item['name'] for item in order]}: {worst}")
+        print(f"FAIL {what}: {detail}")
 
-# An arc without `when` is judged against its slowest state (the largest value), one with `when` as signoff does
+
+def refused(what, call, errors):
+    try:
+        call()
+    except errors as error:
+        check(what, True, f"refused ({error!r})")
+    else:
+        check(what, False, "accepted")
+
+
+def worst_of(items):
+    return signoff_figures.summary(write(report(items))).worst
+
+
 plain = "sky130_fd_sc_hd__a21oi_4/tt/delay/B1-Y/rise"
 stated = "sky130_fd_sc_hd__a21oi_4/tt/delay/B1-Y@!A1&!A2/rise"
+
+# Pick the worst in both orders
+# The small item has 1 ps of a 2 ps floor and the large one 4 ps of 5 % of 104 ps.
+small = {"name": "small", "table_ps": 10.0, "ngspice_ps": [11.0, 11.0]}
+large = {"name": "large", "table_ps": 100.0, "ngspice_ps": [104.0, 90.0]}
+for order in ([small, large], [large, small]):
+    worst = worst_of(order)
+    check(f"worst pick, order {[item['name'] for item in order]}",
+          worst.name == "large" and abs(worst.ratio - 4.0 / 5.2) < 1e-9, f"{worst}")
+
+# Judge single items with and without `when`
 for what, item, error, reference in (
         ("95 ps against [90, 104] without when", {"name": plain, "table_ps": 95.0, "ngspice_ps": [90.0, 104.0]}, 9.0, 104.0),
         ("95 ps against [104, 90] without when", {"name": plain, "table_ps": 95.0, "ngspice_ps": [104.0, 90.0]}, 9.0, 104.0),
@@ -47,42 +75,43 @@ for what, item, error, reference in (
         ("96.35 ps against [62.47, 96.33] without when (hd a21oi_4 B1 rise)",
          {"name": plain, "table_ps": 96.35, "ngspice_ps": [62.47, 96.33]}, 0.02, 96.33)):
     found = signoff_figures.judged(item)
-    if abs(found[0] - error) < 1e-9 and found[1] == reference:
-        passed += 1
-        print(f"ok   {what}: error {found[0]:.4g} ps against {found[1]:g} ps")
-    else:
-        failures += 1
-        print(f"FAIL {what}: got error {found[0]} ps against {found[1]} ps, expected {error} against {reference}")
+    check(what, abs(found[0] - error) < 1e-9 and found[1] == reference,
+          f"error {found[0]:.4g} ps against {found[1]:g} ps, expected {error:g} against {reference:g}")
 
-# The worst pick in both orders where the rule matters: by the nearest value the with-when item would be worst
-# (5 of 4.5 ps against 7 of 5 ps), by the slowest state the item without when is (9 of 5.2 ps)
+# Pick the worst with and without `when` in both orders
+# Against the nearest value the item with `when` would be worst (5 of 4.5 ps against 7 of 5 ps), but
+# against its slowest state the item without `when` is (9 of 5.2 ps).
 slowest = {"name": plain, "table_ps": 95.0, "ngspice_ps": [90.0, 104.0]}
 bounded = {"name": stated, "table_ps": 107.0, "ngspice_ps": [100.0, 100.0]}
 for order in ([slowest, bounded], [bounded, slowest]):
-    worst = signoff_figures.summary(write(report(order)))[2]
-    if worst[3] == plain and abs(worst[0] - 9.0 / 5.2) < 1e-9 and abs(worst[2] - 9.0) < 1e-9:
-        passed += 1
-        print(f"ok   worst pick with and without when, order {[item['name'].split('/')[3] for item in order]}: {worst[3]}")
-    else:
-        failures += 1
-        print(f"FAIL worst pick with and without when, order {[item['name'].split('/')[3] for item in order]}: {worst}")
+    worst = worst_of(order)
+    check(f"worst pick with and without when, order {[item['name'].split('/')[3] for item in order]}",
+          worst.name == plain and abs(worst.ratio - 9.0 / 5.2) < 1e-9 and abs(worst.error - 9.0) < 1e-9, f"{worst}")
 
+# Pick the worst on each side of the 40 ps crossover of the bound
+# At 39 ps the 2 ps floor holds, at 41 ps the 5 % share (2.05 ps), so 2 ps of error is 1.0 and 0.976.
+below = {"name": "below", "table_ps": 41.0, "ngspice_ps": [39.0, 39.0]}
+above = {"name": "above", "table_ps": 43.0, "ngspice_ps": [41.0, 41.0]}
+for order in ([below, above], [above, below]):
+    worst = worst_of(order)
+    check(f"worst pick across the bound's crossover, order {[item['name'] for item in order]}",
+          worst.name == "below" and abs(worst.ratio - 1.0) < 1e-9, f"{worst}")
+
+# Refuse garbled and missing reports
 for garbled in ({"name": "t"}, report([]) | {"checks": {}}):
-    try:
-        signoff_figures.summary(write(garbled))
-        failures += 1
-        print(f"FAIL garbled report was accepted: {garbled}")
-    except (KeyError, TypeError):
-        passed += 1
-        print(f"ok   garbled report refused: {sorted(garbled)}")
+    refused(f"garbled report {sorted(garbled)}", lambda: signoff_figures.summary(write(garbled)), (KeyError, TypeError))
+refused("an arcs item without ngspice values",
+        lambda: signoff_figures.summary(write(report([{"name": plain, "table_ps": 95.0, "ngspice_ps": []}]))), ValueError)
+refused("a report without arcs items", lambda: signoff_figures.main([write(report([]))]), SystemExit)
+refused("a report without a kit median figure",
+        lambda: signoff_figures.main([write(report([{"name": "c/tt/delay/A-Y/rise", "table_ps": 10.0, "ngspice_ps": [11.0, 11.0]}]) | {"figures": {}})]),
+        SystemExit)
+refused("an arcs item with an ngspice value of zero",
+        lambda: signoff_figures.main([write(report([{"name": "c/tt/delay/A-Y/rise", "table_ps": 1.0, "ngspice_ps": [0.0, 0.0]}]))]),
+        SystemExit)
+refused("a missing report", lambda: signoff_figures.main([os.path.join(folder, "no-such-report.json")]), SystemExit)
+refused("a report that is not JSON", lambda: signoff_figures.main([write("{\"name\": ")]), SystemExit)
 
-try:
-    signoff_figures.main([write(report([]))])
-    failures += 1
-    print("FAIL a report without arcs items was accepted")
-except SystemExit:
-    passed += 1
-    print("ok   a report without arcs items refused")
-
+shutil.rmtree(folder)
 print(f"signoff_figures: {passed} passed, {failures} failed")
 sys.exit(1 if failures else 0)

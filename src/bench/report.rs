@@ -13,7 +13,8 @@ fn unseen_text(row: &TableRow) -> (String, String, String) {
     }
 }
 
-/// The commit of the working tree, and whether it holds uncommitted changes.
+/// The commit of the working tree, and whether what a run is built from (sources, decks and run
+/// files) holds uncommitted changes.
 pub fn code_version(root: &Path) -> String {
     let git = |args: &[&str]| {
         Command::new("git")
@@ -24,9 +25,9 @@ pub fn code_version(root: &Path) -> String {
             .filter(|output| output.status.success())
             .map(|output| String::from_utf8_lossy(&output.stdout).trim().to_string())
     };
-    match (git(&["rev-parse", "--short=12", "HEAD"]), git(&["status", "--porcelain", "--untracked-files=no"])) {
+    match (git(&["rev-parse", "--short=12", "HEAD"]), git(&["status", "--porcelain", "--", "src", "decks", "runs", "Cargo.toml", "Cargo.lock"])) {
         (Some(commit), Some(changes)) if changes.is_empty() => format!("commit {commit}"),
-        (Some(commit), Some(_)) => format!("commit {commit} with uncommitted changes"),
+        (Some(commit), Some(_)) => format!("commit {commit} with uncommitted changes to its sources"),
         _ => "a tree outside git".to_string(),
     }
 }

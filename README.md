@@ -13,11 +13,16 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, then the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/` |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, and the same cells cut out of the committed libraries into `build/lib/committed/` |
 
-`.ci/run` calls `make test`, then runs `signoff run` on both configurations and prints the pending list.
-After a `signoff run` of both configurations, `make signoff-report` writes their figures (verdict,
-kit median error, worst arcs error) to `reports/signoff.md`.
+`.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
+`scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
+configurations, `make signoff-report` writes their figures (verdict, kit median error, worst arcs error) to
+`reports/signoff.md`.
+
+A change that moves any written figure of a sample cell by more than 1 % or 0.5 ps fails signoff's
+`[[rebuilt]]` check in CI until the committed libraries are written again. To refresh them, run `make lib`
+and commit `lib/` with `reports/baseline.md`, whose first lines name the run and the commit that wrote them.
 
 ## Sign-off
 
@@ -26,12 +31,15 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 
 | configuration | judges |
 |---|---|
-| `signoff/hd.toml` | `lib/hd/tt.lib` against fresh ngspice runs and the kit's tables; `[[rebuilt]]` against `build/lib/ci/hd/tt.lib` |
-| `signoff/hdll.toml` | the same for `lib/hdll/tt.lib` |
+| `signoff/hd.toml` | `lib/hd/tt.lib` against fresh ngspice runs and the kit's tables; `[[rebuilt]]` compares `build/lib/ci/hd/tt.lib` with `build/lib/committed/hd/tt.lib` |
+| `signoff/hdll.toml` | the same for `lib/hdll/tt.lib`, and the twin-netlist fault |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
 here. The ff and ss corners and the cells other than nand3_2 and a21oi_4 are not characterised yet
-and stand in `signoff/pending`.
+and stand in `signoff/pending`. A row there on an accuracy gate (kit median, arcs, unseen points,
+reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
+quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
+(`hd:liberty:CELL/CORNER/present`) with its measured error.
 
 ## Runs
 
@@ -43,16 +51,30 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 | `name` | names the work folder `build/runs/NAME` and the run in the written Liberty's comment |
 | `libraries` | `hd`, `hdll` |
 | `corners` | `tt`, `ff`, `ss` (model section, supply and temperature of the kit's own corner) |
-| `cells` | short cell names, such as `nand3_2` |
+| `cells` | short cell names, such as `nand3_2`, characterised in every library and corner of the run |
+| `[[cell]]` | in place of the three keys above, a list of cells each with its `library`, `corner` and `name`, and optionally `arcs` (such as `["A1->Y"]`) to characterise those pin pairs alone |
 | `netlist` | `plain`, the kit's SPICE for hd and its CDL for hdll |
 | `models` | the model library, loaded once a deck with `.lib FILE SECTION` |
 | `options` | `step_ps`, `maxstep_ps` and `reltol` of every table deck |
+
+`runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
+one library and corner, with every written corner among them. It holds hd nand3_2 and hdll a21oi_4 at
+tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
+written through the same writer, so it equals the file written from those cells alone. Lookup-table
+templates are named from their size and a hash of their index values for the same reason.
+
+A run writes its libraries, the list of cells it left out (`build/lib/LIB/CORNER.omitted`) and its
+report only when every table was simulated. When a table fails, nothing is written to the library
+folder and the report goes to `build/runs/NAME/report.failed.md`.
 
 ## Method
 
 The kit reader takes the units, the thresholds, `slew_derate_from_library` and the operating
 conditions from the kit's Liberty header, and the pins, functions, area, pg_pins and index grids
-from each cell. The hdll CDL is converted for ngspice by keeping every device parameter that the
+from each cell. A table's axes are taken from its template's `variable_1` and `variable_2`, in either
+order, and a delay or transition table with any variable other than `input_net_transition` and
+`total_output_net_capacitance` is refused. The hdll CDL is converted for ngspice by keeping every device parameter that the
 sky130 models read and dropping only the layout keys topography, area and perim.
 
 For every input and output, the side-input states in which the output follows the input are found
@@ -60,16 +82,26 @@ by the Boolean difference of the output's function. Each state is simulated as i
 pair with more than one state is written as one arc for each state, with `when` and `sdf_cond`, and
 an arc without `when` that holds, entry by entry, the largest delay and slew of its states.
 
+A cell that Pinor has no deck for yet, a three-state or a sequential cell, is left out of the library
+with its reason in the `.omitted` file and the run's report, and the other cells are written.
+
 The input is a straight ramp. For an index value T the ramp crosses the lower and upper slew
 thresholds `slew_derate_from_library` x T apart, so the full ramp lasts 1.67 T in hd (derate 1.0)
 and 1.25 T in hdll (derate 0.75). Delay runs from the input's 50 % crossing to the output's. A
 written slew is the output's 20 % to 80 % time divided by the derate. Each point is simulated as two
 transients, one for the rising and one for the falling input edge, each from its own DC operating
-point, with a 1 ps step and maximum step and reltol 1e-4. The plan drove both edges in one transient,
-but then the first edge's output must settle within 1 % of its rail before the second edge starts.
-On hd nand3_2 at tt with a 260 fF load that transient ran 13.2 ns in the first baseline run, while
-each edge's delay was about 1.0 ns and its 20 % to 80 % time 1.34 ns. Separate transients also
-start every edge from DC, as signoff's arcs check does.
+point, with a 1 ps step and maximum step and reltol 1e-4. Both edges in one transient would need the
+first edge's output to settle within 1 % of its rail before the second edge starts, which takes several
+times the edge's delay at the largest loads. Separate transients also start every edge from DC, as
+signoff's arcs check does.
+
+ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with a
+marker line, and after its `alterparam` lines and `reset` the deck reads back the input ramp, its rails,
+the load and the side inputs that the circuit holds and echoes them. The runner compares them with the
+plan and fails the deck on any difference, because ngspice exits 0 after a failed `alterparam` and then
+simulates the circuit it had. A second marker opens the edge's measurements. An `Error` line inside a
+point's measurements marks that point only, and an `Error` line anywhere else fails the whole deck,
+naming the deck and the line.
 
 The stop time of each point is the input ramp plus 1.2 times the output's delay and 0.6 of its
 threshold-to-threshold time at the nearest point already simulated, scaled up by the load ratio. The
@@ -89,8 +121,14 @@ cell with a table that misses is left out of the written library, listed in
 `build/lib/LIB/CORNER.omitted` and in the run's report with its measured error.
 
 Pin capacitance is the charge delivered by the input source over the swing, for the rising and the
-falling edge, at the first index point, with the output switching and settled within 1 % of its rail
-at the end of the window.
+falling edge, in every side state in which the output follows the input, at the first index point, with
+the output settled within 1 % of its rail at the end of the window. The largest rise and the largest
+fall over the states are written apart. A rising input must draw charge from its source and a falling
+one return it, and a charge of the wrong sign fails the table.
+
+An output's `max_capacitance` is the smallest of its pin pairs' largest loads, and its `max_transition`
+the largest transition in its written tables, as the kits have them. An input's `max_transition` is
+the longest ramp of its grids.
 
 ## Faults
 
@@ -99,11 +137,7 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 
 | fault | build | caught by |
 |---|---|---|
-| `twin_netlist`: the hd netlist is loaded under an hdll cell's name | characterises hdll a21oi_4 alone (`tests/cases/twin_netlist.toml`) into the copy's `lib/` | signoff's arcs check on `lib/hdll/tt.lib` |
-
-The twin cell was chosen by running the patched program on hdll nand3_2 and a21oi_4 and comparing
-its tables with the baseline run at their shared grid points. The fall delays of a21oi_4 moved most
-(median -10.8 % on A1 and -11.5 % on A2, against -7.5 % to -7.8 % on nand3_2).
+| `twin_netlist`: the hd netlist is loaded under an hdll cell's name | characterises hdll a21oi_4, A1 to Y alone (`tests/cases/twin_netlist.toml`), into the copy's `lib/` | signoff's arcs check on `lib/hdll/tt.lib` |
 
 ## Layout
 
@@ -119,6 +153,7 @@ its tables with the baseline run at their shared grid points. The fall delays of
 | `lib` | committed Liberty written by Pinor |
 | `signoff` | sign-off configurations and the pending list |
 | `reports` | short reports, each naming the run that made it |
-| `scripts` | the generator of `reports/signoff.md` and its test |
+| `scripts` | the generator of `reports/signoff.md`, the pending-list gate check, and their tests |
 | `doc` | the design review table |
-| `tests/cases` | test inputs written for Pinor |
+| `tests/cases` | test inputs written for Pinor, and the run file of the twin-netlist fault |
+| `tests/faults` | planted bugs |
