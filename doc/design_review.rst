@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-This table holds every finding of the design review of the Pinor plan and every case of the
-second review, with what Pinor does about it and the test or run that covers it. A finding whose
+These tables hold every finding of the design review of the Pinor plan, every case of the second
+review, the repairs after the first landing and the findings of the review of the step rule, each
+with what Pinor does about it and the test or run that covers it. A finding whose
 part is not built yet says so and names the part and its row in ``signoff/pending``.
 
 Ordinary operation
@@ -174,11 +175,12 @@ The cases below were found by reading the plan. Each held for the plan as writte
    * - R3
      - The rebuilt sample was compared only with a separate committed sample, never with the
        libraries that users read.
-     - The CI sample is every cell of the committed libraries, so ``[[rebuilt]]`` compares
-       ``build/lib/ci/LIB/tt.lib`` with the committed ``lib/LIB/tt.lib`` itself. No separate
-       sample is committed. Once the committed libraries hold more than the CI sample, the
-       comparison must take the sample's cells from the committed file.
-     - The ``[[rebuilt]]`` entries of both sign-off configurations.
+     - CI characterises the fixed sample of ``runs/ci.toml`` into ``build/lib/ci/``, and
+       ``pinor subset`` cuts the same cells out of the committed ``lib/LIB/CORNER.lib`` into
+       ``build/lib/committed/`` through the same writer. ``[[rebuilt]]`` compares the two, so the
+       committed libraries themselves are judged, cell for cell, without a separate sample.
+     - ``characterize`` test ``subset_of_a_run_equals_the_library_of_its_cells_alone`` and the
+       ``[[rebuilt]]`` entries of both sign-off configurations.
    * - R4
      - The diff compares only delays and slews on the comparison grid, so a model that doubles
        leakage or lengthens setup shows no drift.
@@ -191,3 +193,169 @@ The cases below were found by reading the plan. Each held for the plan as writte
      - Not built yet. A table will be refused while any of its dips is unchecked or unclassed,
        and listed with the count.
      - ``pinor:probe:classes``.
+
+Repairs after the first landing
+-------------------------------
+
+These cases were found at the review of the first landing. Each row names the test that covers its
+repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in Pinor
+     - covered by
+   * - A1
+     - ngspice exits 0 after a failed ``alterparam`` or ``alter`` and measures the previous
+       circuit, and a failed ``meas`` also prints ``Error:`` lines.
+     - high
+     - ngspice writes its log with ``-o``, so output and errors keep their order. Each edge opens
+       with a marker line and reads back the ramp, its rails, the load and the side inputs, which
+       the runner compares with the plan. An ``Error`` line inside a point's measurements marks that
+       point, which then follows the stop-time rule. Any other ``Error`` line fails the deck,
+       naming the deck and the line.
+     - ``spice::measure`` tests ``error_outside_measurements_fails_the_deck`` and
+       ``error_inside_measurements_marks_its_point_only``; ``characterize::sweep`` tests
+       ``error_beside_valid_values_outside_a_point_fails_the_deck``,
+       ``held_value_that_differs_from_the_plan_fails`` and ``late_point_is_run_again_alone``;
+       ngspice tests ``misspelt_parameter_fails_the_deck`` and
+       ``one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone``.
+   * - A2
+     - Three mutations survived every unit test: ``min`` to ``max`` in the max_capacitance pick,
+       the corner tolerance raised from 1e-6 to 1.0 V, and rise and fall swapped for
+       positive-unate states.
+     - medium
+     - Cell assembly has its own tests.
+     - ``characterize`` tests ``max_capacitance_is_the_smallest_last_load_in_both_orders``,
+       ``check_corner_is_judged_just_past_its_tolerance`` and
+       ``two_state_pair_writes_its_largest_arc_first_then_each_state``, and ``characterize::sweep``
+       test ``positive_arc_maps_first_edge_to_rise``. Each of the three mutations makes one of them
+       fail.
+   * - A3
+     - Pin capacitance was measured in the first side state only, and its charge was taken
+       without its sign.
+     - medium
+     - Capacitance is measured in every sensitising side state, and the largest rise and the
+       largest fall are written apart. A rising input must draw charge and a falling one return it.
+     - ``characterize`` tests ``capacitance_of_a_pin_is_its_largest_state_rise_and_fall_apart`` and
+       ``input_capacitance_is_the_largest_over_states``; ``characterize::sweep`` tests
+       ``capacitance_charge_must_have_the_sign_of_its_edge``,
+       ``capacitance_settling_is_judged_just_past_its_limit`` and
+       ``largest_capacitance_takes_rise_and_fall_apart_in_both_orders``.
+   * - A4
+     - index_1 was taken as the input transition whatever the template's ``variable_1`` said.
+     - low
+     - The template's variables are read. A table in the other order is stored with its axes
+       swapped, and a delay or transition table with any other variable is refused.
+     - ``kit::header`` tests ``read_table_transposes_a_load_first_template``,
+       ``read_table_keeps_a_transition_first_template`` and ``read_table_refuses_bad_templates``.
+   * - A5
+     - ``scripts/signoff_figures.py`` judged an arc without ``when`` against the nearest ngspice
+       value, not the slowest state.
+     - low
+     - An arc without ``when`` is judged against the largest of its ngspice values.
+     - ``scripts/test_signoff_figures.py`` (95 ps against 90 and 104 ps gives 9 ps).
+   * - A6
+     - The pending list held ``omitted:*``, which names nothing, and the gate check in
+       ``.ci/run`` was an untested pattern.
+     - medium
+     - ``omitted:*`` is gone. ``scripts/pending_gates.py`` holds a fixed list of gate keys, and a
+       row on one may only say that its part is not built yet, without a figure.
+     - ``scripts/test_pending_gates.py``.
+   * - A7
+     - The README quoted figures of the twin-netlist choice and of the first baseline run that no
+       stored report held.
+     - low
+     - The figures are dropped. ``reports/baseline.md`` names the run and the commit that wrote
+       the committed libraries.
+     - ``reports/baseline.md``.
+   * - A8
+     - The test cases used a made-up kit named ``demo``.
+     - low
+     - It is named ``nokit``.
+     - ``tests/cases/kit/``.
+   * - A9
+     - A three-state or sequential cell in a run stopped the whole run.
+     - medium
+     - Such a cell is left out with its reason in the ``.omitted`` file and the report, and the
+       other cells are written.
+     - ``characterize`` test ``cells_without_a_deck_are_left_out_and_the_others_written``.
+   * - A10
+     - A run in which a table failed still wrote the libraries of the other cells.
+     - medium
+     - A run writes its libraries and its report only when every table was simulated.
+     - ``characterize`` test ``failed_table_leaves_the_library_folder_as_it_was``.
+   * - A11
+     - Output pins had no ``max_transition``.
+     - medium
+     - An output's ``max_transition`` is the largest transition in its written tables.
+     - ``characterize`` tests ``output_max_transition_is_the_largest_written_transition`` and
+       ``capacitance_of_a_pin_is_its_largest_state_rise_and_fall_apart``.
+   * - A12
+     - The CI sample was the whole committed set, which cannot hold once more cells and corners
+       land, and the twin-netlist fault build characterised a whole cell.
+     - high
+     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2 and hdll a21oi_4 at tt),
+       ``make test`` cuts the same cells out of ``lib/``, and the fault build characterises hdll
+       a21oi_4 A1 to Y alone. ``.ci/run`` prints the time of each step.
+     - ``bench::run`` test ``ci_sample_is_a_part_of_the_baseline_with_its_settings``, the
+       ``[[rebuilt]]`` entries and the twin-netlist ``[[fault]]``.
+
+Review of the step rule, the deck per cell and the CI sample
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in Pinor
+     - covered by
+   * - D1
+     - "Any Error line fails the deck" also fails on a late point, whose failed ``meas`` prints
+       ``Error:`` lines, so a large first grid would fail whole and never reach the stop-time
+       retry.
+     - high
+     - As A1: a marker line opens each point and its measurements, and only an ``Error`` outside
+       a point's measurements fails the deck.
+     - As A1.
+   * - D2
+     - At a 1 ps step a ramp start of 1.00 to 1.10 times the step moves nothing at the printed
+       digits, so the TSTEP-offset fault would make no dip.
+     - high
+     - Not built yet. The patch will run one point at a 20 ps time and maximum step with the ramp
+       start at 1.01 times the step, measured again before the entry is written.
+     - Not built yet (``pinor:fault:tstep-offset``).
+   * - D3
+     - The probe's base no longer matched the tables, whose maximum step depends on neighbours,
+       and adaptive steps make small dips in flat regions.
+     - high
+     - Not built yet. Every point will record and echo its settings, and the probe will replay
+       exactly those, with the base spread taken over ramp-start variants at the point's own step
+       and at half of it.
+     - Not built yet (``pinor:probe:spread``, ``pinor:probe:classes``).
+   * - D4
+     - Templates numbered by first use are renumbered in a file holding fewer cells, so a subset
+       made by copying text fails ``[[rebuilt]]``.
+     - high
+     - Templates are named from their size and a hash of their index values, and
+       ``pinor subset`` parses the committed file and writes the chosen cells through the same
+       writer.
+     - ``liberty::writer`` tests ``template_name_ignores_other_cells`` and
+       ``template_name_collision_fails``; ``liberty::reader`` test
+       ``subset_matches_library_of_its_cells``.
+   * - D5
+     - The CI budget was set on 8 cores and on 2 at once, which a workload that is nearly all
+       parallel cannot meet together.
+     - high
+     - CI is budgeted on 2 cores item by item. The sample is one corner a cell, the fault build
+       characterises one table, and ``.ci/run`` prints each step's time. The step rule and the
+       pilot points are not built yet.
+     - ``.ci/run``'s printed step times and a CI run on two cores (``taskset -c 0,1``).
+

@@ -91,9 +91,8 @@ and 1.25 T in hdll (derate 0.75). Delay runs from the input's 50 % crossing to t
 written slew is the output's 20 % to 80 % time divided by the derate. Each point is simulated as two
 transients, one for the rising and one for the falling input edge, each from its own DC operating
 point, with a 1 ps step and maximum step and reltol 1e-4. Both edges in one transient would need the
-first edge's output to settle within 1 % of its rail before the second edge starts, which takes several
-times the edge's delay at the largest loads. Separate transients also start every edge from DC, as
-signoff's arcs check does.
+first edge's output to settle within 1 % of its rail before the second edge starts. Separate transients
+avoid that wait and start every edge from DC, as signoff's arcs check does.
 
 ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with a
 marker line, and after its `alterparam` lines and `reset` the deck reads back the input ramp, its rails,
