@@ -175,7 +175,8 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
     // Read the kits and set up every cell
     let mut setups: Vec<CellSetup> = Vec::new();
     let mut kit_cells: Vec<KitCell> = Vec::new();
-    let mut headers: BTreeMap<(Library, String), Header> = BTreeMap::new();
+    let mut whole_cells: Vec<bool> = Vec::new();
+    let mut headers: BTreeMap<(Library, String), (Header, Corner)> = BTreeMap::new();
     let mut pairs: Vec<PairWork> = Vec::new();
     let mut unsupported: Vec<(Library, String, String)> = Vec::new();
     let mut partial = Vec::new();
@@ -186,7 +187,7 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
         let file = kit_path.display().to_string();
         let kit_header = header::read_header(&kit, &file)?;
         check_corner(&kit_header, &corner, &file)?;
-        headers.insert((library, corner.name.clone()), kit_header.clone());
+        headers.insert((library, corner.name.clone()), (kit_header.clone(), corner.clone()));
         for request in run.cells.iter().filter(|request| request.library == library && request.corner.name == corner.name) {
             let name = library.cell_name(&request.cell);
             let kit_cell = header::read_cell(&kit, &file, &name)?;
@@ -219,6 +220,7 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
             }
             pairs.extend(chosen);
             kit_cells.push(kit_cell);
+            whole_cells.push(request.arcs.is_none());
         }
     }
 
@@ -341,7 +343,7 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
     let mut rows = Vec::new();
     let mut libraries = Vec::new();
     let mut failures = Vec::new();
-    for (&(library, ref corner_name), kit_header) in &headers {
+    for (&(library, ref corner_name), (kit_header, corner)) in &headers {
         let mut cells = Vec::new();
         let mut omitted: Vec<String> = unsupported
             .iter()
@@ -393,19 +395,11 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
             if !problems.is_empty() {
                 omitted.push(format!("{}: {}", setup.cell, problems.join("; ")));
             } else if !failed {
-                let whole = run.cells.iter().any(|request| {
-                    request.library == library && &request.corner.name == corner_name && library.cell_name(&request.cell) == setup.cell && request.arcs.is_none()
-                });
-                cells.push(build_cell(&kit_cells[setup_index], &cell_pairs.iter().map(|&i| &pairs[i]).collect::<Vec<_>>(), whole)?);
+                let chosen: Vec<&PairWork> = cell_pairs.iter().map(|&i| &pairs[i]).collect();
+                cells.push(build_cell(&kit_cells[setup_index], &chosen, whole_cells[setup_index])?);
             }
         }
         let mut written_header = kit_header.clone();
-        let corner = &run
-            .library_corners()
-            .into_iter()
-            .find(|(known, corner)| *known == library && &corner.name == corner_name)
-            .ok_or_else(|| Error::new(format!("no corner {corner_name} for {library}")))?
-            .1;
         written_header.library = format!("pinor_{}__{}", library.full(), corner.kit_corner);
         libraries.push((
             library,

@@ -111,7 +111,7 @@ fn optional<'a>(group: &'a Group, file: &str, key: &str) -> crate::Result<Option
     Ok(first)
 }
 
-fn number(file: &str, key: &str, (text, line): (&str, usize)) -> crate::Result<f64> {
+pub(crate) fn number(file: &str, key: &str, (text, line): (&str, usize)) -> crate::Result<f64> {
     match text.trim().parse::<f64>() {
         Ok(value) if value.is_finite() => Ok(value),
         _ => Err(Error::new(format!("{file}:{line}: {key} '{text}' is not a number"))),
@@ -379,7 +379,7 @@ fn optional_text(group: &Group, file: &str, key: &str) -> crate::Result<Option<S
     Ok(optional(group, file, key)?.map(|(value, _)| value.to_string()))
 }
 
-fn group_name<'a>(group: &'a Group, file: &str) -> crate::Result<&'a str> {
+pub(crate) fn group_name<'a>(group: &'a Group, file: &str) -> crate::Result<&'a str> {
     match group.args.as_slice() {
         [name] if !name.is_empty() => Ok(name),
         _ => Err(Error::new(format!("{file}:{}: {} group needs exactly one name", group.line, group.kind))),

@@ -4,7 +4,7 @@ use std::collections::{BTreeMap, BTreeSet};
 
 use super::writer::{self, template_name};
 use super::{Cell, LibraryOut, Pin, Sense, Table, TimingArc};
-use crate::kit::header::{PgPin, read_header};
+use crate::kit::header::{PgPin, group_name, number, read_header};
 use crate::kit::liberty::{self, Group, Item, parse_floats};
 use crate::{Error, Result};
 
@@ -114,20 +114,6 @@ fn first_line_comment(text: &str, file: &str) -> Result<String> {
     }
 }
 
-fn group_name<'a>(group: &'a Group, file: &str) -> Result<&'a str> {
-    match group.args.as_slice() {
-        [name] if !name.is_empty() => Ok(name),
-        _ => Err(at(file, group.line, format!("{} group needs exactly one name", group.kind))),
-    }
-}
-
-fn parse_number(file: &str, line: usize, key: &str, text: &str) -> Result<f64> {
-    match text.parse::<f64>() {
-        Ok(value) if value.is_finite() => Ok(value),
-        _ => Err(at(file, line, format!("{key} '{text}' is not a number"))),
-    }
-}
-
 /// Attributes of one group whose items have all been checked against the names pinor writes
 struct Attributes<'a> {
     group: &'a Group,
@@ -181,7 +167,7 @@ impl<'a> Attributes<'a> {
     }
 
     fn optional_number(&self, key: &str) -> Result<Option<f64>> {
-        self.simple.get(key).map(|(value, line)| parse_number(self.file, *line, key, value)).transpose()
+        self.simple.get(key).map(|(value, line)| number(self.file, key, (value, *line))).transpose()
     }
 
     fn number(&self, key: &str) -> Result<f64> {
