@@ -814,14 +814,18 @@ mod tests {
     }
 
     #[test]
-    fn output_max_transition_is_the_largest_written_transition() {
-        let loads: &[f64] = &[0.0005, 0.01, 0.26];
-        let cell = built(&kit_cell("!(A&B)", &[("A", loads), ("B", loads)]));
-        let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
-        let largest = model(1.5, 0.26, 0).rise_transition;
-        assert!((y.max_transition.unwrap() - largest).abs() < 1e-12, "{:?} against {largest}", y.max_transition);
-        let a = cell.pins.iter().find(|pin| pin.name == "A").unwrap();
-        assert_eq!(a.max_transition, Some(1.5));
+    fn output_max_transition_is_the_largest_written_transition_in_both_orders() {
+        // The pair with the longer load axis holds the largest transition, first or second
+        let short: &[f64] = &[0.0005, 0.01, 0.2];
+        let long: &[f64] = &[0.0005, 0.01, 0.26];
+        for inputs in [[("A", short), ("B", long)], [("A", long), ("B", short)]] {
+            let cell = built(&kit_cell("!(A&B)", &inputs));
+            let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+            let largest = model(1.5, 0.26, 0).rise_transition;
+            assert!((y.max_transition.unwrap() - largest).abs() < 1e-12, "{:?} against {largest}", y.max_transition);
+            let a = cell.pins.iter().find(|pin| pin.name == "A").unwrap();
+            assert_eq!(a.max_transition, Some(1.5));
+        }
     }
 
     #[test]

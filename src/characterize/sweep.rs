@@ -527,6 +527,25 @@ mod tests {
     }
 
     #[test]
+    fn held_value_is_judged_just_past_its_limit() {
+        for (share, close) in [(0.9e-5, true), (1.1e-5, false)] {
+            assert_eq!(held_close(2e-12 * (1.0 + share), 2e-12, 2e-12), close, "share {share}");
+            assert_eq!(held_close(2e-12 * (1.0 - share), 2e-12, 2e-12), close, "share -{share}");
+            // a rail at 0 V is judged against the supply
+            assert_eq!(held_close(1.8 * share, 0.0, 1.8), close, "0 V off by {share} of the supply");
+        }
+        assert!(!held_close(f64::NAN, 2e-12, 2e-12));
+    }
+
+    #[test]
+    fn deck_that_leaves_no_log_fails() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("no-log", &[("FAKE_MODE", "no-log".to_string())]);
+        let err = job(&setup).run(&runner, &Settings::base(), &plan(), None).err().expect("must fail");
+        assert!(err.message.contains("left no log"), "{err}");
+    }
+
+    #[test]
     fn late_point_is_run_again_alone() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("late-alone", &[("FAKE_SETTLE_S", format!("{:e}", WIDTH))]);

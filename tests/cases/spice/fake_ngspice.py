@@ -4,7 +4,7 @@
 # crosses its last threshold only when its stop time is at least FAKE_SETTLE_S seconds; otherwise
 # its measurements fail inside their window, as ngspice's do.
 #
-# FAKE_MODE: normal, silent, crash, crash-once, error-outside (an Error line beside valid values
+# FAKE_MODE: normal, silent, no-log, crash, crash-once, error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
 # reads back at the other rail)
 # FAKE_SILENT_ARC: an arc such as B->Y whose decks print nothing
@@ -32,6 +32,8 @@ def finish(code=0):
 
 if mode == "crash":
     sys.exit(3)
+if mode == "no-log":
+    sys.exit(0)
 if mode == "crash-once":
     marker = deck_path + ".crashed"
     if not os.path.exists(marker):
