@@ -1,22 +1,20 @@
-* pinor table deck {cell} {arc} {state} {sense}
+* pinor table deck {cell} {round}
 .lib {models} {section}
 .include {netlist}
 .temp {temp}
 .option reltol={reltol}
-.param ramp=1n load=1f vfrom=0 vto={vdd} start={start}
 
-* supplies and side inputs
+* supply
 vpwr vpwr 0 {vdd}
-{sides}
 
-* one input edge a transient, each from its own DC operating point
-vin in 0 pwl(0 'vfrom' 'start' 'vfrom' 'start+ramp' 'vto')
+* one source an input, a ramp on the driven pin and a flat level on the others
+{sources}
 xdut {ports} {cell}
-cload out 0 'load'
+{loads}
 
 .control
 set num_threads=1
-save v(in) v(out)
+save {saved}
 {points}
 .endc
 .end

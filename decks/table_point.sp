@@ -1,40 +1,37 @@
-* point {index}: rising input
+* point {index}: {arc} {state}, rising input
 echo "pinor-begin point={index}"
-alterparam ramp={ramp}
-alterparam load={load}
-alterparam vfrom=0
-alterparam vto={vdd}
-reset
-let held_pwl = @vin[pwl]
-let ramp_first = held_pwl[4] - held_pwl[2]
-let vfrom_first = held_pwl[1]
-let vto_first = held_pwl[5]
-let load_first = @cload[capacitance]
+{alter_sides}
+alter @{load_source}[capacitance] = {load}
+alter @{input_source}[pwl] = [ 0 0 {start} 0 {ramp_end} {vdd} ]
+let held_input = @{input_source}[pwl]
+let ramp_first = held_input[4] - held_input[2]
+let vfrom_first = held_input[1]
+let vto_first = held_input[5]
+let load_first = @{load_source}[capacitance]
 {read_sides}
-echo "pinor point={index} ramp_first=$&ramp_first vfrom_first=$&vfrom_first vto_first=$&vto_first load_first=$&load_first{echo_sides}"
-tran {step} {stop} 0 {maxstep}
+echo "pinor point={index} ramp_first=$&ramp_first vfrom_first=$&vfrom_first vto_first=$&vto_first load_first=$&load_first{echo_sides} step={step} reltol={reltol} start={start} stop={stop} maxstep_first={maxstep_first} rerun={rerun}"
+tran {step} {stop} 0 {maxstep_first}
 echo "pinor-measure point={index}"
-meas tran d_first trig v(in) val={v_in_first} rise=1 targ v(out) val={v_out_first} {edge_out_first}=1
-meas tran s_first trig v(out) val={v_slew_from_first} {edge_out_first}=1 targ v(out) val={v_slew_to_first} {edge_out_first}=1
-meas tran end_first find v(out) at={t_end}
+meas tran d_first trig v({input_node}) val={v_in_first} rise=1 targ v({output_node}) val={v_out_first} {edge_out_first}=1
+meas tran s_first trig v({output_node}) val={v_slew_from_first} {edge_out_first}=1 targ v({output_node}) val={v_slew_to_first} {edge_out_first}=1
+meas tran end_first find v({output_node}) at={t_end}
 echo "pinor point={index} d_first=$&d_first s_first=$&s_first end_first=$&end_first"
 destroy all
 
-* point {index}: falling input
+* point {index}: {arc} {state}, falling input
 echo "pinor-begin point={index}"
-alterparam vfrom={vdd}
-alterparam vto=0
-reset
-let held_pwl = @vin[pwl]
-let ramp_second = held_pwl[4] - held_pwl[2]
-let vfrom_second = held_pwl[1]
-let vto_second = held_pwl[5]
-let load_second = @cload[capacitance]
-echo "pinor point={index} ramp_second=$&ramp_second vfrom_second=$&vfrom_second vto_second=$&vto_second load_second=$&load_second"
-tran {step} {stop} 0 {maxstep}
+alter @{input_source}[pwl] = [ 0 {vdd} {start} {vdd} {ramp_end} 0 ]
+let held_input = @{input_source}[pwl]
+let ramp_second = held_input[4] - held_input[2]
+let vfrom_second = held_input[1]
+let vto_second = held_input[5]
+let load_second = @{load_source}[capacitance]
+echo "pinor point={index} ramp_second=$&ramp_second vfrom_second=$&vfrom_second vto_second=$&vto_second load_second=$&load_second maxstep_second={maxstep_second}"
+tran {step} {stop} 0 {maxstep_second}
+rusage trantime
 echo "pinor-measure point={index}"
-meas tran d_second trig v(in) val={v_in_second} fall=1 targ v(out) val={v_out_second} {edge_out_second}=1
-meas tran s_second trig v(out) val={v_slew_from_second} {edge_out_second}=1 targ v(out) val={v_slew_to_second} {edge_out_second}=1
-meas tran end_second find v(out) at={t_end}
+meas tran d_second trig v({input_node}) val={v_in_second} fall=1 targ v({output_node}) val={v_out_second} {edge_out_second}=1
+meas tran s_second trig v({output_node}) val={v_slew_from_second} {edge_out_second}=1 targ v({output_node}) val={v_slew_to_second} {edge_out_second}=1
+meas tran end_second find v({output_node}) at={t_end}
 echo "pinor point={index} d_second=$&d_second s_second=$&s_second end_second=$&end_second"
 destroy all

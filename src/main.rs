@@ -5,8 +5,8 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
-use pinor::bench::report;
-use pinor::bench::run::RunSpec;
+use pinor::bench::{compare, report};
+use pinor::characterize::run::RunSpec;
 use pinor::characterize;
 use pinor::liberty::reader;
 
@@ -32,6 +32,19 @@ enum Command {
     },
     /// Cut cells out of a Liberty file that pinor wrote, as if they alone had been characterised
     Subset(SubsetArgs),
+    /// Compare two Liberty files that pinor wrote at their shared grid points
+    Compare {
+        /// The older library
+        old: PathBuf,
+        /// The newer library of the same library and corner
+        new: PathBuf,
+        /// Name of the older run in the report
+        #[arg(long)]
+        old_run: String,
+        /// Name of the newer run in the report
+        #[arg(long)]
+        new_run: String,
+    },
 }
 
 #[derive(Args)]
@@ -97,6 +110,16 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
                     eprintln!("pinor:   left out {line}");
                 }
             }
+            Ok(ExitCode::SUCCESS)
+        }
+        Command::Compare { old, new, old_run, new_run } => {
+            let read = |path: &PathBuf| -> pinor::Result<pinor::liberty::LibraryOut> {
+                let text = std::fs::read_to_string(path)
+                    .map_err(|err| pinor::Error::new(format!("cannot read {}: {err}", path.display())))?;
+                reader::read(&text, &path.display().to_string())
+            };
+            let comparison = compare::compare(&read(&old)?, &read(&new)?)?;
+            print!("{}", comparison.markdown(&old_run, &new_run));
             Ok(ExitCode::SUCCESS)
         }
         Command::Subset(args) => {

@@ -2,10 +2,12 @@
 
 use std::path::{Path, PathBuf};
 
-use pinor::characterize::sweep::{CellSetup, PointPlan, Settings, StateJob};
-use pinor::kit::header::kit_header;
-use pinor::kit::{Corner, Library, model_file, netlist, pdk_root};
+use pinor::characterize::step::{self, Settings};
+use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, PointKind, PointPlan};
+use pinor::kit::header::{self, kit_header};
+use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
+use pinor::spice::deck::{self, Values, number};
 use pinor::spice::measure;
 use pinor::spice::runner::Runner;
 
@@ -32,21 +34,31 @@ fn nand3_2(library: Library, folder: &Path) -> CellSetup {
         corner,
         cell,
         ports: subckt.ports.clone(),
+        inputs: vec!["A".to_string(), "B".to_string(), "C".to_string()],
+        outputs: vec!["Y".to_string()],
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,
     }
 }
 
-fn a_to_y(setup: &CellSetup) -> StateJob<'_> {
-    StateJob {
-        setup,
+fn a_to_y(kind: PointKind, plan: PointPlan) -> DeckPoint {
+    DeckPoint {
+        pair: 0,
+        state: 0,
         input: "A".to_string(),
         output: "Y".to_string(),
         sides: vec![("B".to_string(), true), ("C".to_string(), true)],
         sense: Sense::Negative,
-        label: "nand3_2_a".to_string(),
+        kind,
+        plan,
+        maxstep: [1e-12, 1e-12],
+        rerun: false,
     }
+}
+
+fn job<'a>(setup: &'a CellSetup, points: Vec<DeckPoint>) -> CellJob<'a> {
+    CellJob { setup, label: "nand3_2_a".to_string(), points }
 }
 
 fn run_ngspice(folder: &Path, name: &str, text: &str) -> String {
@@ -80,9 +92,10 @@ fn close(a: f64, b: f64, share: f64) -> bool {
 
 #[test]
 fn input_ramp_crosses_slew_thresholds_derate_times_index_apart() {
-    // Take the source line of the table template and drive nothing with it
-    let template = std::fs::read_to_string(root().join("decks/table.sp")).unwrap();
-    let source = template.lines().find(|line| line.starts_with("vin ")).expect("table deck has a vin source");
+    // Drive nothing with the ramp that a table point alters its input source to
+    let point = std::fs::read_to_string(root().join("decks/table_point.sp")).unwrap();
+    assert!(point.contains("alter @{input_source}[pwl] = [ 0 0 {start} 0 {ramp_end} {vdd} ]"));
+    assert!(point.contains("alter @{input_source}[pwl] = [ 0 {vdd} {start} {vdd} {ramp_end} 0 ]"));
     let folder = scratch("ramp");
 
     for library in [Library::Hd, Library::Hdll] {
@@ -90,13 +103,15 @@ fn input_ramp_crosses_slew_thresholds_derate_times_index_apart() {
         let index = 0.5;
         let ramp = setup.ramp_seconds(index).unwrap();
         let deck = format!(
-            "* ramp alone\n.param ramp={ramp:e} vfrom=0 vto=1.8 start=1p\n{source}\nrload in 0 1meg\n.control\n\
+            "* ramp alone\nvin_a in 0 pwl(0 0 1e-12 0 2e-12 0)\nrload in 0 1meg\n.control\n\
+             alter @vin_a[pwl] = [ 0 0 1e-12 0 {end:e} 1.8 ]\n\
              tran 1p 6n 0 1p\n\
              meas tran rise trig v(in) val=0.36 rise=1 targ v(in) val=1.44 rise=1\n\
              echo \"pinor point=0 rise=$&rise\"\n\
-             alterparam vfrom=1.8\nalterparam vto=0\nreset\ntran 1p 6n 0 1p\n\
+             alter @vin_a[pwl] = [ 0 1.8 1e-12 1.8 {end:e} 0 ]\ntran 1p 6n 0 1p\n\
              meas tran fall trig v(in) val=1.44 fall=1 targ v(in) val=0.36 fall=1\n\
-             echo \"pinor point=0 fall=$&fall\"\n.endc\n.end\n"
+             echo \"pinor point=0 fall=$&fall\"\n.endc\n.end\n",
+            end = 1e-12 + ramp
         );
         let lines = measure::parse(&run_ngspice(&folder, &format!("ramp_{library}.sp"), &deck)).unwrap();
         let expected = setup.header.slew_derate_from_library * index * 1e-9;
@@ -125,8 +140,9 @@ fn one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone() {
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
     let short = PointPlan { window: 0.13e-9, ..point };
-    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[point, short], None).unwrap();
-    let table = result.measured[0];
+    let points = vec![a_to_y(PointKind::Table, point), a_to_y(PointKind::Table, short)];
+    let result = job(&setup, points).run(&runner, &Settings::standard()).unwrap();
+    let table = result.points[0].as_ref().unwrap().measured.unwrap();
     println!("table deck:  cell_fall {} cell_rise {} fall_transition {} rise_transition {} ns", table.cell_fall, table.cell_rise, table.fall_transition, table.rise_transition);
     assert!(close(table.cell_fall, fall_delay, 0.015), "cell_fall {} against {fall_delay}", table.cell_fall);
     assert!(close(table.cell_rise, rise_delay, 0.015), "cell_rise {} against {rise_delay}", table.cell_rise);
@@ -136,30 +152,31 @@ fn one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone() {
     println!("short window: {} late retries in {} decks", result.late_retries, result.decks);
     assert!(result.late_retries >= 1);
     let retry = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_1.sp")).unwrap();
-    assert!(retry.contains("* point 1:") && !retry.contains("* point 0:"), "the retry deck must hold the late point alone");
-    let again = result.measured[1];
+    assert_eq!(retry.matches("rising input").count(), 1, "the retry deck must hold the late point alone");
+    let again = result.points[1].as_ref().unwrap().measured.unwrap();
     assert!(close(again.cell_fall, table.cell_fall, 2e-3) && close(again.cell_rise, table.cell_rise, 2e-3));
 }
 
 #[test]
-fn misspelt_parameter_fails_the_deck() {
-    // ngspice exits 0 after a failed alterparam and measures the circuit it had
-    let folder = scratch("misspelt");
+fn alter_of_a_source_that_does_not_exist_fails_the_deck() {
+    // ngspice exits 0 after a failed alter and measures the circuit it had
+    let folder = scratch("misnamed");
     let decks = folder.join("decks");
     std::fs::create_dir_all(&decks).unwrap();
     for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
         std::fs::copy(root().join("decks").join(name), decks.join(name)).unwrap();
     }
     let point_deck = std::fs::read_to_string(decks.join("table_point.sp")).unwrap();
-    assert!(point_deck.contains("alterparam load={load}"));
-    std::fs::write(decks.join("table_point.sp"), point_deck.replace("alterparam load={load}", "alterparam lod={load}")).unwrap();
+    let misnamed = point_deck.replacen("alter @{input_source}[pwl]", "alter @{input_source}x[pwl]", 1);
+    assert_ne!(point_deck, misnamed);
+    std::fs::write(decks.join("table_point.sp"), misnamed).unwrap();
 
     let setup = nand3_2(Library::Hd, &folder);
     let runner = Runner::new(&decks, &folder.join("work"));
     let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
-    let err = a_to_y(&setup).run(&runner, &Settings::base(), &[point], None).err().expect("a misspelt parameter must fail");
+    let err = job(&setup, vec![a_to_y(PointKind::Table, point)]).run(&runner, &Settings::standard()).err().expect("a misnamed source must fail");
     println!("{err}");
-    assert!(err.message.contains("nand3_2_a_0: line ") && err.message.contains("Error: parameter 'lod' not found"), "{err}");
+    assert!(err.message.contains("nand3_2_a_0: line ") && err.message.contains("vin_ax"), "{err}");
 }
 
 #[test]
@@ -172,8 +189,8 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     let setup = nand3_2(Library::Hd, &folder);
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let capacitance = PointPlan { slew: 0.01, load: 0.0005, window: 1.0e-9 };
-    let result = a_to_y(&setup).run(&runner, &Settings::base(), &[], Some(capacitance)).unwrap();
-    let (rise, fall) = result.capacitance.expect("a capacitance point was asked for");
+    let result = job(&setup, vec![a_to_y(PointKind::Capacitance, capacitance)]).run(&runner, &Settings::standard()).unwrap();
+    let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.expect("a capacitance point was asked for");
     println!(
         "pin A capacitance: rise {:.4} fF against {second_rise:.4} fF, fall {:.4} fF against {second_fall:.4} fF from the second deck",
         rise * 1e3,
@@ -181,4 +198,183 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     );
     assert!(close(rise * 1e3, second_rise, 0.02), "rise capacitance {} fF against {second_rise} fF", rise * 1e3);
     assert!(close(fall * 1e3, second_fall, 0.02), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
+}
+
+/// A kit cell set up for the table decks, with its pins and the largest load of one pin pair's grid.
+fn kit_cell(library: Library, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, f64) {
+    let corner = Corner::standard("tt").unwrap();
+    let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
+    let cell = library.cell_name(short);
+    let kit_path = library.liberty_path(&pdk, &corner.kit_corner);
+    let kit = liberty::read(&kit_path).unwrap();
+    let kit_cell = header::read_cell(&kit, &kit_path.display().to_string(), &cell).unwrap();
+    let (_, loads) = kit_cell.grid(output, input).expect("the kit has a grid for the pair");
+    let pins = |direction: &str| -> Vec<String> {
+        kit_cell.pins.iter().filter(|pin| pin.direction == direction).map(|pin| pin.name.clone()).collect()
+    };
+    let subckt = netlist::load(library, &pdk, &cell).unwrap();
+    let path = folder.join(format!("{cell}.sp"));
+    std::fs::write(&path, &subckt.body).unwrap();
+    let setup = CellSetup {
+        library,
+        header: kit_header(library, &corner).unwrap(),
+        corner,
+        cell,
+        ports: subckt.ports.clone(),
+        inputs: pins("input"),
+        outputs: pins("output"),
+        netlist: path,
+        models: model_file(&pdk),
+        transistors: subckt.transistors,
+    };
+    (setup, *loads.last().unwrap())
+}
+
+/// Delay and written slew of each point and input edge from the separately written reference deck,
+/// at a 0.1 ps step and maximum step, in ns.
+fn reference(folder: &Path, setup: &CellSetup, points: &[DeckPoint]) -> Vec<[(f64, f64); 2]> {
+    let cases = root().join("tests/cases/spice");
+    let deck_template = deck::load_template(&cases, "reference_deck.sp").unwrap();
+    let transient_template = deck::load_template(&cases, "reference_transient.sp").unwrap();
+    let header = &setup.header;
+    let vdd = setup.corner.vdd;
+    let start = Settings::standard().start();
+
+    let mut transients = String::new();
+    for (at, point) in points.iter().enumerate() {
+        let ramp = setup.ramp_seconds(point.plan.slew).unwrap();
+        let rising_output_first = point.sense == Sense::Positive;
+        for (edge, rising_input) in [(0, true), (1, false)] {
+            let rising_output = rising_input == rising_output_first;
+            let (from, to) = if rising_input { (0.0, vdd) } else { (vdd, 0.0) };
+            let (slew_from, slew_to) = if rising_output {
+                (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+            } else {
+                (header.slew_upper_threshold_pct_fall, header.slew_lower_threshold_pct_fall)
+            };
+            let edge_name = |rising: bool| if rising { "rise" } else { "fall" }.to_string();
+            let mut values = Values::new();
+            values.insert("index", (2 * at + edge).to_string());
+            values.insert("pwl", format!("0 {0} {1} {0} {2} {3}", number(from), number(start), number(start + ramp), number(to)));
+            values.insert("load", number(point.plan.load * header.cap_scale_f()));
+            values.insert("stop", number(start + point.plan.window));
+            values.insert("t_end", number(start + 0.995 * point.plan.window));
+            values.insert("v_in", number(header.input_threshold_pct_rise * vdd / 100.0));
+            values.insert("v_out", number(header.output_threshold_pct_rise * vdd / 100.0));
+            values.insert("v_slew_from", number(slew_from * vdd / 100.0));
+            values.insert("v_slew_to", number(slew_to * vdd / 100.0));
+            values.insert("edge_in", edge_name(rising_input));
+            values.insert("edge_out", edge_name(rising_output));
+            transients.push_str(&deck::fill(&transient_template, &values).unwrap());
+        }
+    }
+
+    let point = &points[0];
+    let sides: Vec<String> = point
+        .sides
+        .iter()
+        .map(|(pin, high)| format!("v{0} {0} 0 {1}", pin.to_lowercase(), number(if *high { vdd } else { 0.0 })))
+        .collect();
+    let ports: Vec<String> = setup
+        .ports
+        .iter()
+        .map(|port| match port.as_str() {
+            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VGND" | "VNB" => "0".to_string(),
+            name if name == point.input => "in".to_string(),
+            name if name == point.output => "out".to_string(),
+            name => name.to_lowercase(),
+        })
+        .collect();
+    let mut values = Values::new();
+    values.insert("cell", setup.cell.clone());
+    values.insert("arc", format!("{}->{}", point.input, point.output));
+    values.insert("models", setup.models.display().to_string());
+    values.insert("section", setup.corner.section.clone());
+    values.insert("netlist", setup.netlist.display().to_string());
+    values.insert("temp", number(setup.corner.temp));
+    values.insert("vdd", number(vdd));
+    values.insert("sides", sides.join("\n"));
+    values.insert("ports", ports.join(" "));
+    values.insert("transients", transients);
+    let text = deck::fill(&deck_template, &values).unwrap();
+    let name = format!("reference_{}.sp", setup.cell);
+    let lines = measure::parse(&run_ngspice(folder, &name, &text)).unwrap();
+
+    let derate = setup.derate();
+    (0..points.len())
+        .map(|at| {
+            [0, 1].map(|edge| {
+                let line = lines.iter().find(|line| line.point == 2 * at + edge).expect("the reference printed every edge");
+                (line.require("delay").unwrap() * 1e9, line.require("slew").unwrap() * 1e9 / derate)
+            })
+        })
+        .collect()
+}
+
+#[test]
+fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference() {
+    // A single-stage cell, and a buffer whose fast internal node the output time does not see
+    let folder = scratch("step-rule");
+    let settings = Settings::standard();
+    let cases = [
+        ("nand3_2", "A", "Y", vec![("B".to_string(), true), ("C".to_string(), true)], Sense::Negative),
+        ("buf_1", "A", "X", Vec::new(), Sense::Positive),
+    ];
+    for (short, input, output, sides, sense) in cases {
+        let (setup, largest) = kit_cell(Library::Hd, short, output, input, &folder);
+        let deck_point = |slew: f64, load: f64, maxstep: [f64; 2], rerun: bool| {
+            let window = setup.ramp_seconds(slew).unwrap() + if load > 0.05 { 4.5e-9 } else { 0.4e-9 };
+            DeckPoint {
+                pair: 0,
+                state: 0,
+                input: input.to_string(),
+                output: output.to_string(),
+                sides: sides.clone(),
+                sense,
+                kind: PointKind::Table,
+                plan: PointPlan { slew, load, window },
+                maxstep,
+                rerun,
+            }
+        };
+        let grid = [(0.01, 0.0005), (1.5, 0.0005), (1.5, largest)];
+
+        // Pilot at 1 ps, then the rule's step from the pilot's own output times
+        let runner = Runner::new(&root().join("decks"), &folder.join(format!("work_{short}")));
+        let pilots: Vec<DeckPoint> = grid.iter().map(|&(slew, load)| deck_point(slew, load, [1e-12; 2], true)).collect();
+        let piloted = CellJob { setup: &setup, label: format!("{short}_pilot"), points: pilots }.run(&runner, &settings).unwrap();
+        let mut ruled = Vec::new();
+        for (&(slew, load), result) in grid.iter().zip(&piloted.points) {
+            let measured = result.as_ref().unwrap().measured.unwrap();
+            let times = step::output_times(&measured, sense == Sense::Positive, setup.derate(), 1e-9);
+            ruled.push(deck_point(slew, load, [settings.maxstep(times[0]).unwrap(), settings.maxstep(times[1]).unwrap()], false));
+        }
+        let rule = CellJob { setup: &setup, label: format!("{short}_rule"), points: ruled.clone() }.run(&runner, &settings).unwrap();
+        let tight = reference(&folder, &setup, &ruled);
+
+        for ((point, result), reference) in ruled.iter().zip(&rule.points).zip(&tight) {
+            let measured = result.as_ref().unwrap().measured.unwrap();
+            let edges = if sense == Sense::Positive {
+                [(measured.cell_rise, measured.rise_transition), (measured.cell_fall, measured.fall_transition)]
+            } else {
+                [(measured.cell_fall, measured.fall_transition), (measured.cell_rise, measured.rise_transition)]
+            };
+            for (edge, name) in [(0, "rising input"), (1, "falling input")] {
+                for (quantity, got, want) in [("delay", edges[edge].0, reference[edge].0), ("slew", edges[edge].1, reference[edge].1)] {
+                    let allowed = (0.002 * want.abs()).max(0.0001);
+                    println!(
+                        "hd {short} ramp {} load {} {name}, maximum step {:.3} ps: {quantity} {:.4} ps at the rule, {:.4} ps at 0.1 ps ({:.3} of the bound)",
+                        point.plan.slew,
+                        point.plan.load,
+                        point.maxstep[edge] * 1e12,
+                        got * 1e3,
+                        want * 1e3,
+                        (got - want).abs() / allowed
+                    );
+                    assert!((got - want).abs() <= allowed, "hd {short} {name} {quantity}: {got} ns against {want} ns");
+                }
+            }
+        }
+    }
 }

@@ -1,4 +1,4 @@
-// Runs and reports
+// Reports and comparisons
 
+pub mod compare;
 pub mod report;
-pub mod run;

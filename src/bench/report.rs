@@ -38,7 +38,7 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
     let _ = writeln!(text, "# Characterisation run {run}\n");
     let _ = writeln!(
         text,
-        "Written by `pinor characterize` for run `{run}` from {code} with {} workers. Times are ngspice wall seconds on one core a deck, model loads included.",
+        "Written by `pinor characterize` for run `{run}` from {code} with {} workers. Times are ngspice wall seconds on one core, model loads included: a deck holds one cell's points for one round, and a pin pair takes its transients' own seconds and an equal share a point of the rest of each deck.",
         outcome.workers
     );
     let _ = writeln!(
@@ -50,22 +50,39 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
     } else {
         let _ = writeln!(
             text,
-            "The floor of a pin pair is the time of one plain deck of its final grid points, times its number of side states."
+            "The floor of a pin pair is the ngspice time of its final grid points alone, each replayed once at the settings of its last run, with one model load a worker shared over the points."
         );
     }
     let points: usize = outcome.rows.iter().map(|row| row.points).sum();
     let seconds: f64 = outcome.rows.iter().map(|row| row.seconds).sum();
+    let reruns: usize = outcome.rows.iter().map(|row| row.reruns).sum();
+    let late: usize = outcome.rows.iter().map(|row| row.late_retries).sum();
+    let peak_kb = outcome.rows.iter().map(|row| row.peak_kb).max().unwrap_or(0);
     let _ = writeln!(
         text,
-        "\nIn all, {points} points took {seconds:.0} ngspice seconds ({:.3} s a point) and the run took {wall_seconds:.0} s of wall time.",
-        seconds / points.max(1) as f64
+        "\nIn all, {points} points took {seconds:.0} ngspice seconds ({:.3} s a point) and the run took {wall_seconds:.0} s of wall time. {reruns} points ran again for too few maximum steps and {late} for a short window. The largest deck peaked at {:.0} MB.",
+        seconds / points.max(1) as f64,
+        peak_kb as f64 / 1024.0
     );
+    if floor {
+        let floored: Vec<&TableRow> = outcome.rows.iter().filter(|row| row.floor_seconds.is_some()).collect();
+        let spent: f64 = floored.iter().map(|row| row.seconds).sum();
+        let floor_seconds: f64 = floored.iter().filter_map(|row| row.floor_seconds).sum();
+        if floor_seconds > 0.0 {
+            let _ = writeln!(
+                text,
+                "The floor of the {} written tables is {floor_seconds:.0} s, so they took {:.2} times their floor.",
+                floored.len(),
+                spent / floor_seconds
+            );
+        }
+    }
     let _ = writeln!(text);
     let _ = writeln!(
         text,
-        "| library | corner | cell | arc | states | grid | worst unseen share of bound | worst unseen (%) | worst unseen (ps) | points | s per point | ratio to floor | peak MB | late retries | outcome |"
+        "| library | corner | cell | arc | states | grid | worst unseen share of bound | worst unseen (%) | worst unseen (ps) | points | s per point | ratio to floor | peak MB | re-runs | late retries | outcome |"
     );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for row in &outcome.rows {
         let (share, percent, picoseconds) = unseen_text(row);
         let per_point = if row.points > 0 { row.seconds / row.points as f64 } else { f64::NAN };
@@ -75,7 +92,7 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
         };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} | {} |",
             row.library,
             row.corner,
             row.cell,
@@ -90,6 +107,7 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
             per_point,
             ratio,
             row.peak_kb as f64 / 1024.0,
+            row.reruns,
             row.late_retries,
             row.outcome
         );

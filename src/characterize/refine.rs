@@ -230,7 +230,8 @@ impl Refiner {
                 points.push((slew, load));
             }
         }
-        if self.cache.is_empty() {
+        if self.rounds == 0 && points.iter().any(|&(slew, load)| !self.cache.contains_key(&key(slew, load))) {
+            points.retain(|&(slew, load)| !self.cache.contains_key(&key(slew, load)));
             return points;
         }
         points.extend(along_slew.iter().map(|&(_, slew, load)| (slew, load)));
@@ -260,6 +261,11 @@ impl Refiner {
 
     pub fn point(&self, slew: f64, load: f64) -> Option<&Vec<Measured>> {
         self.cache.get(&key(slew, load))
+    }
+
+    /// Every simulated point with its side states.
+    pub fn simulated(&self) -> impl Iterator<Item = (f64, f64, &Vec<Measured>)> + '_ {
+        self.cache.iter().map(|(&(slew, load), states)| (f64::from_bits(slew), f64::from_bits(load), states))
     }
 
     pub fn simulated_points(&self) -> usize {
@@ -450,6 +456,23 @@ mod tests {
         let first = refiner.needed();
         assert_eq!(first.len(), 11 * 7);
         for (slew, load) in first {
+            refiner.absorb(slew, load, vec![linear(slew, load)]).unwrap();
+        }
+        assert_eq!(refiner.needed().len(), 10 * 7 + 11 * 6 + 18);
+    }
+
+    #[test]
+    fn rest_of_the_first_grid_comes_after_its_pilots_and_before_its_checks() {
+        let mut refiner = Refiner::new(1, &SLEWS, &LOADS, Limits::standard()).unwrap();
+        for load in LOADS {
+            for slew in [SLEWS[0], SLEWS[6]] {
+                refiner.absorb(slew, load, vec![linear(slew, load)]).unwrap();
+            }
+        }
+        let rest = refiner.needed();
+        println!("after 14 pilots, {} points of the first grid remain", rest.len());
+        assert_eq!(rest.len(), 11 * 7 - 14);
+        for (slew, load) in rest {
             refiner.absorb(slew, load, vec![linear(slew, load)]).unwrap();
         }
         assert_eq!(refiner.needed().len(), 10 * 7 + 11 * 6 + 18);

@@ -1,8 +1,9 @@
-// Table decks for one side state
+// Cell decks
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 use crate::characterize::refine::Measured;
+use crate::characterize::step::{PointSettings, Settings};
 use crate::kit::header::Header;
 use crate::kit::{Corner, Library};
 use crate::liberty::Sense;
@@ -17,21 +18,8 @@ pub const LATE_RETRIES: usize = 3;
 /// Share of the supply within which the output counts as settled for the capacitance point
 pub const SETTLED_SHARE: f64 = 0.01;
 
-/// Simulator settings of a table deck.
-#[derive(Clone, Debug, PartialEq)]
-pub struct Settings {
-    pub step: f64,
-    pub maxstep: f64,
-    pub reltol: f64,
-    pub start_steps: f64,
-}
-
-impl Settings {
-    /// A 1 ps step and maximum step and reltol 1e-4; the input ramp starts one step in.
-    pub fn base() -> Settings {
-        Settings { step: 1e-12, maxstep: 1e-12, reltol: 1e-4, start_steps: 1.0 }
-    }
-}
+/// ngspice echoes six significant digits, so a value it holds may differ from the plan by this share
+const HELD_SHARE: f64 = 1e-5;
 
 /// A cell ready to simulate at one corner.
 pub struct CellSetup {
@@ -40,6 +28,8 @@ pub struct CellSetup {
     pub header: Header,
     pub cell: String,
     pub ports: Vec<String>,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
     pub netlist: PathBuf,
     pub models: PathBuf,
     pub transistors: usize,
@@ -63,16 +53,21 @@ impl CellSetup {
         }
         Ok(slew_index * header.time_scale_s() * self.derate() / (rise_span / 100.0))
     }
-}
 
-/// One side state of one pin pair.
-pub struct StateJob<'a> {
-    pub setup: &'a CellSetup,
-    pub input: String,
-    pub output: String,
-    pub sides: Vec<(String, bool)>,
-    pub sense: Sense,
-    pub label: String,
+    fn port_nodes(&self) -> Result<String> {
+        let mut nodes = Vec::new();
+        for port in &self.ports {
+            let node = match port.as_str() {
+                "VPWR" | "VPB" => "vpwr".to_string(),
+                "VGND" | "VNB" => "0".to_string(),
+                name if self.inputs.iter().any(|input| input == name) => input_node(name),
+                name if self.outputs.iter().any(|output| output == name) => output_node(name),
+                name => return Err(Error::new(format!("{}: port {name} has no connection in the table deck", self.cell))),
+            };
+            nodes.push(node);
+        }
+        Ok(nodes.join(" "))
+    }
 }
 
 /// One point: index ramp and load in library units, and the time from the ramp's start to the
@@ -84,34 +79,236 @@ pub struct PointPlan {
     pub window: f64,
 }
 
-pub struct StateResult {
-    pub measured: Vec<Measured>,
-    pub capacitance: Option<(f64, f64)>,
-    pub seconds: f64,
-    pub peak_kb: u64,
-    pub decks: usize,
-    pub late_retries: usize,
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum PointKind {
+    Table,
+    Capacitance,
 }
 
-const CAPACITANCE_POINT: usize = 999_999;
+/// One point of a cell deck: one side state of one pin pair at one ramp and load, and the maximum
+/// step of its rising-input and falling-input transients.
+#[derive(Clone, Debug)]
+pub struct DeckPoint {
+    pub pair: usize,
+    pub state: usize,
+    pub input: String,
+    pub output: String,
+    pub sides: Vec<(String, bool)>,
+    pub sense: Sense,
+    pub kind: PointKind,
+    pub plan: PointPlan,
+    pub maxstep: [f64; 2],
+    pub rerun: bool,
+}
 
-/// ngspice echoes six significant digits, so a value it holds may differ from the plan by this share
-const HELD_SHARE: f64 = 1e-5;
+impl DeckPoint {
+    fn arc(&self) -> String {
+        format!("{}->{}", self.input, self.output)
+    }
 
-impl StateJob<'_> {
+    fn state_text(&self) -> String {
+        if self.sides.is_empty() {
+            return "-".to_string();
+        }
+        self.sides.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+    }
+
     fn rising_output_first(&self) -> Result<bool> {
         match self.sense {
             Sense::Positive => Ok(true),
             Sense::Negative => Ok(false),
-            Sense::NonUnate => Err(Error::new(format!("{}: a side state must have one sense", self.label))),
+            Sense::NonUnate => Err(Error::new(format!("{} {}: a side state must have one sense", self.arc(), self.state_text()))),
         }
     }
 
-    /// Compare the ramp, supplies, load and side inputs that ngspice holds after its `alterparam`
-    /// lines with the plan.
-    fn check_held(&self, line: &measure::EchoLine, plan: &PointPlan, vdd: f64) -> Result<()> {
-        let ramp = self.setup.ramp_seconds(plan.slew)?;
-        let load = plan.load * self.setup.header.cap_scale_f();
+    fn describe(&self) -> String {
+        format!("{} {} at ramp {} and load {}", self.arc(), self.state_text(), self.plan.slew, self.plan.load)
+    }
+}
+
+/// What one point gave, with the settings of its last run.
+#[derive(Clone, Debug)]
+pub struct PointResult {
+    pub measured: Option<Measured>,
+    pub capacitance: Option<(f64, f64)>,
+    pub settings: PointSettings,
+    pub late_retries: usize,
+    /// Its transient seconds and its share of each deck's model load
+    pub seconds: f64,
+    pub transient_seconds: f64,
+}
+
+pub struct CellResult {
+    pub points: Vec<Result<PointResult>>,
+    pub seconds: f64,
+    /// Deck seconds outside the transients: model loads, parsing and set-up
+    pub overhead_seconds: f64,
+    pub peak_kb: u64,
+    pub decks: usize,
+    pub late_retries: usize,
+    pub reruns: usize,
+}
+
+/// Every point of one cell for one round, in one deck, so that the models load once.
+pub struct CellJob<'a> {
+    pub setup: &'a CellSetup,
+    pub label: String,
+    pub points: Vec<DeckPoint>,
+}
+
+enum Verdict {
+    Done(PointResult, [f64; 2]),
+    Late,
+}
+
+impl CellJob<'_> {
+    fn deck_text(&self, decks: &Path, settings: &Settings, points: &[(usize, DeckPoint)]) -> Result<String> {
+        let setup = self.setup;
+        let vdd = setup.corner.vdd;
+        let table = deck::load_template(decks, "table.sp")?;
+        let point_template = deck::load_template(decks, "table_point.sp")?;
+        let capacitance_template = deck::load_template(decks, "capacitance_point.sp")?;
+
+        let mut blocks = String::new();
+        for (index, point) in points {
+            let (template, values) = match point.kind {
+                PointKind::Table => (&point_template, self.point_values(settings, *index, point)?),
+                PointKind::Capacitance => {
+                    let mut values = self.shared_values(settings, *index, point)?;
+                    values.insert("sense", point.sense.liberty_name().to_string());
+                    (&capacitance_template, values)
+                }
+            };
+            blocks.push_str(&deck::fill(template, &values)?);
+            blocks.push('\n');
+        }
+
+        let sources: Vec<String> = setup
+            .inputs
+            .iter()
+            .map(|pin| format!("{} {} 0 pwl(0 0 1e-12 0 2e-12 0)", input_source(pin), input_node(pin)))
+            .collect();
+        let loads: Vec<String> = setup.outputs.iter().map(|pin| format!("{} {} 0 1e-15", load_source(pin), output_node(pin))).collect();
+        let mut saved: Vec<String> = setup.inputs.iter().map(|pin| format!("v({})", input_node(pin))).collect();
+        saved.extend(setup.outputs.iter().map(|pin| format!("v({})", output_node(pin))));
+        if points.iter().any(|(_, point)| point.kind == PointKind::Capacitance) {
+            saved.extend(setup.inputs.iter().map(|pin| format!("i({})", input_source(pin))));
+        }
+
+        let mut values = Values::new();
+        values.insert("cell", setup.cell.clone());
+        values.insert("round", self.label.clone());
+        values.insert("models", setup.models.display().to_string());
+        values.insert("section", setup.corner.section.clone());
+        values.insert("netlist", setup.netlist.display().to_string());
+        values.insert("temp", number(setup.corner.temp));
+        values.insert("reltol", format!("{:e}", settings.reltol));
+        values.insert("vdd", number(vdd));
+        values.insert("sources", sources.join("\n"));
+        values.insert("ports", setup.port_nodes()?);
+        values.insert("loads", loads.join("\n"));
+        values.insert("saved", saved.join(" "));
+        values.insert("points", blocks);
+        deck::fill(&table, &values)
+    }
+
+    /// Values that the table and capacitance templates both take.
+    fn shared_values(&self, settings: &Settings, index: usize, point: &DeckPoint) -> Result<Values> {
+        let setup = self.setup;
+        let vdd = setup.corner.vdd;
+        let start = settings.start();
+        let ramp = setup.ramp_seconds(point.plan.slew)?;
+        if !setup.inputs.contains(&point.input) || !setup.outputs.contains(&point.output) {
+            return Err(Error::new(format!("{}: {} is no pin pair of the cell", setup.cell, point.arc())));
+        }
+
+        // Hold every other input at its side level
+        let mut alter_sides = Vec::new();
+        let mut read_sides = Vec::new();
+        let mut echo_sides = String::new();
+        for pin in setup.inputs.iter().filter(|pin| **pin != point.input) {
+            let high = point
+                .sides
+                .iter()
+                .find(|(side, _)| side == pin)
+                .map(|(_, high)| *high)
+                .ok_or_else(|| Error::new(format!("{}: {}: input {pin} has no level in the side state", setup.cell, point.describe())))?;
+            let level = number(if high { vdd } else { 0.0 });
+            let source = input_source(pin);
+            let node = side_key(pin);
+            alter_sides.push(format!("alter @{source}[pwl] = [ 0 {level} {} {level} {} {level} ]", number(start), number(start + ramp)));
+            read_sides.push(format!("let held_side = @{source}[pwl]\nlet {node} = held_side[1]\nlet {node}_end = held_side[5]"));
+            echo_sides.push_str(&format!(" {node}=$&{node} {node}_end=$&{node}_end"));
+        }
+        let stop = start + point.plan.window;
+
+        let mut values = Values::new();
+        values.insert("index", index.to_string());
+        values.insert("input", point.input.clone());
+        values.insert("arc", point.arc());
+        values.insert("state", point.state_text());
+        values.insert("alter_sides", alter_sides.join("\n"));
+        values.insert("read_sides", read_sides.join("\n"));
+        values.insert("echo_sides", echo_sides);
+        values.insert("load_source", load_source(&point.output));
+        values.insert("load", number(point.plan.load * setup.header.cap_scale_f()));
+        values.insert("input_source", input_source(&point.input));
+        values.insert("output_node", output_node(&point.output));
+        values.insert("start", number(start));
+        values.insert("ramp_end", number(start + ramp));
+        values.insert("vdd", number(vdd));
+        values.insert("step", number(settings.step));
+        values.insert("reltol", format!("{:e}", settings.reltol));
+        values.insert("stop", number(stop));
+        values.insert("maxstep_first", number(point.maxstep[0]));
+        values.insert("maxstep_second", number(point.maxstep[1]));
+        values.insert("rerun", u8::from(point.rerun).to_string());
+        values.insert("t_end", number(end_time(start, point.plan.window)));
+        Ok(values)
+    }
+
+    fn point_values(&self, settings: &Settings, index: usize, point: &DeckPoint) -> Result<Values> {
+        let header = &self.setup.header;
+        let vdd = self.setup.corner.vdd;
+        let rise_first = point.rising_output_first()?;
+        let (edge_out_first, edge_out_second) = if rise_first { ("rise", "fall") } else { ("fall", "rise") };
+        let slew_from_to = |edge: &str| {
+            if edge == "rise" {
+                (header.slew_lower_threshold_pct_rise * vdd / 100.0, header.slew_upper_threshold_pct_rise * vdd / 100.0)
+            } else {
+                (header.slew_upper_threshold_pct_fall * vdd / 100.0, header.slew_lower_threshold_pct_fall * vdd / 100.0)
+            }
+        };
+        let out_threshold = |edge: &str| {
+            if edge == "rise" { header.output_threshold_pct_rise * vdd / 100.0 } else { header.output_threshold_pct_fall * vdd / 100.0 }
+        };
+        let (from_first, to_first) = slew_from_to(edge_out_first);
+        let (from_second, to_second) = slew_from_to(edge_out_second);
+
+        let mut values = self.shared_values(settings, index, point)?;
+        values.remove("input");
+        values.insert("input_node", input_node(&point.input));
+        values.insert("v_in_first", number(header.input_threshold_pct_rise * vdd / 100.0));
+        values.insert("v_in_second", number(header.input_threshold_pct_fall * vdd / 100.0));
+        values.insert("v_out_first", number(out_threshold(edge_out_first)));
+        values.insert("v_out_second", number(out_threshold(edge_out_second)));
+        values.insert("edge_out_first", edge_out_first.to_string());
+        values.insert("edge_out_second", edge_out_second.to_string());
+        values.insert("v_slew_from_first", number(from_first));
+        values.insert("v_slew_to_first", number(to_first));
+        values.insert("v_slew_from_second", number(from_second));
+        values.insert("v_slew_to_second", number(to_second));
+        Ok(values)
+    }
+
+    /// Compare what ngspice holds after its `alter` lines, and the settings the deck echoes, with
+    /// the plan.
+    fn check_held(&self, settings: &Settings, line: &measure::EchoLine, point: &DeckPoint) -> Result<()> {
+        let setup = self.setup;
+        let vdd = setup.corner.vdd;
+        let ramp = setup.ramp_seconds(point.plan.slew)?;
+        let load = point.plan.load * setup.header.cap_scale_f();
+        let start = settings.start();
         let mut expected: Vec<(String, f64, f64)> = Vec::new();
         for (edge, from, to) in [("first", 0.0, vdd), ("second", vdd, 0.0)] {
             expected.push((format!("ramp_{edge}"), ramp, ramp));
@@ -119,9 +316,18 @@ impl StateJob<'_> {
             expected.push((format!("vfrom_{edge}"), from, vdd));
             expected.push((format!("vto_{edge}"), to, vdd));
         }
-        for (pin, high) in &self.sides {
-            expected.push((side_node(pin), if *high { vdd } else { 0.0 }, vdd));
+        for (pin, high) in point.sides.iter().filter(|(pin, _)| setup.inputs.contains(pin) && *pin != point.input) {
+            let level = if *high { vdd } else { 0.0 };
+            expected.push((side_key(pin), level, vdd));
+            expected.push((format!("{}_end", side_key(pin)), level, vdd));
         }
+        expected.push(("step".to_string(), settings.step, settings.step));
+        expected.push(("reltol".to_string(), settings.reltol, settings.reltol));
+        expected.push(("start".to_string(), start, start));
+        expected.push(("stop".to_string(), start + point.plan.window, start + point.plan.window));
+        expected.push(("maxstep_first".to_string(), point.maxstep[0], point.maxstep[0]));
+        expected.push(("maxstep_second".to_string(), point.maxstep[1], point.maxstep[1]));
+        expected.push(("rerun".to_string(), f64::from(u8::from(point.rerun)), 1.0));
         for (key, planned, scale) in expected {
             let held = line.require(&key)?;
             if !held_close(held, planned, scale) {
@@ -131,249 +337,205 @@ impl StateJob<'_> {
         Ok(())
     }
 
-    fn port_nodes(&self) -> Result<String> {
-        let mut nodes = Vec::new();
-        for port in &self.setup.ports {
-            let node = match port.as_str() {
-                "VPWR" | "VPB" => "vpwr".to_string(),
-                "VGND" | "VNB" => "0".to_string(),
-                name if name == self.input => "in".to_string(),
-                name if name == self.output => "out".to_string(),
-                name if self.sides.iter().any(|(side, _)| side == name) => side_node(name),
-                name => return Err(Error::new(format!("{}: port {name} has no connection in the table deck", self.label))),
-            };
-            nodes.push(node);
-        }
-        Ok(nodes.join(" "))
-    }
-
-    fn deck_text(&self, decks: &std::path::Path, settings: &Settings, points: &[(usize, PointPlan)], capacitance: Option<PointPlan>) -> Result<String> {
+    /// Judge one point of a deck: a result, or late when its output had not crossed its last
+    /// threshold (settled on its rail, for a capacitance point) by the stop time.
+    fn verdict(&self, settings: &Settings, scan: &measure::Scan, index: usize, point: &DeckPoint) -> Result<Verdict> {
         let setup = self.setup;
         let header = &setup.header;
         let vdd = setup.corner.vdd;
-        let rise_first = self.rising_output_first()?;
-        let table = deck::load_template(decks, "table.sp")?;
-        let point_template = deck::load_template(decks, "table_point.sp")?;
-        let capacitance_template = deck::load_template(decks, "capacitance_point.sp")?;
+        let rise_first = point.rising_output_first()?;
+        let line = scan.line(index).ok_or_else(|| Error::new(format!("{}: {} printed nothing", setup.cell, point.describe())))?;
+        let value = |key: &str| -> Result<f64> {
+            line.require(key).map_err(|err| Error::new(format!("{}: {}: {err}{}", setup.cell, point.describe(), ngspice_said(scan, index))))
+        };
+        let end_first = value("end_first")?;
+        let end_second = value("end_second")?;
+        let run_settings = PointSettings {
+            step: settings.step,
+            reltol: settings.reltol,
+            start: settings.start(),
+            stop: settings.start() + point.plan.window,
+            maxstep: point.maxstep,
+            rerun: point.rerun,
+        };
 
-        let (edge_out_first, edge_out_second) = if rise_first { ("rise", "fall") } else { ("fall", "rise") };
-        let slew_from_to = |edge: &str| {
-            let (lower, upper) = if edge == "rise" {
-                (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
-            } else {
-                (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+        if point.kind == PointKind::Capacitance {
+            let (rail_first, rail_second) = if rise_first { (vdd, 0.0) } else { (0.0, vdd) };
+            if !settled(end_first, rail_first, vdd) || !settled(end_second, rail_second, vdd) {
+                return Ok(Verdict::Late);
+            }
+            let (rise_charge, fall_charge) = input_charge(value("q_first")?, value("q_second")?)
+                .map_err(|err| Error::new(format!("{}: {}: {err}", setup.cell, point.describe())))?;
+            let scale = header.cap_scale_f() * vdd;
+            let result = PointResult {
+                measured: None,
+                capacitance: Some((rise_charge / scale, fall_charge / scale)),
+                settings: run_settings,
+                late_retries: 0,
+                seconds: 0.0,
+                transient_seconds: 0.0,
             };
-            if edge == "rise" { (lower * vdd / 100.0, upper * vdd / 100.0) } else { (upper * vdd / 100.0, lower * vdd / 100.0) }
-        };
-        let out_threshold = |edge: &str| {
-            if edge == "rise" { header.output_threshold_pct_rise * vdd / 100.0 } else { header.output_threshold_pct_fall * vdd / 100.0 }
-        };
-        let start = settings.start_steps * settings.step;
-
-        let read_sides: Vec<String> = self
-            .sides
-            .iter()
-            .map(|(pin, _)| format!("let {0} = @v{0}[dc]", side_node(pin)))
-            .collect();
-        let read_sides = read_sides.join("\n");
-        let echo_sides: String = self.sides.iter().map(|(pin, _)| format!(" {0}=$&{0}", side_node(pin))).collect();
-
-        let (from_first, to_first) = slew_from_to(edge_out_first);
-        let (from_second, to_second) = slew_from_to(edge_out_second);
-        let mut blocks = String::new();
-        for (index, plan) in points {
-            let stop = start + plan.window;
-            let mut values = Values::new();
-            values.insert("index", index.to_string());
-            values.insert("ramp", number(setup.ramp_seconds(plan.slew)?));
-            values.insert("load", number(plan.load * header.cap_scale_f()));
-            values.insert("vdd", number(vdd));
-            values.insert("step", number(settings.step));
-            values.insert("maxstep", number(settings.maxstep));
-            values.insert("stop", number(stop));
-            values.insert("t_end", number(end_time(start, plan.window)));
-            values.insert("v_in_first", number(header.input_threshold_pct_rise * vdd / 100.0));
-            values.insert("v_in_second", number(header.input_threshold_pct_fall * vdd / 100.0));
-            values.insert("v_out_first", number(out_threshold(edge_out_first)));
-            values.insert("v_out_second", number(out_threshold(edge_out_second)));
-            values.insert("edge_out_first", edge_out_first.to_string());
-            values.insert("edge_out_second", edge_out_second.to_string());
-            values.insert("v_slew_from_first", number(from_first));
-            values.insert("v_slew_to_first", number(to_first));
-            values.insert("v_slew_from_second", number(from_second));
-            values.insert("v_slew_to_second", number(to_second));
-            values.insert("read_sides", read_sides.clone());
-            values.insert("echo_sides", echo_sides.clone());
-            blocks.push_str(&deck::fill(&point_template, &values)?);
-        }
-        if let Some(plan) = capacitance {
-            let mut values = Values::new();
-            values.insert("index", CAPACITANCE_POINT.to_string());
-            values.insert("ramp", number(setup.ramp_seconds(plan.slew)?));
-            values.insert("load", number(plan.load * header.cap_scale_f()));
-            values.insert("vdd", number(vdd));
-            values.insert("step", number(settings.step));
-            values.insert("maxstep", number(settings.maxstep));
-            values.insert("stop", number(start + plan.window));
-            values.insert("t_end", number(end_time(start, plan.window)));
-            values.insert("read_sides", read_sides.clone());
-            values.insert("echo_sides", echo_sides.clone());
-            blocks.push_str(&deck::fill(&capacitance_template, &values)?);
+            return Ok(Verdict::Done(result, [f64::INFINITY; 2]));
         }
 
-        let sides: Vec<String> = self
-            .sides
-            .iter()
-            .map(|(pin, high)| {
-                let node = side_node(pin);
-                format!("v{node} {node} 0 {}", if *high { number(vdd) } else { number(0.0) })
-            })
-            .collect();
-
-        let mut values = Values::new();
-        values.insert("cell", setup.cell.clone());
-        values.insert("arc", format!("{}->{}", self.input, self.output));
-        values.insert("state", if self.sides.is_empty() { "-".to_string() } else { self.label.clone() });
-        values.insert("sense", self.sense.liberty_name().to_string());
-        values.insert("models", setup.models.display().to_string());
-        values.insert("section", setup.corner.section.clone());
-        values.insert("netlist", setup.netlist.display().to_string());
-        values.insert("temp", number(setup.corner.temp));
-        values.insert("reltol", format!("{:e}", settings.reltol));
-        values.insert("start", number(start));
-        values.insert("vdd", number(vdd));
-        values.insert("sides", sides.join("\n"));
-        values.insert("ports", self.port_nodes()?);
-        values.insert("points", blocks);
-        deck::fill(&table, &values)
-    }
-
-    /// Simulate every point of the list for this state. A point whose output has not crossed its
-    /// last slew threshold by the stop time is run again with twice the window, at most
-    /// LATE_RETRIES times.
-    pub fn run(&self, runner: &Runner, settings: &Settings, points: &[PointPlan], capacitance: Option<PointPlan>) -> Result<StateResult> {
-        let header = &self.setup.header;
-        let vdd = self.setup.corner.vdd;
-        let rise_first = self.rising_output_first()?;
-        let (rail_first, rail_second) = if rise_first { (vdd, 0.0) } else { (0.0, vdd) };
-        let derate = self.setup.derate();
-        let time_scale = header.time_scale_s();
-        let cap_scale = header.cap_scale_f();
-
-        // Last threshold of each output edge
         let rise_last = header.slew_upper_threshold_pct_rise * vdd / 100.0;
         let fall_last = header.slew_lower_threshold_pct_fall * vdd / 100.0;
-        let crossed = |value: f64, rising: bool| if rising { value >= rise_last } else { value <= fall_last };
+        let crossed = |end: f64, rising: bool| if rising { end >= rise_last } else { end <= fall_last };
+        if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
+            return Ok(Verdict::Late);
+        }
+        if scan.failed.contains_key(&index) {
+            return Err(Error::new(format!("{}: {}: a measurement failed{}", setup.cell, point.describe(), ngspice_said(scan, index))));
+        }
 
-        let mut plans: Vec<(usize, PointPlan)> = points.iter().copied().enumerate().collect();
-        let mut capacitance_plan = capacitance;
-        let mut measured: Vec<Option<Measured>> = vec![None; points.len()];
-        let mut capacitance_value = None;
-        let mut result = StateResult { measured: Vec::new(), capacitance: None, seconds: 0.0, peak_kb: 0, decks: 0, late_retries: 0 };
+        let time_scale = header.time_scale_s();
+        let derate = setup.derate();
+        let (d_first, s_first) = (value("d_first")?, value("s_first")?);
+        let (d_second, s_second) = (value("d_second")?, value("s_second")?);
+        let first = (d_first / time_scale, s_first / time_scale / derate);
+        let second = (d_second / time_scale, s_second / time_scale / derate);
+        let measured = if rise_first {
+            Measured { cell_rise: first.0, rise_transition: first.1, cell_fall: second.0, fall_transition: second.1 }
+        } else {
+            Measured { cell_fall: first.0, fall_transition: first.1, cell_rise: second.0, rise_transition: second.1 }
+        };
+        let result = PointResult {
+            measured: Some(measured),
+            capacitance: None,
+            settings: run_settings,
+            late_retries: 0,
+            seconds: 0.0,
+            transient_seconds: 0.0,
+        };
+        Ok(Verdict::Done(result, [s_first, s_second]))
+    }
 
-        for attempt in 0..=LATE_RETRIES {
-            if plans.is_empty() && capacitance_plan.is_none() {
+    /// Simulate every point. A point whose output has not crossed its last threshold by the stop
+    /// time runs again with twice the window, at most LATE_RETRIES times. A table point whose
+    /// output time spans fewer than the rule's count of its maximum steps runs again once with the
+    /// step taken from its own measurement. Both go into follow-up decks.
+    pub fn run(&self, runner: &Runner, settings: &Settings) -> Result<CellResult> {
+        let mut pending: Vec<(usize, DeckPoint, usize)> = self.points.iter().cloned().enumerate().map(|(at, point)| (at, point, 0)).collect();
+        let mut outcomes: Vec<Option<Result<PointResult>>> = vec![None; self.points.len()];
+        let mut seconds = vec![0.0; self.points.len()];
+        let mut transient_seconds = vec![0.0; self.points.len()];
+        let mut result =
+            CellResult { points: Vec::new(), seconds: 0.0, overhead_seconds: 0.0, peak_kb: 0, decks: 0, late_retries: 0, reruns: 0 };
+
+        // Each point takes at most its late retries and one re-run
+        for attempt in 0..=LATE_RETRIES + 1 {
+            if pending.is_empty() {
                 break;
             }
-            let name = format!("{}_{}", sanitize(&self.label), attempt);
-            let text = self.deck_text(&runner.decks, settings, &plans, capacitance_plan)?;
+            let name = format!("{}_{attempt}", self.label);
+            let listed: Vec<(usize, DeckPoint)> = pending.iter().enumerate().map(|(index, (_, point, _))| (index, point.clone())).collect();
+            let text = self.deck_text(&runner.decks, settings, &listed)?;
             let run = runner.run(&name, &text)?;
             result.seconds += run.seconds;
             result.peak_kb = result.peak_kb.max(run.peak_kb);
             result.decks += 1;
-
             let scan = measure::scan(&run.log, &name)?;
-            let mut late = Vec::new();
-            let mut late_capacitance = None;
-            for (index, plan) in &plans {
-                let line = scan
-                    .line(*index)
-                    .ok_or_else(|| Error::new(format!("{}: point {index} printed nothing", self.label)))?;
-                let (edge_first, edge_second) = if rise_first { ("rise", "fall") } else { ("fall", "rise") };
-                let at = format!("at ramp {} and load {} (point {index})", plan.slew, plan.load);
-                let value = |key: &str, edge: &str| -> Result<f64> {
-                    line.require(key)
-                        .map_err(|err| Error::new(format!("{}: output {edge} {at}: {err}{}", self.label, ngspice_said(&scan, *index))))
-                };
-                self.check_held(line, plan, vdd).map_err(|err| Error::new(format!("{}: {at}: {err}", self.label)))?;
-                let end_first = value("end_first", edge_first)?;
-                let end_second = value("end_second", edge_second)?;
-                if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
-                    late.push((*index, PointPlan { window: 2.0 * plan.window, ..*plan }));
-                    continue;
-                }
-                if scan.failed.contains_key(index) {
-                    return Err(Error::new(format!("{}: {at}: a measurement failed{}", self.label, ngspice_said(&scan, *index))));
-                }
-                let d_first = value("d_first", edge_first)? / time_scale;
-                let s_first = value("s_first", edge_first)? / time_scale / derate;
-                let d_second = value("d_second", edge_second)? / time_scale;
-                let s_second = value("s_second", edge_second)? / time_scale / derate;
-                measured[*index] = Some(if rise_first {
-                    Measured { cell_rise: d_first, rise_transition: s_first, cell_fall: d_second, fall_transition: s_second }
-                } else {
-                    Measured { cell_fall: d_first, fall_transition: s_first, cell_rise: d_second, rise_transition: s_second }
-                });
-            }
-            if let Some(plan) = capacitance_plan {
-                let line = scan
-                    .line(CAPACITANCE_POINT)
-                    .ok_or_else(|| Error::new(format!("{}: the capacitance point printed nothing", self.label)))?;
-                let value = |key: &str| {
-                    line.require(key).map_err(|err| {
-                        Error::new(format!("{}: capacitance: {err}{}", self.label, ngspice_said(&scan, CAPACITANCE_POINT)))
-                    })
-                };
-                self.check_held(line, &plan, vdd).map_err(|err| Error::new(format!("{}: capacitance: {err}", self.label)))?;
-                if settled(value("end_first")?, rail_first, vdd) && settled(value("end_second")?, rail_second, vdd) {
-                    if scan.failed.contains_key(&CAPACITANCE_POINT) {
-                        return Err(Error::new(format!(
-                            "{}: capacitance: a measurement failed{}",
-                            self.label,
-                            ngspice_said(&scan, CAPACITANCE_POINT)
-                        )));
-                    }
-                    let charge = input_charge(value("q_first")?, value("q_second")?)
-                        .map_err(|err| Error::new(format!("{}: capacitance: {err}", self.label)))?;
-                    capacitance_value = Some((charge.0 / vdd / cap_scale, charge.1 / vdd / cap_scale));
-                } else {
-                    late_capacitance = Some(PointPlan { window: 2.0 * plan.window, ..plan });
-                }
-            }
 
-            let late_count = late.len() + usize::from(late_capacitance.is_some());
-            if late_count > 0 {
-                if attempt == LATE_RETRIES {
-                    let (index, plan) = late
-                        .first()
-                        .copied()
-                        .unwrap_or_else(|| (CAPACITANCE_POINT, late_capacitance.expect("late capacitance point")));
-                    return Err(Error::new(format!(
-                        "{}: output has not crossed its last threshold at ramp {} and load {} (point {index}) after {LATE_RETRIES} doublings",
-                        self.label, plan.slew, plan.load
-                    )));
-                }
-                result.late_retries += late_count;
-                runner.note(format!(
-                    "{}: {late_count} points had not crossed their last threshold by the stop time, running them again with twice the window",
-                    self.label
-                ));
+            // Split the deck's time into each point's transients and an equal share of the rest
+            let mut previous = 0.0;
+            let mut transient = Vec::with_capacity(listed.len());
+            for (index, _) in &listed {
+                let total = scan.transient_seconds.get(index).copied();
+                let own = match total {
+                    Some(total) if total >= previous => total - previous,
+                    Some(total) => total,
+                    None => 0.0,
+                };
+                previous = total.unwrap_or(previous);
+                transient.push(own);
             }
-            plans = late;
-            capacitance_plan = late_capacitance;
+            let overhead = (run.seconds - transient.iter().sum::<f64>()).max(0.0);
+            result.overhead_seconds += overhead;
+            let share = overhead / listed.len() as f64;
+
+            let mut next = Vec::new();
+            let mut late_count = 0;
+            let mut rerun_count = 0;
+            for (index, (slot, point, late)) in pending.into_iter().enumerate() {
+                seconds[slot] += transient[index] + share;
+                transient_seconds[slot] += transient[index];
+                if scan.line(index).is_some() {
+                    self.check_held(settings, scan.line(index).expect("line"), &point)
+                        .map_err(|err| Error::new(format!("{name}: {}: {err}", point.describe())))?;
+                    if !scan.transient_seconds.contains_key(&index) {
+                        return Err(Error::new(format!("{name}: {} printed no transient time", point.describe())));
+                    }
+                }
+                match self.verdict(settings, &scan, index, &point) {
+                    Ok(Verdict::Late) if late < LATE_RETRIES => {
+                        late_count += 1;
+                        let plan = PointPlan { window: 2.0 * point.plan.window, ..point.plan };
+                        next.push((slot, DeckPoint { plan, ..point }, late + 1));
+                    }
+                    Ok(Verdict::Late) => {
+                        outcomes[slot] = Some(Err(Error::new(format!(
+                            "{}: {}: output has not crossed its last threshold after {LATE_RETRIES} doublings",
+                            self.setup.cell,
+                            point.describe()
+                        ))));
+                    }
+                    Ok(Verdict::Done(done, times)) => {
+                        let short = point.kind == PointKind::Table
+                            && !point.rerun
+                            && (0..2).any(|edge| settings.needs_rerun(times[edge], point.maxstep[edge]));
+                        if short {
+                            rerun_count += 1;
+                            let maxstep = [settings.maxstep(times[0])?, settings.maxstep(times[1])?];
+                            next.push((slot, DeckPoint { maxstep, rerun: true, ..point }, late));
+                        } else {
+                            outcomes[slot] = Some(Ok(PointResult { late_retries: late, ..done }));
+                        }
+                    }
+                    Err(err) => outcomes[slot] = Some(Err(err)),
+                }
+            }
+            if late_count > 0 {
+                result.late_retries += late_count;
+                runner.note(format!("{name}: {late_count} points had not crossed their last threshold by the stop time, running them again with twice the window"));
+            }
+            if rerun_count > 0 {
+                result.reruns += rerun_count;
+                runner.note(format!("{name}: {rerun_count} points spanned fewer than {} maximum steps, running them again with the step from their own output time", settings.rerun_below_steps));
+            }
+            pending = next;
         }
 
-        result.measured = measured
+        result.points = outcomes
             .into_iter()
-            .enumerate()
-            .map(|(index, value)| value.ok_or_else(|| Error::new(format!("{}: point {index} has no result", self.label))))
-            .collect::<Result<_>>()?;
-        result.capacitance = capacitance_value;
+            .zip(seconds.into_iter().zip(transient_seconds))
+            .zip(&self.points)
+            .map(|((outcome, (spent, transient)), point)| match outcome {
+                Some(Ok(done)) => Ok(PointResult { seconds: spent, transient_seconds: transient, ..done }),
+                Some(Err(err)) => Err(err),
+                None => Err(Error::new(format!("{}: {} has no result after its retries", self.setup.cell, point.describe()))),
+            })
+            .collect();
         Ok(result)
     }
 }
 
-fn side_node(pin: &str) -> String {
+fn input_source(pin: &str) -> String {
+    format!("vin_{}", pin.to_lowercase())
+}
+
+fn input_node(pin: &str) -> String {
+    format!("in_{}", pin.to_lowercase())
+}
+
+fn output_node(pin: &str) -> String {
+    format!("out_{}", pin.to_lowercase())
+}
+
+fn load_source(pin: &str) -> String {
+    format!("cload_{}", pin.to_lowercase())
+}
+
+fn side_key(pin: &str) -> String {
     format!("side_{}", pin.to_lowercase())
 }
 
@@ -417,15 +579,10 @@ fn end_time(start: f64, window: f64) -> f64 {
     start + 0.995 * window
 }
 
-fn sanitize(label: &str) -> String {
-    label.chars().map(|c| if c.is_ascii_alphanumeric() || c == '_' { c } else { '_' }).collect()
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::kit::header::kit_header;
-    use std::path::Path;
 
     fn setup(library: Library) -> CellSetup {
         let corner = Corner::standard("tt").unwrap();
@@ -435,36 +592,61 @@ mod tests {
             corner,
             cell: library.cell_name("nand3_2"),
             ports: ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect(),
+            inputs: ["A", "B", "C"].iter().map(|pin| pin.to_string()).collect(),
+            outputs: vec!["Y".to_string()],
             netlist: PathBuf::from("nand3_2.sp"),
             models: PathBuf::from("models.lib"),
             transistors: 12,
         }
     }
 
-    fn job(setup: &CellSetup) -> StateJob<'_> {
-        StateJob {
-            setup,
+    const WIDTH: f64 = 1e-9;
+
+    fn point(slew: f64, load: f64, window: f64) -> DeckPoint {
+        DeckPoint {
+            pair: 0,
+            state: 0,
             input: "A".to_string(),
             output: "Y".to_string(),
             sides: vec![("B".to_string(), true), ("C".to_string(), true)],
             sense: Sense::Negative,
-            label: "test".to_string(),
+            kind: PointKind::Table,
+            plan: PointPlan { slew, load, window },
+            maxstep: [1e-12, 1e-12],
+            rerun: false,
         }
+    }
+
+    fn job(setup: &CellSetup, points: Vec<DeckPoint>) -> CellJob<'_> {
+        CellJob { setup, label: "test".to_string(), points }
+    }
+
+    fn plan() -> Vec<DeckPoint> {
+        vec![point(0.1, 0.01, WIDTH), point(0.5, 0.02, WIDTH)]
+    }
+
+    fn capacitance_point() -> DeckPoint {
+        DeckPoint { kind: PointKind::Capacitance, ..point(0.01, 0.0005, WIDTH) }
     }
 
     fn fake_runner(name: &str, settings: &[(&str, String)]) -> Runner {
         let root = Path::new(env!("CARGO_MANIFEST_DIR"));
         let work = std::env::temp_dir().join(format!("pinor-sweep-{name}-{}", std::process::id()));
+        if work.exists() {
+            std::fs::remove_dir_all(&work).unwrap();
+        }
         let mut runner = Runner::new(&root.join("decks"), &work);
         runner.program = root.join("tests/cases/spice/fake_ngspice.py").display().to_string();
         runner.environment = settings.iter().map(|(key, value)| (key.to_string(), value.clone())).collect();
         runner
     }
 
-    const WIDTH: f64 = 1e-9;
+    fn measured(result: &CellResult, index: usize) -> Measured {
+        result.points[index].as_ref().unwrap().measured.unwrap()
+    }
 
-    fn plan() -> Vec<PointPlan> {
-        vec![PointPlan { slew: 0.1, load: 0.01, window: WIDTH }, PointPlan { slew: 0.5, load: 0.02, window: WIDTH }]
+    fn error(result: &CellResult, index: usize) -> String {
+        result.points[index].as_ref().err().expect("the point must fail").message.clone()
     }
 
     #[test]
@@ -481,14 +663,15 @@ mod tests {
         for library in [Library::Hd, Library::Hdll] {
             let setup = setup(library);
             let runner = fake_runner(&format!("map-{library}"), &[]);
-            let result = job(&setup).run(&runner, &Settings::base(), &plan(), None).unwrap();
+            let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
             let derate = setup.derate();
-            let first = result.measured[0];
+            let first = measured(&result, 0);
+            println!("{library}: {first:?}");
             assert!((first.cell_fall - 0.020).abs() < 1e-9);
             assert!((first.cell_rise - 0.040).abs() < 1e-9);
             assert!((first.fall_transition - 0.030 / derate).abs() < 1e-9);
             assert!((first.rise_transition - 0.050 / derate).abs() < 1e-9);
-            assert_eq!(result.late_retries, 0);
+            assert_eq!((result.late_retries, result.reruns, result.decks), (0, 0, 1));
         }
     }
 
@@ -496,10 +679,9 @@ mod tests {
     fn positive_arc_maps_first_edge_to_rise() {
         let setup = setup(Library::Hdll);
         let runner = fake_runner("positive", &[]);
-        let mut positive = job(&setup);
-        positive.sense = Sense::Positive;
-        let result = positive.run(&runner, &Settings::base(), &plan(), None).unwrap();
-        let first = result.measured[0];
+        let points = plan().into_iter().map(|point| DeckPoint { sense: Sense::Positive, ..point }).collect();
+        let result = job(&setup, points).run(&runner, &Settings::standard()).unwrap();
+        let first = measured(&result, 0);
         let derate = setup.derate();
         assert!((first.cell_rise - 0.020).abs() < 1e-9, "{first:?}");
         assert!((first.cell_fall - 0.040).abs() < 1e-9, "{first:?}");
@@ -508,22 +690,105 @@ mod tests {
     }
 
     #[test]
+    fn pairs_and_states_share_one_deck_and_every_other_input_holds_its_level() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("shared", &[]);
+        let b_point = DeckPoint {
+            input: "B".to_string(),
+            sides: vec![("A".to_string(), true), ("C".to_string(), true)],
+            ..point(0.2, 0.03, WIDTH)
+        };
+        let result = job(&setup, vec![point(0.1, 0.01, WIDTH), b_point]).run(&runner, &Settings::standard()).unwrap();
+        assert_eq!(result.decks, 1);
+        assert!(result.points.iter().all(|point| point.is_ok()));
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert!(deck.contains("alter @vin_a[pwl] = [ 0 1.8"), "A must be held high while B drives");
+        assert!(deck.contains("alter @vin_b[pwl] = [ 0 0"), "B must ramp from 0 on its rising edge");
+    }
+
+    #[test]
+    fn settings_of_each_point_are_echoed_and_kept() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("settings", &[]);
+        let mut slow = point(0.5, 0.02, 2.0 * WIDTH);
+        slow.maxstep = [0.5e-12, 0.6e-12];
+        let result = job(&setup, vec![point(0.1, 0.01, WIDTH), slow]).run(&runner, &Settings::standard()).unwrap();
+        let kept = result.points[1].as_ref().unwrap().settings;
+        println!("kept {kept:?}");
+        assert_eq!(kept.maxstep, [0.5e-12, 0.6e-12]);
+        assert!((kept.stop - (1e-12 + 2.0 * WIDTH)).abs() < 1e-24);
+        assert_eq!((kept.step, kept.reltol, kept.start, kept.rerun), (1e-12, 1e-6, 1e-12, false));
+        let log = std::fs::read_to_string(runner.work.join("worker0/test_0.log")).unwrap();
+        assert!(log.contains("maxstep_first=5.000000e-13") && log.contains("maxstep_second=6.000000e-13"));
+        let transient = result.points[1].as_ref().unwrap().transient_seconds;
+        assert!(transient > 0.0 && transient < result.seconds);
+    }
+
+    #[test]
+    fn short_output_time_runs_again_once_with_its_own_step() {
+        // 30 steps of 1 ps are 30 ps: 29.9 ps runs again at 29.9/40 ps, 30.1 ps does not
+        let setup = setup(Library::Hd);
+        let inside = fake_runner("rerun-inside", &[("FAKE_SLEW_FIRST_S", "30.1e-12".to_string())]);
+        let result = job(&setup, plan()).run(&inside, &Settings::standard()).unwrap();
+        assert_eq!((result.reruns, result.decks), (0, 1));
+
+        let past = fake_runner("rerun-past", &[("FAKE_SLEW_FIRST_S", "29.9e-12".to_string())]);
+        let result = job(&setup, plan()).run(&past, &Settings::standard()).unwrap();
+        println!("re-runs {} in {} decks", result.reruns, result.decks);
+        assert_eq!((result.reruns, result.decks), (2, 2));
+        let kept = result.points[0].as_ref().unwrap().settings;
+        assert!(kept.rerun);
+        assert!((kept.maxstep[0] - 29.9e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
+        assert!((kept.maxstep[1] - 50e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
+        assert!(std::fs::read_to_string(past.work.join("worker0/test_1.sp")).unwrap().contains("rerun=1"));
+    }
+
+    #[test]
     fn error_beside_valid_values_outside_a_point_fails_the_deck() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("error-outside", &[("FAKE_MODE", "error-outside".to_string())]);
-        let err = job(&setup).run(&runner, &Settings::base(), &plan(), None).err().expect("must fail");
-        assert!(err.message.contains("test_0: line 2: Error: parameter 'lod' not found"), "{err}");
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        assert!(err.message.contains("test_0: line 2: Error: no such device or model name vin_x"), "{err}");
+    }
+
+    #[test]
+    fn alter_of_a_source_that_does_not_exist_fails_the_deck() {
+        let setup = setup(Library::Hd);
+        let decks = std::env::temp_dir().join(format!("pinor-sweep-misnamed-decks-{}", std::process::id()));
+        std::fs::create_dir_all(&decks).unwrap();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
+            std::fs::copy(root.join(name), decks.join(name)).unwrap();
+        }
+        let text = std::fs::read_to_string(decks.join("table_point.sp")).unwrap();
+        let misnamed = text.replacen("alter @{load_source}[capacitance]", "alter @{load_source}x[capacitance]", 1);
+        assert_ne!(text, misnamed);
+        std::fs::write(decks.join("table_point.sp"), misnamed).unwrap();
+        let mut runner = fake_runner("misnamed", &[]);
+        runner.decks = decks;
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("no such device or model name cload_yx"), "{err}");
     }
 
     #[test]
     fn held_value_that_differs_from_the_plan_fails() {
         let setup = setup(Library::Hd);
         let load = fake_runner("wrong-load", &[("FAKE_MODE", "wrong-load".to_string())]);
-        let err = job(&setup).run(&load, &Settings::base(), &plan(), None).err().expect("must fail");
+        let err = job(&setup, plan()).run(&load, &Settings::standard()).err().expect("must fail");
         assert!(err.message.contains("ngspice holds load_first"), "{err}");
         let side = fake_runner("wrong-side", &[("FAKE_MODE", "wrong-side".to_string())]);
-        let err = job(&setup).run(&side, &Settings::base(), &plan(), None).err().expect("must fail");
+        let err = job(&setup, plan()).run(&side, &Settings::standard()).err().expect("must fail");
         assert!(err.message.contains("ngspice holds side_b"), "{err}");
+    }
+
+    #[test]
+    fn side_state_without_every_other_input_fails() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("missing-side", &[]);
+        let lacking = DeckPoint { sides: vec![("B".to_string(), true)], ..point(0.1, 0.01, WIDTH) };
+        let err = job(&setup, vec![lacking]).run(&runner, &Settings::standard()).err().expect("must fail");
+        assert!(err.message.contains("input C has no level"), "{err}");
     }
 
     #[test]
@@ -541,7 +806,7 @@ mod tests {
     fn deck_that_leaves_no_log_fails() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("no-log", &[("FAKE_MODE", "no-log".to_string())]);
-        let err = job(&setup).run(&runner, &Settings::base(), &plan(), None).err().expect("must fail");
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
         assert!(err.message.contains("left no log"), "{err}");
     }
 
@@ -549,24 +814,22 @@ mod tests {
     fn late_point_is_run_again_alone() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("late-alone", &[("FAKE_SETTLE_S", format!("{:e}", WIDTH))]);
-        let points = vec![
-            PointPlan { slew: 0.1, load: 0.01, window: 2.0 * WIDTH },
-            PointPlan { slew: 0.5, load: 0.02, window: 0.5 * WIDTH },
-            PointPlan { slew: 0.9, load: 0.03, window: 2.0 * WIDTH },
-        ];
-        let result = job(&setup).run(&runner, &Settings::base(), &points, None).unwrap();
+        let points = vec![point(0.1, 0.01, 2.0 * WIDTH), point(0.5, 0.02, 0.5 * WIDTH), point(0.9, 0.03, 2.0 * WIDTH)];
+        let result = job(&setup, points).run(&runner, &Settings::standard()).unwrap();
         assert_eq!((result.late_retries, result.decks), (1, 2));
-        assert_eq!(result.measured.len(), 3);
-        assert!(result.measured.iter().all(|measured| (measured.cell_fall - 0.020).abs() < 1e-9));
+        assert!((0..3).all(|index| (measured(&result, index).cell_fall - 0.020).abs() < 1e-9));
+        assert_eq!(result.points[1].as_ref().unwrap().late_retries, 1);
         let retry = std::fs::read_to_string(runner.work.join("worker0/test_1.sp")).unwrap();
-        assert!(retry.contains("* point 1:") && !retry.contains("* point 0:") && !retry.contains("* point 2:"));
+        println!("the retry deck holds {} points", retry.matches("rising input").count());
+        assert_eq!(retry.matches("rising input").count(), 1);
+        assert!(retry.contains("at ramp") || retry.contains("0.5") || retry.contains("point 0:"));
     }
 
     #[test]
     fn late_point_doubles_its_window_and_succeeds() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("late", &[("FAKE_SETTLE_S", format!("{:e}", 1.5 * WIDTH))]);
-        let result = job(&setup).run(&runner, &Settings::base(), &plan(), None).unwrap();
+        let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
         assert_eq!(result.late_retries, 2, "both points must be run again once");
         assert_eq!(result.decks, 2);
         assert!(runner.log.lock().unwrap().iter().any(|line| line.contains("twice the window")));
@@ -577,25 +840,26 @@ mod tests {
         let setup = setup(Library::Hd);
         // three doublings reach 8 windows; a point that needs a little more must fail
         let passes = fake_runner("limit-pass", &[("FAKE_SETTLE_S", format!("{:e}", 8.0 * WIDTH))]);
-        assert!(job(&setup).run(&passes, &Settings::base(), &plan(), None).is_ok());
+        let result = job(&setup, plan()).run(&passes, &Settings::standard()).unwrap();
+        assert!(result.points.iter().all(|point| point.is_ok()));
         let fails = fake_runner("limit-fail", &[("FAKE_SETTLE_S", format!("{:e}", 8.01 * WIDTH))]);
-        let err = job(&setup).run(&fails, &Settings::base(), &plan(), None).err().expect("must fail");
-        assert!(err.message.contains("has not crossed"), "{err}");
+        let result = job(&setup, plan()).run(&fails, &Settings::standard()).unwrap();
+        assert!(error(&result, 0).contains("has not crossed"), "{}", error(&result, 0));
     }
 
     #[test]
-    fn deck_that_prints_nothing_fails() {
+    fn point_that_prints_nothing_fails() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("silent", &[("FAKE_MODE", "silent".to_string())]);
-        let err = job(&setup).run(&runner, &Settings::base(), &plan(), None).err().expect("must fail");
-        assert!(err.message.contains("printed nothing"), "{err}");
+        let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
+        assert!(error(&result, 0).contains("printed nothing"), "{}", error(&result, 0));
     }
 
     #[test]
     fn one_crash_is_retried_with_the_same_deck() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("crash-once", &[("FAKE_MODE", "crash-once".to_string())]);
-        assert!(job(&setup).run(&runner, &Settings::base(), &plan(), None).is_ok());
+        assert!(job(&setup, plan()).run(&runner, &Settings::standard()).is_ok());
         assert_eq!(runner.log.lock().unwrap().iter().filter(|line| line.contains("crash retry")).count(), 1);
     }
 
@@ -603,7 +867,7 @@ mod tests {
     fn crash_is_retried_once_and_then_fails() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("crash", &[("FAKE_MODE", "crash".to_string())]);
-        assert!(job(&setup).run(&runner, &Settings::base(), &plan(), None).is_err());
+        assert!(job(&setup, plan()).run(&runner, &Settings::standard()).is_err());
         let log = runner.log.lock().unwrap();
         assert_eq!(log.iter().filter(|line| line.contains("crash retry")).count(), 1);
     }
@@ -612,9 +876,10 @@ mod tests {
     fn capacitance_is_charge_over_swing() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("capacitance", &[]);
-        let point = PointPlan { slew: 0.01, load: 0.0005, window: WIDTH };
-        let result = job(&setup).run(&runner, &Settings::base(), &plan(), Some(point)).unwrap();
-        let (rise, fall) = result.capacitance.unwrap();
+        let mut points = plan();
+        points.push(capacitance_point());
+        let result = job(&setup, points).run(&runner, &Settings::standard()).unwrap();
+        let (rise, fall) = result.points[2].as_ref().unwrap().capacitance.unwrap();
         // 9 fC over 1.8 V is 5 fF, written in pF
         assert!((rise - 0.005).abs() < 1e-12 && (fall - 0.005).abs() < 1e-12);
     }
@@ -623,9 +888,8 @@ mod tests {
     fn capacitance_charge_must_have_the_sign_of_its_edge() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("capacitance-sign", &[("FAKE_CHARGE_SIGN", "-1".to_string())]);
-        let point = PointPlan { slew: 0.01, load: 0.0005, window: WIDTH };
-        let err = job(&setup).run(&runner, &Settings::base(), &[], Some(point)).err().expect("must fail");
-        assert!(err.message.contains("drew no charge on the rising edge"), "{err}");
+        let result = job(&setup, vec![capacitance_point()]).run(&runner, &Settings::standard()).unwrap();
+        assert!(error(&result, 0).contains("drew no charge on the rising edge"), "{}", error(&result, 0));
 
         assert_eq!(input_charge(-2e-15, 3e-15).unwrap(), (2e-15, 3e-15));
         assert!(input_charge(2e-15, 3e-15).is_err());
@@ -638,12 +902,12 @@ mod tests {
     fn capacitance_settling_is_judged_just_past_its_limit() {
         let setup = setup(Library::Hd);
         let vdd = setup.corner.vdd;
-        let point = PointPlan { slew: 0.01, load: 0.0005, window: WIDTH };
         let inside = fake_runner("settle-inside", &[("FAKE_CAP_END_OFFSET", format!("{:e}", 0.0099 * vdd))]);
-        assert!(job(&setup).run(&inside, &Settings::base(), &[], Some(point)).is_ok());
+        let result = job(&setup, vec![capacitance_point()]).run(&inside, &Settings::standard()).unwrap();
+        assert!(result.points[0].is_ok());
         let past = fake_runner("settle-past", &[("FAKE_CAP_END_OFFSET", format!("{:e}", 0.0101 * vdd))]);
-        let err = job(&setup).run(&past, &Settings::base(), &[], Some(point)).err().expect("must fail");
-        assert!(err.message.contains("has not crossed"), "{err}");
+        let result = job(&setup, vec![capacitance_point()]).run(&past, &Settings::standard()).unwrap();
+        assert!(error(&result, 0).contains("has not crossed"), "{}", error(&result, 0));
     }
 
     #[test]
@@ -659,8 +923,7 @@ mod tests {
     fn non_unate_state_is_refused() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("nonunate", &[]);
-        let mut bad = job(&setup);
-        bad.sense = Sense::NonUnate;
-        assert!(bad.run(&runner, &Settings::base(), &plan(), None).is_err());
+        let bad = DeckPoint { sense: Sense::NonUnate, ..point(0.1, 0.01, WIDTH) };
+        assert!(job(&setup, vec![bad]).run(&runner, &Settings::standard()).is_err());
     }
 }

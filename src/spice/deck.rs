@@ -86,12 +86,17 @@ mod tests {
     }
 
     #[test]
-    fn templates_save_only_measured_nodes_and_destroy_plots() {
+    fn templates_alter_save_only_measured_nodes_and_destroy_plots() {
         let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
         let table = load_template(&decks, "table.sp").unwrap();
         let point = load_template(&decks, "table_point.sp").unwrap();
         let capacitance = load_template(&decks, "capacitance_point.sp").unwrap();
-        assert!(table.contains("save v(in) v(out)"), "table deck must save only its measured nodes");
+        assert!(table.contains("save {saved}"), "table deck must save only its measured nodes");
+        for text in [&point, &capacitance] {
+            assert!(text.contains("alter @{input_source}[pwl]"), "points must change their input with alter");
+            assert!(!text.contains("alterparam") && !text.contains("reset"), "points must not reload the circuit");
+            assert!(text.contains("rusage trantime"), "points must print their transient time");
+        }
         assert!(table.contains("set num_threads=1"), "table deck must run one thread");
         assert!(point.contains("destroy all"), "each point must destroy its plot");
         assert!(capacitance.contains("destroy all"), "the capacitance point must destroy its plot");

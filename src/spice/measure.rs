@@ -67,6 +67,8 @@ pub fn parse(stdout: &str) -> Result<Vec<EchoLine>> {
 pub struct Scan {
     pub lines: Vec<EchoLine>,
     pub failed: BTreeMap<usize, Vec<String>>,
+    /// ngspice's running total of transient analysis seconds, as printed last inside each point
+    pub transient_seconds: BTreeMap<usize, f64>,
 }
 
 impl Scan {
@@ -87,11 +89,12 @@ fn marker_point(raw: &str, marker: &str) -> Result<Option<usize>> {
 /// Read a deck's log, in which ngspice wrote its output and its errors in order. Each edge of a
 /// point opens with `pinor-begin`, and `pinor-measure` opens its measurements, which end at the
 /// point's next echo line. An error inside a point's measurements marks that point only; any other
-/// error fails the whole deck, because ngspice exits 0 after a failed `alterparam` or `alter` and
+/// error fails the whole deck, because ngspice exits 0 after a failed `alter` and
 /// then measures the previous circuit.
 pub fn scan(log: &str, deck: &str) -> Result<Scan> {
     let mut current: Option<(usize, bool)> = None;
     let mut failed: BTreeMap<usize, Vec<String>> = BTreeMap::new();
+    let mut transient_seconds: BTreeMap<usize, f64> = BTreeMap::new();
     let mut echoed = String::new();
     for (number, raw) in log.lines().enumerate() {
         let text = raw.trim();
@@ -111,6 +114,19 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
                     current = Some((open, false));
                 }
             }
+        } else if let Some(rest) = text.strip_prefix("Transient analysis time") {
+            let seconds = rest
+                .trim()
+                .strip_prefix('=')
+                .and_then(|value| value.trim().parse::<f64>().ok())
+                .filter(|value| value.is_finite() && *value >= 0.0)
+                .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled transient time: {text}", number + 1)))?;
+            match current {
+                Some((point, _)) => {
+                    transient_seconds.insert(point, seconds);
+                }
+                None => return Err(Error::new(format!("{deck}: line {}: transient time outside any point", number + 1))),
+            }
         } else if text.to_ascii_lowercase().starts_with("error") {
             match current {
                 Some((point, true)) => failed.entry(point).or_default().push(text.to_string()),
@@ -118,7 +134,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
             }
         }
     }
-    Ok(Scan { lines: parse(&echoed)?, failed })
+    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds })
 }
 
 #[cfg(test)]
@@ -196,6 +212,18 @@ mod tests {
         // the window closes at the point's echo line
         let late = format!("{log}Error: after the echo\n");
         assert!(scan(&late, "deck").is_err());
+    }
+
+    #[test]
+    fn transient_time_is_kept_for_its_point() {
+        let log = "pinor-begin point=4\nTransient analysis time = 0.0165584\npinor-begin point=5\nTransient analysis time = 0.03\n";
+        let read = scan(log, "deck").unwrap();
+        println!("transient seconds {:?}", read.transient_seconds);
+        assert_eq!(read.transient_seconds[&4], 0.0165584);
+        assert_eq!(read.transient_seconds[&5], 0.03);
+        assert!(scan("pinor-begin point=4\nTransient analysis time = x\n", "deck").is_err());
+        assert!(scan("pinor-begin point=4\nTransient analysis time = -1\n", "deck").is_err());
+        assert!(scan("Transient analysis time = 0.1\n", "deck").is_err());
     }
 
     #[test]

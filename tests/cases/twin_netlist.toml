@@ -6,8 +6,11 @@ models = "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice"
 
 [options]
 step_ps = 1.0
-maxstep_ps = 1.0
-reltol = 1e-4
+reltol = 1e-6
+output_steps = 40
+maxstep_cap_ps = 20.0
+pilot_maxstep_ps = 1.0
+rerun_below_steps = 30
 
 [[cell]]
 library = "hdll"

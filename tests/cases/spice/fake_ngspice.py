@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-# Stand-in for ngspice in runner tests: reads a pinor table deck and writes the log that ngspice
-# would, with its markers, read-back lines and measurements. Delays and slews are fixed. An edge
-# crosses its last threshold only when its stop time is at least FAKE_SETTLE_S seconds; otherwise
-# its measurements fail inside their window, as ngspice's do.
+# Stand-in for ngspice in runner tests: runs the control section of a pinor cell deck line by line
+# and writes the log that ngspice would, with its markers, read-back lines, transient times and
+# measurements. Delays and slews are fixed. An edge crosses its last threshold only when its stop
+# time is at least FAKE_SETTLE_S seconds; otherwise its measurements fail inside their window, as
+# ngspice's do. An alter of a source that the deck does not hold prints ngspice's error.
 #
 # FAKE_MODE: normal, silent, no-log, crash, crash-once, error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
 # reads back at the other rail)
-# FAKE_SILENT_ARC: an arc such as B->Y whose decks print nothing
+# FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
+# FAKE_SLEW_FIRST_S: output threshold-to-threshold time of the rising-input edge (30 ps unless set)
 # FAKE_CAP_END_OFFSET: volts between the capacitance point's output and its rail at the end
 # FAKE_CHARGE_BY_SIDES: scale the input charge by 1 + the side inputs high (rise) or low (fall)
 # FAKE_CHARGE_SIGN: -1 turns the input charge round
@@ -21,6 +23,11 @@ deck_path = args[-1]
 deck = open(deck_path).read()
 settle = float(os.environ.get("FAKE_SETTLE_S", "0"))
 mode = os.environ.get("FAKE_MODE", "normal")
+silent_arc = os.environ.get("FAKE_SILENT_ARC")
+slew_first = float(os.environ.get("FAKE_SLEW_FIRST_S", "3e-11"))
+cap_offset = float(os.environ.get("FAKE_CAP_END_OFFSET", "0"))
+charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
+by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
 out = []
 
 
@@ -40,53 +47,117 @@ if mode == "crash-once":
         open(marker, "w").close()
         sys.exit(3)
 title = deck.splitlines()[0]
-silent_arc = os.environ.get("FAKE_SILENT_ARC")
-if mode == "silent" or (silent_arc and f" {silent_arc} " in title + " "):
-    finish()
-
-vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
-sides = {node: float(value) for node, value in re.findall(r"^v(side_\S+) \S+ 0 (\S+)", deck, re.M)}
-negative = title.split()[-1] == "negative_unate"
-cap_offset = float(os.environ.get("FAKE_CAP_END_OFFSET", "0"))
-charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
-high = sum(1 for value in sides.values() if value > vdd / 2)
-low = len(sides) - high
-by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
-
 out.append("Circuit: " + title)
+if mode == "silent":
+    finish()
 if mode == "error-outside":
-    out.append("Error: parameter 'lod' not found,")
-held = {"ramp": 0.0, "load": 0.0, "vfrom": 0.0, "vto": 0.0}
-for block in re.split(r"^(?=echo \"pinor-begin )", deck, flags=re.M)[1:]:
-    index = int(re.match(r'echo "pinor-begin point=(\d+)"', block).group(1))
-    for name, value in re.findall(r"^alterparam (\w+)=(\S+)", block, re.M):
-        held[name] = float(value)
-    which = "first" if "ramp_first" in block else "second"
-    load = held["load"] * (2 if mode == "wrong-load" else 1)
-    readback = f"pinor point={index} ramp_{which}={held['ramp']:.5e} vfrom_{which}={held['vfrom']:.5e} vto_{which}={held['vto']:.5e} load_{which}={load:.5e}"
-    if which == "first":
-        for node, value in sides.items():
-            if mode == "wrong-side":
-                value = vdd - value
-            readback += f" {node}={value:.5e}"
-    out.append(f"pinor-begin point={index}")
-    out.append("Reset re-loads circuit " + title)
-    out.append(readback)
-    stop = float(re.search(r"^tran \S+ (\S+)", block, re.M).group(1))
-    rising_output = (which == "first") != negative
-    rail = vdd if rising_output else 0.0
-    out.append(f"pinor-measure point={index}")
-    if "q_" + which in block:
-        end = rail + (cap_offset if rail == 0.0 else -cap_offset) if stop >= settle else vdd / 2
-        scale = (1 + (high if which == "first" else low)) if by_sides else 1
-        charge = (-9e-15 if which == "first" else 9e-15) * scale * charge_sign
-        out.append(f"pinor point={index} q_{which}={charge:.5e} end_{which}={end}")
+    out.append("Error: no such device or model name vin_x")
+
+# Read the circuit's sources and loads
+vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
+sources = {name: [0.0, 0.0, 1e-12, 0.0, 2e-12, 0.0] for name in re.findall(r"^(vin_\w+) ", deck, re.M)}
+loads = {name: 1e-15 for name in re.findall(r"^(cload_\w+) ", deck, re.M)}
+control = deck.split(".control", 1)[1].split(".endc", 1)[0]
+
+variables = {}
+sense = ""
+stop = 0.0
+transient_total = 0.0
+quiet = False
+
+
+def value_of(expression):
+    expression = expression.strip()
+    if " - " in expression:
+        left, right = expression.split(" - ", 1)
+        return value_of(left) - value_of(right)
+    match = re.fullmatch(r"@(\w+)\[(\w+)\]", expression)
+    if match:
+        name, field = match.groups()
+        if field == "pwl":
+            return list(sources[name])
+        return loads[name] * (2 if mode == "wrong-load" else 1)
+    match = re.fullmatch(r"(\w+)\[(\d+)\]", expression)
+    if match:
+        return variables[match.group(1)][int(match.group(2))]
+    return float(expression)
+
+
+def emit(line):
+    if not quiet:
+        out.append(line)
+
+
+rising_by_edge = {}
+capacitance_point = False
+for raw in control.splitlines():
+    line = raw.strip()
+    comment = re.match(r"\* point \d+: ", line)
+    if comment:
+        sense = "negative" if "negative_unate" in line else "positive"
+        quiet = bool(silent_arc) and f" {silent_arc} " in f" {line} "
         continue
-    if stop >= settle:
-        delay, slew = (2e-11, 3e-11) if which == "first" else (4e-11, 5e-11)
-        out.append(f"pinor point={index} d_{which}={delay} s_{which}={slew} end_{which}={rail}")
-    else:
-        out.append(f"Error: measure  d_{which}  trig(TARG) : out of interval")
-        out.append(f"Error: &d_{which}: no such variable.")
-        out.append(f"pinor point={index} d_{which}= s_{which}= end_{which}={vdd / 2}")
+    if not line or line.startswith("*") or line.split()[0] in ("set", "save", "destroy"):
+        continue
+    if line.startswith("echo "):
+        if line.startswith('echo "pinor-begin'):
+            capacitance_point = False
+        text = line[len("echo "):].strip('"')
+        text = re.sub(r"\$&(\w+)", lambda m: "" if variables.get(m.group(1)) is None else f"{variables[m.group(1)]:.6e}", text)
+        emit(text)
+        continue
+    match = re.fullmatch(r"alter @(\w+)\[(\w+)\] = (.*)", line)
+    if match:
+        name, field, value = match.groups()
+        table = sources if field == "pwl" else loads
+        if name not in table:
+            emit(f"Error: no such device or model name {name}")
+            continue
+        table[name] = [float(v) for v in value.strip("[] ").split()] if field == "pwl" else float(value)
+        continue
+    match = re.fullmatch(r"let (\w+) = (.*)", line)
+    if match:
+        name, expression = match.groups()
+        held = value_of(expression)
+        if name == "held_side" and mode == "wrong-side":
+            held = [vdd - v if i % 2 == 1 else v for i, v in enumerate(held)]
+        variables[name] = held
+        continue
+    if line.startswith("tran "):
+        fields = line.split()
+        stop = float(fields[2])
+        transient_total += 0.02 + 1e-14 / float(fields[4])
+        continue
+    if line.startswith("rusage trantime"):
+        emit(f"Transient analysis time = {transient_total:.6g}")
+        continue
+    match = re.match(r"meas tran (\w+)_(first|second) ", line)
+    if not match:
+        raise SystemExit(f"fake ngspice cannot run: {line}")
+    quantity, edge = match.groups()
+    late = stop < settle
+    if quantity in ("d", "s"):
+        rising_by_edge[edge] = line.split()[-1].startswith("rise")
+        if late:
+            emit(f"Error: measure  {quantity}_{edge}  trig(TARG) : out of interval")
+            variables[f"{quantity}_{edge}"] = None
+            continue
+        values = {("d", "first"): 2e-11, ("s", "first"): slew_first, ("d", "second"): 4e-11, ("s", "second"): 5e-11}
+        variables[f"{quantity}_{edge}"] = values[(quantity, edge)]
+    elif quantity == "q":
+        capacitance_point = True
+        driven = re.search(r"i\((\w+)\)", line).group(1)
+        levels = [held[1] for name, held in sources.items() if name != driven]
+        high = sum(1 for level in levels if level > vdd / 2)
+        low = len(levels) - high
+        scale = (1 + (high if edge == "first" else low)) if by_sides else 1
+        variables[f"q_{edge}"] = (-9e-15 if edge == "first" else 9e-15) * scale * charge_sign
+    elif quantity == "end":
+        if capacitance_point:
+            rail = vdd if (edge == "first") == (sense == "positive") else 0.0
+            settled = rail + (cap_offset if rail == 0.0 else -cap_offset)
+        else:
+            settled = vdd if rising_by_edge[edge] else 0.0
+        variables[f"end_{edge}"] = vdd / 2 if late else settled
+
 finish()

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::characterize::sweep::Settings;
+use crate::characterize::step::Settings;
 use crate::kit::{Corner, Library};
 use crate::{Error, Result};
 
@@ -36,8 +36,11 @@ struct CellFile {
 #[serde(deny_unknown_fields)]
 struct OptionsFile {
     step_ps: f64,
-    maxstep_ps: f64,
     reltol: f64,
+    output_steps: f64,
+    maxstep_cap_ps: f64,
+    pilot_maxstep_ps: f64,
+    rerun_below_steps: f64,
 }
 
 /// One cell of a run in one library and corner. `arcs` limits the cell to some pin pairs
@@ -64,15 +67,17 @@ impl RunSpec {
         if file.netlist != "plain" {
             return Err(Error::new(format!("{origin}: netlist kind '{}' is not characterised yet (only plain)", file.netlist)));
         }
-        let positive = |name: &str, value: f64| {
-            if value.is_finite() && value > 0.0 { Ok(value) } else { Err(Error::new(format!("{origin}: {name} must be a positive number"))) }
-        };
+        let options = &file.options;
         let settings = Settings {
-            step: positive("step_ps", file.options.step_ps)? * 1e-12,
-            maxstep: positive("maxstep_ps", file.options.maxstep_ps)? * 1e-12,
-            reltol: positive("reltol", file.options.reltol)?,
+            step: options.step_ps * 1e-12,
+            reltol: options.reltol,
+            output_steps: options.output_steps,
+            maxstep_cap: options.maxstep_cap_ps * 1e-12,
+            pilot_maxstep: options.pilot_maxstep_ps * 1e-12,
+            rerun_below_steps: options.rerun_below_steps,
             start_steps: 1.0,
         };
+        settings.check(origin)?;
 
         // Take every library, corner and cell, or the listed sample
         let mut cells = Vec::new();
@@ -173,7 +178,7 @@ mod tests {
         assert_eq!(run.name, "baseline");
         let pairs: Vec<(Library, String)> = run.library_corners().into_iter().map(|(library, corner)| (library, corner.name)).collect();
         assert_eq!(pairs, vec![(Library::Hd, "tt".to_string()), (Library::Hdll, "tt".to_string())]);
-        assert_eq!(run.settings.step, 1e-12);
+        assert_eq!(run.settings, Settings::standard());
         assert!(run.cells.iter().all(|request| request.arcs.is_none()));
     }
 
@@ -202,7 +207,7 @@ mod tests {
     #[test]
     fn listed_cells_and_arcs_are_read() {
         let text = "name = \"pick\"\nnetlist = \"plain\"\nmodels = \"models.lib\"\n\
-                    [options]\nstep_ps = 1.0\nmaxstep_ps = 1.0\nreltol = 1e-4\n\
+                    [options]\nstep_ps = 1.0\nreltol = 1e-6\noutput_steps = 40\nmaxstep_cap_ps = 20.0\npilot_maxstep_ps = 1.0\nrerun_below_steps = 30\n\
                     [[cell]]\nlibrary = \"hdll\"\ncorner = \"tt\"\nname = \"a21oi_4\"\narcs = [\"A1->Y\"]\n\
                     [[cell]]\nlibrary = \"hd\"\ncorner = \"tt\"\nname = \"nand3_2\"\n";
         let run = RunSpec::parse(text, "test").unwrap();
@@ -223,9 +228,12 @@ mod tests {
         assert!(RunSpec::parse(good, "test").is_ok());
         assert!(RunSpec::parse(&good.replace("\"tt\"", "\"nokit\""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("\"hdll\"", "\"nokit\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("reltol = 1e-4", "reltol = -1"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("reltol = 1e-6", "reltol = -1"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("output_steps = 40", "output_steps = 0"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("rerun_below_steps = 30", "rerun_below_steps = 41"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("maxstep_cap_ps = 20.0\n", ""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("cells = [\"nand3_2\", \"a21oi_4\"]", "cells = []"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("cells = [\"inv_1\", \"buf_1\", \"nand2_1\", \"nand3_2\", \"a21oi_4\"]", "cells = []"), "test").is_err());
         assert!(RunSpec::parse(&good.replace("corners = [\"tt\"]\n", ""), "test").is_err());
         assert!(RunSpec::parse(&format!("{good}\nunknown = 1\n"), "test").is_err());
         assert!(RunSpec::parse("name = \"x\"", "test").is_err());

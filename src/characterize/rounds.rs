@@ -1,0 +1,302 @@
+// Rounds of cell decks
+
+use std::collections::BTreeMap;
+
+use rayon::prelude::*;
+
+use super::refine::{Limits, Measured, Refiner, Step};
+use super::setup::Cells;
+use super::step::{self, Settings};
+use super::sweep::{CellJob, CellResult, CellSetup, DeckPoint, PointKind, PointPlan};
+use super::{PairStatus, PairWork, PointRecord};
+use crate::kit::Corner;
+use crate::liberty::Sense;
+use crate::spice::runner::Runner;
+use crate::{Error, Result};
+
+/// Output time estimate before any point of a table is known: a drive resistance at tt in ohms,
+/// scaled by corner, that overestimates every cell of the set so that late retries stay rare.
+const FIRST_GUESS_OHMS: f64 = 10e3;
+
+fn corner_scale(corner: &Corner) -> f64 {
+    match corner.name.as_str() {
+        "ss" => 2.5,
+        "ff" => 0.7,
+        _ => 1.0,
+    }
+}
+
+/// Run rounds until every pin pair is done, refused or failed. Each round is one deck a cell.
+pub fn sweep(cells: &mut Cells, runner: &Runner, settings: &Settings, pool: &rayon::ThreadPool, limits: Limits) -> Result<()> {
+    let setups = &cells.setups;
+    let pairs = &mut cells.pairs;
+    let mut round = 0;
+    loop {
+        // Plan one deck a cell
+        let mut jobs = Vec::new();
+        for (setup_index, setup) in setups.iter().enumerate() {
+            let mut points = Vec::new();
+            for (pair_index, pair) in pairs.iter().enumerate() {
+                if pair.setup_index == setup_index && matches!(pair.status, PairStatus::Active) {
+                    points.extend(plan_points(setup, pair, pair_index, settings)?);
+                }
+            }
+            if !points.is_empty() {
+                let label = format!("{}_{}_{}_r{round}", setup.library, setup.corner.name, short_name(&setup.cell));
+                jobs.push(CellJob { setup, label, points });
+            }
+        }
+        if jobs.is_empty() {
+            return Ok(());
+        }
+        eprintln!("pinor: round {round}: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points.len()).sum::<usize>());
+
+        let results: Vec<Result<CellResult>> = pool.install(|| jobs.par_iter().map(|job| job.run(runner, settings)).collect());
+        for (job, result) in jobs.iter().zip(results) {
+            gather(pairs, job, result);
+        }
+        for pair in pairs.iter_mut() {
+            judge(pair, limits);
+        }
+        round += 1;
+    }
+}
+
+/// Points of one pin pair for the next round, in every side state. A pair with nothing simulated
+/// starts with its pilot points at the pilot step, and its capacitance points beside them. Every
+/// later point takes its maximum step from the output times expected from the points around it.
+fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: &Settings) -> Result<Vec<DeckPoint>> {
+    let refiner = &pair.refiner;
+    let pilot = refiner.simulated_points() == 0;
+    let needed = if pilot { step::pilot_points(&refiner.slews, &refiner.loads) } else { refiner.needed() };
+    let derate = setup.derate();
+    let time_scale = setup.header.time_scale_s();
+
+    let mut points = Vec::new();
+    for (state, (side_state, sense)) in pair.spec.states.iter().enumerate() {
+        let positive = match sense {
+            Sense::Positive => true,
+            Sense::Negative => false,
+            Sense::NonUnate => return Err(Error::new(format!("{}: a side state must have one sense", pair.name()))),
+        };
+        let times = |measured: &Measured| step::output_times(measured, positive, derate, time_scale);
+        let point = |kind: PointKind, plan: PointPlan, maxstep: [f64; 2]| DeckPoint {
+            pair: pair_index,
+            state,
+            input: pair.input.clone(),
+            output: pair.output.clone(),
+            sides: side_state.values.clone(),
+            sense: *sense,
+            kind,
+            plan,
+            maxstep,
+            rerun: false,
+        };
+        for &(slew, load) in &needed {
+            let maxstep = match step::expected_times(refiner, state, slew, load, &times) {
+                Some(expected) if !pilot => [settings.maxstep(expected[0])?, settings.maxstep(expected[1])?],
+                _ => [settings.pilot_maxstep; 2],
+            };
+            let plan = PointPlan { slew, load, window: window(setup, refiner, slew, load)? };
+            points.push(point(PointKind::Table, plan, maxstep));
+        }
+
+        // The charge must be complete, so the output settles on its rail, not just past a threshold
+        if pilot && pair.wants_capacitance {
+            let (slew, load) = (refiner.slews[0], refiner.loads[0]);
+            let plan = PointPlan { slew, load, window: 4.0 * window(setup, refiner, slew, load)? };
+            points.push(point(PointKind::Capacitance, plan, [settings.pilot_maxstep; 2]));
+        }
+    }
+    Ok(points)
+}
+
+/// Take a cell deck's results into its pin pairs. A failed deck fails every pair in it, and a
+/// failed point its own pair.
+fn gather(pairs: &mut [PairWork], job: &CellJob, result: Result<CellResult>) {
+    let result = match result {
+        Ok(result) => result,
+        Err(err) => {
+            for point in &job.points {
+                if matches!(pairs[point.pair].status, PairStatus::Active) {
+                    pairs[point.pair].status = PairStatus::Failed(err.message.clone());
+                }
+            }
+            return;
+        }
+    };
+
+    let mut collected: BTreeMap<usize, Vec<(f64, f64, Vec<Option<Measured>>)>> = BTreeMap::new();
+    for (point, outcome) in job.points.iter().zip(result.points) {
+        let pair = &mut pairs[point.pair];
+        pair.peak_kb = pair.peak_kb.max(result.peak_kb);
+        let done = match outcome {
+            Ok(done) => done,
+            Err(err) => {
+                if matches!(pair.status, PairStatus::Active) {
+                    pair.status = PairStatus::Failed(err.message);
+                }
+                continue;
+            }
+        };
+        pair.seconds += done.seconds;
+        pair.late_retries += done.late_retries;
+        pair.reruns += usize::from(done.settings.rerun);
+        match point.kind {
+            PointKind::Capacitance => pair.capacitance.extend(done.capacitance),
+            PointKind::Table => {
+                let states = pair.spec.states.len();
+                let list = collected.entry(point.pair).or_default();
+                let at = match list.iter().position(|(slew, load, _)| *slew == point.plan.slew && *load == point.plan.load) {
+                    Some(at) => at,
+                    None => {
+                        list.push((point.plan.slew, point.plan.load, vec![None; states]));
+                        list.len() - 1
+                    }
+                };
+                list[at].2[point.state] = done.measured;
+            }
+        }
+        pair.records.push(PointRecord { state: point.state, kind: point.kind, slew: point.plan.slew, load: point.plan.load, result: done });
+    }
+
+    // Absorb every point that has all its states
+    for (pair_index, points) in collected {
+        let pair = &mut pairs[pair_index];
+        for (slew, load, states) in points {
+            if !matches!(pair.status, PairStatus::Active) {
+                break;
+            }
+            let absorbed = match states.into_iter().collect::<Option<Vec<Measured>>>() {
+                Some(states) => pair.refiner.absorb(slew, load, states),
+                None => Err(Error::new(format!("{}: ramp {slew}, load {load} is missing a side state", pair.name()))),
+            };
+            if let Err(err) = absorbed {
+                pair.status = PairStatus::Failed(err.message);
+            }
+        }
+    }
+}
+
+/// Refine a pin pair once all its points are in, and decide whether it is done.
+fn judge(pair: &mut PairWork, limits: Limits) {
+    if !matches!(pair.status, PairStatus::Active) || !pair.refiner.needed().is_empty() {
+        return;
+    }
+    pair.status = match pair.refiner.step() {
+        Ok(Step::Continue) => PairStatus::Active,
+        Ok(Step::Done) => match pair.refiner.unseen_error() {
+            Ok(miss) if miss.ratio <= 1.0 => PairStatus::Done,
+            Ok(miss) => PairStatus::Refused(format!("unseen-point error {}", miss.describe())),
+            Err(err) => PairStatus::Failed(err.message),
+        },
+        Ok(Step::Refused(miss)) => PairStatus::Refused(format!(
+            "grid reached {} points an axis without meeting the refinement bound: {}",
+            limits.axis_points,
+            miss.describe()
+        )),
+        Err(err) => PairStatus::Failed(err.message),
+    };
+}
+
+/// Floor seconds of every finished pin pair: its final grid points alone, each replayed once at the
+/// settings of its last run, with one model load a worker.
+pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::ThreadPool, workers: usize) -> Result<BTreeMap<usize, f64>> {
+    let mut jobs = Vec::new();
+    for (setup_index, setup) in cells.setups.iter().enumerate() {
+        let mut points = Vec::new();
+        for (pair_index, pair) in cells.pairs.iter().enumerate() {
+            if pair.setup_index != setup_index || !matches!(pair.status, PairStatus::Done) {
+                continue;
+            }
+            for (state, (side_state, sense)) in pair.spec.states.iter().enumerate() {
+                for &slew in &pair.refiner.slews {
+                    for &load in &pair.refiner.loads {
+                        let record = pair
+                            .records
+                            .iter()
+                            .rev()
+                            .find(|record| record.kind == PointKind::Table && record.state == state && record.slew == slew && record.load == load)
+                            .ok_or_else(|| Error::new(format!("{}: grid point ramp {slew}, load {load} has no record", pair.name())))?;
+                        let run = &record.result.settings;
+                        points.push(DeckPoint {
+                            pair: pair_index,
+                            state,
+                            input: pair.input.clone(),
+                            output: pair.output.clone(),
+                            sides: side_state.values.clone(),
+                            sense: *sense,
+                            kind: PointKind::Table,
+                            plan: PointPlan { slew, load, window: run.stop - run.start },
+                            maxstep: run.maxstep,
+                            rerun: true,
+                        });
+                    }
+                }
+            }
+        }
+        if !points.is_empty() {
+            let label = format!("{}_{}_{}_floor", setup.library, setup.corner.name, short_name(&setup.cell));
+            jobs.push(CellJob { setup, label, points });
+        }
+    }
+
+    eprintln!("pinor: floor: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points.len()).sum::<usize>());
+    let results: Vec<Result<CellResult>> = pool.install(|| jobs.par_iter().map(|job| job.run(runner, settings)).collect());
+
+    // Sum each pair's transients, then add the mean model load of a deck once a worker
+    let mut transient: BTreeMap<usize, f64> = BTreeMap::new();
+    let mut counts: BTreeMap<usize, usize> = BTreeMap::new();
+    let mut overheads = Vec::new();
+    for (job, result) in jobs.iter().zip(results) {
+        let result = result?;
+        overheads.push(result.overhead_seconds);
+        for (point, outcome) in job.points.iter().zip(result.points) {
+            let done = outcome?;
+            *transient.entry(point.pair).or_default() += done.transient_seconds;
+            *counts.entry(point.pair).or_default() += 1;
+        }
+    }
+    let total_points: usize = counts.values().sum();
+    let load = if overheads.is_empty() { 0.0 } else { overheads.iter().sum::<f64>() / overheads.len() as f64 };
+    let loads = load * workers.min(jobs.len()) as f64;
+    Ok(transient
+        .into_iter()
+        .map(|(pair, seconds)| (pair, seconds + loads * counts[&pair] as f64 / total_points.max(1) as f64))
+        .collect())
+}
+
+/// Transient window of one point: the input ramp and the time for the output to pass its last
+/// threshold with a margin, from measured neighbours where there are any, otherwise from a
+/// generous first guess. A short window only costs a late retry.
+fn window(setup: &CellSetup, refiner: &Refiner, slew: f64, load: f64) -> Result<f64> {
+    let ramp = setup.ramp_seconds(slew)?;
+    let time = setup.header.time_scale_s();
+    let derate = setup.derate();
+
+    let mut nearest: Option<(f64, f64, &Vec<Measured>)> = None;
+    for (known_slew, known_load, states) in refiner.simulated() {
+        let distance = (known_slew / slew).ln().abs() + (known_load.max(1e-9) / load.max(1e-9)).ln().abs();
+        if nearest.is_none_or(|(best, _, _)| distance < best) {
+            nearest = Some((distance, known_load, states));
+        }
+    }
+
+    let output = match nearest {
+        Some((_, known_load, states)) => {
+            let mut worst: f64 = 0.0;
+            for measured in states {
+                let rise = measured.cell_rise + 0.6 * measured.rise_transition * derate;
+                let fall = measured.cell_fall + 0.6 * measured.fall_transition * derate;
+                worst = worst.max(rise).max(fall);
+            }
+            1.2 * worst * time * (load / known_load.max(1e-9)).max(1.0)
+        }
+        None => 50e-12 + 2.0 * FIRST_GUESS_OHMS * load * setup.header.cap_scale_f() * corner_scale(&setup.corner),
+    };
+    Ok(ramp + output.max(50e-12))
+}
+
+pub(super) fn short_name(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
+}

@@ -55,11 +55,11 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 | `[[cell]]` | in place of the three keys above, a list of cells each with its `library`, `corner` and `name`, and optionally `arcs` (such as `["A1->Y"]`) to characterise those pin pairs alone |
 | `netlist` | `plain`, the kit's SPICE for hd and its CDL for hdll |
 | `models` | the model library, loaded once a deck with `.lib FILE SECTION` |
-| `options` | `step_ps`, `maxstep_ps` and `reltol` of every table deck |
+| `options` | the time step (`step_ps`), `reltol`, the divisor of the expected output time (`output_steps`), the largest maximum step (`maxstep_cap_ps`), the pilot points' maximum step (`pilot_maxstep_ps`) and the count of maximum steps below which a point runs again (`rerun_below_steps`) |
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
-one library and corner, with every written corner among them. It holds hd nand3_2 and hdll a21oi_4 at
-tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+one library and corner, with every written corner among them. It holds hd nand3_2, hd buf_1 and hdll
+a21oi_4 at tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
 templates are named from their size and a hash of their index values for the same reason.
@@ -90,25 +90,60 @@ thresholds `slew_derate_from_library` x T apart, so the full ramp lasts 1.67 T i
 and 1.25 T in hdll (derate 0.75). Delay runs from the input's 50 % crossing to the output's. A
 written slew is the output's 20 % to 80 % time divided by the derate. Each point is simulated as two
 transients, one for the rising and one for the falling input edge, each from its own DC operating
-point, with a 1 ps step and maximum step and reltol 1e-4. Both edges in one transient would need the
-first edge's output to settle within 1 % of its rail before the second edge starts. Separate transients
-avoid that wait and start every edge from DC, as signoff's arcs check does.
+point. Both edges in one transient would need the first edge's output to settle within 1 % of its rail
+before the second edge starts. Separate transients avoid that wait and start every edge from DC, as
+signoff's arcs check does.
 
-ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with a
-marker line, and after its `alterparam` lines and `reset` the deck reads back the input ramp, its rails,
-the load and the side inputs that the circuit holds and echoes them. The runner compares them with the
-plan and fails the deck on any difference, because ngspice exits 0 after a failed `alterparam` and then
-simulates the circuit it had. A second marker opens the edge's measurements. An `Error` line inside a
-point's measurements marks that point only, and an `Error` line anywhere else fails the whole deck,
-naming the deck and the line.
+### Decks
+
+One deck holds every point of one cell for one round of the sweep, over all its pin pairs and side
+states, so that the models load once a cell and round (9 to 11 s a process). Every input pin has its
+own PWL source and every output its own load. Between transients the deck changes the sources and the
+load with `alter`: the driven input gets its ramp, and every other input a flat level of its side
+state. ngspice exits 0 after a failed `alter` and simulates the circuit it had, so after the `alter`
+lines of each edge the deck reads back the ramp, its rails, the load and every side level that the
+circuit holds and echoes them with the point's settings. The runner compares them with the plan and
+fails the deck on any difference.
+
+ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with
+a marker line, and a second marker opens its measurements. An `Error` line inside a point's
+measurements marks that point only, and an `Error` line anywhere else fails the whole deck, naming
+the deck and the line. Each point also prints ngspice's running total of transient seconds, from
+which the report takes each pin pair's own time.
+
+### Time step
+
+The time step is 1 ps and reltol is 1e-6. The maximum step of each transient is the output's expected
+threshold-to-threshold time divided by 40, and never more than 20 ps. A pin pair with nothing simulated
+yet starts with pilot points at a 1 ps maximum step, at the shortest and the longest ramp of each load,
+and the rest of its first grid takes its expected times from them. Every later point takes them from
+the points already simulated around it: on each load with simulated ramps on both sides of the point
+the times are interpolated along the ramp, and then between the nearest such loads. A point whose
+measured output time is shorter than 30 of its maximum steps runs again once with a fortieth of its
+own output time, and the report counts these re-runs.
+
+The rule was measured against a separately written deck at a 0.1 ps step and maximum step (test
+`step_rule_agrees_with_a_tenth_of_a_picosecond_reference` in `tests/ngspice.rs`) on hd nand3_2 A to Y
+and on hd buf_1 A to X, a two-stage cell with a fast internal node that the output time does not see.
+At ramps of 0.01 and 1.5 ns with a 0.5 fF load and at 1.5 ns with the largest load of the kit's grid,
+both edges agree within 0.2 % or 0.1 ps, whichever is larger, so buf_1 takes the same divisor as the
+single-stage cells.
+
+Every point records the settings it ran with (time step, maximum step of each edge, reltol, ramp
+start, stop time and whether it was a re-run), and the run store keeps them in
+`build/runs/NAME/points.csv` beside each point's values.
+
+### Stop time and retries
 
 The stop time of each point is the input ramp plus 1.2 times the output's delay and 0.6 of its
-threshold-to-threshold time at the nearest point already simulated, scaled up by the load ratio. The
-first grid of a table is simulated alone with a generous estimate, so that every later point has
-measured neighbours. A point whose output has not crossed its last slew threshold by the stop time
-is run again with twice the window, at most three times. A crash is retried once with the same deck.
-Every retry is written in the run's report. A point that fails after its retries stops its table with
-an error that names the cell, arc, edge and point, and no value is ever filled in.
+threshold-to-threshold time at the nearest point already simulated, scaled up by the load ratio. A
+pilot point takes a generous first estimate. A point whose output has not crossed its last slew
+threshold by the stop time is run again with twice the window, at most three times. Late points and
+re-runs go into a follow-up deck of the same cell and round. A crash is retried once with the same
+deck. Every retry is written in the run's report. A point that fails after its retries stops its
+table with an error that names the cell, arc, state and point, and no value is ever filled in.
+
+### Grid and unseen points
 
 The grid of a pin pair starts from the kit's index with the midpoints of slew intervals 2 to 5
 added. The centre of every interval in each axis is then simulated at every grid line of the other
@@ -145,8 +180,8 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `src/kit` | kit Liberty parser, header, cells, netlist look-up and CDL conversion |
 | `src/liberty` | functions, arcs, interpolation and the Liberty writer |
 | `src/spice` | deck filling, the ngspice runner and measurement lines |
-| `src/characterize` | table sweeps, grid refinement, the unseen-point check and pin capacitance |
-| `src/bench` | run files and reports |
+| `src/characterize` | run files, cell set-up, the step rule, cell decks, grid refinement, the unseen-point check, pin capacitance and the written libraries |
+| `src/bench` | run reports and the comparison of two written libraries |
 | `decks` | SPICE deck templates |
 | `runs` | run files |
 | `lib` | committed Liberty written by Pinor |
