@@ -221,8 +221,9 @@ repair.
      - ``spice::measure`` tests ``error_outside_measurements_fails_the_deck`` and
        ``error_inside_measurements_marks_its_point_only``; ``characterize::sweep`` tests
        ``error_beside_valid_values_outside_a_point_fails_the_deck``,
-       ``held_value_that_differs_from_the_plan_fails`` and ``late_point_is_run_again_alone``;
-       ngspice tests ``misspelt_parameter_fails_the_deck`` and
+       ``held_value_that_differs_from_the_plan_fails``, ``alter_of_a_source_that_does_not_exist_fails_the_deck``
+       and ``late_point_is_run_again_alone``; ngspice tests
+       ``alter_of_a_source_that_does_not_exist_fails_the_deck`` and
        ``one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone``.
    * - A2
      - Three mutations survived every unit test: ``min`` to ``max`` in the max_capacitance pick,
@@ -299,10 +300,10 @@ repair.
      - The CI sample was the whole committed set, which cannot hold once more cells and corners
        land, and the twin-netlist fault build characterised a whole cell.
      - high
-     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2 and hdll a21oi_4 at tt),
+     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2, hd buf_1 and hdll a21oi_4 at tt),
        ``make test`` cuts the same cells out of ``lib/``, and the fault build characterises hdll
        a21oi_4 A1 to Y alone. ``.ci/run`` prints the time of each step.
-     - ``bench::run`` test ``ci_sample_is_a_part_of_the_baseline_with_its_settings``, the
+     - ``characterize::run`` test ``ci_sample_is_a_part_of_the_baseline_with_its_settings``, the
        ``[[rebuilt]]`` entries and the twin-netlist ``[[fault]]``.
 
 Review of the step rule, the deck per cell and the CI sample
@@ -336,10 +337,13 @@ Review of the step rule, the deck per cell and the CI sample
      - The probe's base no longer matched the tables, whose maximum step depends on neighbours,
        and adaptive steps make small dips in flat regions.
      - high
-     - Not built yet. Every point will record and echo its settings, and the probe will replay
-       exactly those, with the base spread taken over ramp-start variants at the point's own step
-       and at half of it.
-     - Not built yet (``pinor:probe:spread``, ``pinor:probe:classes``).
+     - Every point records its settings (time step, maximum step of each edge, reltol, ramp
+       start, stop time and whether it was a re-run), the deck echoes them, the runner compares
+       them with the plan, and the run store keeps them in ``points.csv``. The probe that will
+       replay exactly those, with the base spread taken over ramp-start variants at the point's own
+       step and at half of it, is not built yet.
+     - ``characterize::sweep`` test ``settings_of_each_point_are_echoed_and_kept``. The probe is not
+       built yet (``pinor:probe:spread``, ``pinor:probe:classes``).
    * - D4
      - Templates numbered by first use are renumbered in a file holding fewer cells, so a subset
        made by copying text fails ``[[rebuilt]]``.
@@ -355,7 +359,12 @@ Review of the step rule, the deck per cell and the CI sample
        parallel cannot meet together.
      - high
      - CI is budgeted on 2 cores item by item. The sample is one corner a cell, the fault build
-       characterises one table, and ``.ci/run`` prints each step's time. The step rule and the
-       pilot points are not built yet.
-     - ``.ci/run``'s printed step times and a CI run on two cores (``taskset -c 0,1``).
+       characterises one table, and ``.ci/run`` prints each step's time. Decks hold one cell a
+       round and change it with ``alter``, the maximum step follows the output time with pilot
+       points for the first grid, and the report gives seconds a point, the ratio to the floor,
+       re-runs and peak memory.
+     - ``.ci/run``'s printed step times, a CI run on two cores (``taskset -c 0,1``), ``tests/ngspice.rs``
+       test ``step_rule_agrees_with_a_tenth_of_a_picosecond_reference`` and ``characterize::step``
+       tests ``maxstep_is_a_fortieth_of_the_output_time_up_to_its_cap`` and
+       ``rerun_rule_is_judged_just_inside_and_just_past_30_steps``.
 

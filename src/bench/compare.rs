@@ -551,41 +551,11 @@ mod tests {
     use std::path::Path;
 
     use super::*;
-    use crate::kit::header::{Header, OperatingConditions, PgPin};
+    use crate::kit::header::{Header, PgPin};
     use crate::liberty::{Sense, reader, writer};
 
     fn header() -> Header {
-        Header {
-            library: "pinor_compare_tt".to_string(),
-            delay_model: "table_lookup".to_string(),
-            time_unit: "1ns".to_string(),
-            voltage_unit: "1V".to_string(),
-            current_unit: "1mA".to_string(),
-            leakage_power_unit: "1nW".to_string(),
-            pulling_resistance_unit: "1kohm".to_string(),
-            capacitive_load_unit: (1.0, "pf".to_string()),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            nom_process: 1.0,
-            nom_temperature: 25.0,
-            nom_voltage: 1.8,
-            operating_conditions: OperatingConditions {
-                name: "tt_025C_1v80".to_string(),
-                voltage: 1.8,
-                process: 1.0,
-                temperature: 25.0,
-                tree_type: "balanced_tree".to_string(),
-            },
-            default_operating_conditions: "tt_025C_1v80".to_string(),
-            voltage_map: vec![("VGND".to_string(), 0.0), ("VPWR".to_string(), 1.8)],
-        }
+        Header { library: "pinor_compare_tt".to_string(), ..crate::liberty::writer::tests::header() }
     }
 
     fn supply(name: &str, pg_type: &str) -> PgPin {

@@ -50,7 +50,7 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
     } else {
         let _ = writeln!(
             text,
-            "The floor of a pin pair is the ngspice time of its final grid points alone, each replayed once at the settings of its last run, with one model load a worker shared over the points."
+            "The floor of a pin pair is the ngspice time of its final grid points alone, each replayed once at the settings of its last run in one deck a cell, less that deck's model load (timed by a deck of the cell without points), with one model load a worker shared over all points."
         );
     }
     let points: usize = outcome.rows.iter().map(|row| row.points).sum();

@@ -73,25 +73,14 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
     let time_scale = setup.header.time_scale_s();
 
     let mut points = Vec::new();
-    for (state, (side_state, sense)) in pair.spec.states.iter().enumerate() {
+    for (state, (_, sense)) in pair.spec.states.iter().enumerate() {
         let positive = match sense {
             Sense::Positive => true,
             Sense::Negative => false,
             Sense::NonUnate => return Err(Error::new(format!("{}: a side state must have one sense", pair.name()))),
         };
         let times = |measured: &Measured| step::output_times(measured, positive, derate, time_scale);
-        let point = |kind: PointKind, plan: PointPlan, maxstep: [f64; 2]| DeckPoint {
-            pair: pair_index,
-            state,
-            input: pair.input.clone(),
-            output: pair.output.clone(),
-            sides: side_state.values.clone(),
-            sense: *sense,
-            kind,
-            plan,
-            maxstep,
-            rerun: false,
-        };
+        let point = |kind: PointKind, plan: PointPlan, maxstep: [f64; 2]| deck_point(pair, pair_index, state, kind, plan, maxstep, false);
         for &(slew, load) in &needed {
             let maxstep = match step::expected_times(refiner, state, slew, load, &times) {
                 Some(expected) if !pilot => [settings.maxstep(expected[0])?, settings.maxstep(expected[1])?],
@@ -109,6 +98,22 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
         }
     }
     Ok(points)
+}
+
+fn deck_point(pair: &PairWork, pair_index: usize, state: usize, kind: PointKind, plan: PointPlan, maxstep: [f64; 2], rerun: bool) -> DeckPoint {
+    let (side_state, sense) = &pair.spec.states[state];
+    DeckPoint {
+        pair: pair_index,
+        state,
+        input: pair.input.clone(),
+        output: pair.output.clone(),
+        sides: side_state.values.clone(),
+        sense: *sense,
+        kind,
+        plan,
+        maxstep,
+        rerun,
+    }
 }
 
 /// Take a cell deck's results into its pin pairs. A failed deck fails every pair in it, and a
@@ -200,7 +205,8 @@ fn judge(pair: &mut PairWork, limits: Limits) {
 }
 
 /// Floor seconds of every finished pin pair: its final grid points alone, each replayed once at the
-/// settings of its last run, with one model load a worker.
+/// settings of its last run, without the model loads of their decks but with one model load a
+/// worker. A deck of each cell without points gives its model load.
 pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::ThreadPool, workers: usize) -> Result<BTreeMap<usize, f64>> {
     let mut jobs = Vec::new();
     for (setup_index, setup) in cells.setups.iter().enumerate() {
@@ -209,7 +215,7 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
             if pair.setup_index != setup_index || !matches!(pair.status, PairStatus::Done) {
                 continue;
             }
-            for (state, (side_state, sense)) in pair.spec.states.iter().enumerate() {
+            for state in 0..pair.spec.states.len() {
                 for &slew in &pair.refiner.slews {
                     for &load in &pair.refiner.loads {
                         let record = pair
@@ -219,18 +225,8 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
                             .find(|record| record.kind == PointKind::Table && record.state == state && record.slew == slew && record.load == load)
                             .ok_or_else(|| Error::new(format!("{}: grid point ramp {slew}, load {load} has no record", pair.name())))?;
                         let run = &record.result.settings;
-                        points.push(DeckPoint {
-                            pair: pair_index,
-                            state,
-                            input: pair.input.clone(),
-                            output: pair.output.clone(),
-                            sides: side_state.values.clone(),
-                            sense: *sense,
-                            kind: PointKind::Table,
-                            plan: PointPlan { slew, load, window: run.stop - run.start },
-                            maxstep: run.maxstep,
-                            rerun: true,
-                        });
+                        let plan = PointPlan { slew, load, window: run.stop - run.start };
+                        points.push(deck_point(pair, pair_index, state, PointKind::Table, plan, run.maxstep, true));
                     }
                 }
             }
@@ -242,28 +238,33 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
     }
 
     eprintln!("pinor: floor: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points.len()).sum::<usize>());
-    let results: Vec<Result<CellResult>> = pool.install(|| jobs.par_iter().map(|job| job.run(runner, settings)).collect());
+    let results: Vec<(Result<CellResult>, Result<f64>)> =
+        pool.install(|| jobs.par_iter().map(|job| (job.run(runner, settings), job.load_seconds(runner, settings))).collect());
 
-    // Sum each pair's transients, then add the mean model load of a deck once a worker
-    let mut transient: BTreeMap<usize, f64> = BTreeMap::new();
+    let mut decks = Vec::new();
+    for (job, (result, load)) in jobs.iter().zip(results) {
+        let (result, load) = (result?, load?);
+        let points = job.points.iter().zip(result.points).map(|(point, outcome)| Ok((point.pair, outcome?.seconds))).collect::<Result<Vec<_>>>()?;
+        decks.push((points, load));
+    }
+    Ok(spread_floor(&decks, workers))
+}
+
+/// Floor seconds of each pin pair from decks of (pin pair, point seconds) with each deck's model
+/// load: every deck's load comes off its points, and one mean load a worker is spread over all points.
+fn spread_floor(decks: &[(Vec<(usize, f64)>, f64)], workers: usize) -> BTreeMap<usize, f64> {
+    let mut floors: BTreeMap<usize, f64> = BTreeMap::new();
     let mut counts: BTreeMap<usize, usize> = BTreeMap::new();
-    let mut overheads = Vec::new();
-    for (job, result) in jobs.iter().zip(results) {
-        let result = result?;
-        overheads.push(result.overhead_seconds);
-        for (point, outcome) in job.points.iter().zip(result.points) {
-            let done = outcome?;
-            *transient.entry(point.pair).or_default() += done.transient_seconds;
-            *counts.entry(point.pair).or_default() += 1;
+    for (points, load) in decks {
+        for &(pair, seconds) in points {
+            *floors.entry(pair).or_default() += seconds - load / points.len() as f64;
+            *counts.entry(pair).or_default() += 1;
         }
     }
     let total_points: usize = counts.values().sum();
-    let load = if overheads.is_empty() { 0.0 } else { overheads.iter().sum::<f64>() / overheads.len() as f64 };
-    let loads = load * workers.min(jobs.len()) as f64;
-    Ok(transient
-        .into_iter()
-        .map(|(pair, seconds)| (pair, seconds + loads * counts[&pair] as f64 / total_points.max(1) as f64))
-        .collect())
+    let mean_load = if decks.is_empty() { 0.0 } else { decks.iter().map(|(_, load)| load).sum::<f64>() / decks.len() as f64 };
+    let worker_loads = mean_load * workers.min(decks.len()) as f64;
+    floors.into_iter().map(|(pair, seconds)| (pair, seconds + worker_loads * counts[&pair] as f64 / total_points.max(1) as f64)).collect()
 }
 
 /// Transient window of one point: the input ramp and the time for the output to pass its last
@@ -299,4 +300,27 @@ fn window(setup: &CellSetup, refiner: &Refiner, slew: f64, load: f64) -> Result<
 
 pub(super) fn short_name(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn floor_takes_each_deck_load_off_and_adds_one_load_a_worker() {
+        // Deck one: pairs 0 and 1, 10 s of load; deck two: pair 2, 6 s of load; two workers
+        let decks = vec![(vec![(0, 12.0), (1, 4.0), (0, 5.0)], 9.0), (vec![(2, 8.0)], 6.0)];
+        let floors = spread_floor(&decks, 2);
+        println!("floors {floors:?}");
+
+        // Mean load 7.5 s, twice, over four points is 3.75 s a point
+        assert!((floors[&0] - (12.0 - 3.0 + 5.0 - 3.0 + 2.0 * 3.75)).abs() < 1e-12);
+        assert!((floors[&1] - (4.0 - 3.0 + 3.75)).abs() < 1e-12);
+        assert!((floors[&2] - (8.0 - 6.0 + 3.75)).abs() < 1e-12);
+
+        // More workers than decks load the models once a deck
+        let more = spread_floor(&decks, 8);
+        assert!((more.values().sum::<f64>() - (29.0 - 15.0 + 15.0)).abs() < 1e-12);
+        assert!(spread_floor(&[], 2).is_empty());
+    }
 }

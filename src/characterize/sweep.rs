@@ -410,6 +410,13 @@ impl CellJob<'_> {
         Ok(Verdict::Done(result, [s_first, s_second]))
     }
 
+    /// Seconds of the cell's deck with no points, which loads the models and reads the netlist.
+    pub fn load_seconds(&self, runner: &Runner, settings: &Settings) -> Result<f64> {
+        let name = format!("{}_load", self.label);
+        let text = self.deck_text(&runner.decks, settings, &[])?;
+        Ok(runner.run(&name, &text)?.seconds)
+    }
+
     /// Simulate every point. A point whose output has not crossed its last threshold by the stop
     /// time runs again with twice the window, at most LATE_RETRIES times. A table point whose
     /// output time spans fewer than the rule's count of its maximum steps runs again once with the
@@ -720,8 +727,26 @@ mod tests {
         assert_eq!((kept.step, kept.reltol, kept.start, kept.rerun), (1e-12, 1e-6, 1e-12, false));
         let log = std::fs::read_to_string(runner.work.join("worker0/test_0.log")).unwrap();
         assert!(log.contains("maxstep_first=5.000000e-13") && log.contains("maxstep_second=6.000000e-13"));
-        let transient = result.points[1].as_ref().unwrap().transient_seconds;
-        assert!(transient > 0.0 && transient < result.seconds);
+
+        // The fake's transients take 20 ms and 10 fs over the maximum step each, and ngspice prints their running total
+        let first = result.points[0].as_ref().unwrap().transient_seconds;
+        let second = result.points[1].as_ref().unwrap().transient_seconds;
+        let by_hand = 0.02 + 1e-14 / 0.5e-12 + 0.02 + 1e-14 / 0.6e-12;
+        println!("transient seconds {first} and {second}, {by_hand} by hand for the second");
+        assert!((first - 0.06).abs() < 2e-6 && (second - by_hand).abs() < 2e-6);
+        assert!(result.points.iter().all(|point| point.as_ref().unwrap().seconds > 0.0));
+        let spent: f64 = result.points.iter().map(|point| point.as_ref().unwrap().seconds).sum();
+        assert!((spent - result.seconds).abs() < 1e-9, "the points' seconds must add up to the deck's");
+    }
+
+    #[test]
+    fn peak_memory_is_that_of_the_deck_process() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("memory", &[("FAKE_ALLOCATE_MB", "200".to_string())]);
+        let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
+        let megabytes = result.peak_kb as f64 / 1024.0;
+        println!("a deck that holds 200 MB peaked at {megabytes:.0} MB");
+        assert!(megabytes > 200.0 && megabytes < 300.0);
     }
 
     #[test]

@@ -559,7 +559,7 @@ fn write_timing(out: &mut String, arc: &TimingArc) -> Result<()> {
 }
 
 #[cfg(test)]
-pub(super) mod tests {
+pub(crate) mod tests {
     use std::path::{Path, PathBuf};
     use std::process::Command;
 

@@ -188,7 +188,7 @@ mod tests {
 
     #[test]
     fn error_outside_measurements_fails_the_deck() {
-        // ngspice goes on after a failed alterparam, so its error beside valid values must fail
+        // ngspice goes on after a failed alter, so its error beside valid values must fail
         let log = POINT.replace("Reset re-loads", "Error: parameter 'lod' not found,\nReset re-loads");
         let err = scan(&log, "nand3_2_r0").unwrap_err();
         assert!(err.message.contains("nand3_2_r0: line 2: Error: parameter 'lod' not found"), "{err}");

@@ -13,6 +13,7 @@
 # FAKE_CAP_END_OFFSET: volts between the capacitance point's output and its rail at the end
 # FAKE_CHARGE_BY_SIDES: scale the input charge by 1 + the side inputs high (rise) or low (fall)
 # FAKE_CHARGE_SIGN: -1 turns the input charge round
+# FAKE_ALLOCATE_MB: megabytes to hold while the deck runs
 import os
 import re
 import sys
@@ -29,6 +30,7 @@ cap_offset = float(os.environ.get("FAKE_CAP_END_OFFSET", "0"))
 charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
 by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
 out = []
+held_memory = bytearray(int(float(os.environ.get("FAKE_ALLOCATE_MB", "0")) * 1024 * 1024))
 
 
 def finish(code=0):

@@ -35,7 +35,7 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 | `signoff/hdll.toml` | the same for `lib/hdll/tt.lib`, and the twin-netlist fault |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
-here. The ff and ss corners and the cells other than nand3_2 and a21oi_4 are not characterised yet
+here. The ff and ss corners and the cells other than inv_1, buf_1, nand2_1, nand3_2 and a21oi_4 are not characterised yet
 and stand in `signoff/pending`. A row there on an accuracy gate (kit median, arcs, unseen points,
 reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
 quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
