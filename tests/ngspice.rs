@@ -378,3 +378,15 @@ fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference() {
         }
     }
 }
+
+#[test]
+fn model_load_deck_runs_in_ngspice() {
+    // The floor takes this deck's time as the model load of a cell deck
+    let folder = scratch("load");
+    let setup = nand3_2(Library::Hd, &folder);
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let seconds = job(&setup, vec![a_to_y(PointKind::Table, point)]).load_seconds(&runner, &Settings::standard()).unwrap();
+    println!("the sky130 models and hd nand3_2 load in {seconds:.1} s");
+    assert!(seconds > 1.0, "a model load of {seconds} s is too short to be real");
+}

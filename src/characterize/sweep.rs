@@ -410,10 +410,11 @@ impl CellJob<'_> {
         Ok(Verdict::Done(result, [s_first, s_second]))
     }
 
-    /// Seconds of the cell's deck with no points, which loads the models and reads the netlist.
+    /// Seconds of the cell's deck with a DC operating point in place of its points, which loads
+    /// the models and sets up the devices. ngspice in batch mode fails a deck with no analysis.
     pub fn load_seconds(&self, runner: &Runner, settings: &Settings) -> Result<f64> {
         let name = format!("{}_load", self.label);
-        let text = self.deck_text(&runner.decks, settings, &[])?;
+        let text = self.deck_text(&runner.decks, settings, &[])?.replacen("\n.endc", "\nop\n.endc", 1);
         Ok(runner.run(&name, &text)?.seconds)
     }
 
@@ -737,6 +738,16 @@ mod tests {
         assert!(result.points.iter().all(|point| point.as_ref().unwrap().seconds > 0.0));
         let spent: f64 = result.points.iter().map(|point| point.as_ref().unwrap().seconds).sum();
         assert!((spent - result.seconds).abs() < 1e-9, "the points' seconds must add up to the deck's");
+    }
+
+    #[test]
+    fn model_load_deck_runs_an_operating_point_alone() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("load", &[]);
+        let seconds = job(&setup, plan()).load_seconds(&runner, &Settings::standard()).unwrap();
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_load.sp")).unwrap();
+        println!("load deck took {seconds:.3} s");
+        assert!(deck.contains("\nop\n.endc") && !deck.contains("tran "), "{deck}");
     }
 
     #[test]

@@ -130,6 +130,8 @@ for raw in control.splitlines():
         stop = float(fields[2])
         transient_total += 0.02 + 1e-14 / float(fields[4])
         continue
+    if line == "op":
+        continue
     if line.startswith("rusage trantime"):
         emit(f"Transient analysis time = {transient_total:.6g}")
         continue
