@@ -335,6 +335,48 @@ mod tests {
     }
 
     #[test]
+    fn non_unate_select_writes_the_largest_of_both_states_in_both_orders() {
+        // S follows to Y negatively with A0 low and A1 high, positively with A0 high and A1 low
+        let loads: &[f64] = &[0.0005, 0.01, 0.26];
+        let kit = kit_cell("(!A0&!S) | (!A1&S)", &[("A0", loads), ("A1", loads), ("S", loads)]);
+        for slower in [0, 1] {
+            let mut pairs = cell_pairs(&kit, 0, Limits::standard()).unwrap();
+            fill(&mut pairs);
+            let select = pairs.iter_mut().find(|pair| pair.input == "S").unwrap();
+            assert_eq!(select.spec.sense, Sense::NonUnate);
+
+            // Give the chosen state the larger rise and the other the larger fall, entry by entry
+            let states: Vec<(f64, f64)> = select.refiner.simulated().map(|(slew, load, _)| (slew, load)).collect();
+            let mut refiner = Refiner::new(2, &select.refiner.slews, &select.refiner.loads, Limits::standard()).unwrap();
+            for (slew, load) in states {
+                let base = model(slew, load, 0);
+                let larger = Measured { cell_rise: base.cell_rise + 0.01, fall_transition: base.fall_transition + 0.001, ..base };
+                let smaller = Measured { cell_fall: base.cell_fall + 0.02, rise_transition: base.rise_transition + 0.003, ..base };
+                let both = if slower == 0 { vec![larger, smaller] } else { vec![smaller, larger] };
+                refiner.absorb(slew, load, both).unwrap();
+            }
+            refiner.slews = select.refiner.slews.clone();
+            refiner.loads = select.refiner.loads.clone();
+            select.refiner = refiner;
+
+            let cell = build_cell(&kit, &pairs.iter().collect::<Vec<_>>(), true).unwrap();
+            let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+            let from_s: Vec<&TimingArc> = y.timings.iter().filter(|arc| arc.related_pin == "S").collect();
+            println!("slower rise in state {slower}: S arcs {:?}", from_s.iter().map(|arc| (arc.timing_sense, arc.when.clone())).collect::<Vec<_>>());
+            assert_eq!(from_s.len(), 3);
+            assert_eq!((from_s[0].timing_sense, from_s[0].when.as_deref()), (Sense::NonUnate, None));
+            assert_eq!((from_s[1].timing_sense, from_s[1].when.as_deref()), (Sense::Negative, Some("!A0&A1")));
+            assert_eq!((from_s[2].timing_sense, from_s[2].when.as_deref()), (Sense::Positive, Some("A0&!A1")));
+            let (rise_state, fall_state) = (from_s[1 + slower], from_s[2 - slower]);
+            assert_eq!(from_s[0].cell_rise.values, rise_state.cell_rise.values);
+            assert_eq!(from_s[0].fall_transition.values, rise_state.fall_transition.values);
+            assert_eq!(from_s[0].cell_fall.values, fall_state.cell_fall.values);
+            assert_eq!(from_s[0].rise_transition.values, fall_state.rise_transition.values);
+            assert_ne!(from_s[1].cell_rise.values, from_s[2].cell_rise.values);
+        }
+    }
+
+    #[test]
     fn input_capacitance_is_the_largest_over_states() {
         let loads: &[f64] = &[0.0005, 0.01, 0.26];
         let cell = built(&kit_cell("!((A0&!S)|(A1&S))", &[("A0", loads), ("A1", loads), ("S", loads)]));

@@ -233,7 +233,7 @@ mod tests {
         assert!(RunSpec::parse(&good.replace("rerun_below_steps = 30", "rerun_below_steps = 41"), "test").is_err());
         assert!(RunSpec::parse(&good.replace("maxstep_cap_ps = 20.0\n", ""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("cells = [\"inv_1\", \"buf_1\", \"nand2_1\", \"nand3_2\", \"a21oi_4\"]", "cells = []"), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("cells = [\"inv_1\", \"buf_1\", \"nand2_1\", \"nand3_2\", \"a21oi_4\", \"mux2i_1\", \"o22ai_1\"]", "cells = []"), "test").is_err());
         assert!(RunSpec::parse(&good.replace("corners = [\"tt\"]\n", ""), "test").is_err());
         assert!(RunSpec::parse(&format!("{good}\nunknown = 1\n"), "test").is_err());
         assert!(RunSpec::parse("name = \"x\"", "test").is_err());

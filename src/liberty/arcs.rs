@@ -239,9 +239,30 @@ mod tests {
                 ("A0&!A1".to_string(), Sense::Positive)
             ]
         );
+        assert_eq!(select.states[0].0.sdf_cond(), "A0 == 1'b0 && A1 == 1'b1");
+        assert_eq!(select.states[1].0.sdf_cond(), "A0 == 1'b1 && A1 == 1'b0");
         let a0 = specs.iter().find(|s| s.input == "A0").unwrap();
         assert_eq!(whens(a0), ["!A1&!S", "A1&!S"]);
         assert_eq!(a0.sense, Sense::Negative);
+        let a1 = specs.iter().find(|s| s.input == "A1").unwrap();
+        assert_eq!(whens(a1), ["!A0&S", "A0&S"]);
+        assert_eq!(a1.states[1].0.sdf_cond(), "A0 == 1'b1 && S == 1'b1");
+        assert!(a0.states.iter().chain(&a1.states).all(|(_, sense)| *sense == Sense::Negative));
+    }
+
+    #[test]
+    fn o22ai_1_three_states_each() {
+        println!("deriving o22ai_1 arcs");
+        let specs = derive(&names(&["A1", "A2", "B1", "B2"]), "Y", "(!B1&!B2) | (!A1&!A2)").unwrap();
+        assert_eq!(specs.iter().map(|s| s.input.as_str()).collect::<Vec<_>>(), ["A1", "A2", "B1", "B2"]);
+        assert_eq!(whens(&specs[0]), ["!A2&!B1&B2", "!A2&B1&!B2", "!A2&B1&B2"]);
+        assert_eq!(whens(&specs[1]), ["!A1&!B1&B2", "!A1&B1&!B2", "!A1&B1&B2"]);
+        assert_eq!(whens(&specs[2]), ["!A1&A2&!B2", "A1&!A2&!B2", "A1&A2&!B2"]);
+        assert_eq!(whens(&specs[3]), ["!A1&A2&!B1", "A1&!A2&!B1", "A1&A2&!B1"]);
+        assert_eq!(specs[2].states[0].0.sdf_cond(), "A1 == 1'b0 && A2 == 1'b1 && B2 == 1'b0");
+        println!("{} tables", specs.iter().map(|s| s.states.len()).sum::<usize>());
+        assert_eq!(specs.iter().map(|s| s.states.len()).sum::<usize>(), 12);
+        assert!(specs.iter().all(|s| s.sense == Sense::Negative && s.states.iter().all(|(_, sense)| *sense == Sense::Negative)));
     }
 
     #[test]
