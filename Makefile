@@ -2,12 +2,14 @@
 
 PINOR := target/release/pinor
 CARGO ?= cargo
+MAP_DESIGN := tests/cases/map/adder_compare_mux.v
+MAP_TOP := adder_compare_mux
 
 # Run a recipe's commands and print their wall seconds
 timed = @echo "make: $(1)"; started=$$(date +%s); $(2); status=$$?; \
 	echo "make: $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
 
-.PHONY: all build lib test unit ci-lib committed-sample compare-lib signoff-report clean
+.PHONY: all build lib test unit ci-lib committed-sample map map-netlists compare-lib signoff-report clean
 
 all: build
 
@@ -20,12 +22,13 @@ lib: build
 	mkdir -p reports
 	cp build/runs/baseline/report.md reports/baseline.md
 
-# What CI runs: unit tests, the CI sample characterised again into build/lib/ci, and the same
-# cells cut out of the committed libraries into build/lib/committed for signoff's [[rebuilt]]
-test: unit ci-lib committed-sample
+# What CI runs: unit tests, the CI sample characterised again into build/lib/ci, the same
+# cells cut out of the committed libraries into build/lib/committed for signoff's [[rebuilt]],
+# and the mapping check of the committed libraries
+test: unit ci-lib committed-sample map
 
 unit: build
-	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice \
+	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice --test mapping \
 		&& python3 scripts/test_signoff_figures.py && python3 scripts/test_pending_gates.py)
 
 ci-lib: build
@@ -33,6 +36,20 @@ ci-lib: build
 
 committed-sample: build
 	$(call timed,committed sample,$(PINOR) subset --run runs/ci.toml --from lib --to build/lib/committed)
+
+# Map the test design onto both committed libraries with Yosys and time it with OpenSTA
+map: build
+	$(call timed,mapping check,for library in hd hdll; do \
+		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $(MAP_TOP) \
+			--work build/map/$$library || exit 2; \
+	done)
+
+# Write the mapped netlists that are kept under tests/cases/map
+map-netlists: build
+	for library in hd hdll; do \
+		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $(MAP_TOP) \
+			--work build/map/$$library --netlist tests/cases/map/$(MAP_TOP)_$$library.v || exit 2; \
+	done
 
 # Compare lib/ with the lib/ of an older commit at their shared grid points (make compare-lib OLD=COMMIT)
 compare-lib: build

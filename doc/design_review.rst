@@ -300,7 +300,7 @@ repair.
      - The CI sample was the whole committed set, which cannot hold once more cells and corners
        land, and the twin-netlist fault build characterised a whole cell.
      - high
-     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2, hd buf_1 and hdll a21oi_4 at tt),
+     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2, hd buf_1, hd mux2i_1 and hdll a21oi_4 at tt),
        ``make test`` cuts the same cells out of ``lib/``, and the fault build characterises hdll
        a21oi_4 A1 to Y alone. ``.ci/run`` prints the time of each step.
      - ``characterize::run`` test ``ci_sample_is_a_part_of_the_baseline_with_its_settings``, the

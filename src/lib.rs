@@ -4,6 +4,7 @@ pub mod bench;
 pub mod characterize;
 pub mod kit;
 pub mod liberty;
+pub mod mapping;
 pub mod spice;
 
 use std::fmt;

@@ -13,7 +13,7 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, and the same cells cut out of the committed libraries into `build/lib/committed/` |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of both committed libraries |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
@@ -35,7 +35,7 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 | `signoff/hdll.toml` | the same for `lib/hdll/tt.lib`, and the twin-netlist fault |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
-here. The ff and ss corners and the cells other than inv_1, buf_1, nand2_1, nand3_2 and a21oi_4 are not characterised yet
+here. The ff and ss corners, ebufn_2 and dfrtp_1 are not characterised yet
 and stand in `signoff/pending`. A row there on an accuracy gate (kit median, arcs, unseen points,
 reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
 quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
@@ -58,8 +58,8 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 | `options` | the time step (`step_ps`), `reltol`, the divisor of the expected output time (`output_steps`), the largest maximum step (`maxstep_cap_ps`), the pilot points' maximum step (`pilot_maxstep_ps`) and the count of maximum steps below which a point runs again (`rerun_below_steps`) |
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
-one library and corner, with every written corner among them. It holds hd nand3_2, hd buf_1 and hdll
-a21oi_4 at tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+one library and corner, with every written corner among them. It holds hd nand3_2, hd buf_1, hd
+mux2i_1 and hdll a21oi_4 at tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
 templates are named from their size and a hash of their index values for the same reason.
@@ -79,8 +79,12 @@ sky130 models read and dropping only the layout keys topography, area and perim.
 
 For every input and output, the side-input states in which the output follows the input are found
 by the Boolean difference of the output's function. Each state is simulated as its own table. A pin
-pair with more than one state is written as one arc for each state, with `when` and `sdf_cond`, and
-an arc without `when` that holds, entry by entry, the largest delay and slew of its states.
+pair with more than one state is written as one arc for each state, with `when`, `sdf_cond` and the
+sense of that state, and an arc without `when` that holds, entry by entry, the largest delay and slew
+of its states. A table of an output edge holds both input edges that give it, so for the select pin
+of mux2i_1, which is positive-unate with A0 high and A1 low and negative-unate with A0 low and A1
+high, the arc without `when` is `non_unate` and each of its entries is the largest over both states
+and both input edges that give that output edge.
 
 A cell that Pinor has no deck for yet, a three-state or a sequential cell, is left out of the library
 with its reason in the `.omitted` file and the run's report, and the other cells are written.
@@ -164,6 +168,23 @@ An output's `max_capacitance` is the smallest of its pin pairs' largest loads, a
 the largest transition in its written tables, as the kits have them. An input's `max_transition` is
 the longest ramp of its grids.
 
+## Mapping
+
+`make map`, part of `make test`, maps a small design written for Pinor
+(`tests/cases/map/adder_compare_mux.v`: a 4-bit adder, a magnitude comparator and a 2-to-1
+multiplexer) onto each committed library with Yosys and times it with OpenSTA:
+
+    pinor map --lib lib/hd/tt.lib --design tests/cases/map/adder_compare_mux.v --top adder_compare_mux
+
+The check fails when the library holds no inverter (ABC cannot map without one), when Yosys or
+OpenSTA is missing or fails, when any instance of the mapped netlist is a generic cell or a cell that
+is not in the library, when the area that `stat -liberty` prints differs from the sum of the cells'
+areas in the library, and when OpenSTA prints a warning or an error or reports no path. OpenSTA times
+the mapped netlist with a virtual clock, a 0.1 ns transition on every input and a 0.01 pF load on
+every output (both must lie inside every table's grid), and the report gives the worst path. The
+mapped netlists under `tests/cases/map/` are written by `make map-netlists` and say so in their first
+line.
+
 ## Faults
 
 Each planted bug is a patch under `tests/faults/` whose first lines say that it is a deliberate test
@@ -182,6 +203,7 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `src/spice` | deck filling, the ngspice runner and measurement lines |
 | `src/characterize` | run files, cell set-up, the step rule, cell decks, grid refinement, the unseen-point check, pin capacitance and the written libraries |
 | `src/bench` | run reports and the comparison of two written libraries |
+| `src/mapping.rs` | the Yosys mapping and OpenSTA check |
 | `decks` | SPICE deck templates |
 | `runs` | run files |
 | `lib` | committed Liberty written by Pinor |
@@ -189,5 +211,5 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `reports` | short reports, each naming the run that made it |
 | `scripts` | the generator of `reports/signoff.md`, the pending-list gate check, and their tests |
 | `doc` | the design review table |
-| `tests/cases` | test inputs written for Pinor, and the run file of the twin-netlist fault |
+| `tests/cases` | test inputs written for Pinor, the mapping design and its mapped netlists, and the run file of the twin-netlist fault |
 | `tests/faults` | planted bugs |
