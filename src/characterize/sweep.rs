@@ -492,9 +492,15 @@ impl CellJob<'_> {
                             && !point.rerun
                             && (0..2).any(|edge| settings.needs_rerun(times[edge], point.maxstep[edge]));
                         if short {
-                            rerun_count += 1;
-                            let maxstep = [settings.maxstep(times[0])?, settings.maxstep(times[1])?];
-                            next.push((slot, DeckPoint { maxstep, rerun: true, ..point }, late));
+                            match (settings.maxstep(times[0]), settings.maxstep(times[1])) {
+                                (Ok(first), Ok(second)) => {
+                                    rerun_count += 1;
+                                    next.push((slot, DeckPoint { maxstep: [first, second], rerun: true, ..point }, late));
+                                }
+                                (Err(err), _) | (_, Err(err)) => {
+                                    outcomes[slot] = Some(Err(Error::new(format!("{}: {}: {err}", self.setup.cell, point.describe()))));
+                                }
+                            }
                         } else {
                             outcomes[slot] = Some(Ok(PointResult { late_retries: late, ..done }));
                         }
@@ -732,9 +738,9 @@ mod tests {
         // The fake's transients take 20 ms and 10 fs over the maximum step each, and ngspice prints their running total
         let first = result.points[0].as_ref().unwrap().transient_seconds;
         let second = result.points[1].as_ref().unwrap().transient_seconds;
-        let by_hand = 0.02 + 1e-14 / 0.5e-12 + 0.02 + 1e-14 / 0.6e-12;
-        println!("transient seconds {first} and {second}, {by_hand} by hand for the second");
-        assert!((first - 0.06).abs() < 2e-6 && (second - by_hand).abs() < 2e-6);
+        let expected = 0.02 + 1e-14 / 0.5e-12 + 0.02 + 1e-14 / 0.6e-12;
+        println!("transient seconds {first} and {second}, {expected} from the fake's rule for the second");
+        assert!((first - 0.06).abs() < 2e-6 && (second - expected).abs() < 2e-6);
         assert!(result.points.iter().all(|point| point.as_ref().unwrap().seconds > 0.0));
         let spent: f64 = result.points.iter().map(|point| point.as_ref().unwrap().seconds).sum();
         assert!((spent - result.seconds).abs() < 1e-9, "the points' seconds must add up to the deck's");
@@ -777,6 +783,16 @@ mod tests {
         assert!((kept.maxstep[0] - 29.9e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
         assert!((kept.maxstep[1] - 50e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
         assert!(std::fs::read_to_string(past.work.join("worker0/test_1.sp")).unwrap().contains("rerun=1"));
+    }
+
+    #[test]
+    fn output_time_of_zero_fails_its_point_alone() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("zero-output-time", &[("FAKE_SLEW_FIRST_S", "0".to_string())]);
+        let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
+        println!("{}", error(&result, 0));
+        assert!(error(&result, 0).contains("is not a positive number"), "{}", error(&result, 0));
+        assert_eq!(result.decks, 1);
     }
 
     #[test]

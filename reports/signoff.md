@@ -8,8 +8,8 @@ value. The worst item is the one with the largest share of its bound (5 % or 2 p
 
 | configuration | verdict | kit median error (%) | arcs items | worst arcs share of bound | worst arcs error (%) | worst arcs error (ps) | worst arcs item |
 |---|---|---|---|---|---|---|---|
-| hd | OPEN | tt_plain 13.3 | 72 | 0.25 | 1.25 | 1.64 | sky130_fd_sc_hd__a21oi_4/tt/slew/B1-Y@!A1&!A2/rise/between |
-| hdll | OPEN | tt_plain 16.5 | 72 | 0.47 | 2.36 | 1.50 | sky130_fd_sc_hdll__a21oi_4/tt/slew/B1-Y@!A1&!A2/rise/between |
+| hd | OPEN | tt_plain 9.5 | 304 | 0.53 | 10.23 | 1.05 | sky130_fd_sc_hd__o22ai_1/tt/delay/B2-Y@!A1&A2&!B1/fall/between |
+| hdll | OPEN | tt_plain 12.2 | 304 | 0.47 | 2.36 | 1.49 | sky130_fd_sc_hdll__a21oi_4/tt/slew/B1-Y@!A1&!A2/rise/between |
 
 | configuration | input | its first line |
 |---|---|---|
