@@ -123,7 +123,7 @@ pub fn check(
     let library_path = existing(library, "library")?;
     let design_path = existing(design, "design")?;
     let written = read_library(&library_path)?;
-    inverters(&written, &library_path.display().to_string())?;
+    let found = inverters(&written, &library_path.display().to_string())?;
     within_grids(&written, input_transition_ns, output_load_pf)?;
 
     // Clear the outputs of an earlier run
@@ -150,7 +150,7 @@ pub fn check(
         )));
     }
 
-    check_outputs(library, work, top, input_transition_ns, output_load_pf)
+    judge_outputs(&library_path, written, found, work, top, input_transition_ns, output_load_pf)
 }
 
 /// Checks what Yosys left in the work folder: the instances of the mapped JSON, the area of
@@ -164,9 +164,20 @@ pub fn check_outputs(
 ) -> Result<MapReport> {
     let library_path = existing(library, "library")?;
     let written = read_library(&library_path)?;
-    let inverters = inverters(&written, &library_path.display().to_string())?;
+    let found = inverters(&written, &library_path.display().to_string())?;
     within_grids(&written, input_transition_ns, output_load_pf)?;
+    judge_outputs(&library_path, written, found, work, top, input_transition_ns, output_load_pf)
+}
 
+fn judge_outputs(
+    library_path: &Path,
+    written: LibraryOut,
+    inverters: Vec<String>,
+    work: &Path,
+    top: &str,
+    input_transition_ns: f64,
+    output_load_pf: f64,
+) -> Result<MapReport> {
     // Count the instances
     let counts = count_instances(&read_output(work, MAPPED_JSON)?, &written, top)?;
     let library_area: f64 = counts.iter().map(|count| count.area * count.instances as f64).sum();
@@ -177,7 +188,7 @@ pub fn check_outputs(
 
     // Time the netlist
     let netlist = existing(&work.join(MAPPED_VERILOG), "mapped netlist")?;
-    let worst = timing(&library_path, &netlist, top, work, input_transition_ns, output_load_pf)?;
+    let worst = timing(library_path, &netlist, top, work, input_transition_ns, output_load_pf)?;
 
     Ok(MapReport {
         library: written.name.clone(),
