@@ -16,5 +16,7 @@ xdut {ports} {cell}
 set num_threads=1
 save {saved}
 {points}
+* options that the circuit ran with
+option
 .endc
 .end

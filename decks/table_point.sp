@@ -4,13 +4,19 @@ echo "pinor-begin point={index}"
 alter @{load_source}[capacitance] = {load}
 alter @{input_source}[pwl] = [ 0 0 {start} 0 {ramp_end} {vdd} ]
 let held_input = @{input_source}[pwl]
+let start_first = held_input[2]
 let ramp_first = held_input[4] - held_input[2]
 let vfrom_first = held_input[1]
 let vto_first = held_input[5]
 let load_first = @{load_source}[capacitance]
 {read_sides}
-echo "pinor point={index} ramp_first=$&ramp_first vfrom_first=$&vfrom_first vto_first=$&vto_first load_first=$&load_first{echo_sides} step={step} reltol={reltol} start={start} stop={stop} maxstep_first={maxstep_first} rerun={rerun}"
+echo "pinor point={index} start_first=$&start_first ramp_first=$&ramp_first vfrom_first=$&vfrom_first vto_first=$&vto_first load_first=$&load_first{echo_sides}"
 tran {step} {stop} 0 {maxstep_first}
+let points_first = length(time)
+let steps_first = time[1,points_first-1] - time[0,points_first-2]
+let largest_first = vecmax(steps_first)
+let stop_first = time[points_first-1]
+echo "pinor point={index} points_first=$&points_first largest_first=$&largest_first stop_first=$&stop_first"
 echo "pinor-measure point={index}"
 meas tran d_first trig v({input_node}) val={v_in_first} rise=1 targ v({output_node}) val={v_out_first} {edge_out_first}=1
 meas tran s_first trig v({output_node}) val={v_slew_from_first} {edge_out_first}=1 targ v({output_node}) val={v_slew_to_first} {edge_out_first}=1
@@ -22,12 +28,18 @@ destroy all
 echo "pinor-begin point={index}"
 alter @{input_source}[pwl] = [ 0 {vdd} {start} {vdd} {ramp_end} 0 ]
 let held_input = @{input_source}[pwl]
+let start_second = held_input[2]
 let ramp_second = held_input[4] - held_input[2]
 let vfrom_second = held_input[1]
 let vto_second = held_input[5]
 let load_second = @{load_source}[capacitance]
-echo "pinor point={index} ramp_second=$&ramp_second vfrom_second=$&vfrom_second vto_second=$&vto_second load_second=$&load_second maxstep_second={maxstep_second}"
+echo "pinor point={index} start_second=$&start_second ramp_second=$&ramp_second vfrom_second=$&vfrom_second vto_second=$&vto_second load_second=$&load_second"
 tran {step} {stop} 0 {maxstep_second}
+let points_second = length(time)
+let steps_second = time[1,points_second-1] - time[0,points_second-2]
+let largest_second = vecmax(steps_second)
+let stop_second = time[points_second-1]
+echo "pinor point={index} points_second=$&points_second largest_second=$&largest_second stop_second=$&stop_second"
 rusage trantime
 echo "pinor-measure point={index}"
 meas tran d_second trig v({input_node}) val={v_in_second} fall=1 targ v({output_node}) val={v_out_second} {edge_out_second}=1

@@ -181,23 +181,37 @@ fn alter_of_a_source_that_does_not_exist_fails_the_deck() {
 
 #[test]
 fn pin_capacitance_agrees_with_a_second_deck() {
+    // mux2i_1 S draws more charge on its rising edge than on its falling one, so a swap shows
     let folder = scratch("capacitance");
-    let second = second_deck(&folder, "nand3_2_capacitance.sp");
+    let second = second_deck(&folder, "mux2i_1_capacitance.sp");
     let second_rise = second.require("rise_ff").unwrap();
     let second_fall = second.require("fall_ff").unwrap();
+    assert!(!close(second_rise, second_fall, 0.02), "rise {second_rise} fF and fall {second_fall} fF are too close to tell a swap");
 
-    let setup = nand3_2(Library::Hd, &folder);
+    // The ramp is the middle of the kit's slew axis, as the characterisation takes it
+    let (setup, _) = kit_cell(Library::Hd, "mux2i_1", "Y", "S", &folder);
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
-    let capacitance = PointPlan { slew: 0.01, load: 0.0005, window: 1.0e-9 };
-    let result = job(&setup, vec![a_to_y(PointKind::Capacitance, capacitance)]).run(&runner, &Settings::standard()).unwrap();
+    let point = DeckPoint {
+        pair: 0,
+        state: 0,
+        input: "S".to_string(),
+        output: "Y".to_string(),
+        sides: vec![("A0".to_string(), false), ("A1".to_string(), true)],
+        sense: Sense::Negative,
+        kind: PointKind::Capacitance,
+        plan: PointPlan { slew: 0.1224745, load: 0.0005, window: 1.5e-9 },
+        maxstep: [1e-12, 1e-12],
+        rerun: false,
+    };
+    let result = CellJob { setup: &setup, label: "mux2i_1_s".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
     let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.expect("a capacitance point was asked for");
     println!(
-        "pin A capacitance: rise {:.4} fF against {second_rise:.4} fF, fall {:.4} fF against {second_fall:.4} fF from the second deck",
+        "pin S capacitance: rise {:.4} fF against {second_rise:.4} fF, fall {:.4} fF against {second_fall:.4} fF from the second deck",
         rise * 1e3,
         fall * 1e3
     );
-    assert!(close(rise * 1e3, second_rise, 0.02), "rise capacitance {} fF against {second_rise} fF", rise * 1e3);
-    assert!(close(fall * 1e3, second_fall, 0.02), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
+    assert!(close(rise * 1e3, second_rise, 0.01), "rise capacitance {} fF against {second_rise} fF", rise * 1e3);
+    assert!(close(fall * 1e3, second_fall, 0.01), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
 }
 
 /// A kit cell set up for the table decks, with its pins and the largest load of one pin pair's grid.
@@ -386,7 +400,36 @@ fn model_load_deck_runs_in_ngspice() {
     let setup = nand3_2(Library::Hd, &folder);
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
-    let seconds = job(&setup, vec![a_to_y(PointKind::Table, point)]).load_seconds(&runner, &Settings::standard()).unwrap();
-    println!("the sky130 models and hd nand3_2 load in {seconds:.1} s");
-    assert!(seconds > 1.0, "a model load of {seconds} s is too short to be real");
+    job(&setup, vec![a_to_y(PointKind::Table, point)]).load_seconds(&runner, &Settings::standard()).unwrap();
+
+    // With every input low the output of the NAND sits at the supply
+    let log = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_load.log")).unwrap();
+    let lines = measure::parse(&log).unwrap();
+    let output = lines[0].require("output").unwrap();
+    println!("operating point of the load deck: Y at {output} V");
+    assert!(close(output, 1.8, 1e-3), "Y at {output} V");
+    assert!(!log.lines().any(|line| line.trim().to_ascii_lowercase().starts_with("error")), "{log}");
+    assert!(log.contains("reltol      (current) = 1e-06"), "the load deck must print the options it ran with");
+}
+
+#[test]
+fn deck_whose_transients_take_ten_times_the_planned_step_fails() {
+    // A stand-in program rewrites every tran line to ten times its maximum step before ngspice runs it
+    let folder = scratch("wide-step");
+    let setup = nand3_2(Library::Hd, &folder);
+    let mut runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    runner.program = root().join("tests/cases/spice/ngspice_wide_step.py").display().to_string();
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let err = job(&setup, vec![a_to_y(PointKind::Table, point)]).run(&runner, &Settings::standard()).err().expect("ten times the step must fail");
+    println!("{err}");
+    assert!(err.message.contains("ngspice took a step of") && err.message.contains("where the plan allows at most 1e-12 s"), "{err}");
+    let deck = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_0.sp")).unwrap();
+    assert!(deck.contains(" 0 1.000000e-11\n"), "the stand-in must have widened the step");
+
+    // The same point through ngspice itself keeps to its step
+    let plain = Runner::new(&root().join("decks"), &folder.join("plain"));
+    let result = job(&setup, vec![a_to_y(PointKind::Table, point)]).run(&plain, &Settings::standard()).unwrap();
+    let settings = result.points[0].as_ref().unwrap().settings;
+    println!("plain deck: largest steps {:?} s in {:?} time points", settings.largest_step, settings.time_points);
+    assert!(settings.largest_step.iter().all(|step| *step <= 1e-12 * (1.0 + 1e-5)));
 }

@@ -50,11 +50,13 @@ pub struct PairWork {
     pub reruns: usize,
     pub capacitance: Vec<(f64, f64)>,
     pub wants_capacitance: bool,
+    /// Input ramp index of the capacitance points: the middle of the kit's slew axis
+    pub capacitance_slew: f64,
     pub records: Vec<PointRecord>,
 }
 
 impl PairWork {
-    pub fn new(setup_index: usize, spec: ArcSpec, output: String, refiner: Refiner, wants_capacitance: bool) -> PairWork {
+    pub fn new(setup_index: usize, spec: ArcSpec, output: String, refiner: Refiner, wants_capacitance: bool, capacitance_slew: f64) -> PairWork {
         PairWork {
             setup_index,
             input: spec.input.clone(),
@@ -68,6 +70,7 @@ impl PairWork {
             reruns: 0,
             capacitance: Vec::new(),
             wants_capacitance,
+            capacitance_slew,
             records: Vec::new(),
         }
     }

@@ -90,9 +90,9 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
             points.push(point(PointKind::Table, plan, maxstep));
         }
 
-        // The charge must be complete, so the output settles on its rail, not just past a threshold
+        // Measure the charge at the middle ramp of the kit's grid, with the output left to settle
         if pilot && pair.wants_capacitance {
-            let (slew, load) = (refiner.slews[0], refiner.loads[0]);
+            let (slew, load) = (pair.capacitance_slew, refiner.loads[0]);
             let plan = PointPlan { slew, load, window: 4.0 * window(setup, refiner, slew, load)? };
             points.push(point(PointKind::Capacitance, plan, [settings.pilot_maxstep; 2]));
         }

@@ -146,7 +146,8 @@ pub(super) fn cell_pairs(kit_cell: &KitCell, setup_index: usize, limits: Limits)
             let refiner = Refiner::new(spec.states.len(), &slews, &loads, limits)?;
             let wants_capacitance = !capacitance_taken.contains(&spec.input);
             capacitance_taken.push(spec.input.clone());
-            pairs.push(PairWork::new(setup_index, spec, pin.name.clone(), refiner, wants_capacitance));
+            let middle = slews[(slews.len() - 1) / 2];
+            pairs.push(PairWork::new(setup_index, spec, pin.name.clone(), refiner, wants_capacitance, middle));
         }
     }
     Ok(pairs)

@@ -74,16 +74,19 @@ impl Settings {
     }
 }
 
-/// What one transient pair of a point ran with, as the deck echoes it.
+/// What one transient pair of a point ran with. The time step and reltol are the deck's, the start,
+/// stop and maximum step the plan that ngspice was found to hold, and the largest step and the
+/// time-point count are read from ngspice's own time vector. Rising-input edge first.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct PointSettings {
     pub step: f64,
     pub reltol: f64,
     pub start: f64,
     pub stop: f64,
-    /// Rising-input edge, then falling-input edge
     pub maxstep: [f64; 2],
     pub rerun: bool,
+    pub largest_step: [f64; 2],
+    pub time_points: [usize; 2],
 }
 
 /// Output threshold-to-threshold times in seconds of the rising-input and the falling-input edge.

@@ -161,11 +161,16 @@ enum Verdict {
     Late,
 }
 
+/// What ngspice ran each transient of a point with: the largest step between time points and the
+/// count of time points, rising-input edge first.
+#[derive(Clone, Copy, Debug)]
+struct Held {
+    largest_step: [f64; 2],
+    time_points: [usize; 2],
+}
+
 impl CellJob<'_> {
     fn deck_text(&self, decks: &Path, settings: &Settings, points: &[(usize, DeckPoint)]) -> Result<String> {
-        let setup = self.setup;
-        let vdd = setup.corner.vdd;
-        let table = deck::load_template(decks, "table.sp")?;
         let point_template = deck::load_template(decks, "table_point.sp")?;
         let capacitance_template = deck::load_template(decks, "capacitance_point.sp")?;
 
@@ -182,6 +187,15 @@ impl CellJob<'_> {
             blocks.push_str(&deck::fill(template, &values)?);
             blocks.push('\n');
         }
+        let capacitance = points.iter().any(|(_, point)| point.kind == PointKind::Capacitance);
+        self.cell_deck(decks, settings, blocks, capacitance)
+    }
+
+    /// The cell's deck around the given control lines, saving the input currents for capacitance.
+    fn cell_deck(&self, decks: &Path, settings: &Settings, blocks: String, capacitance: bool) -> Result<String> {
+        let setup = self.setup;
+        let vdd = setup.corner.vdd;
+        let table = deck::load_template(decks, "table.sp")?;
 
         let sources: Vec<String> = setup
             .inputs
@@ -191,7 +205,7 @@ impl CellJob<'_> {
         let loads: Vec<String> = setup.outputs.iter().map(|pin| format!("{} {} 0 1e-15", load_source(pin), output_node(pin))).collect();
         let mut saved: Vec<String> = setup.inputs.iter().map(|pin| format!("v({})", input_node(pin))).collect();
         saved.extend(setup.outputs.iter().map(|pin| format!("v({})", output_node(pin))));
-        if points.iter().any(|(_, point)| point.kind == PointKind::Capacitance) {
+        if capacitance {
             saved.extend(setup.inputs.iter().map(|pin| format!("i({})", input_source(pin))));
         }
 
@@ -258,11 +272,9 @@ impl CellJob<'_> {
         values.insert("ramp_end", number(start + ramp));
         values.insert("vdd", number(vdd));
         values.insert("step", number(settings.step));
-        values.insert("reltol", format!("{:e}", settings.reltol));
         values.insert("stop", number(stop));
         values.insert("maxstep_first", number(point.maxstep[0]));
         values.insert("maxstep_second", number(point.maxstep[1]));
-        values.insert("rerun", u8::from(point.rerun).to_string());
         values.insert("t_end", number(end_time(start, point.plan.window)));
         Ok(values)
     }
@@ -301,9 +313,9 @@ impl CellJob<'_> {
         Ok(values)
     }
 
-    /// Compare what ngspice holds after its `alter` lines, and the settings the deck echoes, with
-    /// the plan.
-    fn check_held(&self, settings: &Settings, line: &measure::EchoLine, point: &DeckPoint) -> Result<()> {
+    /// Compare what ngspice holds after its `alter` lines and what each transient ran with (the
+    /// ramp's start, the last time point and the largest step between time points) with the plan.
+    fn check_held(&self, settings: &Settings, line: &measure::EchoLine, point: &DeckPoint) -> Result<Held> {
         let setup = self.setup;
         let vdd = setup.corner.vdd;
         let ramp = setup.ramp_seconds(point.plan.slew)?;
@@ -321,25 +333,41 @@ impl CellJob<'_> {
             expected.push((side_key(pin), level, vdd));
             expected.push((format!("{}_end", side_key(pin)), level, vdd));
         }
-        expected.push(("step".to_string(), settings.step, settings.step));
-        expected.push(("reltol".to_string(), settings.reltol, settings.reltol));
-        expected.push(("start".to_string(), start, start));
-        expected.push(("stop".to_string(), start + point.plan.window, start + point.plan.window));
-        expected.push(("maxstep_first".to_string(), point.maxstep[0], point.maxstep[0]));
-        expected.push(("maxstep_second".to_string(), point.maxstep[1], point.maxstep[1]));
-        expected.push(("rerun".to_string(), f64::from(u8::from(point.rerun)), 1.0));
+        let stop = start + point.plan.window;
+        for edge in ["first", "second"] {
+            expected.push((format!("start_{edge}"), start, start));
+            expected.push((format!("stop_{edge}"), stop, stop));
+        }
         for (key, planned, scale) in expected {
             let held = line.require(&key)?;
             if !held_close(held, planned, scale) {
                 return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
             }
         }
-        Ok(())
+
+        // Read the largest step and the time-point count of each transient
+        let mut held = Held { largest_step: [0.0; 2], time_points: [0; 2] };
+        for (at, edge) in ["first", "second"].iter().enumerate() {
+            let largest = line.require(&format!("largest_{edge}"))?;
+            if !(largest > 0.0 && largest <= point.maxstep[at] * (1.0 + HELD_SHARE)) {
+                return Err(Error::new(format!(
+                    "ngspice took a step of {largest:e} s in the {edge} transient where the plan allows at most {:e} s",
+                    point.maxstep[at]
+                )));
+            }
+            let count = line.require(&format!("points_{edge}"))?;
+            if !(count >= 2.0 && count.fract() == 0.0) {
+                return Err(Error::new(format!("ngspice reports {count} time points in the {edge} transient")));
+            }
+            held.largest_step[at] = largest;
+            held.time_points[at] = count as usize;
+        }
+        Ok(held)
     }
 
     /// Judge one point of a deck: a result, or late when its output had not crossed its last
     /// threshold (settled on its rail, for a capacitance point) by the stop time.
-    fn verdict(&self, settings: &Settings, scan: &measure::Scan, index: usize, point: &DeckPoint) -> Result<Verdict> {
+    fn verdict(&self, settings: &Settings, scan: &measure::Scan, index: usize, point: &DeckPoint, held: Held) -> Result<Verdict> {
         let setup = self.setup;
         let header = &setup.header;
         let vdd = setup.corner.vdd;
@@ -357,6 +385,8 @@ impl CellJob<'_> {
             stop: settings.start() + point.plan.window,
             maxstep: point.maxstep,
             rerun: point.rerun,
+            largest_step: held.largest_step,
+            time_points: held.time_points,
         };
 
         if point.kind == PointKind::Capacitance {
@@ -411,11 +441,23 @@ impl CellJob<'_> {
     }
 
     /// Seconds of the cell's deck with a DC operating point in place of its points, which loads
-    /// the models and sets up the devices. ngspice in batch mode fails a deck with no analysis.
+    /// the models and sets up the devices. ngspice in batch mode fails a deck with no analysis. The
+    /// deck must print its first output's operating point between the rails and no error.
     pub fn load_seconds(&self, runner: &Runner, settings: &Settings) -> Result<f64> {
         let name = format!("{}_load", self.label);
-        let text = self.deck_text(&runner.decks, settings, &[])?.replacen("\n.endc", "\nop\n.endc", 1);
-        Ok(runner.run(&name, &text)?.seconds)
+        let output = self.setup.outputs.first().ok_or_else(|| Error::new(format!("{}: the cell has no output", self.setup.cell)))?;
+        let blocks = format!("op\nlet held_output = v({})\necho \"pinor point=0 output=$&held_output\"\n", output_node(output));
+        let text = self.cell_deck(&runner.decks, settings, blocks, false)?;
+        let run = runner.run(&name, &text)?;
+
+        // Check the operating point
+        let scan = measure::scan(&run.log, &name)?;
+        let vdd = self.setup.corner.vdd;
+        let level = scan.line(0).ok_or_else(|| Error::new(format!("{name}: the operating point printed nothing")))?.require("output")?;
+        if !(level >= -SETTLED_SHARE * vdd && level <= (1.0 + SETTLED_SHARE) * vdd) {
+            return Err(Error::new(format!("{name}: output {output} sits at {level} V, outside the rails")));
+        }
+        Ok(run.seconds)
     }
 
     /// Simulate every point. A point whose output has not crossed its last threshold by the stop
@@ -443,8 +485,13 @@ impl CellJob<'_> {
             result.peak_kb = result.peak_kb.max(run.peak_kb);
             result.decks += 1;
             let scan = measure::scan(&run.log, &name)?;
+            match scan.reltol {
+                Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
+                Some(reltol) => return Err(Error::new(format!("{name}: ngspice ran with reltol {reltol:e} where the plan has {:e}", settings.reltol))),
+                None => return Err(Error::new(format!("{name}: ngspice printed no reltol among its options"))),
+            }
 
-            // Split the deck's time into each point's transients and an equal share of the rest
+            // Split the deck's time into each point's transients and a share of the rest
             let mut previous = 0.0;
             let mut transient = Vec::with_capacity(listed.len());
             for (index, _) in &listed {
@@ -457,24 +504,28 @@ impl CellJob<'_> {
                 previous = total.unwrap_or(previous);
                 transient.push(own);
             }
-            let overhead = (run.seconds - transient.iter().sum::<f64>()).max(0.0);
+            let (spent, overhead) = split_seconds(run.seconds, &transient);
             result.overhead_seconds += overhead;
-            let share = overhead / listed.len() as f64;
 
             let mut next = Vec::new();
             let mut late_count = 0;
             let mut rerun_count = 0;
             for (index, (slot, point, late)) in pending.into_iter().enumerate() {
-                seconds[slot] += transient[index] + share;
+                seconds[slot] += spent[index];
                 transient_seconds[slot] += transient[index];
-                if scan.line(index).is_some() {
-                    self.check_held(settings, scan.line(index).expect("line"), &point)
-                        .map_err(|err| Error::new(format!("{name}: {}: {err}", point.describe())))?;
-                    if !scan.transient_seconds.contains_key(&index) {
-                        return Err(Error::new(format!("{name}: {} printed no transient time", point.describe())));
+                let held = match scan.line(index) {
+                    Some(line) => {
+                        let held = self
+                            .check_held(settings, line, &point)
+                            .map_err(|err| Error::new(format!("{name}: {}: {err}", point.describe())))?;
+                        if !scan.transient_seconds.contains_key(&index) {
+                            return Err(Error::new(format!("{name}: {} printed no transient time", point.describe())));
+                        }
+                        held
                     }
-                }
-                match self.verdict(settings, &scan, index, &point) {
+                    None => Held { largest_step: [f64::NAN; 2], time_points: [0; 2] },
+                };
+                match self.verdict(settings, &scan, index, &point, held) {
                     Ok(Verdict::Late) if late < LATE_RETRIES => {
                         late_count += 1;
                         let plan = PointPlan { window: 2.0 * point.plan.window, ..point.plan };
@@ -582,6 +633,23 @@ pub fn input_charge(rising: f64, falling: f64) -> Result<(f64, f64)> {
 /// Largest rise and largest fall capacitance over the side states, each on its own.
 pub fn largest_capacitance(states: &[(f64, f64)]) -> Option<(f64, f64)> {
     states.iter().copied().reduce(|kept, next| (kept.0.max(next.0), kept.1.max(next.1)))
+}
+
+/// Each point's seconds of a deck: its own transient seconds as ngspice counts them and an equal
+/// share of the rest of the deck's wall time, with that rest returned apart. When ngspice's count
+/// exceeds the wall time (it counts processor seconds, and a stand-in in tests prints fixed ones),
+/// the transient seconds are scaled down to the wall time and there is no rest, so the points'
+/// seconds always add up to the deck's.
+fn split_seconds(deck: f64, transient: &[f64]) -> (Vec<f64>, f64) {
+    let counted: f64 = transient.iter().sum();
+    if transient.is_empty() {
+        return (Vec::new(), deck);
+    }
+    if counted > deck {
+        return (transient.iter().map(|own| own * deck / counted).collect(), 0.0);
+    }
+    let share = (deck - counted) / transient.len() as f64;
+    (transient.iter().map(|own| own + share).collect(), deck - counted)
 }
 
 fn held_close(held: f64, planned: f64, scale: f64) -> bool {
@@ -721,7 +789,7 @@ mod tests {
     }
 
     #[test]
-    fn settings_of_each_point_are_echoed_and_kept() {
+    fn settings_of_each_point_are_read_back_and_kept() {
         let setup = setup(Library::Hd);
         let runner = fake_runner("settings", &[]);
         let mut slow = point(0.5, 0.02, 2.0 * WIDTH);
@@ -732,8 +800,11 @@ mod tests {
         assert_eq!(kept.maxstep, [0.5e-12, 0.6e-12]);
         assert!((kept.stop - (1e-12 + 2.0 * WIDTH)).abs() < 1e-24);
         assert_eq!((kept.step, kept.reltol, kept.start, kept.rerun), (1e-12, 1e-6, 1e-12, false));
-        let log = std::fs::read_to_string(runner.work.join("worker0/test_0.log")).unwrap();
-        assert!(log.contains("maxstep_first=5.000000e-13") && log.contains("maxstep_second=6.000000e-13"));
+
+        // The fake takes its largest step at the maximum and one time point a maximum step
+        assert_eq!(kept.largest_step, [0.5e-12, 0.6e-12]);
+        let stop = 1e-12 + 2.0 * WIDTH;
+        assert_eq!(kept.time_points, [(stop / 0.5e-12) as usize + 2, (stop / 0.6e-12) as usize + 2]);
 
         // The fake's transients take 20 ms and 10 fs over the maximum step each, and ngspice prints their running total
         let first = result.points[0].as_ref().unwrap().transient_seconds;
@@ -741,9 +812,77 @@ mod tests {
         let expected = 0.02 + 1e-14 / 0.5e-12 + 0.02 + 1e-14 / 0.6e-12;
         println!("transient seconds {first} and {second}, {expected} from the fake's rule for the second");
         assert!((first - 0.06).abs() < 2e-6 && (second - expected).abs() < 2e-6);
-        assert!(result.points.iter().all(|point| point.as_ref().unwrap().seconds > 0.0));
-        let spent: f64 = result.points.iter().map(|point| point.as_ref().unwrap().seconds).sum();
-        assert!((spent - result.seconds).abs() < 1e-9, "the points' seconds must add up to the deck's");
+    }
+
+    #[test]
+    fn points_seconds_add_up_to_the_deck_whatever_ngspice_counts() {
+        // A transient count far above any wall time, and one of nothing
+        for (each, counted_above_wall) in [("1000", true), ("0", false)] {
+            let setup = setup(Library::Hd);
+            let runner = fake_runner(&format!("seconds-{each}"), &[("FAKE_TRANSIENT_S", each.to_string())]);
+            let result = job(&setup, plan()).run(&runner, &Settings::standard()).unwrap();
+            let spent: Vec<f64> = result.points.iter().map(|point| point.as_ref().unwrap().seconds).collect();
+            println!("{each} s a transient: points {spent:?} of a {} s deck, {} s outside transients", result.seconds, result.overhead_seconds);
+            assert!((spent.iter().sum::<f64>() - result.seconds).abs() < 1e-9, "the points' seconds must add up to the deck's");
+            assert!(spent.iter().all(|seconds| *seconds > 0.0));
+            assert_eq!(result.overhead_seconds == 0.0, counted_above_wall);
+        }
+    }
+
+    #[test]
+    fn seconds_split_is_judged_on_both_sides_of_the_wall_time() {
+        // Transients just under the wall time share the rest equally
+        let (spent, rest) = split_seconds(10.0, &[2.0, 7.9]);
+        println!("under: {spent:?} with {rest} s shared");
+        assert!((spent[0] - 2.05).abs() < 1e-12 && (spent[1] - 7.95).abs() < 1e-12 && (rest - 0.1).abs() < 1e-12);
+
+        // Transients just over it are scaled down, in both orders
+        for transient in [[2.0, 8.1], [8.1, 2.0]] {
+            let (spent, rest) = split_seconds(10.0, &transient);
+            println!("over: {transient:?} gives {spent:?}");
+            assert_eq!(rest, 0.0);
+            assert!((spent.iter().sum::<f64>() - 10.0).abs() < 1e-12);
+            assert!((spent[0] / spent[1] - transient[0] / transient[1]).abs() < 1e-12);
+        }
+        assert_eq!(split_seconds(3.0, &[]), (Vec::new(), 3.0));
+    }
+
+    #[test]
+    fn transient_with_a_larger_step_than_planned_fails_the_deck() {
+        // Ten times the planned maximum step, and just past the read-back tolerance
+        let setup = setup(Library::Hd);
+        for scale in ["10", "1.00002"] {
+            let runner = fake_runner(&format!("wide-step-{scale}"), &[("FAKE_STEP_SCALE", scale.to_string())]);
+            let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+            println!("step {scale} times the plan: {err}");
+            assert!(err.message.contains("ngspice took a step of") && err.message.contains("first transient"), "{err}");
+        }
+        let inside = fake_runner("wide-step-inside", &[("FAKE_STEP_SCALE", "1.000009".to_string())]);
+        assert!(job(&setup, plan()).run(&inside, &Settings::standard()).is_ok());
+    }
+
+    #[test]
+    fn deck_that_ran_with_another_reltol_or_none_fails() {
+        let setup = setup(Library::Hd);
+        let other = fake_runner("reltol-other", &[("FAKE_RELTOL", "1e-5".to_string())]);
+        let err = job(&setup, plan()).run(&other, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice ran with reltol 1e-5"), "{err}");
+
+        // A deck template without the options line prints no reltol
+        let decks = std::env::temp_dir().join(format!("pinor-sweep-no-options-decks-{}", std::process::id()));
+        std::fs::create_dir_all(&decks).unwrap();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
+            std::fs::copy(root.join(name), decks.join(name)).unwrap();
+        }
+        let text = std::fs::read_to_string(decks.join("table.sp")).unwrap();
+        assert!(text.contains("\noption\n"));
+        std::fs::write(decks.join("table.sp"), text.replace("\noption\n", "\n")).unwrap();
+        let mut silent = fake_runner("reltol-none", &[]);
+        silent.decks = decks;
+        let err = job(&setup, plan()).run(&silent, &Settings::standard()).err().expect("must fail");
+        assert!(err.message.contains("printed no reltol"), "{err}");
     }
 
     #[test]
@@ -753,7 +892,11 @@ mod tests {
         let seconds = job(&setup, plan()).load_seconds(&runner, &Settings::standard()).unwrap();
         let deck = std::fs::read_to_string(runner.work.join("worker0/test_load.sp")).unwrap();
         println!("load deck took {seconds:.3} s");
-        assert!(deck.contains("\nop\n.endc") && !deck.contains("tran "), "{deck}");
+        assert!(deck.contains("\nop\nlet held_output = v(out_y)") && !deck.contains("tran "), "{deck}");
+
+        // A deck with an error outside any point fails
+        let failing = fake_runner("load-error", &[("FAKE_MODE", "error-outside".to_string())]);
+        assert!(job(&setup, plan()).load_seconds(&failing, &Settings::standard()).is_err());
     }
 
     #[test]
@@ -782,7 +925,8 @@ mod tests {
         assert!(kept.rerun);
         assert!((kept.maxstep[0] - 29.9e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
         assert!((kept.maxstep[1] - 50e-12 / 40.0).abs() < 1e-24, "{:?}", kept.maxstep);
-        assert!(std::fs::read_to_string(past.work.join("worker0/test_1.sp")).unwrap().contains("rerun=1"));
+        let again = std::fs::read_to_string(past.work.join("worker0/test_1.sp")).unwrap();
+        assert!(again.contains(" 0 7.475000e-13\n"), "the re-run must ask for 29.9/40 ps");
     }
 
     #[test]
@@ -874,7 +1018,11 @@ mod tests {
         let retry = std::fs::read_to_string(runner.work.join("worker0/test_1.sp")).unwrap();
         println!("the retry deck holds {} points", retry.matches("rising input").count());
         assert_eq!(retry.matches("rising input").count(), 1);
-        assert!(retry.contains("at ramp") || retry.contains("0.5") || retry.contains("point 0:"));
+
+        // The one point of the retry deck is the late point's own load, 0.02 pF
+        let loads: Vec<&str> = retry.lines().filter(|line| line.starts_with("alter @cload_y[capacitance]")).collect();
+        println!("retry deck loads {loads:?}");
+        assert_eq!(loads, ["alter @cload_y[capacitance] = 2.000000e-14"]);
     }
 
     #[test]

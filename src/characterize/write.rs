@@ -101,7 +101,7 @@ pub fn assemble(run: &RunSpec, cells: &Cells, floors: &BTreeMap<usize, f64>) -> 
 /// Every simulated point with the settings it ran with, as CSV for the run store.
 pub fn points_csv(cells: &Cells) -> String {
     let mut text = String::from(
-        "library,corner,cell,arc,state,kind,slew,load,step_s,maxstep_rise_input_s,maxstep_fall_input_s,reltol,start_s,stop_s,rerun,late_retries,cell_rise,cell_fall,rise_transition,fall_transition,rise_capacitance,fall_capacitance,seconds\n",
+        "library,corner,cell,arc,state,kind,slew,load,step_s,maxstep_rise_input_s,maxstep_fall_input_s,reltol,start_s,stop_s,rerun,late_retries,largest_step_rise_input_s,largest_step_fall_input_s,time_points_rise_input,time_points_fall_input,cell_rise,cell_fall,rise_transition,fall_transition,rise_capacitance,fall_capacitance,seconds\n",
     );
     for pair in &cells.pairs {
         let setup = &cells.setups[pair.setup_index];
@@ -122,7 +122,7 @@ pub fn points_csv(cells: &Cells) -> String {
             };
             let _ = writeln!(
                 text,
-                "{},{},{},{},{},{kind},{},{},{:e},{:e},{:e},{:e},{:e},{:e},{},{},{values},{capacitance},{:.4}",
+                "{},{},{},{},{},{kind},{},{},{:e},{:e},{:e},{:e},{:e},{:e},{},{},{:e},{:e},{},{},{values},{capacitance},{:.4}",
                 setup.library,
                 setup.corner.name,
                 setup.cell,
@@ -138,6 +138,10 @@ pub fn points_csv(cells: &Cells) -> String {
                 settings.stop,
                 u8::from(settings.rerun),
                 record.result.late_retries,
+                settings.largest_step[0],
+                settings.largest_step[1],
+                settings.time_points[0],
+                settings.time_points[1],
                 record.result.seconds
             );
         }

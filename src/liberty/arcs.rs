@@ -1,7 +1,7 @@
 // Timing arcs by Boolean difference
 
 use super::function;
-use super::{Sense, Table};
+use super::Sense;
 use crate::{Error, Result};
 
 /// Values of the side inputs of one arc, in the cell's pin order.
@@ -142,34 +142,6 @@ pub fn derive(inputs: &[String], output: &str, function: &str) -> Result<Vec<Arc
     Ok(specs)
 }
 
-/// Takes, entry by entry, the largest value over tables that share one grid.
-pub fn pointwise_max(tables: &[&Table]) -> Result<Table> {
-    let Some(first) = tables.first() else {
-        return Err(Error::new("pointwise maximum of no tables".to_string()));
-    };
-    for (number, table) in tables.iter().enumerate() {
-        table
-            .check()
-            .map_err(|err| Error::new(format!("table {number}: {}", err.message)))?;
-        if !table.same_grid(first) {
-            return Err(Error::new(format!(
-                "table {number} has grid {:?} x {:?}, table 0 has {:?} x {:?}",
-                table.index_1, table.index_2, first.index_1, first.index_2
-            )));
-        }
-    }
-
-    let mut result = (*first).clone();
-    for table in &tables[1..] {
-        for (row, other_row) in result.values.iter_mut().zip(&table.values) {
-            for (value, other) in row.iter_mut().zip(other_row) {
-                *value = value.max(*other);
-            }
-        }
-    }
-    Ok(result)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -293,59 +265,5 @@ mod tests {
         assert!(derive(&names(&["A", "B"]), "Y", "!(A&").is_err());
         assert!(derive(&names(&["A", "A"]), "Y", "!A").is_err());
         assert!(derive(&names(&["A", "Y"]), "Y", "!A").is_err());
-    }
-
-    fn grid_table(values: Vec<Vec<f64>>) -> Table {
-        Table {
-            index_1: vec![0.01, 0.1],
-            index_2: vec![0.001, 0.01, 0.1],
-            values,
-        }
-    }
-
-    #[test]
-    fn pointwise_max_both_orders() {
-        println!("taking pointwise maxima");
-        let first = grid_table(vec![vec![5.0, 1.0, 3.0], vec![0.5, 7.0, 2.0]]);
-        let second = grid_table(vec![vec![4.0, 2.0, 3.0], vec![0.6, 6.0, 9.0]]);
-        let want = vec![vec![5.0, 2.0, 3.0], vec![0.6, 7.0, 9.0]];
-        assert_eq!(pointwise_max(&[&first, &second]).unwrap().values, want);
-        assert_eq!(pointwise_max(&[&second, &first]).unwrap().values, want);
-
-        let third = grid_table(vec![vec![-1.0, 8.0, -1.0], vec![-1.0, -1.0, -1.0]]);
-        let result = pointwise_max(&[&third, &first, &second]).unwrap();
-        assert_eq!(
-            result.values,
-            vec![vec![5.0, 8.0, 3.0], vec![0.6, 7.0, 9.0]]
-        );
-        assert_eq!(result.index_1, first.index_1);
-        assert_eq!(result.index_2, first.index_2);
-
-        assert_eq!(pointwise_max(&[&first]).unwrap(), first);
-    }
-
-    #[test]
-    fn pointwise_max_rejects_bad_tables() {
-        println!("rejecting mismatched grids");
-        let first = grid_table(vec![vec![5.0, 1.0, 3.0], vec![0.5, 7.0, 2.0]]);
-        let mut shifted = first.clone();
-        shifted.index_2[1] = 0.02;
-        assert!(pointwise_max(&[&first, &shifted]).is_err());
-        assert!(pointwise_max(&[&shifted, &first]).is_err());
-
-        let mut longer = first.clone();
-        longer.index_1.push(1.0);
-        longer.values.push(vec![1.0, 2.0, 3.0]);
-        assert!(pointwise_max(&[&first, &longer]).is_err());
-
-        let mut ragged = first.clone();
-        ragged.values[1].pop();
-        assert!(pointwise_max(&[&first, &ragged]).is_err());
-
-        let mut not_finite = first.clone();
-        not_finite.values[0][0] = f64::NAN;
-        assert!(pointwise_max(&[&first, &not_finite]).is_err());
-
-        assert!(pointwise_max(&[]).is_err());
     }
 }

@@ -69,6 +69,8 @@ pub struct Scan {
     pub failed: BTreeMap<usize, Vec<String>>,
     /// ngspice's running total of transient analysis seconds, as printed last inside each point
     pub transient_seconds: BTreeMap<usize, f64>,
+    /// The relative tolerance that ngspice's `option` command printed
+    pub reltol: Option<f64>,
 }
 
 impl Scan {
@@ -96,6 +98,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
     let mut failed: BTreeMap<usize, Vec<String>> = BTreeMap::new();
     let mut transient_seconds: BTreeMap<usize, f64> = BTreeMap::new();
     let mut echoed = String::new();
+    let mut reltol = None;
     for (number, raw) in log.lines().enumerate() {
         let text = raw.trim();
         if let Some(point) = marker_point(text, "pinor-begin ")? {
@@ -127,6 +130,16 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
                 }
                 None => return Err(Error::new(format!("{deck}: line {}: transient time outside any point", number + 1))),
             }
+        } else if let Some(rest) = text.strip_prefix("reltol").and_then(|rest| rest.trim_start().strip_prefix("(current)")) {
+            let value = rest
+                .trim()
+                .strip_prefix('=')
+                .and_then(|value| value.trim().parse::<f64>().ok())
+                .filter(|value| value.is_finite() && *value > 0.0)
+                .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled reltol: {text}", number + 1)))?;
+            if reltol.replace(value).is_some() {
+                return Err(Error::new(format!("{deck}: line {}: reltol is printed again", number + 1)));
+            }
         } else if text.to_ascii_lowercase().starts_with("error") {
             match current {
                 Some((point, true)) => failed.entry(point).or_default().push(text.to_string()),
@@ -134,7 +147,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
             }
         }
     }
-    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds })
+    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds, reltol })
 }
 
 #[cfg(test)]
@@ -224,6 +237,18 @@ mod tests {
         assert!(scan("pinor-begin point=4\nTransient analysis time = x\n", "deck").is_err());
         assert!(scan("pinor-begin point=4\nTransient analysis time = -1\n", "deck").is_err());
         assert!(scan("Transient analysis time = 0.1\n", "deck").is_err());
+    }
+
+    #[test]
+    fn reltol_is_read_from_the_options_once() {
+        let log = format!("{POINT}Tolerances (relative):\nreltol      (current) = 1e-06\npivrel      (pivot)   = 0.001\n");
+        let read = scan(&log, "deck").unwrap();
+        println!("reltol {:?}", read.reltol);
+        assert_eq!(read.reltol, Some(1e-6));
+        assert_eq!(scan(POINT, "deck").unwrap().reltol, None);
+        assert!(scan(&format!("{log}reltol      (current) = 1e-06\n"), "deck").is_err());
+        assert!(scan("reltol      (current) = x\n", "deck").is_err());
+        assert!(scan("reltol      (current) = 0\n", "deck").is_err());
     }
 
     #[test]

@@ -5,7 +5,7 @@
 # time is at least FAKE_SETTLE_S seconds; otherwise its measurements fail inside their window, as
 # ngspice's do. An alter of a source that the deck does not hold prints ngspice's error.
 #
-# FAKE_MODE: normal, silent, no-log, crash, crash-once, error-outside (an Error line beside valid values
+# FAKE_MODE: normal, silent (no point prints), no-log, crash, crash-once, error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
 # reads back at the other rail)
 # FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
@@ -14,6 +14,9 @@
 # FAKE_CHARGE_BY_SIDES: scale the input charge by 1 + the side inputs high (rise) or low (fall)
 # FAKE_CHARGE_SIGN: -1 turns the input charge round
 # FAKE_ALLOCATE_MB: megabytes to hold while the deck runs
+# FAKE_TRANSIENT_S: seconds that each transient adds to the printed transient time (20 ms unless set)
+# FAKE_STEP_SCALE: the largest step of each transient as a multiple of its maximum step (1 unless set)
+# FAKE_RELTOL: the reltol that the options print (the deck's own unless set)
 import os
 import re
 import sys
@@ -29,6 +32,8 @@ slew_first = float(os.environ.get("FAKE_SLEW_FIRST_S", "3e-11"))
 cap_offset = float(os.environ.get("FAKE_CAP_END_OFFSET", "0"))
 charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
 by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
+transient_each = float(os.environ.get("FAKE_TRANSIENT_S", "0.02"))
+step_scale = float(os.environ.get("FAKE_STEP_SCALE", "1"))
 out = []
 held_memory = bytearray(int(float(os.environ.get("FAKE_ALLOCATE_MB", "0")) * 1024 * 1024))
 
@@ -50,13 +55,12 @@ if mode == "crash-once":
         sys.exit(3)
 title = deck.splitlines()[0]
 out.append("Circuit: " + title)
-if mode == "silent":
-    finish()
 if mode == "error-outside":
     out.append("Error: no such device or model name vin_x")
 
 # Read the circuit's sources and loads
 vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
+reltol = os.environ.get("FAKE_RELTOL") or re.search(r"^\.option reltol=(\S+)", deck, re.M).group(1)
 sources = {name: [0.0, 0.0, 1e-12, 0.0, 2e-12, 0.0] for name in re.findall(r"^(vin_\w+) ", deck, re.M)}
 loads = {name: 1e-15 for name in re.findall(r"^(cload_\w+) ", deck, re.M)}
 control = deck.split(".control", 1)[1].split(".endc", 1)[0]
@@ -64,6 +68,7 @@ control = deck.split(".control", 1)[1].split(".endc", 1)[0]
 variables = {}
 sense = ""
 stop = 0.0
+maxstep = 0.0
 transient_total = 0.0
 quiet = False
 
@@ -97,7 +102,7 @@ for raw in control.splitlines():
     comment = re.match(r"\* point \d+: ", line)
     if comment:
         sense = "negative" if "negative_unate" in line else "positive"
-        quiet = bool(silent_arc) and f" {silent_arc} " in f" {line} "
+        quiet = mode == "silent" or (bool(silent_arc) and f" {silent_arc} " in f" {line} ")
         continue
     if not line or line.startswith("*") or line.split()[0] in ("set", "save", "destroy"):
         continue
@@ -117,6 +122,15 @@ for raw in control.splitlines():
             continue
         table[name] = [float(v) for v in value.strip("[] ").split()] if field == "pwl" else float(value)
         continue
+    match = re.fullmatch(r"let (points|steps|largest|stop)_(first|second) = .*", line)
+    if match:
+        quantity, edge = match.groups()
+        read = {"points": int(stop / maxstep) + 2, "steps": None, "largest": maxstep * step_scale, "stop": stop}
+        variables[f"{quantity}_{edge}"] = read[quantity]
+        continue
+    if re.fullmatch(r"let held_output = v\(\w+\)", line):
+        variables["held_output"] = vdd
+        continue
     match = re.fullmatch(r"let (\w+) = (.*)", line)
     if match:
         name, expression = match.groups()
@@ -128,9 +142,14 @@ for raw in control.splitlines():
     if line.startswith("tran "):
         fields = line.split()
         stop = float(fields[2])
-        transient_total += 0.02 + 1e-14 / float(fields[4])
+        maxstep = float(fields[4])
+        transient_total += transient_each + 1e-14 / maxstep
         continue
     if line == "op":
+        continue
+    if line == "option":
+        out.append("Tolerances (relative):")
+        out.append(f"reltol      (current) = {reltol}")
         continue
     if line.startswith("rusage trantime"):
         emit(f"Transient analysis time = {transient_total:.6g}")
