@@ -33,7 +33,7 @@ impl TableKind {
         }
     }
 
-    fn of(self, arc: &TimingArc) -> &Table {
+    pub fn of(self, arc: &TimingArc) -> &Table {
         match self {
             TableKind::CellRise => &arc.cell_rise,
             TableKind::CellFall => &arc.cell_fall,

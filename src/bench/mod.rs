@@ -1,4 +1,5 @@
 // Reports and comparisons
 
 pub mod compare;
+pub mod falls;
 pub mod report;
