@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
-use pinor::bench::{compare, report};
+use pinor::bench::{compare, falls, report};
 use pinor::characterize::run::RunSpec;
 use pinor::characterize;
 use pinor::liberty::reader;
@@ -127,7 +127,8 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             let options = characterize::Options { floor, ..Default::default() };
             let outcome = characterize::characterize(&spec, &root, &work, &options)?;
             let wall_seconds = started.elapsed().as_secs_f64();
-            let text = report::markdown(&spec.name, &report::code_version(&root), &outcome, floor, wall_seconds);
+            let falls = falls::section(&outcome.libraries, &pinor::kit::pdk_root()?)?;
+            let text = report::markdown(&spec.name, &report::code_version(&root), &outcome, floor, wall_seconds, &falls);
             print!("{text}");
             for path in characterize::finish(&outcome, &lib_dir, &work, &text)? {
                 eprintln!("pinor: wrote {}", path.display());

@@ -122,9 +122,9 @@ fn corner_table(rows: &[TableRow], floor: bool) -> String {
     text
 }
 
-/// A short Markdown report of one run: a row for each pin pair and the same figures by library and
-/// corner.
-pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seconds: f64) -> String {
+/// A short Markdown report of one run: a row for each pin pair, the same figures by library and
+/// corner, and the falling entries section given.
+pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seconds: f64, falls: &str) -> String {
     let mut text = String::new();
     let _ = writeln!(text, "# Characterisation run {run}\n");
     let _ = writeln!(
@@ -208,6 +208,7 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
         let _ = writeln!(text, "The ratio to the floor of a library and corner takes the tables whose floor was timed.\n");
     }
     text.push_str(&corner_table(&outcome.rows, floor));
+    text.push_str(falls);
     if !outcome.failures.is_empty() {
         let _ = writeln!(text, "\n## Failed tables\n");
         let _ = writeln!(text, "Because these tables failed, the run wrote no library.\n");
@@ -287,6 +288,25 @@ mod tests {
             assert!((tt.ratio().unwrap() - 2.0).abs() < 1e-12);
             assert!((ss.ratio().unwrap() - 96.0 / 32.0).abs() < 1e-12);
         }
+    }
+
+    #[test]
+    fn report_sets_the_corner_table_and_the_falls_section_before_the_failures() {
+        let outcome = Outcome {
+            libraries: Vec::new(),
+            rows: vec![row(Library::Hd, "tt", (100, 20.0, 80 * 1024, 2, 1), Some(10.0))],
+            log: Vec::new(),
+            workers: 2,
+            failures: vec!["hd tt sky130_fd_sc_hd__nand2_1 B->Y: failed: printed nothing".to_string()],
+            partial: Vec::new(),
+        };
+        let text = markdown("report-test", "a tree outside git", &outcome, true, 30.0, "\n## Falling entries\n\nSection text.\n");
+        println!("{text}");
+        let at = |heading: &str| text.find(heading).unwrap_or_else(|| panic!("no {heading}"));
+        assert!(at("| library | corner | cell |") < at("## By library and corner"));
+        assert!(at("## By library and corner") < at("## Falling entries"));
+        assert!(at("## Falling entries") < at("## Failed tables"));
+        assert!(text.contains("| hd | tt | 1 | 100 | 20 | 0.200 | 2.00 | 2 | 1 | 80 |"), "{text}");
     }
 
     #[test]

@@ -68,6 +68,12 @@ A run writes its libraries, the list of cells it left out (`build/lib/LIB/CORNER
 report only when every table was simulated. When a table fails, nothing is written to the library
 folder and the report goes to `build/runs/NAME/report.failed.md`.
 
+The report gives each pin pair's figures and the same figures by library and corner. Its section on
+falling entries lists every entry of a written delay or transition table that is smaller than the
+entry at the next smaller load in its ramp row, beside the same list from the kit's tables of those
+cells at that corner, and gives Pinor's values at each kit fall. The report fails when the kit's
+Liberty or one of its cells cannot be read.
+
 ## Method
 
 The kit reader takes the units, the thresholds, `slew_derate_from_library` and the operating
