@@ -338,11 +338,11 @@ Review of the step rule, the deck per cell and the CI sample
        and adaptive steps make small dips in flat regions.
      - high
      - Every point records its settings (time step, maximum step of each edge, reltol, ramp
-       start, stop time and whether it was a re-run), the deck echoes them, the runner compares
-       them with the plan, and the run store keeps them in ``points.csv``. The probe that will
+       start, stop time and whether it was a re-run), and the run store keeps them in
+       ``points.csv`` with what ngspice read back (see T4 below). The probe that will
        replay exactly those, with the base spread taken over ramp-start variants at the point's own
        step and at half of it, is not built yet.
-     - ``characterize::sweep`` test ``settings_of_each_point_are_echoed_and_kept``. The probe is not
+     - ``characterize::sweep`` test ``settings_of_each_point_are_read_back_and_kept``. The probe is not
        built yet (``pinor:probe:spread``, ``pinor:probe:classes``).
    * - D4
      - Templates numbered by first use are renumbered in a file holding fewer cells, so a subset
@@ -368,3 +368,62 @@ Review of the step rule, the deck per cell and the CI sample
        tests ``maxstep_is_a_fortieth_of_the_output_time_up_to_its_cap`` and
        ``rerun_rule_is_judged_just_inside_and_just_past_30_steps``.
 
+Repairs after the third review
+------------------------------
+
+These cases were found when the landed decks, the capacitance deck and the tests were read and
+run. Each row names the test that covers its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in Pinor
+     - covered by
+   * - T1
+     - On a clean PATH the stand-in for ngspice ran faster than the transient seconds it printed,
+       so the points' seconds of a deck exceeded the deck's and a unit test failed.
+     - high
+     - A point's seconds are its transient seconds and an equal share of the rest of the deck.
+       When ngspice's count passes the deck's wall time, the transient seconds are scaled down to
+       it. The stand-in's transient seconds are set by the test, and ``.ci/run`` starts from the
+       system folders on PATH.
+     - ``characterize::sweep`` tests ``points_seconds_add_up_to_the_deck_whatever_ngspice_counts``
+       and ``seconds_split_is_judged_on_both_sides_of_the_wall_time``.
+   * - T2
+     - A test asserted that the model load took more than 1 s.
+     - high
+     - The load deck prints its first output's operating point, which must lie between the rails,
+       and fails on any ``Error`` line.
+     - ngspice test ``model_load_deck_runs_in_ngspice`` and ``characterize::sweep`` test
+       ``model_load_deck_runs_an_operating_point_alone``.
+   * - T3
+     - The input charge ran from 0 to a settled end, so rise and fall capacitance were one number.
+     - high
+     - The charge is integrated over the input ramp alone, at the middle ramp of the kit's grid.
+     - ngspice test ``pin_capacitance_agrees_with_a_second_deck`` (hd mux2i_1 S, each edge within
+       1 % of a deck at 0.1 ps and reltol 1e-7) and ``characterize`` test
+       ``committed_select_capacitance_differs_by_edge``.
+   * - T4
+     - Step, reltol, start, stop, maximum step and the re-run flag were echoed from the deck's own
+       placeholders, so their comparison with the plan could not fail.
+     - medium
+     - The ramp's start comes from the source, the stop time, the largest step and the count of
+       time points from each transient's time vector, and reltol from ngspice's ``option`` print.
+       The time step and the re-run flag are planned only.
+     - ``characterize::sweep`` tests ``transient_with_a_larger_step_than_planned_fails_the_deck``
+       and ``deck_that_ran_with_another_reltol_or_none_fails``; ``spice::measure`` test
+       ``reltol_is_read_from_the_options_once``; ngspice test
+       ``deck_whose_transients_take_ten_times_the_planned_step_fails``.
+   * - T5
+     - One assertion of ``late_point_is_run_again_alone`` was always true, the pending check read
+       ".5 %", "1e3 points" and "2ms" as text, and ``pointwise_max`` was called by its own tests
+       alone.
+     - low
+     - The test asserts the retried point's load, the pending check counts those forms as figures,
+       and ``pointwise_max`` is removed.
+     - ``characterize::sweep`` test ``late_point_is_run_again_alone`` and
+       ``scripts/test_pending_gates.py``.

@@ -63,6 +63,34 @@ def summary(path):
     return Summary(report, arcs, worst, medians, statuses)
 
 
+def corner_of(name):
+    # Signoff names an arcs item CELL/CORNER/...
+    parts = name.split("/")
+    if len(parts) < 3 or not parts[1]:
+        raise ValueError(f"arcs item {name} names no corner")
+    return parts[1]
+
+
+def by_corner(found):
+    """Rows of (corner, median key, median, arcs items, worst) for each corner of a summary"""
+    corners = {}
+    for item in found.arcs:
+        corners.setdefault(corner_of(item["name"]), []).append(item)
+    rows = []
+    for corner in sorted(corners):
+        keys = [key for key in found.medians if key.startswith(f"kit_median_error_{corner}_")]
+        if len(keys) != 1:
+            raise ValueError(f"corner {corner} has {len(keys)} kit median error figures")
+        worst = max(map(measure, corners[corner]), key=lambda figures: figures.ratio)
+        rows.append((corner, keys[0], found.medians[keys[0]], len(corners[corner]), worst))
+    judged_corners = {row[0] for row in rows}
+    for key in found.medians:
+        corner = key.removeprefix("kit_median_error_").split("_")[0]
+        if corner not in judged_corners:
+            raise ValueError(f"kit median figure {key} has no arcs items at its corner")
+    return rows
+
+
 def read(path):
     try:
         found = summary(path)
@@ -80,6 +108,10 @@ def read(path):
         raise SystemExit(f"{path}: no arcs items with table values")
     if not found.medians:
         raise SystemExit(f"{path}: the report has no kit median error figure")
+    try:
+        by_corner(found)
+    except ValueError as error:
+        raise SystemExit(f"{path}: {error}")
     return found
 
 
@@ -107,6 +139,16 @@ def main(paths):
                            for key, value in found.medians.items())
         print(f"| {report['name']} | {report['verdict']} | {median} | {len(found.arcs)} | {worst.ratio:.2f}"
               f" | {worst.share:.2f} | {worst.error:.2f} | {worst.name} |")
+    print()
+
+    # Print the figures of each corner
+    print("| configuration | corner | kit median error (%) | arcs items | worst arcs share of bound"
+          " | worst arcs error (%) | worst arcs error (ps) | worst arcs item |")
+    print("|---|---|---|---|---|---|---|---|")
+    for found in summaries:
+        for corner, key, median, count, worst in by_corner(found):
+            print(f"| {found.report['name']} | {corner} | {median:.1f} | {count} | {worst.ratio:.2f}"
+                  f" | {worst.share:.2f} | {worst.error:.2f} | {worst.name} |")
     print()
 
     # Print the inputs

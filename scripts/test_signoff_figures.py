@@ -97,6 +97,23 @@ for order in ([below, above], [above, below]):
     check(f"worst pick across the bound's crossover, order {[item['name'] for item in order]}",
           worst.name == "below" and abs(worst.ratio - 1.0) < 1e-9, f"{worst}")
 
+# Give each corner its own median, count and worst, in both orders
+fast = {"name": "c/ff/delay/A-Y/rise", "table_ps": 10.0, "ngspice_ps": [11.5, 11.5]}
+fast_small = {"name": "c/ff/delay/A-Y/fall", "table_ps": 10.0, "ngspice_ps": [10.5, 10.5]}
+slow = {"name": "c/ss/delay/A-Y/rise", "table_ps": 100.0, "ngspice_ps": [103.0, 103.0]}
+medians = {"kit_median_error_ff_plain_pct": 7.0, "kit_median_error_ss_plain_pct": 12.0}
+for order in ([fast, fast_small, slow], [slow, fast_small, fast]):
+    rows = signoff_figures.by_corner(signoff_figures.summary(write(report(order) | {"figures": medians})))
+    found = [(corner, median, count, worst.name) for corner, _, median, count, worst in rows]
+    check(f"corners, order {[item['name'] for item in order]}",
+          found == [("ff", 7.0, 2, fast["name"]), ("ss", 12.0, 1, slow["name"])], f"{found}")
+refused("a corner with arcs items and no median",
+        lambda: signoff_figures.main([write(report([fast, slow]) | {"figures": {"kit_median_error_ff_plain_pct": 7.0}})]), SystemExit)
+refused("a median of a corner without arcs items",
+        lambda: signoff_figures.main([write(report([fast]) | {"figures": medians})]), SystemExit)
+refused("an arcs item that names no corner",
+        lambda: signoff_figures.main([write(report([{"name": "c", "table_ps": 1.0, "ngspice_ps": [1.0, 1.0]}]))]), SystemExit)
+
 # Refuse garbled and missing reports
 for garbled in ({"name": "t"}, report([]) | {"checks": {}}):
     refused(f"garbled report {sorted(garbled)}", lambda: signoff_figures.summary(write(garbled)), (KeyError, TypeError))

@@ -214,15 +214,21 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     assert!(close(fall * 1e3, second_fall, 0.01), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
 }
 
-/// A kit cell set up for the table decks, with its pins and the largest load of one pin pair's grid.
+/// A kit cell set up for the table decks at tt, with its pins and the largest load of one pin pair's grid.
 fn kit_cell(library: Library, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, f64) {
-    let corner = Corner::standard("tt").unwrap();
+    let (setup, _, loads) = kit_cell_at(library, "tt", short, output, input, folder);
+    (setup, *loads.last().unwrap())
+}
+
+/// A kit cell set up for the table decks at a corner, with one pin pair's slew and load axes.
+fn kit_cell_at(library: Library, corner: &str, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, Vec<f64>, Vec<f64>) {
+    let corner = Corner::standard(corner).unwrap();
     let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
     let cell = library.cell_name(short);
     let kit_path = library.liberty_path(&pdk, &corner.kit_corner);
     let kit = liberty::read(&kit_path).unwrap();
     let kit_cell = header::read_cell(&kit, &kit_path.display().to_string(), &cell).unwrap();
-    let (_, loads) = kit_cell.grid(output, input).expect("the kit has a grid for the pair");
+    let (slews, loads) = kit_cell.grid(output, input).expect("the kit has a grid for the pair");
     let pins = |direction: &str| -> Vec<String> {
         kit_cell.pins.iter().filter(|pin| pin.direction == direction).map(|pin| pin.name.clone()).collect()
     };
@@ -241,7 +247,7 @@ fn kit_cell(library: Library, short: &str, output: &str, input: &str, folder: &P
         models: model_file(&pdk),
         transistors: subckt.transistors,
     };
-    (setup, *loads.last().unwrap())
+    (setup, slews, loads)
 }
 
 /// Delay and written slew of each point and input edge from the separately written reference deck,
@@ -326,71 +332,83 @@ fn reference(folder: &Path, setup: &CellSetup, points: &[DeckPoint]) -> Vec<[(f6
         .collect()
 }
 
-#[test]
-fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference() {
-    // A single-stage cell, and a buffer whose fast internal node the output time does not see
-    let folder = scratch("step-rule");
+/// One pin pair against the 0.1 ps reference at the shortest ramp with the smallest load and at the
+/// longest ramp with the smallest and the largest load of the kit's grid, both edges: pilots at 1 ps,
+/// then the rule's step from the pilots' own output times, within 0.2 % or 0.1 ps.
+fn step_rule_case(library: Library, corner: &str, short: &str, input: &str, output: &str, sides: &[(&str, bool)], sense: Sense) {
+    let folder = scratch(&format!("step-rule-{library}-{corner}-{short}"));
     let settings = Settings::standard();
-    let cases = [
-        ("nand3_2", "A", "Y", vec![("B".to_string(), true), ("C".to_string(), true)], Sense::Negative),
-        ("buf_1", "A", "X", Vec::new(), Sense::Positive),
-    ];
-    for (short, input, output, sides, sense) in cases {
-        let (setup, largest) = kit_cell(Library::Hd, short, output, input, &folder);
-        let deck_point = |slew: f64, load: f64, maxstep: [f64; 2], rerun: bool| {
-            let window = setup.ramp_seconds(slew).unwrap() + if load > 0.05 { 4.5e-9 } else { 0.4e-9 };
-            DeckPoint {
-                pair: 0,
-                state: 0,
-                input: input.to_string(),
-                output: output.to_string(),
-                sides: sides.clone(),
-                sense,
-                kind: PointKind::Table,
-                plan: PointPlan { slew, load, window },
-                maxstep,
-                rerun,
-            }
+    let (setup, slews, loads) = kit_cell_at(library, corner, short, output, input, &folder);
+    let (shortest, longest) = (slews[0], *slews.last().unwrap());
+    let (smallest, largest) = (loads[0], *loads.last().unwrap());
+
+    // Give every point a generous window; a short one only costs a late retry
+    let scale = if corner == "ss" { 3.0 } else { 1.0 };
+    let guess = |slew: f64, load: f64| setup.ramp_seconds(slew).unwrap() + scale * if load > 0.05 { 4.5e-9 } else { 0.4e-9 };
+    let deck_point = |slew: f64, load: f64, maxstep: [f64; 2], rerun: bool| DeckPoint {
+        pair: 0,
+        state: 0,
+        input: input.to_string(),
+        output: output.to_string(),
+        sides: sides.iter().map(|(pin, high)| (pin.to_string(), *high)).collect(),
+        sense,
+        kind: PointKind::Table,
+        plan: PointPlan { slew, load, window: guess(slew, load) },
+        maxstep,
+        rerun,
+    };
+    let grid = [(shortest, smallest), (longest, smallest), (longest, largest)];
+
+    // Pilot at 1 ps, then the rule's step from the pilot's own output times
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let pilots: Vec<DeckPoint> = grid.iter().map(|&(slew, load)| deck_point(slew, load, [1e-12; 2], true)).collect();
+    let piloted = CellJob { setup: &setup, label: format!("{short}_pilot"), points: pilots }.run(&runner, &settings).unwrap();
+    let mut ruled = Vec::new();
+    for (&(slew, load), result) in grid.iter().zip(&piloted.points) {
+        let measured = result.as_ref().unwrap().measured.unwrap();
+        let times = step::output_times(&measured, sense == Sense::Positive, setup.derate(), 1e-9);
+        ruled.push(deck_point(slew, load, [settings.maxstep(times[0]).unwrap(), settings.maxstep(times[1]).unwrap()], false));
+    }
+    let rule = CellJob { setup: &setup, label: format!("{short}_rule"), points: ruled.clone() }.run(&runner, &settings).unwrap();
+    let tight = reference(&folder, &setup, &ruled);
+
+    for ((point, result), reference) in ruled.iter().zip(&rule.points).zip(&tight) {
+        let measured = result.as_ref().unwrap().measured.unwrap();
+        let edges = if sense == Sense::Positive {
+            [(measured.cell_rise, measured.rise_transition), (measured.cell_fall, measured.fall_transition)]
+        } else {
+            [(measured.cell_fall, measured.fall_transition), (measured.cell_rise, measured.rise_transition)]
         };
-        let grid = [(0.01, 0.0005), (1.5, 0.0005), (1.5, largest)];
-
-        // Pilot at 1 ps, then the rule's step from the pilot's own output times
-        let runner = Runner::new(&root().join("decks"), &folder.join(format!("work_{short}")));
-        let pilots: Vec<DeckPoint> = grid.iter().map(|&(slew, load)| deck_point(slew, load, [1e-12; 2], true)).collect();
-        let piloted = CellJob { setup: &setup, label: format!("{short}_pilot"), points: pilots }.run(&runner, &settings).unwrap();
-        let mut ruled = Vec::new();
-        for (&(slew, load), result) in grid.iter().zip(&piloted.points) {
-            let measured = result.as_ref().unwrap().measured.unwrap();
-            let times = step::output_times(&measured, sense == Sense::Positive, setup.derate(), 1e-9);
-            ruled.push(deck_point(slew, load, [settings.maxstep(times[0]).unwrap(), settings.maxstep(times[1]).unwrap()], false));
-        }
-        let rule = CellJob { setup: &setup, label: format!("{short}_rule"), points: ruled.clone() }.run(&runner, &settings).unwrap();
-        let tight = reference(&folder, &setup, &ruled);
-
-        for ((point, result), reference) in ruled.iter().zip(&rule.points).zip(&tight) {
-            let measured = result.as_ref().unwrap().measured.unwrap();
-            let edges = if sense == Sense::Positive {
-                [(measured.cell_rise, measured.rise_transition), (measured.cell_fall, measured.fall_transition)]
-            } else {
-                [(measured.cell_fall, measured.fall_transition), (measured.cell_rise, measured.rise_transition)]
-            };
-            for (edge, name) in [(0, "rising input"), (1, "falling input")] {
-                for (quantity, got, want) in [("delay", edges[edge].0, reference[edge].0), ("slew", edges[edge].1, reference[edge].1)] {
-                    let allowed = (0.002 * want.abs()).max(0.0001);
-                    println!(
-                        "hd {short} ramp {} load {} {name}, maximum step {:.3} ps: {quantity} {:.4} ps at the rule, {:.4} ps at 0.1 ps ({:.3} of the bound)",
-                        point.plan.slew,
-                        point.plan.load,
-                        point.maxstep[edge] * 1e12,
-                        got * 1e3,
-                        want * 1e3,
-                        (got - want).abs() / allowed
-                    );
-                    assert!((got - want).abs() <= allowed, "hd {short} {name} {quantity}: {got} ns against {want} ns");
-                }
+        for (edge, name) in [(0, "rising input"), (1, "falling input")] {
+            for (quantity, got, want) in [("delay", edges[edge].0, reference[edge].0), ("slew", edges[edge].1, reference[edge].1)] {
+                let allowed = (0.002 * want.abs()).max(0.0001);
+                println!(
+                    "{library} {corner} {short} ramp {} load {} {name}, maximum step {:.3} ps: {quantity} {:.4} ps at the rule, {:.4} ps at 0.1 ps ({:.3} of the bound)",
+                    point.plan.slew,
+                    point.plan.load,
+                    point.maxstep[edge] * 1e12,
+                    got * 1e3,
+                    want * 1e3,
+                    (got - want).abs() / allowed
+                );
+                assert!((got - want).abs() <= allowed, "{library} {corner} {short} {name} {quantity}: {got} ns against {want} ns");
             }
         }
     }
+}
+
+#[test]
+fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference() {
+    // A single-stage cell, and a buffer whose fast internal node the output time does not see
+    step_rule_case(Library::Hd, "tt", "nand3_2", "A", "Y", &[("B", true), ("C", true)], Sense::Negative);
+    step_rule_case(Library::Hd, "tt", "buf_1", "A", "X", &[], Sense::Positive);
+}
+
+#[test]
+fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss() {
+    // The longest ramps of the set, and the slowest output of the set at its largest load
+    step_rule_case(Library::Hdll, "ss", "nand3_2", "A", "Y", &[("B", true), ("C", true)], Sense::Negative);
+    step_rule_case(Library::Hd, "ss", "a21oi_4", "B1", "Y", &[("A1", false), ("A2", false)], Sense::Negative);
 }
 
 #[test]

@@ -426,6 +426,19 @@ mod tests {
         assert!(choose_pairs(cell_pairs(&cell, 0, Limits::standard()).unwrap(), &request(Some(vec!["C->Y"]))).is_err());
     }
 
+    #[test]
+    fn committed_select_capacitance_differs_by_edge() {
+        // The Miller charge of mux2i_1 S flows mostly on its rising edge, as the kit's tables have it
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/hd/tt.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let library = crate::liberty::reader::read(&text, &path.display().to_string()).unwrap();
+        let cell = library.cells.iter().find(|cell| cell.name == "sky130_fd_sc_hd__mux2i_1").expect("mux2i_1 is written");
+        let select = cell.pins.iter().find(|pin| pin.name == "S").unwrap();
+        let (rise, fall) = (select.rise_capacitance.unwrap(), select.fall_capacitance.unwrap());
+        println!("committed hd mux2i_1 S: rise {rise} pF, fall {fall} pF");
+        assert!((rise - fall).abs() > 0.02 * rise.max(fall), "rise {rise} and fall {fall} pF are one number");
+    }
+
     // Whole runs through the fake ngspice
 
     fn fake_run(name: &str, cells: &[&str], environment: &[(&str, &str)]) -> (Result<Outcome>, PathBuf) {

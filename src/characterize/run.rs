@@ -177,7 +177,13 @@ mod tests {
         let run = RunSpec::baseline().unwrap();
         assert_eq!(run.name, "baseline");
         let pairs: Vec<(Library, String)> = run.library_corners().into_iter().map(|(library, corner)| (library, corner.name)).collect();
-        assert_eq!(pairs, vec![(Library::Hd, "tt".to_string()), (Library::Hdll, "tt".to_string())]);
+        let mut want = Vec::new();
+        for library in [Library::Hd, Library::Hdll] {
+            for corner in ["tt", "ff", "ss"] {
+                want.push((library, corner.to_string()));
+            }
+        }
+        assert_eq!(pairs, want);
         assert_eq!(run.settings, Settings::standard());
         assert!(run.cells.iter().all(|request| request.arcs.is_none()));
     }
@@ -197,7 +203,7 @@ mod tests {
         }
         for (library, corner) in baseline.library_corners() {
             assert!(
-                ci.cells.iter().any(|request| request.corner.name == corner.name),
+                ci.cells.iter().any(|request| request.library == library && request.corner.name == corner.name),
                 "corner {} of {library} is written but not in the CI sample",
                 corner.name
             );
@@ -234,7 +240,7 @@ mod tests {
         assert!(RunSpec::parse(&good.replace("maxstep_cap_ps = 20.0\n", ""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
         assert!(RunSpec::parse(&good.replace("cells = [\"inv_1\", \"buf_1\", \"nand2_1\", \"nand3_2\", \"a21oi_4\", \"mux2i_1\", \"o22ai_1\"]", "cells = []"), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("corners = [\"tt\"]\n", ""), "test").is_err());
+        assert!(RunSpec::parse(&good.replace("corners = [\"tt\", \"ff\", \"ss\"]\n", ""), "test").is_err());
         assert!(RunSpec::parse(&format!("{good}\nunknown = 1\n"), "test").is_err());
         assert!(RunSpec::parse("name = \"x\"", "test").is_err());
     }

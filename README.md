@@ -118,8 +118,25 @@ fails the deck on any difference.
 ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with
 a marker line, and a second marker opens its measurements. An `Error` line inside a point's
 measurements marks that point only, and an `Error` line anywhere else fails the whole deck, naming
-the deck and the line. Each point also prints ngspice's running total of transient seconds, from
-which the report takes each pin pair's own time.
+the deck and the line. Each point also prints ngspice's running total of transient seconds.
+
+What each transient ran with is read back from ngspice where it can be, and a deck that differs from
+its plan fails.
+
+| setting | how it is known |
+|---|---|
+| ramp start, ramp, rails, side levels, load | read from the sources after their `alter` lines, within 1e-5 of the plan |
+| stop time | the last point of the transient's time vector, within 1e-5 of the plan |
+| maximum step | the largest step between points of the time vector, which must not pass the plan by more than 1e-5 |
+| count of time points | the length of the time vector, kept in `points.csv` |
+| reltol | printed once a deck by ngspice's `option` command after the last transient, within 1e-5 of the run's |
+| time step | planned only (the `tran` line's first field) |
+| re-run flag | planned only; it is Pinor's own record, not a simulator setting |
+
+A point's seconds are its own transient seconds as ngspice counts them and an equal share of the rest of
+its deck's wall time (model load, set-up and measurement). ngspice counts processor seconds, so its
+total can exceed the deck's wall time; the transient seconds are then scaled down to the wall time and
+nothing is shared, so the points' seconds of a deck always add up to the deck's.
 
 ### Time step
 
@@ -140,8 +157,8 @@ both edges agree within 0.2 % or 0.1 ps, whichever is larger, so buf_1 takes the
 single-stage cells.
 
 Every point records the settings it ran with (time step, maximum step of each edge, reltol, ramp
-start, stop time and whether it was a re-run), and the run store keeps them in
-`build/runs/NAME/points.csv` beside each point's values.
+start, stop time, whether it was a re-run, and the largest step and time-point count that ngspice took
+in each edge), and the run store keeps them in `build/runs/NAME/points.csv` beside each point's values.
 
 ### Stop time and retries
 
@@ -164,11 +181,19 @@ with interpolation on the final grid. Every table of a written cell is within 5 
 cell with a table that misses is left out of the written library, listed in
 `build/lib/LIB/CORNER.omitted` and in the run's report with its measured error.
 
-Pin capacitance is the charge delivered by the input source over the swing, for the rising and the
-falling edge, in every side state in which the output follows the input, at the first index point, with
-the output settled within 1 % of its rail at the end of the window. The largest rise and the largest
-fall over the states are written apart. A rising input must draw charge from its source and a falling
-one return it, and a charge of the wrong sign fails the table.
+Pin capacitance is the charge that the input source delivers over its own ramp, from the ramp's start
+to its end, divided by the swing, for the rising and the falling edge apart, in every side state in
+which the output follows the input. The ramp is the middle point of the kit's slew axis for the pin
+pair (0.1225 ns on the tt axes of both kits, a 204 ps full ramp in hd and 153 ps in hdll),
+and the output carries the first load of the axis. The Miller charge that flows while the input moves
+counts, and the charge that flows after the ramp's end does not, so rise and fall differ. A window
+that ran on until the output settled would give both edges the same charge, because it spans the
+same two DC states. The transient still runs on to four times the table window, and the output must
+have settled within 1 % of its rail at its end. The largest rise and the largest fall over the states
+are written apart. A rising input must draw charge from its source and a falling one return it, and a
+charge of the wrong sign fails the table. On hd mux2i_1 S at tt with A0 low and A1 high this gives
+4.030 fF rise and 3.795 fF fall, against 4.030 and 3.795 fF from a second deck at a 0.1 ps step and
+reltol 1e-7 (test `pin_capacitance_agrees_with_a_second_deck`).
 
 An output's `max_capacitance` is the smallest of its pin pairs' largest loads, and its `max_transition`
 the largest transition in its written tables, as the kits have them. An input's `max_transition` is
