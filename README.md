@@ -13,7 +13,7 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of both committed libraries |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the committed tt and ss libraries |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
@@ -31,12 +31,18 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 
 | configuration | judges |
 |---|---|
-| `signoff/hd.toml` | `lib/hd/tt.lib` against fresh ngspice runs and the kit's tables; `[[rebuilt]]` compares `build/lib/ci/hd/tt.lib` with `build/lib/committed/hd/tt.lib` |
-| `signoff/hdll.toml` | the same for `lib/hdll/tt.lib`, and the twin-netlist fault |
+| `signoff/hd.toml` | `lib/hd/tt.lib`, `lib/hd/ff.lib` and `lib/hd/ss.lib` against fresh ngspice runs and the kit's tables of each corner; `[[rebuilt]]` compares `build/lib/ci/hd/CORNER.lib` with `build/lib/committed/hd/CORNER.lib` at each corner |
+| `signoff/hdll.toml` | the same for `lib/hdll/`, and the twin-netlist fault |
+
+| corner | model section | VDD (V) | temperature (C) | kit Liberty read for header, grid and reference |
+|---|---|---|---|---|
+| tt | tt | 1.80 | 25 | `tt_025C_1v80` |
+| ff | ff | 1.95 | 100 | `ff_100C_1v95` |
+| ss | ss | 1.44 | -40 | `ss_n40C_1v44` |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
-here. The ff and ss corners, ebufn_2 and dfrtp_1 are not characterised yet
-and stand in `signoff/pending`. A row there on an accuracy gate (kit median, arcs, unseen points,
+here. ebufn_2 and dfrtp_1 are not characterised yet and stand in `signoff/pending`, with the cells
+that a corner left out for a miss. A row there on an accuracy gate (kit median, arcs, unseen points,
 reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
 quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
 (`hd:liberty:CELL/CORNER/present`) with its measured error.
@@ -58,8 +64,8 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 | `options` | the time step (`step_ps`), `reltol`, the divisor of the expected output time (`output_steps`), the largest maximum step (`maxstep_cap_ps`), the pilot points' maximum step (`pilot_maxstep_ps`) and the count of maximum steps below which a point runs again (`rerun_below_steps`) |
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
-one library and corner, with every written corner among them. It holds hd nand3_2, hd buf_1, hd
-mux2i_1 and hdll a21oi_4 at tt. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+one library and corner, with a cell in every written library and corner. It holds hd nand3_2 at tt,
+hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1 at tt and hdll nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
 templates are named from their size and a hash of their index values for the same reason.
@@ -149,12 +155,14 @@ the times are interpolated along the ramp, and then between the nearest such loa
 measured output time is shorter than 30 of its maximum steps runs again once with a fortieth of its
 own output time, and the report counts these re-runs.
 
-The rule was measured against a separately written deck at a 0.1 ps step and maximum step (test
-`step_rule_agrees_with_a_tenth_of_a_picosecond_reference` in `tests/ngspice.rs`) on hd nand3_2 A to Y
-and on hd buf_1 A to X, a two-stage cell with a fast internal node that the output time does not see.
-At ramps of 0.01 and 1.5 ns with a 0.5 fF load and at 1.5 ns with the largest load of the kit's grid,
-both edges agree within 0.2 % or 0.1 ps, whichever is larger, so buf_1 takes the same divisor as the
-single-stage cells.
+The rule was measured against a separately written deck at a 0.1 ps step and maximum step, at the
+shortest ramp with the smallest load and at the longest ramp with the smallest and the largest load
+of the kit's grid, both edges. Every value must agree within 0.2 % or 0.1 ps, whichever is larger.
+
+| test in `tests/ngspice.rs` | pin pairs | worst share of the bound |
+|---|---|---|
+| `step_rule_agrees_with_a_tenth_of_a_picosecond_reference` | hd nand3_2 A to Y and hd buf_1 A to X at tt, buf_1 being a two-stage cell with a fast internal node that the output time does not see | 0.083 |
+| `step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss` | hdll nand3_2 A to Y at ss (5 ns ramps, 0.229 pF) and hd a21oi_4 B1 to Y at ss with A1 and A2 low (5 ns ramps, 0.210 pF, a 5.2 ns delay) | 0.253 |
 
 Every point records the settings it ran with (time step, maximum step of each edge, reltol, ramp
 start, stop time, whether it was a re-run, and the largest step and time-point count that ngspice took
