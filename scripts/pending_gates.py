@@ -27,8 +27,13 @@ GATE_WORDS = {
 }
 
 KEY = re.compile(r"[^\s:]+:[^\s:]+(:\S+)?")
-# A number standing alone or before a unit; digits inside a name such as a21oi_4 or sky130 are no figure
-FIGURE = re.compile(r"(?<![a-z_\d.])\d+(?:\.\d+)?(?:\s*(?:%|ps|ns|fs|ff|pf|mv|v)\b|(?![a-z_\d]))", re.IGNORECASE)
+# Figures
+# A figure is a number that starts a word, with an optional sign, a leading dot, an exponent and a unit
+# glued on (2ms, 5fF, 10kohm, 1e-3). A number that a letter, digit, underscore or dot comes before,
+# or a letter, digit or underscore after, is part of a name such as a21oi_4, x1e3 or ss_n40C_1v44.
+UNIT = r"(?:meg|[afpnuµmkgt])?(?:s|sec|f|v|a|ohms?|Ω|hz|m|°?c|w)?"
+NUMBER = r"[+-]?(?:\d{1,3}(?:,\d{3})+(?:\.\d+)?|\d+(?:\.\d+)?|\.\d+)(?:e[+-]?\d+)?"
+FIGURE = re.compile(rf"(?<![\w.]){NUMBER}{UNIT}(?!\w)", re.IGNORECASE)
 NOT = re.compile(r"\bnot\b", re.IGNORECASE)
 YET = re.compile(r"\byet\b", re.IGNORECASE)
 TOOL = re.compile(r"\btool:", re.IGNORECASE)
@@ -84,8 +89,9 @@ def reason_fault(reason):
         faults.append('the reason says "tool:"')
     if not (NOT.search(reason) and YET.search(reason)):
         faults.append('the reason does not say "not" and "yet"')
-    if FIGURE.search(reason):
-        faults.append("the reason quotes a figure")
+    figure = FIGURE.search(reason)
+    if figure:
+        faults.append(f'the reason quotes a figure ("{figure.group(0)}")')
     return "; ".join(faults) or None
 
 

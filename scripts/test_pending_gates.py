@@ -71,6 +71,29 @@ cases = [
     ("a gate row with a figure run into its unit", write("pinor:paths:timed  worst 5ps, not met yet\n"), False),
     ("a gate row with a decimal figure", write("pinor:wire:solver  not built yet, 0.5 apart\n"), False),
 
+    # Figures in other forms
+    ("a gate row with a leading-dot decimal", write("pinor:paths:timed  not built yet, within .5 %\n"), False),
+    ("a gate row with an exponent and a word for its unit", write("pinor:wire:solver  not built yet, 1e3 points\n"), False),
+    ("a gate row with a unit glued on", write("pinor:wire:opensta  not compared yet, 2ms a net\n"), False),
+    ("a gate row with a negative exponent", write("pinor:wire:solver  not built yet, reltol 1e-3\n"), False),
+    ("a gate row with a capital exponent", write("pinor:wire:solver  not built yet, 2E3 steps\n"), False),
+    ("a gate row with femtofarads glued on", write("pinor:wire:solver  not built yet, 5fF a node\n"), False),
+    ("a gate row with nanoseconds glued on", write("pinor:paths:timed  not compared yet, 3ns a path\n"), False),
+    ("a gate row with kilohms glued on", write("pinor:wire:solver  not built yet, 10kohm a net\n"), False),
+    ("a gate row with a minus sign", write("pinor:wire:elmore  not computed yet, -3 ps off\n"), False),
+    ("a gate row with a plus sign", write("pinor:paths:timed  not compared yet, +2 % off\n"), False),
+    ("a gate row with a thousands comma", write("pinor:wire:solver  not built yet, 1,000 nets\n"), False),
+    ("a gate row with a temperature glued on", write("pinor:paths:timed  not compared yet at -40C\n"), False),
+
+    # Figure-like parts of names
+    ("a gate row naming nand2_1, not built yet",
+     write("pinor:paths:timed  paths through nand2_1 are not compared yet\n"), True),
+    ("a gate row naming cellx1e3, not built yet", write("pinor:wire:solver  the net of cellx1e3 is not solved yet\n"), True),
+    ("a gate row naming the ss_n40C_1v44 corner, not built yet",
+     write("pinor:paths:timed  paths at ss_n40C_1v44 are not compared yet\n"), True),
+    ("a gate row naming a cell v1.5 with a dot, not built yet",
+     write("pinor:wire:solver  the solver of v1.5 is not built yet\n"), True),
+
     # Keys that name a gate by a word
     ("a key that holds median, with a figure", write("hdll:goals:kit_median_error  16.5 %\n"), False),
     ("a key that holds reproduc, with a figure", write("pinor:bench:reproducible  within 1 %\n"), False),
