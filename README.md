@@ -13,7 +13,7 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of both committed libraries |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the tt and ss libraries of both kits |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
@@ -172,18 +172,31 @@ the longest ramp of its grids.
 
 `make map`, part of `make test`, maps a small design written for Pinor
 (`tests/cases/map/adder_compare_mux.v`: a 4-bit adder, a magnitude comparator and a 2-to-1
-multiplexer) onto each committed library with Yosys and times it with OpenSTA:
+multiplexer) onto the tt and ss libraries of each kit with Yosys and times it with OpenSTA:
 
-    pinor map --lib lib/hd/tt.lib --design tests/cases/map/adder_compare_mux.v --top adder_compare_mux
+    pinor map --lib lib/hd/ss.lib --design tests/cases/map/adder_compare_mux.v --top adder_compare_mux \
+        --input-transition 0.1 --output-load 0.01 --work build/map/hd_ss
 
-The check fails when the library holds no inverter (ABC cannot map without one), when Yosys or
-OpenSTA is missing or fails, when any instance of the mapped netlist is a generic cell or a cell that
-is not in the library, when the area that `stat -liberty` prints differs from the sum of the cells'
-areas in the library, and when OpenSTA prints a warning or an error or reports no path. OpenSTA times
-the mapped netlist with a virtual clock, a 0.1 ns transition on every input and a 0.01 pF load on
-every output (both must lie inside every table's grid), and the report gives the worst path. The
-mapped netlists under `tests/cases/map/` are written by `make map-netlists` and say so in their first
-line.
+| library | input transition | output load | work folder |
+|---|---|---|---|
+| `lib/hd/tt.lib` | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
+| `lib/hd/ss.lib` | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
+| `lib/hdll/tt.lib` | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
+| `lib/hdll/ss.lib` | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
+
+Both corners take the same stimulus, so the worst paths of tt and ss can be read side by side. The
+kit's ss grids of the seven cells run from 0.01 to 5 ns and from 0.0005 pF to at least 0.046 pF, and
+Pinor keeps the kit's ends, so the stimulus lies well inside them.
+
+The check fails when any of the four libraries is missing, when a library holds no inverter (ABC
+cannot map without one), when Yosys or OpenSTA is missing or fails, when any instance of the mapped
+netlist is a generic cell or a cell that is not in the library, when the area that `stat -liberty`
+prints differs from the sum of the cells' areas in the library, and when OpenSTA prints a warning or
+an error or reports no path. OpenSTA times the mapped netlist with a virtual clock and the transition
+and load above on every input and output. Both must lie inside every table's grid, and the report
+gives the worst path. The mapped netlists
+under `tests/cases/map/` are written by `make map-netlists` from the tt libraries alone and say so in
+their first line.
 
 ## Faults
 
