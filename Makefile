@@ -8,7 +8,7 @@ MAP_TRANSITION := 0.1
 MAP_LOAD := 0.01
 
 # Run a recipe's commands and print their wall seconds
-timed = @echo "make: $(1)"; started=$$(date +%s); $(2); status=$$?; \
+timed = @echo "make: $(1)"; started=$$(date +%s); ( $(2) ); status=$$?; \
 	echo "make: $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
 
 .PHONY: all build lib test unit ci-lib committed-sample map map-netlists compare-lib signoff-report clean

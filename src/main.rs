@@ -123,12 +123,14 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             std::fs::create_dir_all(&work)?;
             eprintln!("pinor: run {} into {}", spec.name, work.display());
 
+            // Name the commit before the run, which is what the binary was built from
+            let code = report::code_version(&root);
             let started = std::time::Instant::now();
             let options = characterize::Options { floor, ..Default::default() };
             let outcome = characterize::characterize(&spec, &root, &work, &options)?;
             let wall_seconds = started.elapsed().as_secs_f64();
             let falls = falls::section(&outcome.libraries, &pinor::kit::pdk_root()?)?;
-            let text = report::markdown(&spec.name, &report::code_version(&root), &outcome, floor, wall_seconds, &falls);
+            let text = report::markdown(&spec.name, &code, &outcome, floor, wall_seconds, &falls);
             print!("{text}");
             for path in characterize::finish(&outcome, &lib_dir, &work, &text)? {
                 eprintln!("pinor: wrote {}", path.display());

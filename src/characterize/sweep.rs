@@ -723,6 +723,17 @@ mod tests {
         runner
     }
 
+    /// A copy of the deck templates that a test may change
+    fn copied_decks(name: &str) -> PathBuf {
+        let decks = std::env::temp_dir().join(format!("pinor-sweep-{name}-decks-{}", std::process::id()));
+        std::fs::create_dir_all(&decks).unwrap();
+        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+        for file in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
+            std::fs::copy(root.join(file), decks.join(file)).unwrap();
+        }
+        decks
+    }
+
     fn measured(result: &CellResult, index: usize) -> Measured {
         result.points[index].as_ref().unwrap().measured.unwrap()
     }
@@ -870,12 +881,7 @@ mod tests {
         assert!(err.message.contains("ngspice ran with reltol 1e-5"), "{err}");
 
         // A deck template without the options line prints no reltol
-        let decks = std::env::temp_dir().join(format!("pinor-sweep-no-options-decks-{}", std::process::id()));
-        std::fs::create_dir_all(&decks).unwrap();
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
-            std::fs::copy(root.join(name), decks.join(name)).unwrap();
-        }
+        let decks = copied_decks("no-options");
         let text = std::fs::read_to_string(decks.join("table.sp")).unwrap();
         assert!(text.contains("\noption\n"));
         std::fs::write(decks.join("table.sp"), text.replace("\noption\n", "\n")).unwrap();
@@ -950,12 +956,7 @@ mod tests {
     #[test]
     fn alter_of_a_source_that_does_not_exist_fails_the_deck() {
         let setup = setup(Library::Hd);
-        let decks = std::env::temp_dir().join(format!("pinor-sweep-misnamed-decks-{}", std::process::id()));
-        std::fs::create_dir_all(&decks).unwrap();
-        let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        for name in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
-            std::fs::copy(root.join(name), decks.join(name)).unwrap();
-        }
+        let decks = copied_decks("misnamed");
         let text = std::fs::read_to_string(decks.join("table_point.sp")).unwrap();
         let misnamed = text.replacen("alter @{load_source}[capacitance]", "alter @{load_source}x[capacitance]", 1);
         assert_ne!(text, misnamed);
