@@ -300,7 +300,9 @@ repair.
      - The CI sample was the whole committed set, which cannot hold once more cells and corners
        land, and the twin-netlist fault build characterised a whole cell.
      - high
-     - ``runs/ci.toml`` lists a fixed sample of whole cells (hd nand3_2, hd buf_1, hd mux2i_1 and hdll a21oi_4 at tt),
+     - ``runs/ci.toml`` lists a fixed sample of whole cells with one in every written library and
+       corner (hd nand3_2 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1
+       at tt and hdll nand2_1 at ff),
        ``make test`` cuts the same cells out of ``lib/``, and the fault build characterises hdll
        a21oi_4 A1 to Y alone. ``.ci/run`` prints the time of each step.
      - ``characterize::run`` test ``ci_sample_is_a_part_of_the_baseline_with_its_settings``, the

@@ -507,7 +507,7 @@ mod tests {
         finish(&alone.unwrap(), &rebuilt, &alone_work, "report").unwrap();
 
         let mut sample = RunSpec::baseline().unwrap();
-        sample.cells.retain(|request| request.library == Library::Hd && request.cell == "nand3_2");
+        sample.cells.retain(|request| request.library == Library::Hd && request.corner.name == "tt" && request.cell == "nand3_2");
         let cut = both_work.join("cut");
         let written = subset_run(&sample, &committed, &cut).unwrap();
         assert_eq!(written, vec![library_path(&cut, Library::Hd, "tt")]);

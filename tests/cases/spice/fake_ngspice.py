@@ -14,7 +14,8 @@
 # FAKE_CHARGE_BY_SIDES: scale the input charge by 1 + the side inputs high (rise) or low (fall)
 # FAKE_CHARGE_SIGN: -1 turns the input charge round
 # FAKE_ALLOCATE_MB: megabytes to hold while the deck runs
-# FAKE_TRANSIENT_S: seconds that each transient adds to the printed transient time (20 ms unless set)
+# FAKE_TRANSIENT_S: seconds that each transient adds to the printed transient time, in place of 20 ms
+# and 10 fs over the maximum step
 # FAKE_STEP_SCALE: the largest step of each transient as a multiple of its maximum step (1 unless set)
 # FAKE_RELTOL: the reltol that the options print (the deck's own unless set)
 import os
@@ -32,7 +33,7 @@ slew_first = float(os.environ.get("FAKE_SLEW_FIRST_S", "3e-11"))
 cap_offset = float(os.environ.get("FAKE_CAP_END_OFFSET", "0"))
 charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
 by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
-transient_each = float(os.environ.get("FAKE_TRANSIENT_S", "0.02"))
+transient_each = os.environ.get("FAKE_TRANSIENT_S")
 step_scale = float(os.environ.get("FAKE_STEP_SCALE", "1"))
 out = []
 held_memory = bytearray(int(float(os.environ.get("FAKE_ALLOCATE_MB", "0")) * 1024 * 1024))
@@ -143,7 +144,7 @@ for raw in control.splitlines():
         fields = line.split()
         stop = float(fields[2])
         maxstep = float(fields[4])
-        transient_total += transient_each + 1e-14 / maxstep
+        transient_total += float(transient_each) if transient_each else 0.02 + 1e-14 / maxstep
         continue
     if line == "op":
         continue
