@@ -17,8 +17,9 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
-configurations, `make signoff-report` writes their figures (verdict, kit median error, worst arcs error) to
-`reports/signoff.md`.
+configurations, `make signoff-report` writes their figures (verdict, and for each corner the kit median
+error, the count of arcs items and the worst arcs error) to `reports/signoff.md`, naming the signoff
+version and the commit of the tree it ran in.
 
 A change that moves any written figure of a sample cell by more than 1 % or 0.5 ps fails signoff's
 `[[rebuilt]]` check in CI until the committed libraries are written again. To refresh them, run `make lib`
