@@ -187,14 +187,14 @@ axis, and an interval whose centre misses bilinear interpolation by more than 2.
 whichever is larger, is split. An axis holds at most 15 points. Finally a fixed list of 18 points,
 at one third and two thirds into the first, middle and last intervals of the kit's grid, is compared
 with interpolation on the final grid. Every table of a written cell is within 5 % or 2 ps there. A
-cell with a table that misses is left out of the written library, listed in
-`build/lib/LIB/CORNER.omitted` and in the run's report with its measured error.
+cell with a table that misses is left out of the written library, listed in `CORNER.omitted` beside
+that library (`lib/hdll/ff.omitted` holds hdll a21oi_4) and in the run's report with its measured error.
 
 Pin capacitance is the charge that the input source delivers over its own ramp, from the ramp's start
 to its end, divided by the swing, for the rising and the falling edge apart, in every side state in
 which the output follows the input. The ramp is the middle point of the kit's slew axis for the pin
-pair (0.1225 ns on the tt axes of both kits, a 204 ps full ramp in hd and 153 ps in hdll),
-and the output carries the first load of the axis. The Miller charge that flows while the input moves
+pair (0.1225 ns on the tt and ff axes of both kits, a 204 ps full ramp in hd and 153 ps in hdll, and
+0.2236 ns on their ss axes), and the output carries the first load of the axis. The Miller charge that flows while the input moves
 counts, and the charge that flows after the ramp's end does not, so rise and fall differ. A window
 that ran on until the output settled would give both edges the same charge, because it spans the
 same two DC states. The transient still runs on to four times the table window, and the output must
