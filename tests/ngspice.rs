@@ -189,7 +189,9 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     assert!(!close(second_rise, second_fall, 0.02), "rise {second_rise} fF and fall {second_fall} fF are too close to tell a swap");
 
     // The ramp is the middle of the kit's slew axis, as the characterisation takes it
-    let (setup, _) = kit_cell(Library::Hd, "mux2i_1", "Y", "S", &folder);
+    let (setup, slews, _) = kit_cell(Library::Hd, "tt", "mux2i_1", "Y", "S", &folder);
+    let middle = slews[(slews.len() - 1) / 2];
+    assert_eq!(middle, 0.122474, "the second deck's ramp is written for this index");
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let point = DeckPoint {
         pair: 0,
@@ -199,7 +201,7 @@ fn pin_capacitance_agrees_with_a_second_deck() {
         sides: vec![("A0".to_string(), false), ("A1".to_string(), true)],
         sense: Sense::Negative,
         kind: PointKind::Capacitance,
-        plan: PointPlan { slew: 0.1224745, load: 0.0005, window: 1.5e-9 },
+        plan: PointPlan { slew: middle, load: 0.0005, window: 1.5e-9 },
         maxstep: [1e-12, 1e-12],
         rerun: false,
     };
@@ -214,14 +216,8 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     assert!(close(fall * 1e3, second_fall, 0.01), "fall capacitance {} fF against {second_fall} fF", fall * 1e3);
 }
 
-/// A kit cell set up for the table decks at tt, with its pins and the largest load of one pin pair's grid.
-fn kit_cell(library: Library, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, f64) {
-    let (setup, _, loads) = kit_cell_at(library, "tt", short, output, input, folder);
-    (setup, *loads.last().unwrap())
-}
-
 /// A kit cell set up for the table decks at a corner, with one pin pair's slew and load axes.
-fn kit_cell_at(library: Library, corner: &str, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, Vec<f64>, Vec<f64>) {
+fn kit_cell(library: Library, corner: &str, short: &str, output: &str, input: &str, folder: &Path) -> (CellSetup, Vec<f64>, Vec<f64>) {
     let corner = Corner::standard(corner).unwrap();
     let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
     let cell = library.cell_name(short);
@@ -338,7 +334,7 @@ fn reference(folder: &Path, setup: &CellSetup, points: &[DeckPoint]) -> Vec<[(f6
 fn step_rule_case(library: Library, corner: &str, short: &str, input: &str, output: &str, sides: &[(&str, bool)], sense: Sense) {
     let folder = scratch(&format!("step-rule-{library}-{corner}-{short}"));
     let settings = Settings::standard();
-    let (setup, slews, loads) = kit_cell_at(library, corner, short, output, input, &folder);
+    let (setup, slews, loads) = kit_cell(library, corner, short, output, input, &folder);
     let (shortest, longest) = (slews[0], *slews.last().unwrap());
     let (smallest, largest) = (loads[0], *loads.last().unwrap());
 

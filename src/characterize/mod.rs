@@ -427,6 +427,23 @@ mod tests {
     }
 
     #[test]
+    fn capacitance_ramp_is_the_middle_of_the_kit_slew_axis() {
+        // An odd axis takes its middle point, an even one the lower of its two middle points
+        let loads: &[f64] = &[0.0005, 0.01, 0.26];
+        let odd = cell_pairs(&kit_cell("!A", &[("A", loads)]), 0, Limits::standard()).unwrap();
+        println!("capacitance ramp of a {:?} axis: {}", SLEWS, odd[0].capacitance_slew);
+        assert_eq!(odd[0].capacitance_slew, 0.1);
+        let mut even = kit_cell("!A", &[("A", loads)]);
+        for table in &mut even.timings[0].tables {
+            table.index_1 = vec![0.01, 0.05, 0.3, 1.5];
+            table.values = vec![vec![0.1; loads.len()]; 4];
+        }
+        let pairs = cell_pairs(&even, 0, Limits::standard()).unwrap();
+        println!("capacitance ramp of a 4-point axis: {}", pairs[0].capacitance_slew);
+        assert_eq!(pairs[0].capacitance_slew, 0.05);
+    }
+
+    #[test]
     fn committed_select_capacitance_differs_by_edge() {
         // The Miller charge of mux2i_1 S flows mostly on its rising edge, as the kit's tables have it
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("lib/hd/tt.lib");
@@ -482,9 +499,16 @@ mod tests {
     fn capacitance_of_a_pin_is_its_largest_state_rise_and_fall_apart() {
         // The fake's charge grows with the high side inputs on a rise and the low ones on a fall, so
         // B1's largest rise comes from A1 or A2 high and its largest fall from both low
-        let (outcome, _) = fake_run("capacitance", &["a21oi_4"], &[("FAKE_CHARGE_BY_SIDES", "1")]);
+        let (outcome, work) = fake_run("capacitance", &["a21oi_4"], &[("FAKE_CHARGE_BY_SIDES", "1")]);
         let outcome = outcome.unwrap();
         let cell = &outcome.libraries[0].2.cells[0];
+
+        // The charge runs over the ramp of the kit axis' middle point, 0.122474 ns over 0.6 in hd
+        let deck = std::fs::read_to_string(work.join("ngspice/worker0/hd_tt_a21oi_4_r0_0.sp")).unwrap();
+        let windows: Vec<&str> = deck.lines().filter(|line| line.starts_with("meas tran q_first")).collect();
+        println!("charge windows {windows:?}");
+        assert!(!windows.is_empty());
+        assert!(windows.iter().all(|line| line.ends_with("from=1.000000e-12 to=2.051233e-10")), "{windows:?}");
         let b1 = cell.pins.iter().find(|pin| pin.name == "B1").unwrap();
         let a1 = cell.pins.iter().find(|pin| pin.name == "A1").unwrap();
         println!("B1 rise {:?} fall {:?}, A1 rise {:?} fall {:?}", b1.rise_capacitance, b1.fall_capacitance, a1.rise_capacitance, a1.fall_capacitance);

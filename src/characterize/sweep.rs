@@ -873,6 +873,31 @@ mod tests {
     }
 
     #[test]
+    fn garbled_or_missing_time_point_count_fails_the_deck() {
+        // Two points is the least a transient has; a fraction, one point or no number fails
+        let setup = setup(Library::Hd);
+        let least = fake_runner("time-points-2", &[("FAKE_TIME_POINTS", "2".to_string())]);
+        assert!(job(&setup, plan()).run(&least, &Settings::standard()).is_ok());
+        for (count, words) in [("2.5", "2.5 time points"), ("1", "1 time points"), ("none", "'points_first' printed no number")] {
+            let runner = fake_runner(&format!("time-points-{count}"), &[("FAKE_TIME_POINTS", count.to_string())]);
+            let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+            println!("{count} time points: {err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    #[test]
+    fn load_deck_output_is_judged_just_past_the_rails() {
+        let setup = setup(Library::Hd);
+        for (level, passes) in [(1.009, true), (1.011, false), (-0.009, true), (-0.011, false)] {
+            let runner = fake_runner(&format!("load-level-{level}"), &[("FAKE_OUTPUT_LEVEL", level.to_string())]);
+            let outcome = job(&setup, plan()).load_seconds(&runner, &Settings::standard());
+            println!("output at {level} of the supply: {outcome:?}");
+            assert_eq!(outcome.is_ok(), passes, "output at {level} of the supply");
+        }
+    }
+
+    #[test]
     fn deck_that_ran_with_another_reltol_or_none_fails() {
         let setup = setup(Library::Hd);
         let other = fake_runner("reltol-other", &[("FAKE_RELTOL", "1e-5".to_string())]);

@@ -18,6 +18,8 @@
 # and 10 fs over the maximum step
 # FAKE_STEP_SCALE: the largest step of each transient as a multiple of its maximum step (1 unless set)
 # FAKE_RELTOL: the reltol that the options print (the deck's own unless set)
+# FAKE_TIME_POINTS: the time-point count that every transient reports, "none" for no number
+# FAKE_OUTPUT_LEVEL: the output's operating point in the load deck, as a share of the supply (1 unless set)
 import os
 import re
 import sys
@@ -35,6 +37,8 @@ charge_sign = float(os.environ.get("FAKE_CHARGE_SIGN", "1"))
 by_sides = os.environ.get("FAKE_CHARGE_BY_SIDES") == "1"
 transient_each = os.environ.get("FAKE_TRANSIENT_S")
 step_scale = float(os.environ.get("FAKE_STEP_SCALE", "1"))
+time_points = os.environ.get("FAKE_TIME_POINTS")
+output_level = float(os.environ.get("FAKE_OUTPUT_LEVEL", "1"))
 out = []
 held_memory = bytearray(int(float(os.environ.get("FAKE_ALLOCATE_MB", "0")) * 1024 * 1024))
 
@@ -126,11 +130,14 @@ for raw in control.splitlines():
     match = re.fullmatch(r"let (points|steps|largest|stop)_(first|second) = .*", line)
     if match:
         quantity, edge = match.groups()
-        read = {"points": int(stop / maxstep) + 2, "steps": None, "largest": maxstep * step_scale, "stop": stop}
+        count = int(stop / maxstep) + 2
+        if time_points:
+            count = None if time_points == "none" else float(time_points)
+        read = {"points": count, "steps": None, "largest": maxstep * step_scale, "stop": stop}
         variables[f"{quantity}_{edge}"] = read[quantity]
         continue
     if re.fullmatch(r"let held_output = v\(\w+\)", line):
-        variables["held_output"] = vdd
+        variables["held_output"] = output_level * vdd
         continue
     match = re.fullmatch(r"let (\w+) = (.*)", line)
     if match:
