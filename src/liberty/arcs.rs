@@ -41,14 +41,53 @@ impl SideState {
     }
 }
 
+/// What an arc measures: the output following its input, or the input turning a three-state
+/// output's driver on or off.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum ArcKind {
+    Combinational,
+    Enable,
+    Disable,
+}
+
+impl ArcKind {
+    pub fn timing_type(self) -> &'static str {
+        match self {
+            ArcKind::Combinational => "combinational",
+            ArcKind::Enable => "three_state_enable",
+            ArcKind::Disable => "three_state_disable",
+        }
+    }
+
+    pub fn of_timing_type(name: &str) -> Option<ArcKind> {
+        [ArcKind::Combinational, ArcKind::Enable, ArcKind::Disable].into_iter().find(|kind| kind.timing_type() == name)
+    }
+}
+
 /// All arcs from one input to one output. Every state is one conditional arc with its own
 /// sense, and `sense` is that of the unconditional arc.
+///
+/// An enable or disable arc moves the output up in one transient and down in another, with the same
+/// edge of its input. `levels` then holds the function inputs of the output's rise (cell_rise) and of
+/// its fall (cell_fall), and the states hold the other inputs of the three_state expression.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ArcSpec {
     pub input: String,
     pub output: String,
     pub states: Vec<(SideState, Sense)>,
     pub sense: Sense,
+    pub kind: ArcKind,
+    pub levels: Option<[Vec<(String, bool)>; 2]>,
+}
+
+impl ArcSpec {
+    /// Every input level that no state holds and that the arc's transients set for themselves
+    pub fn edge_levels(&self, edge: usize) -> &[(String, bool)] {
+        match &self.levels {
+            Some(levels) => &levels[edge],
+            None => &[],
+        }
+    }
 }
 
 /// Finds, for every input that the function uses, the side-input states in which the output
@@ -137,7 +176,113 @@ pub fn derive(inputs: &[String], output: &str, function: &str) -> Result<Vec<Arc
             output: output.to_string(),
             states,
             sense,
+            kind: ArcKind::Combinational,
+            levels: None,
         });
+    }
+    Ok(specs)
+}
+
+/// Every assignment of the named inputs, the first name as the most significant bit.
+fn assignments(names: &[String]) -> Vec<Vec<(String, bool)>> {
+    (0..1usize << names.len())
+        .map(|bits| names.iter().enumerate().map(|(at, name)| (name.clone(), bits >> (names.len() - 1 - at) & 1 == 1)).collect())
+        .collect()
+}
+
+fn level_of(values: &[&[(String, bool)]], name: &str) -> bool {
+    values.iter().flat_map(|list| list.iter()).find(|(known, _)| known == name).map(|(_, value)| *value).unwrap_or(false)
+}
+
+/// Arcs of a three-state output, whose driver is off while `three_state` is true. The function's
+/// inputs get combinational arcs in every state that enables the driver, and each input of the
+/// three_state expression gets an enable and a disable arc in every state of the expression's
+/// other inputs in which it turns the driver on and off. The enable arc's sense is that of the
+/// edge that turns the driver on, and the disable arc's the other.
+///
+/// The output of an enable or disable arc rises in one transient and falls in the other, so the
+/// function must have one input that sets it; a function of several inputs is refused.
+pub fn derive_three_state(inputs: &[String], output: &str, function: &str, three_state: &str) -> Result<Vec<ArcSpec>> {
+    let fail = |message: String| Error::new(format!("output {output}: {message}"));
+    let enable = function::parse(three_state).map_err(|err| fail(format!("three_state: {}", err.message)))?;
+    let expr = function::parse(function).map_err(|err| fail(err.message))?;
+    let function_inputs: Vec<String> = inputs.iter().filter(|name| expr.variables().contains(name)).cloned().collect();
+    let enable_inputs: Vec<String> = inputs.iter().filter(|name| enable.variables().contains(name)).cloned().collect();
+    if let Some(unknown) = enable.variables().into_iter().find(|name| !inputs.contains(name)) {
+        return Err(fail(format!("three_state '{three_state}' uses {unknown}, which is not an input of the cell")));
+    }
+    if let Some(shared) = function_inputs.iter().find(|name| enable_inputs.contains(name)) {
+        return Err(fail(format!("{shared} is in both the function and the three_state expression")));
+    }
+    if enable_inputs.is_empty() {
+        return Err(fail(format!("three_state '{three_state}' uses no input")));
+    }
+
+    // Combinational arcs in every state that turns the driver on
+    let enabling: Vec<Vec<(String, bool)>> =
+        assignments(&enable_inputs).into_iter().filter(|values| !enable.eval(&|name: &str| level_of(&[values], name))).collect();
+    if enabling.is_empty() {
+        return Err(fail(format!("three_state '{three_state}' never turns the driver on")));
+    }
+    let order = |values: &mut Vec<(String, bool)>| values.sort_by_key(|(name, _)| inputs.iter().position(|input| input == name));
+    let mut specs = Vec::new();
+    for mut spec in derive(&function_inputs, output, function)? {
+        let mut states = Vec::new();
+        for (state, sense) in &spec.states {
+            for levels in &enabling {
+                let mut values = state.values.clone();
+                values.extend(levels.iter().cloned());
+                order(&mut values);
+                states.push((SideState { values }, *sense));
+            }
+        }
+        spec.states = states;
+        specs.push(spec);
+    }
+
+    // Function levels of the output's rise and fall
+    let by_value = |wanted: bool| -> Result<Vec<(String, bool)>> {
+        let found: Vec<Vec<(String, bool)>> =
+            assignments(&function_inputs).into_iter().filter(|values| expr.eval(&|name: &str| level_of(&[values], name)) == wanted).collect();
+        match found.as_slice() {
+            [one] => Ok(one.clone()),
+            _ => Err(fail(format!(
+                "function '{function}' is {} in {} input states, and an enable or disable arc needs exactly one",
+                u8::from(wanted),
+                found.len()
+            ))),
+        }
+    };
+    let levels = [by_value(true)?, by_value(false)?];
+
+    // Enable and disable arcs of each input of the three_state expression
+    for pin in &enable_inputs {
+        let others: Vec<String> = enable_inputs.iter().filter(|name| *name != pin).cloned().collect();
+        let mut enable_states = Vec::new();
+        let mut disable_states = Vec::new();
+        for values in assignments(&others) {
+            let off = |high: bool| enable.eval(&|name: &str| if name == pin { high } else { level_of(&[&values], name) });
+            let (low_off, high_off) = (off(false), off(true));
+            if low_off == high_off {
+                continue;
+            }
+            // A rising pin turns the driver on when the driver is off with the pin low
+            let (on, off) = if low_off { (Sense::Positive, Sense::Negative) } else { (Sense::Negative, Sense::Positive) };
+            enable_states.push((SideState { values: values.clone() }, on));
+            disable_states.push((SideState { values }, off));
+        }
+        for (kind, states) in [(ArcKind::Enable, enable_states), (ArcKind::Disable, disable_states)] {
+            let Some(first) = states.first().map(|(_, sense)| *sense) else { continue };
+            let sense = if states.iter().all(|(_, sense)| *sense == first) { first } else { Sense::NonUnate };
+            specs.push(ArcSpec {
+                input: pin.clone(),
+                output: output.to_string(),
+                states,
+                sense,
+                kind,
+                levels: Some(levels.clone()),
+            });
+        }
     }
     Ok(specs)
 }
@@ -256,6 +401,77 @@ mod tests {
             specs.iter().map(|s| s.input.as_str()).collect::<Vec<_>>(),
             ["A"]
         );
+    }
+
+    #[test]
+    fn ebufn_2_enable_and_disable_arcs() {
+        println!("deriving ebufn_2 arcs");
+        let specs = derive_three_state(&names(&["A", "TE_B"]), "Z", "(A)", "(TE_B)").unwrap();
+        let kinds: Vec<(&str, ArcKind, Sense)> = specs.iter().map(|spec| (spec.input.as_str(), spec.kind, spec.sense)).collect();
+        println!("{kinds:?}");
+        assert_eq!(
+            kinds,
+            [("A", ArcKind::Combinational, Sense::Positive), ("TE_B", ArcKind::Enable, Sense::Negative), ("TE_B", ArcKind::Disable, Sense::Positive)]
+        );
+
+        // A follows with TE_B low, one state, so no when is written
+        assert_eq!(specs[0].states.len(), 1);
+        assert_eq!(specs[0].states[0].0.values, vec![("TE_B".to_string(), false)]);
+        assert!(specs[0].levels.is_none());
+
+        // TE_B's arcs have no other enable input, and set A high for the rise and low for the fall
+        for spec in &specs[1..] {
+            assert_eq!(spec.states.len(), 1);
+            assert!(spec.states[0].0.is_empty());
+            assert_eq!(spec.edge_levels(0), [("A".to_string(), true)]);
+            assert_eq!(spec.edge_levels(1), [("A".to_string(), false)]);
+        }
+        assert_eq!((ArcKind::Enable.timing_type(), ArcKind::Disable.timing_type()), ("three_state_enable", "three_state_disable"));
+        assert_eq!(ArcKind::of_timing_type("three_state_disable"), Some(ArcKind::Disable));
+        assert_eq!(ArcKind::of_timing_type("rising_edge"), None);
+    }
+
+    #[test]
+    fn active_high_enable_and_an_inverting_function() {
+        // Z = !A while EN is high: a rising EN turns the driver on
+        let specs = derive_three_state(&names(&["A", "EN"]), "Z", "!A", "!EN").unwrap();
+        let enable = specs.iter().find(|spec| spec.kind == ArcKind::Enable).unwrap();
+        let disable = specs.iter().find(|spec| spec.kind == ArcKind::Disable).unwrap();
+        assert_eq!((enable.sense, disable.sense), (Sense::Positive, Sense::Negative));
+        assert_eq!(enable.edge_levels(0), [("A".to_string(), false)]);
+        assert_eq!(enable.edge_levels(1), [("A".to_string(), true)]);
+        assert_eq!(specs[0].states[0].0.values, vec![("EN".to_string(), true)]);
+        assert_eq!(specs[0].sense, Sense::Negative);
+    }
+
+    #[test]
+    fn two_enable_inputs_give_a_when_on_each_other() {
+        // The driver is off while either E1 or E2 is high
+        let specs = derive_three_state(&names(&["A", "E1", "E2"]), "Z", "A", "E1 | E2").unwrap();
+        let a = &specs[0];
+        assert_eq!(a.states.len(), 1);
+        assert_eq!(a.states[0].0.when(), "!E1&!E2");
+        let e1_enable = specs.iter().find(|spec| spec.input == "E1" && spec.kind == ArcKind::Enable).unwrap();
+        assert_eq!(e1_enable.states.iter().map(|(state, _)| state.when()).collect::<Vec<_>>(), ["!E2"]);
+        assert_eq!(e1_enable.sense, Sense::Negative);
+        let e2_disable = specs.iter().find(|spec| spec.input == "E2" && spec.kind == ArcKind::Disable).unwrap();
+        assert_eq!(e2_disable.states[0].0.sdf_cond(), "E1 == 1'b0");
+        assert_eq!(e2_disable.sense, Sense::Positive);
+    }
+
+    #[test]
+    fn bad_three_state_cells_fail() {
+        println!("rejecting three-state outputs that Pinor cannot measure");
+        let fails = |inputs: &[&str], function: &str, three_state: &str| {
+            let err = derive_three_state(&names(inputs), "Z", function, three_state).err().expect("must fail");
+            println!("{function} / {three_state}: {err}");
+            err.message
+        };
+        assert!(fails(&["A", "B", "TE_B"], "A&B", "TE_B").contains("needs exactly one"));
+        assert!(fails(&["A", "TE_B"], "A", "TE_B&!TE_B|C").contains("C, which is not an input"));
+        assert!(fails(&["A", "TE_B"], "A&TE_B", "TE_B").contains("in both"));
+        assert!(fails(&["A", "TE_B"], "A", "TE_B|!TE_B").contains("never turns the driver on"));
+        assert!(fails(&["A", "TE_B"], "A", "(TE_B").contains("three_state"));
     }
 
     #[test]
