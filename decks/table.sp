@@ -11,6 +11,7 @@ vpwr vpwr 0 {vdd}
 {sources}
 xdut {ports} {cell}
 {loads}
+{fixture}
 
 .control
 set num_threads=1

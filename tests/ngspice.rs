@@ -7,6 +7,7 @@ use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, PointKind, Point
 use pinor::kit::header::{self, kit_header};
 use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
+use pinor::liberty::arcs::ArcKind;
 use pinor::spice::deck::{self, Values, number};
 use pinor::spice::measure;
 use pinor::spice::runner::Runner;
@@ -36,6 +37,7 @@ fn nand3_2(library: Library, folder: &Path) -> CellSetup {
         ports: subckt.ports.clone(),
         inputs: vec!["A".to_string(), "B".to_string(), "C".to_string()],
         outputs: vec!["Y".to_string()],
+        three_state: Vec::new(),
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,
@@ -54,6 +56,9 @@ fn a_to_y(kind: PointKind, plan: PointPlan) -> DeckPoint {
         plan,
         maxstep: [1e-12, 1e-12],
         rerun: false,
+        arc: ArcKind::Combinational,
+        edge_sides: [Vec::new(), Vec::new()],
+        driven_high: None,
     }
 }
 
@@ -204,6 +209,9 @@ fn pin_capacitance_agrees_with_a_second_deck() {
         plan: PointPlan { slew: middle, load: 0.0005, window: 1.5e-9 },
         maxstep: [1e-12, 1e-12],
         rerun: false,
+        arc: ArcKind::Combinational,
+        edge_sides: [Vec::new(), Vec::new()],
+        driven_high: None,
     };
     let result = CellJob { setup: &setup, label: "mux2i_1_s".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
     let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.expect("a capacitance point was asked for");
@@ -239,6 +247,12 @@ fn kit_cell(library: Library, corner: &str, short: &str, output: &str, input: &s
         ports: subckt.ports.clone(),
         inputs: pins("input"),
         outputs: pins("output"),
+        three_state: kit_cell
+            .pins
+            .iter()
+            .filter(|pin| pin.direction == "output" && pin.three_state.is_some())
+            .map(|pin| pin.name.clone())
+            .collect(),
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,
@@ -352,6 +366,9 @@ fn step_rule_case(library: Library, corner: &str, short: &str, input: &str, outp
         plan: PointPlan { slew, load, window: guess(slew, load) },
         maxstep,
         rerun,
+        arc: ArcKind::Combinational,
+        edge_sides: [Vec::new(), Vec::new()],
+        driven_high: None,
     };
     let grid = [(shortest, smallest), (longest, smallest), (longest, largest)];
 

@@ -11,7 +11,8 @@ pub mod write;
 use std::path::Path;
 
 use crate::kit::Library;
-use crate::liberty::arcs::ArcSpec;
+use crate::liberty::Sense;
+use crate::liberty::arcs::{ArcKind, ArcSpec};
 use crate::spice::runner::Runner;
 use crate::{Error, Result};
 use refine::{Limits, Miss, Refiner};
@@ -52,11 +53,15 @@ pub struct PairWork {
     pub wants_capacitance: bool,
     /// Input ramp index of the capacitance points: the middle of the kit's slew axis
     pub capacitance_slew: f64,
+    /// Capacitance of a three-state output with its driver off, measured with the pair's disable arc
+    pub output_capacitance: Vec<(f64, f64)>,
+    pub wants_output_capacitance: bool,
     pub records: Vec<PointRecord>,
 }
 
 impl PairWork {
     pub fn new(setup_index: usize, spec: ArcSpec, output: String, refiner: Refiner, wants_capacitance: bool, capacitance_slew: f64) -> PairWork {
+        let wants_output_capacitance = spec.kind == ArcKind::Disable;
         PairWork {
             setup_index,
             input: spec.input.clone(),
@@ -71,8 +76,52 @@ impl PairWork {
             capacitance: Vec::new(),
             wants_capacitance,
             capacitance_slew,
+            output_capacitance: Vec::new(),
+            wants_output_capacitance,
             records: Vec::new(),
         }
+    }
+
+    /// Side levels of each capacitance point of the input. An enable input is measured in every
+    /// state of its arc with the function inputs at the output's rise and at its fall, with the
+    /// output's driven level; a combinational input in every side state of its arc.
+    pub fn capacitance_states(&self) -> Vec<(usize, Vec<(String, bool)>, Option<bool>)> {
+        let mut list = Vec::new();
+        for (state, (side, _)) in self.spec.states.iter().enumerate() {
+            match &self.spec.levels {
+                Some(levels) => {
+                    let rise_high = self.spec.kind == ArcKind::Enable;
+                    for (edge, driven) in [(0, rise_high), (1, !rise_high)] {
+                        let mut values = side.values.clone();
+                        values.extend(levels[edge].iter().cloned());
+                        list.push((state, values, Some(driven)));
+                    }
+                }
+                None => list.push((state, side.values.clone(), None)),
+            }
+        }
+        list
+    }
+
+    /// Side levels of each output capacitance point: the pair's input at the level that turns the
+    /// driver off and the function inputs at the output's rise and at its fall.
+    pub fn output_capacitance_states(&self) -> Result<Vec<(usize, Vec<(String, bool)>)>> {
+        let Some(levels) = &self.spec.levels else { return Ok(Vec::new()) };
+        let mut list = Vec::new();
+        for (state, (side, sense)) in self.spec.states.iter().enumerate() {
+            let off_high = match sense {
+                Sense::Positive => true,
+                Sense::Negative => false,
+                Sense::NonUnate => return Err(Error::new(format!("{}: a side state must have one sense", self.name()))),
+            };
+            for edge in 0..2 {
+                let mut values = side.values.clone();
+                values.push((self.input.clone(), off_high));
+                values.extend(levels[edge].iter().cloned());
+                list.push((state, values));
+            }
+        }
+        Ok(list)
     }
 
     /// The input's capacitance: the largest over every side state, rise and fall apart.
@@ -80,16 +129,35 @@ impl PairWork {
         if !self.wants_capacitance {
             return Ok(None);
         }
-        if self.capacitance.len() != self.spec.states.len() {
+        let wanted = self.capacitance_states().len();
+        if self.capacitance.len() != wanted {
             return Err(Error::new(format!(
                 "{}->{}: capacitance was measured in {} of {} side states",
                 self.input,
                 self.output,
                 self.capacitance.len(),
-                self.spec.states.len()
+                wanted
             )));
         }
         Ok(sweep::largest_capacitance(&self.capacitance))
+    }
+
+    /// The three-state output's capacitance with its driver off: the largest over its states.
+    fn output_capacitance(&self) -> Result<Option<(f64, f64)>> {
+        if !self.wants_output_capacitance {
+            return Ok(None);
+        }
+        let wanted = self.output_capacitance_states()?.len();
+        if self.output_capacitance.len() != wanted || wanted == 0 {
+            return Err(Error::new(format!(
+                "{}: capacitance of {} with its driver off was measured in {} of {} states",
+                self.name(),
+                self.output,
+                self.output_capacitance.len(),
+                wanted
+            )));
+        }
+        Ok(sweep::largest_capacitance(&self.output_capacitance))
     }
 
     pub fn name(&self) -> String {
@@ -488,11 +556,49 @@ mod tests {
         let (_, _, library, omitted) = &outcome.libraries[0];
         let names: Vec<&str> = library.cells.iter().map(|cell| cell.name.as_str()).collect();
         println!("written {names:?}, left out {omitted:?}");
-        assert_eq!(names, ["sky130_fd_sc_hd__nand3_2"]);
-        assert_eq!(omitted.len(), 2);
-        assert!(omitted.iter().any(|line| line.starts_with("sky130_fd_sc_hd__ebufn_2: ") && line.contains("three-state")));
-        assert!(omitted.iter().any(|line| line.starts_with("sky130_fd_sc_hd__dfrtp_1: ") && line.contains("sequential")));
-        assert!(omitted.iter().any(|line| line.contains("ebufn_2: not characterised: three-state outputs have no table deck yet")));
+        assert_eq!(names, ["sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__ebufn_2"]);
+        assert_eq!(omitted.len(), 1);
+        assert!(omitted.iter().any(|line| line.contains("dfrtp_1: not characterised: sequential cells have no table deck yet")));
+    }
+
+    #[test]
+    fn three_state_cell_gets_its_enable_and_disable_arcs_and_an_output_capacitance() {
+        // The fake's charge grows with the inputs held high on a rise and low on a fall, so each pin's
+        // largest rise and fall come from different A levels
+        let (outcome, work) = fake_run("three-state", &["ebufn_2"], &[("FAKE_CHARGE_BY_SIDES", "1")]);
+        let outcome = outcome.unwrap();
+        assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);
+        let cell = &outcome.libraries[0].2.cells[0];
+        let z = cell.pins.iter().find(|pin| pin.name == "Z").unwrap();
+        let arcs: Vec<(&str, &str, Sense, Option<&str>)> =
+            z.timings.iter().map(|arc| (arc.related_pin.as_str(), arc.timing_type.as_str(), arc.timing_sense, arc.when.as_deref())).collect();
+        println!("Z arcs {arcs:?}, three_state {:?}", z.three_state);
+        assert_eq!(
+            arcs,
+            [
+                ("A", "combinational", Sense::Positive, None),
+                ("TE_B", "three_state_enable", Sense::Negative, None),
+                ("TE_B", "three_state_disable", Sense::Positive, None)
+            ]
+        );
+        assert_eq!(z.three_state.as_deref(), Some("(TE_B)"));
+
+        // Z: A high gives the larger rise (three inputs high) and A low the larger fall
+        let close = |value: Option<f64>, want: f64| value.is_some_and(|value| (value - want).abs() < 1e-12);
+        println!("Z rise {:?} fall {:?}", z.rise_capacitance, z.fall_capacitance);
+        assert!(close(z.rise_capacitance, 0.015) && close(z.fall_capacitance, 0.010));
+        let te_b = cell.pins.iter().find(|pin| pin.name == "TE_B").unwrap();
+        let a = cell.pins.iter().find(|pin| pin.name == "A").unwrap();
+        println!("TE_B rise {:?} fall {:?}, A rise {:?} fall {:?}", te_b.rise_capacitance, te_b.fall_capacitance, a.rise_capacitance, a.fall_capacitance);
+        assert!(close(te_b.rise_capacitance, 0.010) && close(te_b.fall_capacitance, 0.010));
+        assert!(close(a.rise_capacitance, 0.005) && close(a.fall_capacitance, 0.010));
+
+        // Both A levels were measured for TE_B and for Z, so each deck holds four capacitance points
+        let deck = std::fs::read_to_string(work.join("ngspice/worker0/hd_tt_ebufn_2_r0_0.sp")).unwrap();
+        assert_eq!(deck.matches("capacitance with its driver off").count(), 2);
+        assert_eq!(deck.matches("charge over swing from the enable source").count(), 2);
+        let points = std::fs::read_to_string(work.join("points.csv")).unwrap();
+        assert_eq!(points.lines().filter(|line| line.contains(",output_capacitance,")).count(), 2);
     }
 
     #[test]

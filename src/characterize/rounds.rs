@@ -11,6 +11,7 @@ use super::sweep::{CellJob, CellResult, CellSetup, DeckPoint, PointKind, PointPl
 use super::{PairStatus, PairWork, PointRecord};
 use crate::kit::Corner;
 use crate::liberty::Sense;
+use crate::liberty::arcs::ArcKind;
 use crate::spice::runner::Runner;
 use crate::{Error, Result};
 
@@ -74,27 +75,48 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
 
     let mut points = Vec::new();
     for (state, (_, sense)) in pair.spec.states.iter().enumerate() {
-        let positive = match sense {
-            Sense::Positive => true,
-            Sense::Negative => false,
-            Sense::NonUnate => return Err(Error::new(format!("{}: a side state must have one sense", pair.name()))),
+        let positive = match (sense, pair.spec.kind) {
+            (Sense::NonUnate, _) => return Err(Error::new(format!("{}: a side state must have one sense", pair.name()))),
+            (_, ArcKind::Enable | ArcKind::Disable) => true,
+            (sense, ArcKind::Combinational) => *sense == Sense::Positive,
         };
         let times = |measured: &Measured| step::output_times(measured, positive, derate, time_scale);
-        let point = |kind: PointKind, plan: PointPlan, maxstep: [f64; 2]| deck_point(pair, pair_index, state, kind, plan, maxstep, false);
         for &(slew, load) in &needed {
             let maxstep = match step::expected_times(refiner, state, slew, load, &times) {
                 Some(expected) if !pilot => [settings.maxstep(expected[0])?, settings.maxstep(expected[1])?],
                 _ => [settings.pilot_maxstep; 2],
             };
             let plan = PointPlan { slew, load, window: window(setup, refiner, slew, load)? };
-            points.push(point(PointKind::Table, plan, maxstep));
+            points.push(deck_point(pair, pair_index, state, PointKind::Table, plan, maxstep, false));
         }
 
         // Measure the charge at the middle ramp of the kit's grid, with the output left to settle
-        if pilot && pair.wants_capacitance {
+        if pilot && pair.wants_capacitance && pair.spec.levels.is_none() {
             let (slew, load) = (pair.capacitance_slew, refiner.loads[0]);
             let plan = PointPlan { slew, load, window: 4.0 * window(setup, refiner, slew, load)? };
-            points.push(point(PointKind::Capacitance, plan, [settings.pilot_maxstep; 2]));
+            points.push(deck_point(pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false));
+        }
+    }
+
+    // Measure an enable input in both driven levels, and the three-state output with its driver off
+    if pilot && pair.spec.levels.is_some() {
+        let (slew, load) = (pair.capacitance_slew, refiner.loads[0]);
+        let window = 4.0 * window(setup, refiner, slew, load)?;
+        if pair.wants_capacitance {
+            for (state, sides, driven_high) in pair.capacitance_states() {
+                let plan = PointPlan { slew, load, window };
+                let point = deck_point(pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false);
+                points.push(DeckPoint { sides, edge_sides: [Vec::new(), Vec::new()], driven_high, ..point });
+            }
+        }
+
+        // Drive the three-state output itself, with no load beside it
+        if pair.wants_output_capacitance {
+            for (state, sides) in pair.output_capacitance_states()? {
+                let plan = PointPlan { slew, load: 0.0, window };
+                let point = deck_point(pair, pair_index, state, PointKind::OutputCapacitance, plan, [settings.pilot_maxstep; 2], false);
+                points.push(DeckPoint { sides, edge_sides: [Vec::new(), Vec::new()], ..point });
+            }
         }
     }
     Ok(points)
@@ -113,6 +135,9 @@ fn deck_point(pair: &PairWork, pair_index: usize, state: usize, kind: PointKind,
         plan,
         maxstep,
         rerun,
+        arc: pair.spec.kind,
+        edge_sides: [pair.spec.edge_levels(0).to_vec(), pair.spec.edge_levels(1).to_vec()],
+        driven_high: None,
     }
 }
 
@@ -149,6 +174,7 @@ fn gather(pairs: &mut [PairWork], job: &CellJob, result: Result<CellResult>) {
         pair.reruns += usize::from(done.settings.rerun);
         match point.kind {
             PointKind::Capacitance => pair.capacitance.extend(done.capacitance),
+            PointKind::OutputCapacitance => pair.output_capacitance.extend(done.capacitance),
             PointKind::Table => {
                 let states = pair.spec.states.len();
                 let list = collected.entry(point.pair).or_default();

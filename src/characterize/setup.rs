@@ -78,6 +78,12 @@ pub fn set_up(run: &RunSpec, pdk_root: &Path, work: &Path, limits: Limits) -> Re
                 ports: subckt.ports.clone(),
                 inputs: pins_of("input"),
                 outputs: pins_of("output"),
+                three_state: kit_cell
+                    .pins
+                    .iter()
+                    .filter(|pin| pin.direction == "output" && pin.three_state.is_some())
+                    .map(|pin| pin.name.clone())
+                    .collect(),
                 netlist: netlist_path,
                 models: run.models.clone(),
                 transistors: subckt.transistors,
@@ -98,9 +104,6 @@ pub fn set_up(run: &RunSpec, pdk_root: &Path, work: &Path, limits: Limits) -> Re
 pub(super) fn unsupported_reason(kit_cell: &KitCell) -> Option<String> {
     if kit_cell.sequential {
         return Some("sequential cells have no table deck yet".to_string());
-    }
-    if kit_cell.pins.iter().any(|pin| pin.direction == "output" && pin.three_state.is_some()) {
-        return Some("three-state outputs have no table deck yet".to_string());
     }
     None
 }
@@ -139,10 +142,16 @@ pub(super) fn cell_pairs(kit_cell: &KitCell, setup_index: usize, limits: Limits)
             .function
             .as_ref()
             .ok_or_else(|| Error::new(format!("{}: output {} has no function", kit_cell.name, pin.name)))?;
-        for spec in arcs::derive(&inputs, &pin.name, function)? {
-            let (slews, loads) = kit_cell
-                .grid(&pin.name, &spec.input)
-                .ok_or_else(|| Error::new(format!("{}: the kit has no grid for {} to {}", kit_cell.name, spec.input, pin.name)))?;
+        let specs = match &pin.three_state {
+            Some(three_state) => arcs::derive_three_state(&inputs, &pin.name, function, three_state)
+                .map_err(|err| Error::new(format!("{}: {}", kit_cell.name, err.message)))?,
+            None => arcs::derive(&inputs, &pin.name, function)?,
+        };
+        for spec in specs {
+            let timing_type = spec.kind.timing_type();
+            let (slews, loads) = kit_cell.grid_of_type(&pin.name, &spec.input, timing_type).ok_or_else(|| {
+                Error::new(format!("{}: the kit has no {timing_type} grid for {} to {}", kit_cell.name, spec.input, pin.name))
+            })?;
             let refiner = Refiner::new(spec.states.len(), &slews, &loads, limits)?;
             let wants_capacitance = !capacitance_taken.contains(&spec.input);
             capacitance_taken.push(spec.input.clone());

@@ -7,6 +7,7 @@ use crate::characterize::step::{PointSettings, Settings};
 use crate::kit::header::Header;
 use crate::kit::{Corner, Library};
 use crate::liberty::Sense;
+use crate::liberty::arcs::ArcKind;
 use crate::spice::deck::{self, Values, number};
 use crate::spice::measure;
 use crate::spice::runner::Runner;
@@ -21,6 +22,27 @@ pub const SETTLED_SHARE: f64 = 0.01;
 /// ngspice echoes six significant digits, so a value it holds may differ from the plan by this share
 const HELD_SHARE: f64 = 1e-5;
 
+/// Pull resistor of a disable arc, to the rail opposite the level that the output is driven to
+pub const PULL_OHMS: f64 = 50e3;
+
+/// Share of the supply that a disabled output moves from its driven level by its delay's end, and
+/// the shares that bound its transition
+pub const DISABLE_MARK_SHARE: f64 = 0.10;
+pub const DISABLE_SLEW_SHARES: [f64; 2] = [0.02, 0.08];
+
+/// The enable edge starts this long after the run's start, and the switch that holds the output at
+/// the other rail opens over the first picosecond of it
+pub const ENABLE_LEAD_S: f64 = 10e-12;
+pub const RELEASE_S: f64 = 1e-12;
+
+/// On resistance of the fixture switch and the resistance of an open switch or an unused pull
+pub const SWITCH_OHMS: f64 = 1.0;
+pub const OPEN_OHMS: f64 = 1e12;
+
+/// Largest current through the output's source at the end of an output capacitance point, which
+/// tells that the output's driver was off
+pub const DRIVER_OFF_AMPS: f64 = 1e-6;
+
 /// A cell ready to simulate at one corner.
 pub struct CellSetup {
     pub library: Library,
@@ -30,6 +52,8 @@ pub struct CellSetup {
     pub ports: Vec<String>,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
+    /// Outputs with a three_state expression, which get the hold switch and pull resistor
+    pub three_state: Vec<String>,
     pub netlist: PathBuf,
     pub models: PathBuf,
     pub transistors: usize,
@@ -83,10 +107,26 @@ pub struct PointPlan {
 pub enum PointKind {
     Table,
     Capacitance,
+    /// Capacitance of a three-state output with its driver off, driven by the fixture's source
+    OutputCapacitance,
+}
+
+impl PointKind {
+    pub fn name(self) -> &'static str {
+        match self {
+            PointKind::Table => "table",
+            PointKind::Capacitance => "capacitance",
+            PointKind::OutputCapacitance => "output_capacitance",
+        }
+    }
 }
 
 /// One point of a cell deck: one side state of one pin pair at one ramp and load, and the maximum
-/// step of its rising-input and falling-input transients.
+/// step of its first and second transient. A combinational point ramps its input up in the first
+/// transient and down in the second. An enable or disable point moves its input the same way in both,
+/// with the output rising in the first and falling in the second, and `edge_sides` holds the inputs
+/// that differ between the two. `sense` is that of the state, so an enable or disable input ramps up
+/// when it is positive.
 #[derive(Clone, Debug)]
 pub struct DeckPoint {
     pub pair: usize,
@@ -99,30 +139,91 @@ pub struct DeckPoint {
     pub plan: PointPlan,
     pub maxstep: [f64; 2],
     pub rerun: bool,
+    pub arc: ArcKind,
+    pub edge_sides: [Vec<(String, bool)>; 2],
+    /// The level that the output is driven to once enabled, for the enable pin's capacitance
+    pub driven_high: Option<bool>,
 }
 
 impl DeckPoint {
-    fn arc(&self) -> String {
+    fn arc_name(&self) -> String {
         format!("{}->{}", self.input, self.output)
     }
 
     fn state_text(&self) -> String {
-        if self.sides.is_empty() {
+        let mut parts: Vec<String> = self.sides.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+        if self.edge_sides.iter().any(|levels| !levels.is_empty()) {
+            let edge = |levels: &[(String, bool)]| levels.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(",");
+            parts.push(format!("{}/{}", edge(&self.edge_sides[0]), edge(&self.edge_sides[1])));
+        }
+        if parts.is_empty() {
             return "-".to_string();
         }
-        self.sides.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect::<Vec<_>>().join(" ")
+        parts.join(" ")
     }
 
-    fn rising_output_first(&self) -> Result<bool> {
+    fn input_rises(&self) -> Result<bool> {
         match self.sense {
             Sense::Positive => Ok(true),
             Sense::Negative => Ok(false),
-            Sense::NonUnate => Err(Error::new(format!("{} {}: a side state must have one sense", self.arc(), self.state_text()))),
+            Sense::NonUnate => Err(Error::new(format!("{} {}: a side state must have one sense", self.arc_name(), self.state_text()))),
+        }
+    }
+
+    /// Whether the output rises in the first transient
+    fn rising_output_first(&self) -> Result<bool> {
+        let rises = self.input_rises()?;
+        Ok(match self.arc {
+            ArcKind::Combinational => rises,
+            ArcKind::Enable | ArcKind::Disable => true,
+        })
+    }
+
+    /// Whether the first transient's input edge turns the output's driver on, for the enable pin
+    fn enables_first(&self) -> Result<bool> {
+        self.input_rises()
+    }
+
+    /// Time from the run's start to the input edge of each transient
+    fn lead(&self) -> Result<[f64; 2]> {
+        Ok(match (self.kind, self.arc) {
+            (PointKind::Table, ArcKind::Enable) => [ENABLE_LEAD_S; 2],
+            (PointKind::Capacitance, ArcKind::Enable) => {
+                if self.enables_first()? {
+                    [ENABLE_LEAD_S, 0.0]
+                } else {
+                    [0.0, ENABLE_LEAD_S]
+                }
+            }
+            _ => [0.0; 2],
+        })
+    }
+
+    /// Time from the run's start to the stop of both transients
+    fn span(&self) -> Result<f64> {
+        let lead = self.lead()?;
+        Ok(lead[0].max(lead[1]) + self.plan.window)
+    }
+
+    fn template(&self) -> &'static str {
+        match (self.kind, self.arc) {
+            (PointKind::Table, ArcKind::Combinational) => "table_point.sp",
+            (PointKind::Table, ArcKind::Enable) => "enable_point.sp",
+            (PointKind::Table, ArcKind::Disable) => "disable_point.sp",
+            (PointKind::Capacitance, ArcKind::Enable) => "enable_capacitance_point.sp",
+            (PointKind::Capacitance, _) => "capacitance_point.sp",
+            (PointKind::OutputCapacitance, _) => "output_capacitance_point.sp",
         }
     }
 
     fn describe(&self) -> String {
-        format!("{} {} at ramp {} and load {}", self.arc(), self.state_text(), self.plan.slew, self.plan.load)
+        let what = match (self.kind, self.arc) {
+            (PointKind::Table, ArcKind::Combinational) => String::new(),
+            (PointKind::Table, kind) => format!(" {}", kind.timing_type()),
+            (PointKind::Capacitance, _) => format!(" {} capacitance", self.input),
+            (PointKind::OutputCapacitance, _) => format!(" {} capacitance", self.output),
+        };
+        format!("{}{what} {} at ramp {} and load {}", self.arc_name(), self.state_text(), self.plan.slew, self.plan.load)
     }
 }
 
@@ -162,36 +263,130 @@ enum Verdict {
 }
 
 /// What ngspice ran each transient of a point with: the largest step between time points and the
-/// count of time points, rising-input edge first.
+/// count of time points, first transient first.
 #[derive(Clone, Copy, Debug)]
 struct Held {
     largest_step: [f64; 2],
     time_points: [usize; 2],
 }
 
-impl CellJob<'_> {
-    fn deck_text(&self, decks: &Path, settings: &Settings, points: &[(usize, DeckPoint)]) -> Result<String> {
-        let point_template = deck::load_template(decks, "table_point.sp")?;
-        let capacitance_template = deck::load_template(decks, "capacitance_point.sp")?;
+/// The state of one three-state output's fixture in one transient: the switch's control before and
+/// after its change, the Z source's level before and after its ramp or step, both with their times,
+/// and the pull resistor with its rail.
+#[derive(Clone, Copy, Debug, PartialEq)]
+struct Fixture {
+    control: [f64; 2],
+    control_times: [f64; 2],
+    source: [f64; 2],
+    source_times: [f64; 2],
+    pull_ohms: f64,
+    pull_level: f64,
+}
 
-        let mut blocks = String::new();
-        for (index, point) in points {
-            let (template, values) = match point.kind {
-                PointKind::Table => (&point_template, self.point_values(settings, *index, point)?),
-                PointKind::Capacitance => {
-                    let mut values = self.shared_values(settings, *index, point)?;
-                    values.insert("sense", point.sense.liberty_name().to_string());
-                    (&capacitance_template, values)
-                }
-            };
-            blocks.push_str(&deck::fill(template, &values)?);
-            blocks.push('\n');
+impl Fixture {
+    fn idle(start: f64) -> Fixture {
+        Fixture {
+            control: [0.0; 2],
+            control_times: [start, start + RELEASE_S],
+            source: [0.0; 2],
+            source_times: [start, start + RELEASE_S],
+            pull_ohms: OPEN_OHMS,
+            pull_level: 0.0,
         }
-        let capacitance = points.iter().any(|(_, point)| point.kind == PointKind::Capacitance);
-        self.cell_deck(decks, settings, blocks, capacitance)
     }
 
-    /// The cell's deck around the given control lines, saving the input currents for capacitance.
+    /// Alter lines, read-back lines, echo fields and the values that the read-back must give
+    fn lines(&self, output: &str, edge: &str) -> (Vec<String>, Vec<String>, String, Vec<(String, f64, f64)>) {
+        let pin = output.to_lowercase();
+        let (control, source, pull, pull_source) = fixture_names(output);
+        let alters = vec![
+            format!(
+                "alter @{control}[pwl] = [ 0 {c0} {t0} {c0} {t1} {c1} ]",
+                c0 = number(self.control[0]),
+                c1 = number(self.control[1]),
+                t0 = number(self.control_times[0]),
+                t1 = number(self.control_times[1])
+            ),
+            format!(
+                "alter @{source}[pwl] = [ 0 {s0} {t0} {s0} {t1} {s1} ]",
+                s0 = number(self.source[0]),
+                s1 = number(self.source[1]),
+                t0 = number(self.source_times[0]),
+                t1 = number(self.source_times[1])
+            ),
+            format!("alter @{pull}[resistance] = {}", number(self.pull_ohms)),
+            format!("alter @{pull_source}[pwl] = [ 0 {level} 1 {level} ]", level = number(self.pull_level)),
+        ];
+        let key = |name: &str| format!("{name}_{pin}_{edge}");
+        let reads = vec![
+            format!(
+                "let held_fixture = @{control}[pwl]\nlet {} = held_fixture[1]\nlet {} = held_fixture[2]\nlet {} = held_fixture[5]",
+                key("hold"),
+                key("release"),
+                key("hold_end")
+            ),
+            format!(
+                "let held_fixture = @{source}[pwl]\nlet {} = held_fixture[1]\nlet {} = held_fixture[2]\nlet {} = held_fixture[5]",
+                key("source"),
+                key("source_from"),
+                key("source_end")
+            ),
+            format!("let {} = @{pull}[resistance]", key("pull")),
+            format!("let held_fixture = @{pull_source}[pwl]\nlet {} = held_fixture[1]", key("pull_level")),
+        ];
+        let keys = ["hold", "release", "hold_end", "source", "source_from", "source_end", "pull", "pull_level"];
+        let echo: String = keys.iter().map(|name| format!(" {k}=$&{k}", k = key(name))).collect();
+        let expected = vec![
+            (key("hold"), self.control[0], 1.0),
+            (key("release"), self.control_times[0], self.control_times[0]),
+            (key("hold_end"), self.control[1], 1.0),
+            (key("source"), self.source[0], 1.0),
+            (key("source_from"), self.source_times[0], self.source_times[0]),
+            (key("source_end"), self.source[1], 1.0),
+            (key("pull"), self.pull_ohms, self.pull_ohms),
+            (key("pull_level"), self.pull_level, 1.0),
+        ];
+        (alters, reads, echo, expected)
+    }
+}
+
+/// Control, Z source, pull resistor and pull source of an output's fixture
+fn fixture_names(output: &str) -> (String, String, String, String) {
+    let pin = output.to_lowercase();
+    (format!("vhold_{pin}"), format!("vzsrc_{pin}"), format!("rpull_{pin}"), format!("vpull_{pin}"))
+}
+
+/// Side levels of one transient: alter lines, read-back lines, echo fields and expected values.
+/// The combinational templates read each side once, under its plain key.
+struct Sides {
+    alters: Vec<String>,
+    reads: Vec<String>,
+    echo: String,
+    expected: Vec<(String, f64, f64)>,
+}
+
+impl CellJob<'_> {
+    fn deck_text(&self, decks: &Path, settings: &Settings, points: &[(usize, DeckPoint)]) -> Result<String> {
+        let mut blocks = String::new();
+        for (index, point) in points {
+            let template = deck::load_template(decks, point.template())?;
+            let values = match (point.kind, point.arc) {
+                (PointKind::Table, ArcKind::Combinational) => self.point_values(settings, *index, point)?,
+                (PointKind::Capacitance, ArcKind::Combinational) => {
+                    let mut values = self.shared_values(settings, *index, point)?;
+                    values.insert("sense", point.sense.liberty_name().to_string());
+                    values
+                }
+                _ => self.three_state_values(settings, *index, point)?,
+            };
+            blocks.push_str(&deck::fill(&template, &values)?);
+            blocks.push('\n');
+        }
+        let charges = points.iter().any(|(_, point)| point.kind != PointKind::Table);
+        self.cell_deck(decks, settings, blocks, charges)
+    }
+
+    /// The cell's deck around the given control lines, saving the source currents for capacitance.
     fn cell_deck(&self, decks: &Path, settings: &Settings, blocks: String, capacitance: bool) -> Result<String> {
         let setup = self.setup;
         let vdd = setup.corner.vdd;
@@ -207,6 +402,31 @@ impl CellJob<'_> {
         saved.extend(setup.outputs.iter().map(|pin| format!("v({})", output_node(pin))));
         if capacitance {
             saved.extend(setup.inputs.iter().map(|pin| format!("i({})", input_source(pin))));
+            saved.extend(setup.three_state.iter().map(|pin| format!("i({})", fixture_names(pin).1)));
+        }
+
+        // Add each three-state output's switch and pull
+        let mut fixtures = Vec::new();
+        if !setup.three_state.is_empty() {
+            let template = deck::load_template(decks, "three_state_fixture.sp")?;
+            for pin in &setup.three_state {
+                let (control, source, pull, pull_source) = fixture_names(pin);
+                let lower = pin.to_lowercase();
+                let mut values = Values::new();
+                values.insert("output", pin.clone());
+                values.insert("output_node", output_node(pin));
+                values.insert("source", source);
+                values.insert("source_node", format!("zsrc_{lower}"));
+                values.insert("control", control);
+                values.insert("control_node", format!("hold_{lower}"));
+                values.insert("switch", format!("shold_{lower}"));
+                values.insert("pull_source", pull_source);
+                values.insert("pull_node", format!("pull_{lower}"));
+                values.insert("pull", pull);
+                values.insert("pull_off", number(OPEN_OHMS));
+                values.insert("switch_ohms", number(SWITCH_OHMS));
+                fixtures.push(deck::fill(&template, &values)?);
+            }
         }
 
         let mut values = Values::new();
@@ -221,9 +441,99 @@ impl CellJob<'_> {
         values.insert("sources", sources.join("\n"));
         values.insert("ports", setup.port_nodes()?);
         values.insert("loads", loads.join("\n"));
+        values.insert("fixture", fixtures.concat().trim_end().to_string());
         values.insert("saved", saved.join(" "));
         values.insert("points", blocks);
         deck::fill(&table, &values)
+    }
+
+    /// Levels of the inputs that a point does not drive, in the cell's input order. Every one must
+    /// have a level.
+    fn held_inputs(&self, point: &DeckPoint, edge: usize) -> Result<Vec<(String, bool)>> {
+        let setup = self.setup;
+        let mut held = Vec::new();
+        for pin in setup.inputs.iter().filter(|pin| point.kind == PointKind::OutputCapacitance || **pin != point.input) {
+            let high = point.sides
+                .iter()
+                .chain(&point.edge_sides[edge])
+                .find(|(side, _)| side == pin)
+                .map(|(_, high)| *high)
+                .ok_or_else(|| Error::new(format!("{}: {}: input {pin} has no level in the side state", setup.cell, point.describe())))?;
+            held.push((pin.clone(), high));
+        }
+        Ok(held)
+    }
+
+    /// Side alter, read-back and echo lines of one transient. With `suffix` the keys carry the
+    /// transient's name, otherwise they are the combinational templates' plain keys.
+    fn side_lines(&self, settings: &Settings, point: &DeckPoint, edge: usize, suffix: Option<&str>) -> Result<Sides> {
+        let vdd = self.setup.corner.vdd;
+        let start = settings.start();
+        let ramp = self.setup.ramp_seconds(point.plan.slew)?;
+        let mut sides = Sides { alters: Vec::new(), reads: Vec::new(), echo: String::new(), expected: Vec::new() };
+        for (pin, high) in self.held_inputs(point, edge)? {
+            let level = if high { vdd } else { 0.0 };
+            let text = number(level);
+            let source = input_source(&pin);
+            let node = match suffix {
+                Some(edge) => format!("{}_{edge}", side_key(&pin)),
+                None => side_key(&pin),
+            };
+            let end = match suffix {
+                Some(edge) => format!("{}_end_{edge}", side_key(&pin)),
+                None => format!("{node}_end"),
+            };
+            sides.alters.push(format!("alter @{source}[pwl] = [ 0 {text} {} {text} {} {text} ]", number(start), number(start + ramp)));
+            sides.reads.push(format!("let held_side = @{source}[pwl]\nlet {node} = held_side[1]\nlet {end} = held_side[5]"));
+            sides.echo.push_str(&format!(" {node}=$&{node} {end}=$&{end}"));
+            sides.expected.push((node, level, vdd));
+            sides.expected.push((end, level, vdd));
+        }
+        Ok(sides)
+    }
+
+    /// Each three-state output's fixture in each transient of a point
+    fn fixtures(&self, settings: &Settings, point: &DeckPoint) -> Result<Vec<(String, [Fixture; 2])>> {
+        let vdd = self.setup.corner.vdd;
+        let start = settings.start();
+        let ramp = self.setup.ramp_seconds(point.plan.slew)?;
+        let idle = Fixture::idle(start);
+        let held_at = |level: f64| Fixture {
+            control: [1.0, 0.0],
+            source: [level, level],
+            ..idle
+        };
+        let mut all = Vec::new();
+        for pin in &self.setup.three_state {
+            let fixtures = if *pin != point.output {
+                [idle; 2]
+            } else {
+                match (point.kind, point.arc) {
+                    (PointKind::Table, ArcKind::Enable) => [held_at(0.0), held_at(vdd)],
+                    (PointKind::Table, ArcKind::Disable) => [
+                        Fixture { pull_ohms: PULL_OHMS, pull_level: vdd, ..idle },
+                        Fixture { pull_ohms: PULL_OHMS, pull_level: 0.0, ..idle },
+                    ],
+                    (PointKind::Capacitance, ArcKind::Enable) => {
+                        let driven = point.driven_high.ok_or_else(|| Error::new(format!("{}: no driven level", point.describe())))?;
+                        let held = held_at(if driven { 0.0 } else { vdd });
+                        if point.enables_first()? { [held, idle] } else { [idle, held] }
+                    }
+                    (PointKind::OutputCapacitance, _) => {
+                        let driving = |from: f64, to: f64| Fixture {
+                            control: [1.0, 1.0],
+                            source: [from, to],
+                            source_times: [start, start + ramp],
+                            ..idle
+                        };
+                        [driving(0.0, vdd), driving(vdd, 0.0)]
+                    }
+                    _ => [idle; 2],
+                }
+            };
+            all.push((pin.clone(), fixtures));
+        }
+        Ok(all)
     }
 
     /// Values that the table and capacitance templates both take.
@@ -233,37 +543,27 @@ impl CellJob<'_> {
         let start = settings.start();
         let ramp = setup.ramp_seconds(point.plan.slew)?;
         if !setup.inputs.contains(&point.input) || !setup.outputs.contains(&point.output) {
-            return Err(Error::new(format!("{}: {} is no pin pair of the cell", setup.cell, point.arc())));
+            return Err(Error::new(format!("{}: {} is no pin pair of the cell", setup.cell, point.arc_name())));
         }
 
-        // Hold every other input at its side level
-        let mut alter_sides = Vec::new();
-        let mut read_sides = Vec::new();
-        let mut echo_sides = String::new();
-        for pin in setup.inputs.iter().filter(|pin| **pin != point.input) {
-            let high = point
-                .sides
-                .iter()
-                .find(|(side, _)| side == pin)
-                .map(|(_, high)| *high)
-                .ok_or_else(|| Error::new(format!("{}: {}: input {pin} has no level in the side state", setup.cell, point.describe())))?;
-            let level = number(if high { vdd } else { 0.0 });
-            let source = input_source(pin);
-            let node = side_key(pin);
-            alter_sides.push(format!("alter @{source}[pwl] = [ 0 {level} {} {level} {} {level} ]", number(start), number(start + ramp)));
-            read_sides.push(format!("let held_side = @{source}[pwl]\nlet {node} = held_side[1]\nlet {node}_end = held_side[5]"));
-            echo_sides.push_str(&format!(" {node}=$&{node} {node}_end=$&{node}_end"));
+        // Hold every other input at its side level, and open every fixture
+        let mut sides = self.side_lines(settings, point, 0, None)?;
+        for (pin, fixtures) in self.fixtures(settings, point)? {
+            let (alters, reads, echo, _) = fixtures[0].lines(&pin, "first");
+            sides.alters.extend(alters);
+            sides.reads.extend(reads);
+            sides.echo.push_str(&echo);
         }
         let stop = start + point.plan.window;
 
         let mut values = Values::new();
         values.insert("index", index.to_string());
         values.insert("input", point.input.clone());
-        values.insert("arc", point.arc());
+        values.insert("arc", point.arc_name());
         values.insert("state", point.state_text());
-        values.insert("alter_sides", alter_sides.join("\n"));
-        values.insert("read_sides", read_sides.join("\n"));
-        values.insert("echo_sides", echo_sides);
+        values.insert("alter_sides", sides.alters.join("\n"));
+        values.insert("read_sides", sides.reads.join("\n"));
+        values.insert("echo_sides", sides.echo);
         values.insert("load_source", load_source(&point.output));
         values.insert("load", number(point.plan.load * setup.header.cap_scale_f()));
         values.insert("input_source", input_source(&point.input));
@@ -284,32 +584,123 @@ impl CellJob<'_> {
         let vdd = self.setup.corner.vdd;
         let rise_first = point.rising_output_first()?;
         let (edge_out_first, edge_out_second) = if rise_first { ("rise", "fall") } else { ("fall", "rise") };
-        let slew_from_to = |edge: &str| {
-            if edge == "rise" {
-                (header.slew_lower_threshold_pct_rise * vdd / 100.0, header.slew_upper_threshold_pct_rise * vdd / 100.0)
-            } else {
-                (header.slew_upper_threshold_pct_fall * vdd / 100.0, header.slew_lower_threshold_pct_fall * vdd / 100.0)
-            }
-        };
-        let out_threshold = |edge: &str| {
-            if edge == "rise" { header.output_threshold_pct_rise * vdd / 100.0 } else { header.output_threshold_pct_fall * vdd / 100.0 }
-        };
-        let (from_first, to_first) = slew_from_to(edge_out_first);
-        let (from_second, to_second) = slew_from_to(edge_out_second);
+        let (from_first, to_first) = slew_from_to(header, vdd, edge_out_first);
+        let (from_second, to_second) = slew_from_to(header, vdd, edge_out_second);
 
         let mut values = self.shared_values(settings, index, point)?;
         values.remove("input");
         values.insert("input_node", input_node(&point.input));
         values.insert("v_in_first", number(header.input_threshold_pct_rise * vdd / 100.0));
         values.insert("v_in_second", number(header.input_threshold_pct_fall * vdd / 100.0));
-        values.insert("v_out_first", number(out_threshold(edge_out_first)));
-        values.insert("v_out_second", number(out_threshold(edge_out_second)));
+        values.insert("v_out_first", number(output_threshold(header, vdd, edge_out_first)));
+        values.insert("v_out_second", number(output_threshold(header, vdd, edge_out_second)));
         values.insert("edge_out_first", edge_out_first.to_string());
         values.insert("edge_out_second", edge_out_second.to_string());
         values.insert("v_slew_from_first", number(from_first));
         values.insert("v_slew_to_first", number(to_first));
         values.insert("v_slew_from_second", number(from_second));
         values.insert("v_slew_to_second", number(to_second));
+        Ok(values)
+    }
+
+    /// Values of the enable, disable, enable capacitance and output capacitance templates, whose
+    /// transients each set and read back their own side levels and fixture.
+    fn three_state_values(&self, settings: &Settings, index: usize, point: &DeckPoint) -> Result<Values> {
+        let setup = self.setup;
+        let header = &setup.header;
+        let vdd = setup.corner.vdd;
+        let start = settings.start();
+        let ramp = setup.ramp_seconds(point.plan.slew)?;
+        let lead = point.lead()?;
+        let driven = point.kind != PointKind::OutputCapacitance;
+        if (driven && !setup.inputs.contains(&point.input)) || !setup.three_state.contains(&point.output) {
+            return Err(Error::new(format!("{}: {} is no three-state pin pair of the cell", setup.cell, point.arc_name())));
+        }
+
+        let mut values = Values::new();
+        let fixtures = self.fixtures(settings, point)?;
+        for (edge, name) in ["first", "second"].iter().enumerate() {
+            let mut sides = self.side_lines(settings, point, edge, Some(name))?;
+            for (pin, fixture) in &fixtures {
+                let (alters, reads, echo, _) = fixture[edge].lines(pin, name);
+                sides.alters.extend(alters);
+                sides.reads.extend(reads);
+                sides.echo.push_str(&echo);
+            }
+            let key = |base: &str| -> &'static str {
+                match (base, edge) {
+                    ("alter", 0) => "alter_first",
+                    ("alter", _) => "alter_second",
+                    ("read", 0) => "read_first",
+                    ("read", _) => "read_second",
+                    ("echo", 0) => "echo_first",
+                    _ => "echo_second",
+                }
+            };
+            values.insert(key("alter"), sides.alters.join("\n"));
+            values.insert(key("read"), sides.reads.join("\n"));
+            values.insert(key("echo"), sides.echo);
+            if point.kind != PointKind::OutputCapacitance {
+                let (start_key, end_key) = if edge == 0 { ("start_first", "ramp_end_first") } else { ("start_second", "ramp_end_second") };
+                values.insert(start_key, number(start + lead[edge]));
+                values.insert(end_key, number(start + lead[edge] + ramp));
+            }
+        }
+        if point.kind == PointKind::OutputCapacitance {
+            values.insert("start_first", number(start));
+            values.insert("ramp_end_first", number(start + ramp));
+            values.insert("start_second", number(start));
+            values.insert("ramp_end_second", number(start + ramp));
+        }
+
+        let span = point.span()?;
+        values.insert("index", index.to_string());
+        values.insert("arc", point.arc_name());
+        values.insert("state", point.state_text());
+        values.insert("load_source", load_source(&point.output));
+        values.insert("load", number(point.plan.load * header.cap_scale_f()));
+        if point.kind != PointKind::OutputCapacitance {
+            values.insert("output_node", output_node(&point.output));
+        }
+        values.insert("step", number(settings.step));
+        values.insert("stop", number(start + span));
+        values.insert("maxstep_first", number(point.maxstep[0]));
+        values.insert("maxstep_second", number(point.maxstep[1]));
+        values.insert("t_end", number(end_time(start, span)));
+
+        match (point.kind, point.arc) {
+            (PointKind::Table, arc) => {
+                let rises = point.input_rises()?;
+                let (v_from, v_to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+                values.insert("input_source", input_source(&point.input));
+                values.insert("input_node", input_node(&point.input));
+                values.insert("input_edge", if rises { "rise" } else { "fall" }.to_string());
+                values.insert("v_from", number(v_from));
+                values.insert("v_to", number(v_to));
+                let v_in = if rises { header.input_threshold_pct_rise } else { header.input_threshold_pct_fall } * vdd / 100.0;
+                values.insert("v_in", number(v_in));
+                if arc == ArcKind::Enable {
+                    let (low, high) = slew_from_to(header, vdd, "rise");
+                    values.insert("v_slew_low", number(low));
+                    values.insert("v_slew_high", number(high));
+                    values.insert("v_out_rise", number(output_threshold(header, vdd, "rise")));
+                    values.insert("v_out_fall", number(output_threshold(header, vdd, "fall")));
+                } else {
+                    values.insert("v_mark", number(DISABLE_MARK_SHARE * vdd));
+                    values.insert("v_near", number(DISABLE_SLEW_SHARES[0] * vdd));
+                    values.insert("v_far", number(DISABLE_SLEW_SHARES[1] * vdd));
+                }
+            }
+            (PointKind::Capacitance, _) => {
+                values.insert("input", point.input.clone());
+                values.insert("input_source", input_source(&point.input));
+                values.insert("vdd", number(vdd));
+            }
+            (PointKind::OutputCapacitance, _) => {
+                values.insert("output", point.output.clone());
+                values.insert("z_source", fixture_names(&point.output).1);
+            }
+        }
         Ok(values)
     }
 
@@ -321,21 +712,37 @@ impl CellJob<'_> {
         let ramp = setup.ramp_seconds(point.plan.slew)?;
         let load = point.plan.load * setup.header.cap_scale_f();
         let start = settings.start();
+        let lead = point.lead()?;
+        let combinational = point.arc == ArcKind::Combinational && point.kind != PointKind::OutputCapacitance;
+        let same_edge = point.kind == PointKind::Table && point.arc != ArcKind::Combinational;
+        let rises = point.kind == PointKind::OutputCapacitance || point.input_rises()?;
         let mut expected: Vec<(String, f64, f64)> = Vec::new();
-        for (edge, from, to) in [("first", 0.0, vdd), ("second", vdd, 0.0)] {
+        for (at, edge) in ["first", "second"].iter().enumerate() {
+            let up = if same_edge { rises } else { at == 0 };
+            let (from, to) = if up { (0.0, vdd) } else { (vdd, 0.0) };
             expected.push((format!("ramp_{edge}"), ramp, ramp));
-            expected.push((format!("load_{edge}"), load, load));
+            expected.push((format!("load_{edge}"), load, load.max(1e-18)));
             expected.push((format!("vfrom_{edge}"), from, vdd));
             expected.push((format!("vto_{edge}"), to, vdd));
+            expected.push((format!("start_{edge}"), start + lead[at], start));
         }
-        for (pin, high) in point.sides.iter().filter(|(pin, _)| setup.inputs.contains(pin) && *pin != point.input) {
-            let level = if *high { vdd } else { 0.0 };
-            expected.push((side_key(pin), level, vdd));
-            expected.push((format!("{}_end", side_key(pin)), level, vdd));
+        if combinational {
+            expected.extend(self.side_lines(settings, point, 0, None)?.expected);
+            for (pin, fixtures) in self.fixtures(settings, point)? {
+                expected.extend(fixtures[0].lines(&pin, "first").3);
+            }
+        } else {
+            for (at, edge) in ["first", "second"].iter().enumerate() {
+                expected.extend(self.side_lines(settings, point, at, Some(edge))?.expected);
+            }
+            for (pin, fixtures) in self.fixtures(settings, point)? {
+                for (at, edge) in ["first", "second"].iter().enumerate() {
+                    expected.extend(fixtures[at].lines(&pin, edge).3);
+                }
+            }
         }
-        let stop = start + point.plan.window;
+        let stop = start + point.span()?;
         for edge in ["first", "second"] {
-            expected.push((format!("start_{edge}"), start, start));
             expected.push((format!("stop_{edge}"), stop, stop));
         }
         for (key, planned, scale) in expected {
@@ -376,26 +783,22 @@ impl CellJob<'_> {
         let value = |key: &str| -> Result<f64> {
             line.require(key).map_err(|err| Error::new(format!("{}: {}: {err}{}", setup.cell, point.describe(), ngspice_said(scan, index))))
         };
+        let fail = |message: String| Error::new(format!("{}: {}: {message}", setup.cell, point.describe()));
         let end_first = value("end_first")?;
         let end_second = value("end_second")?;
+        let lead = point.lead()?;
         let run_settings = PointSettings {
             step: settings.step,
             reltol: settings.reltol,
-            start: settings.start(),
-            stop: settings.start() + point.plan.window,
+            start: settings.start() + lead[0].max(lead[1]),
+            stop: settings.start() + point.span()?,
             maxstep: point.maxstep,
             rerun: point.rerun,
             largest_step: held.largest_step,
             time_points: held.time_points,
         };
-
-        if point.kind == PointKind::Capacitance {
-            let (rail_first, rail_second) = if rise_first { (vdd, 0.0) } else { (0.0, vdd) };
-            if !settled(end_first, rail_first, vdd) || !settled(end_second, rail_second, vdd) {
-                return Ok(Verdict::Late);
-            }
-            let (rise_charge, fall_charge) = input_charge(value("q_first")?, value("q_second")?)
-                .map_err(|err| Error::new(format!("{}: {}: {err}", setup.cell, point.describe())))?;
+        let charge_result = |rising: f64, falling: f64| -> Result<Verdict> {
+            let (rise_charge, fall_charge) = input_charge(rising, falling).map_err(|err| fail(err.message))?;
             let scale = header.cap_scale_f() * vdd;
             let result = PointResult {
                 measured: None,
@@ -405,14 +808,68 @@ impl CellJob<'_> {
                 seconds: 0.0,
                 transient_seconds: 0.0,
             };
-            return Ok(Verdict::Done(result, [f64::INFINITY; 2]));
-        }
+            Ok(Verdict::Done(result, [f64::INFINITY; 2]))
+        };
 
-        let rise_last = header.slew_upper_threshold_pct_rise * vdd / 100.0;
-        let fall_last = header.slew_lower_threshold_pct_fall * vdd / 100.0;
-        let crossed = |end: f64, rising: bool| if rising { end >= rise_last } else { end <= fall_last };
-        if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
-            return Ok(Verdict::Late);
+        match (point.kind, point.arc) {
+            (PointKind::Capacitance, ArcKind::Combinational) => {
+                let (rail_first, rail_second) = if rise_first { (vdd, 0.0) } else { (0.0, vdd) };
+                if !settled(end_first, rail_first, vdd) || !settled(end_second, rail_second, vdd) {
+                    return Ok(Verdict::Late);
+                }
+                return charge_result(value("q_first")?, value("q_second")?);
+            }
+            (PointKind::Capacitance, _) => {
+                // Only the enabling edge drives the output, which floats after the other
+                let driven = point.driven_high.ok_or_else(|| fail("no driven level".to_string()))?;
+                let end = if point.enables_first()? { end_first } else { end_second };
+                if !settled(end, if driven { vdd } else { 0.0 }, vdd) {
+                    return Ok(Verdict::Late);
+                }
+                return charge_result(value("q_first")?, value("q_second")?);
+            }
+            (PointKind::OutputCapacitance, _) => {
+                for current in [end_first, end_second] {
+                    if !(current.abs() <= DRIVER_OFF_AMPS) {
+                        return Err(fail(format!(
+                            "the driver of {} is not off: {current:e} A flows through its source at the end, where at most {DRIVER_OFF_AMPS:e} A may",
+                            point.output
+                        )));
+                    }
+                }
+                return charge_result(value("q_first")?, value("q_second")?);
+            }
+            (PointKind::Table, ArcKind::Disable) => {
+                // The output must start on its driven side and move by the mark
+                let mark = DISABLE_MARK_SHARE * vdd;
+                let (begin_first, begin_second) = (value("begin_first")?, value("begin_second")?);
+                if !(begin_first + mark <= 0.5 * vdd) {
+                    return Err(fail(format!("{} is not driven low before the edge: {begin_first} V", point.output)));
+                }
+                if !(begin_second - mark >= 0.5 * vdd) {
+                    return Err(fail(format!("{} is not driven high before the edge: {begin_second} V", point.output)));
+                }
+                if !(end_first - begin_first >= mark) || !(begin_second - end_second >= mark) {
+                    return Ok(Verdict::Late);
+                }
+            }
+            (PointKind::Table, arc) => {
+                if arc == ArcKind::Enable {
+                    let (begin_first, begin_second) = (value("begin_first")?, value("begin_second")?);
+                    if !settled(begin_first, 0.0, vdd) || !settled(begin_second, vdd, vdd) {
+                        return Err(fail(format!(
+                            "{} does not start at the other rail: {begin_first} V before its rise and {begin_second} V before its fall",
+                            point.output
+                        )));
+                    }
+                }
+                let rise_last = header.slew_upper_threshold_pct_rise * vdd / 100.0;
+                let fall_last = header.slew_lower_threshold_pct_fall * vdd / 100.0;
+                let crossed = |end: f64, rising: bool| if rising { end >= rise_last } else { end <= fall_last };
+                if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
+                    return Ok(Verdict::Late);
+                }
+            }
         }
         if scan.failed.contains_key(&index) {
             return Err(Error::new(format!("{}: {}: a measurement failed{}", setup.cell, point.describe(), ngspice_said(scan, index))));
@@ -439,7 +896,6 @@ impl CellJob<'_> {
         };
         Ok(Verdict::Done(result, [s_first, s_second]))
     }
-
     /// Seconds of the cell's deck with a DC operating point in place of its points, which loads
     /// the models and sets up the devices. ngspice in batch mode fails a deck with no analysis. The
     /// deck must print its first output's operating point between the rails and no error.
@@ -532,8 +988,16 @@ impl CellJob<'_> {
                         next.push((slot, DeckPoint { plan, ..point }, late + 1));
                     }
                     Ok(Verdict::Late) => {
+                        let what = match (point.kind, point.arc) {
+                            (PointKind::Table, ArcKind::Disable) => format!(
+                                "{} did not move {:.0} % of the supply from its driven level",
+                                point.output,
+                                100.0 * DISABLE_MARK_SHARE
+                            ),
+                            _ => "output has not crossed its last threshold".to_string(),
+                        };
                         outcomes[slot] = Some(Err(Error::new(format!(
-                            "{}: {}: output has not crossed its last threshold after {LATE_RETRIES} doublings",
+                            "{}: {}: {what} after {LATE_RETRIES} doublings",
                             self.setup.cell,
                             point.describe()
                         ))));
@@ -582,6 +1046,18 @@ impl CellJob<'_> {
             .collect();
         Ok(result)
     }
+}
+
+fn slew_from_to(header: &Header, vdd: f64, edge: &str) -> (f64, f64) {
+    if edge == "rise" {
+        (header.slew_lower_threshold_pct_rise * vdd / 100.0, header.slew_upper_threshold_pct_rise * vdd / 100.0)
+    } else {
+        (header.slew_upper_threshold_pct_fall * vdd / 100.0, header.slew_lower_threshold_pct_fall * vdd / 100.0)
+    }
+}
+
+fn output_threshold(header: &Header, vdd: f64, edge: &str) -> f64 {
+    if edge == "rise" { header.output_threshold_pct_rise * vdd / 100.0 } else { header.output_threshold_pct_fall * vdd / 100.0 }
 }
 
 fn input_source(pin: &str) -> String {
@@ -676,6 +1152,7 @@ mod tests {
             ports: ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"].iter().map(|port| port.to_string()).collect(),
             inputs: ["A", "B", "C"].iter().map(|pin| pin.to_string()).collect(),
             outputs: vec!["Y".to_string()],
+            three_state: Vec::new(),
             netlist: PathBuf::from("nand3_2.sp"),
             models: PathBuf::from("models.lib"),
             transistors: 12,
@@ -696,6 +1173,9 @@ mod tests {
             plan: PointPlan { slew, load, window },
             maxstep: [1e-12, 1e-12],
             rerun: false,
+            arc: ArcKind::Combinational,
+            edge_sides: [Vec::new(), Vec::new()],
+            driven_high: None,
         }
     }
 
@@ -728,8 +1208,8 @@ mod tests {
         let decks = std::env::temp_dir().join(format!("pinor-sweep-{name}-decks-{}", std::process::id()));
         std::fs::create_dir_all(&decks).unwrap();
         let root = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-        for file in ["table.sp", "table_point.sp", "capacitance_point.sp", "spiceinit"] {
-            std::fs::copy(root.join(file), decks.join(file)).unwrap();
+        for file in std::fs::read_dir(&root).unwrap().map(|entry| entry.unwrap().file_name()) {
+            std::fs::copy(root.join(&file), decks.join(&file)).unwrap();
         }
         decks
     }
@@ -1143,6 +1623,190 @@ mod tests {
         let reversed = [states[1], states[0]];
         assert_eq!(largest_capacitance(&reversed), Some((0.006, 0.007)));
         assert_eq!(largest_capacitance(&[]), None);
+    }
+
+    // Three-state points of an ebufn_2-like cell: Z = A while TE_B is low
+
+    fn ebufn(library: Library) -> CellSetup {
+        CellSetup {
+            cell: library.cell_name("ebufn_2"),
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].iter().map(|port| port.to_string()).collect(),
+            inputs: vec!["A".to_string(), "TE_B".to_string()],
+            outputs: vec!["Z".to_string()],
+            three_state: vec!["Z".to_string()],
+            transistors: 12,
+            ..setup(library)
+        }
+    }
+
+    fn three_state_point(kind: PointKind, arc: ArcKind) -> DeckPoint {
+        let sense = if arc == ArcKind::Enable { Sense::Negative } else { Sense::Positive };
+        DeckPoint {
+            input: "TE_B".to_string(),
+            output: "Z".to_string(),
+            sides: Vec::new(),
+            sense,
+            kind,
+            arc,
+            edge_sides: [vec![("A".to_string(), arc == ArcKind::Enable)], vec![("A".to_string(), arc != ArcKind::Enable)]],
+            ..point(0.1, 0.01, WIDTH)
+        }
+    }
+
+    #[test]
+    fn enable_point_holds_the_output_at_the_other_rail_and_maps_first_to_rise() {
+        let setup = ebufn(Library::Hd);
+        let runner = fake_runner("enable", &[]);
+        let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Enable)]).run(&runner, &Settings::standard()).unwrap();
+        let enable = measured(&result, 0);
+        println!("enable {enable:?}");
+        assert!((enable.cell_rise - 0.020).abs() < 1e-9 && (enable.cell_fall - 0.040).abs() < 1e-9, "{enable:?}");
+        assert!((enable.rise_transition - 0.030).abs() < 1e-9 && (enable.fall_transition - 0.050).abs() < 1e-9, "{enable:?}");
+
+        // The switch holds Z low for the rise and high for the fall, and opens before TE_B falls
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert!(deck.contains("alter @vhold_z[pwl] = [ 0 1.000000e0 1.000000e-12 1.000000e0 2.000000e-12 0.000000e0 ]"), "{deck}");
+        assert!(deck.contains("alter @vzsrc_z[pwl] = [ 0 1.800000e0 "), "Z must be held high before its fall");
+        assert!(deck.contains("alter @vin_te_b[pwl] = [ 0 1.800000e0 1.100000e-11 1.800000e0"), "TE_B must fall after the release");
+        assert!(deck.contains("alter @vin_a[pwl] = [ 0 1.800000e0") && deck.contains("alter @vin_a[pwl] = [ 0 0.000000e0"));
+        assert!(deck.contains("shold_z out_z zsrc_z hold_z 0 pinor_switch"));
+    }
+
+    #[test]
+    fn enable_output_that_does_not_start_at_the_other_rail_fails_just_past_its_limit() {
+        let setup = ebufn(Library::Hd);
+        let vdd = setup.corner.vdd;
+        for (share, passes) in [(0.0099, true), (0.0101, false)] {
+            for key in ["FAKE_BEGIN_FIRST", "FAKE_BEGIN_SECOND"] {
+                let level = if key == "FAKE_BEGIN_FIRST" { share * vdd } else { (1.0 - share) * vdd };
+                let runner = fake_runner(&format!("enable-begin-{key}-{share}"), &[(key, format!("{level:e}"))]);
+                let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Enable)]).run(&runner, &Settings::standard()).unwrap();
+                println!("{key} at {level} V: {:?}", result.points[0].as_ref().err());
+                assert_eq!(result.points[0].is_ok(), passes, "{key} {share}");
+                if !passes {
+                    assert!(error(&result, 0).contains("does not start at the other rail"), "{}", error(&result, 0));
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn disable_point_pulls_the_output_to_the_other_rail() {
+        let setup = ebufn(Library::Hdll);
+        let runner = fake_runner("disable", &[]);
+        let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Disable)]).run(&runner, &Settings::standard()).unwrap();
+        let disable = measured(&result, 0);
+        println!("disable {disable:?}");
+        assert!((disable.cell_rise - 0.020).abs() < 1e-9 && (disable.cell_fall - 0.040).abs() < 1e-9);
+        assert!((disable.rise_transition - 0.030 / 0.75).abs() < 1e-9, "{disable:?}");
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert!(deck.contains("alter @rpull_z[resistance] = 5.000000e4"));
+        let (low, high) = deck.split_once("1 to Z").expect("a 1 to Z transient");
+        assert!(low.contains("alter @vin_a[pwl] = [ 0 0.000000e0") && high.contains("alter @vin_a[pwl] = [ 0 1.800000e0"), "0 to Z starts with A low");
+        assert!(deck.contains("alter @vpull_z[pwl] = [ 0 1.800000e0 1 1.800000e0 ]"), "0 to Z pulls to the supply");
+        assert!(deck.contains("alter @vpull_z[pwl] = [ 0 0.000000e0 1 0.000000e0 ]"), "1 to Z pulls to ground");
+        assert!(deck.contains("let mark_first = begin_first + 1.800000e-1") && deck.contains("let far_second = begin_second - 1.440000e-1"));
+    }
+
+    #[test]
+    fn disable_output_that_is_not_driven_fails_just_past_its_limit() {
+        // The 10 % mark must not pass mid-rail, so a low output may start at most at 40 % of the supply
+        let setup = ebufn(Library::Hd);
+        let vdd = setup.corner.vdd;
+        for (share, passes) in [(0.399, true), (0.401, false)] {
+            for key in ["FAKE_BEGIN_FIRST", "FAKE_BEGIN_SECOND"] {
+                let level = if key == "FAKE_BEGIN_FIRST" { share * vdd } else { (1.0 - share) * vdd };
+                let runner = fake_runner(&format!("disable-begin-{key}-{share}"), &[(key, format!("{level:e}"))]);
+                let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Disable)]).run(&runner, &Settings::standard()).unwrap();
+                println!("{key} at {level} V: {:?}", result.points[0].as_ref().err());
+                assert_eq!(result.points[0].is_ok(), passes, "{key} {share}");
+                if !passes {
+                    assert!(error(&result, 0).contains("is not driven"), "{}", error(&result, 0));
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn disabled_output_that_never_leaves_its_rail_fails_with_a_named_error() {
+        let setup = ebufn(Library::Hd);
+        let runner = fake_runner("stuck", &[("FAKE_STUCK_DISABLE", "1".to_string())]);
+        let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Disable)]).run(&runner, &Settings::standard()).unwrap();
+        println!("{}", error(&result, 0));
+        assert!(error(&result, 0).contains("Z did not move 10 % of the supply from its driven level after 3 doublings"), "{}", error(&result, 0));
+        assert!(result.points[0].as_ref().is_err());
+        assert_eq!(result.late_retries, LATE_RETRIES);
+    }
+
+    #[test]
+    fn fixture_that_reads_back_another_way_fails_the_deck() {
+        let setup = ebufn(Library::Hd);
+        let runner = fake_runner("wrong-fixture", &[("FAKE_MODE", "wrong-fixture".to_string())]);
+        let err = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Enable)]).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds hold_z_first"), "{err}");
+        // A combinational point of the same cell also reads its open fixture back
+        let a_point = DeckPoint { input: "A".to_string(), output: "Z".to_string(), sides: vec![("TE_B".to_string(), false)], sense: Sense::Positive, ..point(0.1, 0.01, WIDTH) };
+        let err = job(&setup, vec![a_point]).run(&runner, &Settings::standard()).err().expect("must fail");
+        assert!(err.message.contains("ngspice holds hold_z_first"), "{err}");
+    }
+
+    #[test]
+    fn output_capacitance_is_charge_over_swing_from_the_z_source() {
+        let setup = ebufn(Library::Hd);
+        let runner = fake_runner("output-capacitance", &[]);
+        let point = DeckPoint {
+            sides: vec![("A".to_string(), true), ("TE_B".to_string(), true)],
+            edge_sides: [Vec::new(), Vec::new()],
+            plan: PointPlan { slew: 0.1, load: 0.0, window: WIDTH },
+            ..three_state_point(PointKind::OutputCapacitance, ArcKind::Disable)
+        };
+        let result = job(&setup, vec![point.clone()]).run(&runner, &Settings::standard()).unwrap();
+        let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.unwrap();
+        println!("Z capacitance rise {rise} fall {fall} pF");
+        assert!((rise - 0.005).abs() < 1e-12 && (fall - 0.005).abs() < 1e-12);
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert!(deck.contains("meas tran q_first integ i(vzsrc_z)") && deck.contains("i(vzsrc_z)"));
+        assert!(deck.contains("alter @vin_te_b[pwl] = [ 0 1.800000e0"), "TE_B must be high, the driver off");
+
+        // A driver that is not off fails, just past the limit and in both directions
+        for (current, passes) in [(0.99e-6, true), (1.01e-6, false), (-0.99e-6, true), (-1.01e-6, false)] {
+            let runner = fake_runner(&format!("driver-{current}"), &[("FAKE_DRIVER_CURRENT", format!("{current:e}"))]);
+            let result = job(&setup, vec![point.clone()]).run(&runner, &Settings::standard()).unwrap();
+            assert_eq!(result.points[0].is_ok(), passes, "{current} A");
+            if !passes {
+                assert!(error(&result, 0).contains("the driver of Z is not off"), "{}", error(&result, 0));
+            }
+        }
+
+        // A charge of the wrong sign fails
+        let runner = fake_runner("output-capacitance-sign", &[("FAKE_CHARGE_SIGN", "-1".to_string())]);
+        let result = job(&setup, vec![point]).run(&runner, &Settings::standard()).unwrap();
+        assert!(error(&result, 0).contains("drew no charge on the rising edge"), "{}", error(&result, 0));
+    }
+
+    #[test]
+    fn enable_pin_capacitance_holds_the_output_before_its_enabling_edge() {
+        let setup = ebufn(Library::Hd);
+        let runner = fake_runner("enable-capacitance", &[]);
+        let point = DeckPoint {
+            sides: vec![("A".to_string(), true)],
+            edge_sides: [Vec::new(), Vec::new()],
+            driven_high: Some(true),
+            ..three_state_point(PointKind::Capacitance, ArcKind::Enable)
+        };
+        let result = job(&setup, vec![point]).run(&runner, &Settings::standard()).unwrap();
+        let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.unwrap();
+        assert!((rise - 0.005).abs() < 1e-12 && (fall - 0.005).abs() < 1e-12);
+
+        // TE_B falls in the second transient and enables, so Z is held low before it and the ramp waits
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        let second = deck.split("falling edge").nth(1).expect("a falling edge");
+        println!("{}", second.lines().take(8).collect::<Vec<_>>().join("\n"));
+        assert!(second.contains("alter @vhold_z[pwl] = [ 0 1.000000e0"));
+        assert!(second.contains("alter @vin_te_b[pwl] = [ 0 1.800000e0 1.100000e-11"));
+        let first = deck.split("falling edge").next().unwrap();
+        assert!(first.contains("alter @vhold_z[pwl] = [ 0 0.000000e0"), "the disabling edge needs no hold");
     }
 
     #[test]

@@ -6,7 +6,6 @@ use std::path::{Path, PathBuf};
 
 use super::run::RunSpec;
 use super::setup::Cells;
-use super::sweep::PointKind;
 use super::{PairStatus, PairWork, TableRow};
 use crate::kit::Library;
 use crate::kit::header::KitCell;
@@ -116,10 +115,7 @@ pub fn points_csv(cells: &Cells) -> String {
                 Some((rise, fall)) => format!("{rise:.9e},{fall:.9e}"),
                 None => ",".to_string(),
             };
-            let kind = match record.kind {
-                PointKind::Table => "table",
-                PointKind::Capacitance => "capacitance",
-            };
+            let kind = record.kind.name();
             let _ = writeln!(
                 text,
                 "{},{},{},{},{},{kind},{},{},{:e},{:e},{:e},{:e},{:e},{:e},{},{},{:e},{:e},{},{},{values},{capacitance},{:.4}",
@@ -262,6 +258,26 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
             for pair in pairs.iter().filter(|pair| pair.output == kit_pin.name) {
                 pin.timings.extend(pair_timings(pair)?);
             }
+
+            // Take a three-state output's capacitance with its driver off
+            if kit_pin.three_state.is_some() {
+                let mut measured = None;
+                for pair in pairs.iter().filter(|pair| pair.output == kit_pin.name) {
+                    if let Some(capacitance) = pair.output_capacitance()? {
+                        measured = Some(capacitance);
+                    }
+                }
+                match measured {
+                    Some((rise, fall)) => {
+                        pin.rise_capacitance = Some(rise);
+                        pin.fall_capacitance = Some(fall);
+                    }
+                    None if whole => {
+                        return Err(Error::new(format!("{}: three-state output {} has no measured capacitance", kit_cell.name, kit_pin.name)));
+                    }
+                    None => {}
+                }
+            }
             pin.max_capacitance = pairs
                 .iter()
                 .filter(|pair| pair.output == kit_pin.name)
@@ -301,7 +317,7 @@ fn pair_timings(pair: &PairWork) -> Result<Vec<TimingArc>> {
         };
         Ok(TimingArc {
             related_pin: pair.input.clone(),
-            timing_type: "combinational".to_string(),
+            timing_type: pair.spec.kind.timing_type().to_string(),
             timing_sense: sense,
             when,
             sdf_cond,

@@ -68,8 +68,10 @@ impl ArcKind {
 /// sense, and `sense` is that of the unconditional arc.
 ///
 /// An enable or disable arc moves the output up in one transient and down in another, with the same
-/// edge of its input. `levels` then holds the function inputs of the output's rise (cell_rise) and of
-/// its fall (cell_fall), and the states hold the other inputs of the three_state expression.
+/// edge of its input. `levels` then holds the function inputs of the transient that gives cell_rise and
+/// of the one that gives cell_fall, and the states hold the other inputs of the three_state
+/// expression. An enable arc's rise (Z to 1) drives the output high, and a disable arc's rise (0 to
+/// Z) starts from a low output.
 #[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ArcSpec {
     pub input: String,
@@ -253,7 +255,7 @@ pub fn derive_three_state(inputs: &[String], output: &str, function: &str, three
             ))),
         }
     };
-    let levels = [by_value(true)?, by_value(false)?];
+    let (high, low) = (by_value(true)?, by_value(false)?);
 
     // Enable and disable arcs of each input of the three_state expression
     for pin in &enable_inputs {
@@ -271,7 +273,9 @@ pub fn derive_three_state(inputs: &[String], output: &str, function: &str, three
             enable_states.push((SideState { values: values.clone() }, on));
             disable_states.push((SideState { values }, off));
         }
-        for (kind, states) in [(ArcKind::Enable, enable_states), (ArcKind::Disable, disable_states)] {
+        for (kind, states, levels) in
+            [(ArcKind::Enable, enable_states, [high.clone(), low.clone()]), (ArcKind::Disable, disable_states, [low.clone(), high.clone()])]
+        {
             let Some(first) = states.first().map(|(_, sense)| *sense) else { continue };
             let sense = if states.iter().all(|(_, sense)| *sense == first) { first } else { Sense::NonUnate };
             specs.push(ArcSpec {
@@ -280,7 +284,7 @@ pub fn derive_three_state(inputs: &[String], output: &str, function: &str, three
                 states,
                 sense,
                 kind,
-                levels: Some(levels.clone()),
+                levels: Some(levels),
             });
         }
     }
@@ -419,12 +423,14 @@ mod tests {
         assert_eq!(specs[0].states[0].0.values, vec![("TE_B".to_string(), false)]);
         assert!(specs[0].levels.is_none());
 
-        // TE_B's arcs have no other enable input, and set A high for the rise and low for the fall
+        // TE_B's arcs have no other enable input. The enable rise (Z to 1) drives Z high, and the
+        // disable rise (0 to Z) starts from Z driven low
         for spec in &specs[1..] {
             assert_eq!(spec.states.len(), 1);
             assert!(spec.states[0].0.is_empty());
-            assert_eq!(spec.edge_levels(0), [("A".to_string(), true)]);
-            assert_eq!(spec.edge_levels(1), [("A".to_string(), false)]);
+            let high_first = spec.kind == ArcKind::Enable;
+            assert_eq!(spec.edge_levels(0), [("A".to_string(), high_first)]);
+            assert_eq!(spec.edge_levels(1), [("A".to_string(), !high_first)]);
         }
         assert_eq!((ArcKind::Enable.timing_type(), ArcKind::Disable.timing_type()), ("three_state_enable", "three_state_disable"));
         assert_eq!(ArcKind::of_timing_type("three_state_disable"), Some(ArcKind::Disable));

@@ -7,7 +7,7 @@
 #
 # FAKE_MODE: normal, silent (no point prints), no-log, crash, crash-once, error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
-# reads back at the other rail)
+# reads back at the other rail), wrong-fixture (a three-state output's hold switch reads back the other way)
 # FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
 # FAKE_SLEW_FIRST_S: output threshold-to-threshold time of the rising-input edge (30 ps unless set)
 # FAKE_CAP_END_OFFSET: volts between the capacitance point's output and its rail at the end
@@ -20,6 +20,10 @@
 # FAKE_RELTOL: the reltol that the options print (the deck's own unless set)
 # FAKE_TIME_POINTS: the time-point count that every transient reports, "none" for no number
 # FAKE_OUTPUT_LEVEL: the output's operating point in the load deck, as a share of the supply (1 unless set)
+# FAKE_BEGIN_FIRST, FAKE_BEGIN_SECOND: volts of a three-state output at the edge's start, in place of its
+# hold source (enable) or its driven rail (disable)
+# FAKE_STUCK_DISABLE: a disabled output keeps its level, so its measurements fail and it never moves
+# FAKE_DRIVER_CURRENT: amperes through the Z source at the end of an output capacitance point (0 unless set)
 import os
 import re
 import sys
@@ -67,7 +71,12 @@ if mode == "error-outside":
 vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
 reltol = os.environ.get("FAKE_RELTOL") or re.search(r"^\.option reltol=(\S+)", deck, re.M).group(1)
 sources = {name: [0.0, 0.0, 1e-12, 0.0, 2e-12, 0.0] for name in re.findall(r"^(vin_\w+) ", deck, re.M)}
+sources.update({name: [0.0, 0.0, 1.0, 0.0] for name in re.findall(r"^(vhold_\w+|vzsrc_\w+|vpull_\w+) ", deck, re.M)})
 loads = {name: 1e-15 for name in re.findall(r"^(cload_\w+) ", deck, re.M)}
+loads.update({name: 1e12 for name in re.findall(r"^(rpull_\w+) ", deck, re.M)})
+driver_current = float(os.environ.get("FAKE_DRIVER_CURRENT", "0"))
+begin_override = {"first": os.environ.get("FAKE_BEGIN_FIRST"), "second": os.environ.get("FAKE_BEGIN_SECOND")}
+stuck_disable = os.environ.get("FAKE_STUCK_DISABLE") == "1"
 control = deck.split(".control", 1)[1].split(".endc", 1)[0]
 
 variables = {}
@@ -80,18 +89,26 @@ quiet = False
 
 def value_of(expression):
     expression = expression.strip()
+    if " + " in expression:
+        left, right = expression.split(" + ", 1)
+        return value_of(left) + value_of(right)
     if " - " in expression:
         left, right = expression.split(" - ", 1)
         return value_of(left) - value_of(right)
     match = re.fullmatch(r"@(\w+)\[(\w+)\]", expression)
     if match:
         name, field = match.groups()
+        if field == "pwl" and mode == "wrong-fixture" and name.startswith("vhold_"):
+            held = list(sources[name])
+            return [v if i % 2 == 0 else 1.0 - v for i, v in enumerate(held)]
         if field == "pwl":
             return list(sources[name])
         return loads[name] * (2 if mode == "wrong-load" else 1)
     match = re.fullmatch(r"(\w+)\[(\d+)\]", expression)
     if match:
         return variables[match.group(1)][int(match.group(2))]
+    if expression in variables:
+        return variables[expression]
     return float(expression)
 
 
@@ -102,10 +119,12 @@ def emit(line):
 
 rising_by_edge = {}
 capacitance_point = False
+current_title = ""
 for raw in control.splitlines():
     line = raw.strip()
     comment = re.match(r"\* point \d+: ", line)
     if comment:
+        current_title = line
         sense = "negative" if "negative_unate" in line else "positive"
         quiet = mode == "silent" or (bool(silent_arc) and f" {silent_arc} " in f" {line} ")
         continue
@@ -166,7 +185,8 @@ for raw in control.splitlines():
     if not match:
         raise SystemExit(f"fake ngspice cannot run: {line}")
     quantity, edge = match.groups()
-    late = stop < settle
+    stuck = stuck_disable and "disable" in current_title
+    late = stop < settle or stuck
     if quantity in ("d", "s"):
         rising_by_edge[edge] = line.split()[-1].startswith("rise")
         if late:
@@ -178,13 +198,33 @@ for raw in control.splitlines():
     elif quantity == "q":
         capacitance_point = True
         driven = re.search(r"i\((\w+)\)", line).group(1)
-        levels = [held[1] for name, held in sources.items() if name != driven]
+        levels = [held[1] for name, held in sources.items() if name != driven and name.startswith("vin_")]
         high = sum(1 for level in levels if level > vdd / 2)
         low = len(levels) - high
         scale = (1 + (high if edge == "first" else low)) if by_sides else 1
         variables[f"q_{edge}"] = (-9e-15 if edge == "first" else 9e-15) * scale * charge_sign
+    elif quantity == "begin":
+        # A held output sits at its hold source, a driven one at its rail
+        hold = [name for name in sources if name.startswith("vhold_")]
+        held_closed = bool(hold) and sources[hold[0]][1] > 0.5
+        if begin_override[edge] is not None:
+            variables[f"begin_{edge}"] = float(begin_override[edge])
+        elif held_closed:
+            variables[f"begin_{edge}"] = sources[hold[0].replace("vhold_", "vzsrc_")][1]
+        else:
+            variables[f"begin_{edge}"] = 0.0 if edge == "first" else vdd
+    elif quantity == "end" and " i(" in line:
+        variables[f"end_{edge}"] = driver_current
+    elif quantity == "end" and stuck:
+        variables[f"end_{edge}"] = variables[f"begin_{edge}"]
     elif quantity == "end":
-        if capacitance_point:
+        hold = [name for name in sources if name.startswith("vhold_")]
+        released = bool(hold) and sources[hold[0]][1] > 0.5 and sources[hold[0]][-1] < 0.5
+        if capacitance_point and released:
+            settled = vdd - sources[hold[0].replace("vhold_", "vzsrc_")][1]
+        elif capacitance_point and hold and "enable source" in current_title:
+            settled = vdd / 2
+        elif capacitance_point:
             rail = vdd if (edge == "first") == (sense == "positive") else 0.0
             settled = rail + (cap_offset if rail == 0.0 else -cap_offset)
         else:
