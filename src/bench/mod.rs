@@ -3,3 +3,4 @@
 pub mod compare;
 pub mod falls;
 pub mod report;
+pub mod three_state;
