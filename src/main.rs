@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
-use pinor::bench::{compare, falls, report};
+use pinor::bench::{compare, falls, report, three_state};
 use pinor::characterize::run::RunSpec;
 use pinor::characterize;
 use pinor::liberty::reader;
@@ -127,10 +127,18 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             let code = report::code_version(&root);
             let started = std::time::Instant::now();
             let options = characterize::Options { floor, ..Default::default() };
-            let outcome = characterize::characterize(&spec, &root, &work, &options)?;
+            let mut outcome = characterize::characterize(&spec, &root, &work, &options)?;
             let wall_seconds = started.elapsed().as_secs_f64();
-            let falls = falls::section(&outcome.libraries, &pinor::kit::pdk_root()?)?;
-            let text = report::markdown(&spec.name, &code, &outcome, floor, wall_seconds, &falls);
+            let pdk_root = pinor::kit::pdk_root()?;
+            let mut sections = falls::section(&outcome.libraries, &pdk_root)?;
+
+            // Refuse to write disable arcs whose rise and fall lie the wrong way round against the kit
+            let (disable, right_way_round) = three_state::section(&outcome.libraries, &pdk_root)?;
+            sections.push_str(&disable);
+            if !right_way_round {
+                outcome.failures.push("a three_state_disable arc has its cell_rise and cell_fall the wrong way round against the kit's (see the section on disable arcs)".to_string());
+            }
+            let text = report::markdown(&spec.name, &code, &outcome, floor, wall_seconds, &sections);
             print!("{text}");
             for path in characterize::finish(&outcome, &lib_dir, &work, &text)? {
                 eprintln!("pinor: wrote {}", path.display());

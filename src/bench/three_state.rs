@@ -3,6 +3,7 @@
 use std::fmt::Write as _;
 use std::path::Path;
 
+use crate::characterize::sweep::{DISABLE_MARK_SHARE, PULL_OHMS};
 use crate::characterize::write::Written;
 use crate::kit::header::{Header, KitCell, read_cell, read_header};
 use crate::kit::{Corner, Library, liberty};
@@ -241,7 +242,9 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<(String, bool)>
     let _ = writeln!(text, "\n## Three-state disable arcs\n");
     let _ = writeln!(
         text,
-        "Following the timing_type table of the Liberty Reference Manual, the cell_rise of a three_state_disable group holds the 0->Z delay and its cell_fall the 1->Z delay. Pinor measures both against a 50 kOhm pull resistor to the opposite rail, to where the output has moved 10 % of VDD, so its values include the pull's RC time and differ from the kit's, which are measured otherwise. Only the order of the pair is compared here, to catch a cell_rise and cell_fall written the wrong way round."
+        "Following the timing_type table of the Liberty Reference Manual, the cell_rise of a three_state_disable group holds the 0->Z delay and its cell_fall the 1->Z delay. Pinor measures both against a {:.0} kOhm pull resistor to the opposite rail, to where the output has moved {:.0} % of VDD, so its values include the pull's RC time and differ from the kit's, which are measured otherwise. Only the order of the pair is compared here, to catch a cell_rise and cell_fall written the wrong way round.",
+        PULL_OHMS / 1e3,
+        100.0 * DISABLE_MARK_SHARE
     );
     let _ = writeln!(
         text,

@@ -160,8 +160,13 @@ impl PairWork {
         Ok(sweep::largest_capacitance(&self.output_capacitance))
     }
 
+    /// The pin pair, and for an enable or disable arc its kind, which tells apart the two arcs of one pair
     pub fn name(&self) -> String {
-        format!("{}->{}", self.input, self.output)
+        match self.spec.kind {
+            ArcKind::Combinational => format!("{}->{}", self.input, self.output),
+            ArcKind::Enable => format!("{}->{} enable", self.input, self.output),
+            ArcKind::Disable => format!("{}->{} disable", self.input, self.output),
+        }
     }
 }
 
