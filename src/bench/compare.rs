@@ -3,6 +3,7 @@
 use std::collections::BTreeSet;
 use std::fmt::Write as _;
 
+use crate::liberty::arcs::ArcKind;
 use crate::liberty::{Cell, LibraryOut, Pin, Table, TimingArc};
 use crate::{Error, Result};
 
@@ -58,23 +59,43 @@ impl Side {
     }
 }
 
-/// A timing group of an output pin is matched across the two files by its related pin and its
-/// when condition. The unconditional group has no when.
-#[derive(Clone, Debug, PartialEq, Eq, PartialOrd, Ord)]
+/// A timing group of an output pin is matched across the two files by its related pin, its
+/// timing type and its when condition. The unconditional group has no when.
+#[derive(Clone, Debug, PartialEq, Eq)]
 pub struct ArcKey {
     pub related_pin: String,
+    pub kind: ArcKind,
     pub when: Option<String>,
 }
 
 impl ArcKey {
-    fn of(arc: &TimingArc) -> ArcKey {
-        ArcKey { related_pin: arc.related_pin.clone(), when: arc.when.clone() }
+    /// Fails on a timing type that Pinor does not write
+    fn of(arc: &TimingArc) -> Result<ArcKey> {
+        let Some(kind) = ArcKind::of_timing_type(&arc.timing_type) else {
+            return Err(Error::new(format!(
+                "timing from {}: timing_type '{}' is not combinational, three_state_enable or three_state_disable",
+                arc.related_pin, arc.timing_type
+            )));
+        };
+        Ok(ArcKey { related_pin: arc.related_pin.clone(), kind, when: arc.when.clone() })
+    }
+
+    /// The related pin, followed by the timing type where it is not combinational
+    fn related_text(&self) -> String {
+        match self.kind {
+            ArcKind::Combinational => self.related_pin.clone(),
+            kind => format!("{} ({})", self.related_pin, kind.timing_type()),
+        }
     }
 
     fn describe(&self) -> String {
+        let from = match self.kind {
+            ArcKind::Combinational => format!("timing from {}", self.related_pin),
+            kind => format!("{} timing from {}", kind.timing_type(), self.related_pin),
+        };
         match &self.when {
-            Some(when) => format!("timing from {} when \"{when}\"", self.related_pin),
-            None => format!("timing from {}", self.related_pin),
+            Some(when) => format!("{from} when \"{when}\""),
+            None => from,
         }
     }
 }
@@ -303,13 +324,14 @@ fn check_library(side: Side, library: &LibraryOut) -> Result<()> {
             if !pins.insert(pin.name.as_str()) {
                 return Err(fail(format!("cell {} pin {} is given twice", cell.name, pin.name)));
             }
-            let mut arcs = BTreeSet::new();
+            let mut arcs = Vec::new();
             for arc in &pin.timings {
-                let key = ArcKey::of(arc);
+                let key = ArcKey::of(arc).map_err(|err| fail(format!("cell {} pin {} {}", cell.name, pin.name, err.message)))?;
                 let place = format!("cell {} pin {} {}", cell.name, pin.name, key.describe());
-                if !arcs.insert(key) {
+                if arcs.contains(&key) {
                     return Err(fail(format!("{place} is given twice")));
                 }
+                arcs.push(key);
 
                 // Check shapes and values of every table
                 for kind in TableKind::ALL {
@@ -338,10 +360,11 @@ fn compare_cell(
             continue;
         };
 
-        // Match timing groups by related pin and when
-        for old_arc in &old_pin.timings {
-            let key = ArcKey::of(old_arc);
-            let Some(new_arc) = new_pin.timings.iter().find(|arc| ArcKey::of(arc) == key) else {
+        // Match timing groups by related pin, timing type and when
+        let old_keys = old_pin.timings.iter().map(ArcKey::of).collect::<Result<Vec<_>>>()?;
+        let new_keys = new_pin.timings.iter().map(ArcKey::of).collect::<Result<Vec<_>>>()?;
+        for (old_arc, key) in old_pin.timings.iter().zip(old_keys.iter().cloned()) {
+            let Some(new_arc) = new_keys.iter().position(|other| *other == key).map(|at| &new_pin.timings[at]) else {
                 one_sided.push(OneSided {
                     side: Side::Old,
                     cell: old.name.clone(),
@@ -355,9 +378,8 @@ fn compare_cell(
                 compare_table(&place, kind.of(old_arc), kind.of(new_arc), scale, entries)?;
             }
         }
-        for new_arc in &new_pin.timings {
-            let key = ArcKey::of(new_arc);
-            if !old_pin.timings.iter().any(|arc| ArcKey::of(arc) == key) {
+        for key in new_keys {
+            if !old_keys.contains(&key) {
                 one_sided.push(OneSided {
                     side: Side::New,
                     cell: old.name.clone(),
@@ -517,7 +539,7 @@ impl Comparison {
             "| {} | {} | {} | {} | {} | {} | {} | {} | {} | {:.4} | {:.4} | {:.3} |",
             worst.cell,
             worst.pin,
-            worst.arc.related_pin,
+            worst.arc.related_text(),
             worst.arc.when.as_deref().map_or("-".to_string(), cell_text),
             worst.kind.liberty_name(),
             worst.index_1,
@@ -920,5 +942,133 @@ mod tests {
                 .sum();
             assert_eq!(comparison.summary.entries, total);
         }
+    }
+    fn typed(related_pin: &str, timing_type: &str, sense: Sense, value: f64) -> TimingArc {
+        TimingArc { timing_type: timing_type.to_string(), timing_sense: sense, ..plain(related_pin, None, value) }
+    }
+
+    /// A three-state buffer, Z = A while TE_B is low
+    fn ebufn(name: &str, timings: Vec<TimingArc>) -> Cell {
+        let output = Pin {
+            name: "Z".to_string(),
+            direction: "output".to_string(),
+            function: Some("(A)".to_string()),
+            three_state: Some("(TE_B)".to_string()),
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: Some(0.05),
+            max_transition: Some(1.5),
+            timings,
+        };
+        Cell {
+            name: name.to_string(),
+            area: 10.0,
+            pg_pins: vec![supply("VGND", "primary_ground"), supply("VPWR", "primary_power")],
+            pins: vec![input("A"), input("TE_B"), output],
+        }
+    }
+
+    /// The buffer's three groups at 0.1, 0.2 and 0.3 ns, the enable group moved by `moved` ns
+    fn ebufn_groups(moved: f64) -> [TimingArc; 3] {
+        [
+            typed("A", "combinational", Sense::Positive, 0.1),
+            typed("TE_B", "three_state_enable", Sense::Negative, 0.2 + moved),
+            typed("TE_B", "three_state_disable", Sense::Positive, 0.3),
+        ]
+    }
+
+    #[test]
+    fn enable_and_disable_groups_are_matched_apart() {
+        let old_groups = ebufn_groups(0.0);
+        let new_groups = ebufn_groups(0.00015);
+        let orders = [([0, 1, 2], [0, 1, 2]), ([0, 1, 2], [2, 0, 1]), ([2, 1, 0], [0, 1, 2]), ([1, 2, 0], [2, 1, 0])];
+        for (old_order, new_order) in orders {
+            println!("old order {old_order:?}, new order {new_order:?}");
+            let old = library("old", vec![ebufn("pinor_test_ebufn", old_order.map(|at| old_groups[at].clone()).to_vec())]);
+            let new = library("new", vec![ebufn("pinor_test_ebufn", new_order.map(|at| new_groups[at].clone()).to_vec())]);
+
+            // Go through the printed text, as the files are read
+            let old = reader::read(&writer::write(&old).unwrap(), "old.lib").unwrap();
+            let new = reader::read(&writer::write(&new).unwrap(), "new.lib").unwrap();
+            let comparison = compare(&old, &new).unwrap();
+            assert_eq!(comparison.entries.len(), 48);
+            assert!(comparison.one_sided.is_empty());
+            for kind in [ArcKind::Combinational, ArcKind::Enable, ArcKind::Disable] {
+                let entries: Vec<&Entry> = comparison.entries.iter().filter(|entry| entry.arc.kind == kind).collect();
+                let (old_value, new_value) = match kind {
+                    ArcKind::Combinational => (0.1, 0.1),
+                    ArcKind::Enable => (0.2, 0.20015),
+                    ArcKind::Disable => (0.3, 0.3),
+                };
+                println!(
+                    "  {}: {} entries, old {:?}, new {:?}",
+                    kind.timing_type(),
+                    entries.len(),
+                    entries.first().map(|entry| entry.old),
+                    entries.first().map(|entry| entry.new)
+                );
+                assert_eq!(entries.len(), 16);
+                assert!(entries.iter().all(|entry| entry.old == old_value && entry.new == new_value), "{}", kind.timing_type());
+            }
+            assert_eq!(comparison.summary.past, 0);
+
+            let worst = &comparison.summary.worst;
+            assert_eq!((worst.arc.related_pin.as_str(), worst.arc.kind), ("TE_B", ArcKind::Enable));
+            let report = comparison.markdown("old-run", "new-run");
+            assert!(report.contains("| pinor_test_ebufn | Z | TE_B (three_state_enable) | - | cell_rise |"), "{report}");
+        }
+
+        println!("describing groups of each timing type");
+        for (kind, when, text) in [
+            (ArcKind::Combinational, None, "timing from TE_B"),
+            (ArcKind::Enable, None, "three_state_enable timing from TE_B"),
+            (ArcKind::Disable, Some("!E2"), "three_state_disable timing from TE_B when \"!E2\""),
+        ] {
+            let key = ArcKey { related_pin: "TE_B".to_string(), kind, when: when.map(str::to_string) };
+            println!("  {}", key.describe());
+            assert_eq!(key.describe(), text);
+        }
+    }
+
+    #[test]
+    fn group_of_one_timing_type_on_one_side_only_is_listed() {
+        let [combinational, enable, disable] = ebufn_groups(0.0);
+        let whole = library("old", vec![ebufn("pinor_test_ebufn", vec![combinational.clone(), enable.clone(), disable.clone()])]);
+        for (lacking, kept, words) in [
+            (ArcKind::Disable, vec![combinational.clone(), enable.clone()], "three_state_disable timing from TE_B"),
+            (ArcKind::Enable, vec![disable.clone(), combinational.clone()], "three_state_enable timing from TE_B"),
+        ] {
+            let part = library("new", vec![ebufn("pinor_test_ebufn", kept)]);
+            for (old, new, side) in [(&whole, &part, Side::Old), (&part, &whole, Side::New)] {
+                let comparison = compare(old, new).unwrap();
+                let listed: Vec<String> =
+                    comparison.one_sided.iter().map(|item| format!("{} {}", item.side.name(), item.describe())).collect();
+                println!("  without {} on the other side: {listed:?}", lacking.timing_type());
+                assert_eq!(listed, [format!("{} cell pinor_test_ebufn pin Z {words}", side.name())]);
+                assert_eq!(comparison.entries.len(), 32);
+                assert!(comparison.entries.iter().all(|entry| entry.arc.kind != lacking && entry.difference == 0.0));
+                let report = comparison.markdown("old-run", "new-run");
+                let run = if side == Side::Old { "old-run" } else { "new-run" };
+                assert!(report.contains(&format!("- cell pinor_test_ebufn pin Z {words} is only in `{run}`.")), "{report}");
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_or_repeated_timing_type_fails() {
+        println!("refusing a garbled timing_type on either side");
+        let good = library("good", vec![ebufn("pinor_test_ebufn", ebufn_groups(0.0).to_vec())]);
+        let mut groups = ebufn_groups(0.0);
+        groups[2].timing_type = "three_state_sideways".to_string();
+        let garbled = library("garbled", vec![ebufn("pinor_test_ebufn", groups.to_vec())]);
+        let words = "cell pinor_test_ebufn pin Z timing from TE_B: timing_type 'three_state_sideways' is not combinational, three_state_enable or three_state_disable";
+        fails(&garbled, &good, &["old library", words]);
+        fails(&good, &garbled, &["new library", words]);
+
+        println!("an enable and a disable group of one pin are no repeat, two enable groups are");
+        let [combinational, enable, _] = ebufn_groups(0.0);
+        let twice = library("twice", vec![ebufn("pinor_test_ebufn", vec![combinational, enable.clone(), enable])]);
+        fails(&twice, &good, &["old library", "cell pinor_test_ebufn pin Z three_state_enable timing from TE_B is given twice"]);
+        assert!(compare(&good, &good).is_ok());
     }
 }

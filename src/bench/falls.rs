@@ -7,7 +7,7 @@ use crate::bench::compare::TableKind;
 use crate::characterize::write::Written;
 use crate::kit::header::{Header, KitCell, read_cell, read_header};
 use crate::kit::{Corner, Library, liberty};
-use crate::liberty::arcs::{ArcSpec, derive};
+use crate::liberty::arcs::{ArcKind, ArcSpec, derive, derive_three_state};
 use crate::liberty::{Cell, LibraryOut, Sense, Table, TimingArc, function};
 use crate::{Error, Result};
 
@@ -71,13 +71,37 @@ impl Units {
     }
 }
 
+/// The arc kind of a kit group's timing_type, and for a type that ends in _rise or _fall the output
+/// edge whose tables it holds alone (0 rise, 1 fall)
+fn kit_timing_type(name: &str) -> Option<(ArcKind, Option<usize>)> {
+    if let Some(kind) = ArcKind::of_timing_type(name) {
+        return Some((kind, None));
+    }
+    [("_rise", 0), ("_fall", 1)]
+        .into_iter()
+        .find_map(|(suffix, edge)| name.strip_suffix(suffix).and_then(ArcKind::of_timing_type).map(|kind| (kind, Some(edge))))
+}
+
+/// The arc kind of one of Pinor's groups, which is always one of the three that Pinor writes
+fn pinor_kind(arc: &TimingArc) -> Result<ArcKind> {
+    ArcKind::of_timing_type(&arc.timing_type).ok_or_else(|| {
+        Error::new(format!(
+            "timing_type '{}' is not combinational, three_state_enable or three_state_disable",
+            arc.timing_type
+        ))
+    })
+}
+
 /// One timing group of either side with its delay and transition tables
 struct Timing<'a> {
     pin: &'a str,
     related_pin: &'a str,
+    timing_type: &'a str,
     when: Option<&'a str>,
     sense: Option<Sense>,
     tables: Vec<(TableKind, Table)>,
+    /// Kit tables given as a scalar, without a load axis
+    scalars: Vec<TableKind>,
 }
 
 /// One fall of one table of one timing group
@@ -86,10 +110,13 @@ pub struct Listed {
     pub cell: String,
     pub pin: String,
     pub related_pin: String,
+    /// The group's timing_type, combinational for a kit group without one
+    pub timing_type: String,
     pub when: Option<String>,
     pub sense: Option<Sense>,
-    /// The when, or "-" without one. A group without when that shares its pin pair with another
-    /// such group also names its sense.
+    /// The when, or "-" without one. A group that shares its pin pair and when with a group of
+    /// another timing_type also names its timing_type, and a group without when that shares its
+    /// pin pair and timing_type with another such group also names its sense.
     pub state: String,
     pub kind: TableKind,
     pub fall: Fall,
@@ -101,21 +128,27 @@ impl Listed {
     }
 }
 
+fn state_text(timing: &Timing, timings: &[Timing]) -> String {
+    let pair = |other: &&Timing| other.pin == timing.pin && other.related_pin == timing.related_pin;
+
+    // Name the timing type and the sense where the when alone does not tell groups apart
+    let mut names = Vec::new();
+    if timings.iter().filter(pair).any(|other| other.when == timing.when && other.timing_type != timing.timing_type) {
+        names.push(timing.timing_type);
+    }
+    let shared =
+        timings.iter().filter(pair).filter(|other| other.when.is_none() && other.timing_type == timing.timing_type).count() > 1;
+    if let (None, Some(sense), true) = (timing.when, timing.sense, shared) {
+        names.push(sense.liberty_name());
+    }
+    let when = timing.when.unwrap_or("-");
+    if names.is_empty() { when.to_string() } else { format!("{when} ({})", names.join(", ")) }
+}
+
 fn list(source: &str, cell: &str, timings: &[Timing]) -> Result<Vec<Listed>> {
     let mut listed = Vec::new();
     for timing in timings {
-        // Name the sense where the when alone does not tell groups apart
-        let shared = timings
-            .iter()
-            .filter(|other| other.when.is_none() && other.pin == timing.pin && other.related_pin == timing.related_pin)
-            .count()
-            > 1;
-        let state = match (timing.when, timing.sense) {
-            (Some(when), _) => when.to_string(),
-            (None, Some(sense)) if shared => format!("- ({})", sense.liberty_name()),
-            (None, _) => "-".to_string(),
-        };
-
+        let state = state_text(timing, timings);
         for (kind, table) in &timing.tables {
             let found = falls(table).map_err(|err| {
                 Error::new(format!(
@@ -130,6 +163,7 @@ fn list(source: &str, cell: &str, timings: &[Timing]) -> Result<Vec<Listed>> {
                 cell: cell.to_string(),
                 pin: timing.pin.to_string(),
                 related_pin: timing.related_pin.to_string(),
+                timing_type: timing.timing_type.to_string(),
                 when: timing.when.map(str::to_string),
                 sense: timing.sense,
                 state: state.clone(),
@@ -141,19 +175,51 @@ fn list(source: &str, cell: &str, timings: &[Timing]) -> Result<Vec<Listed>> {
     Ok(listed)
 }
 
-fn pinor_timings(cell: &Cell) -> Vec<Timing<'_>> {
-    cell.pins
+/// Every kit table given as a scalar, named by its cell, arc, state and kind
+fn scalar_tables(cell: &str, timings: &[Timing]) -> Vec<String> {
+    timings
         .iter()
-        .flat_map(|pin| {
-            pin.timings.iter().map(move |arc| Timing {
-                pin: &pin.name,
-                related_pin: &arc.related_pin,
-                when: arc.when.as_deref(),
-                sense: Some(arc.timing_sense),
-                tables: TableKind::ALL.iter().map(|&kind| (kind, kind.of(arc).clone())).collect(),
+        .flat_map(|timing| {
+            let state = state_text(timing, timings);
+            timing.scalars.iter().map(move |kind| {
+                format!("{cell} {}->{} {state} {}", timing.related_pin, timing.pin, kind.liberty_name())
             })
         })
         .collect()
+}
+
+/// The sentence that counts and names the kit's scalar tables, none without any
+fn scalar_text(scalars: &[String]) -> Option<String> {
+    match scalars {
+        [] => None,
+        [one] => Some(format!("One kit table is a scalar without a load axis, so it holds no fall and is not listed: {one}.")),
+        all => Some(format!(
+            "{} kit tables are scalars without a load axis, so they hold no fall and are not listed: {}.",
+            all.len(),
+            all.join(", ")
+        )),
+    }
+}
+
+fn pinor_timings(cell: &Cell) -> Result<Vec<Timing<'_>>> {
+    let mut timings = Vec::new();
+    for pin in &cell.pins {
+        for arc in &pin.timings {
+            pinor_kind(arc).map_err(|err| {
+                Error::new(format!("Pinor {} {}->{}: {}", cell.name, arc.related_pin, pin.name, err.message))
+            })?;
+            timings.push(Timing {
+                pin: &pin.name,
+                related_pin: &arc.related_pin,
+                timing_type: &arc.timing_type,
+                when: arc.when.as_deref(),
+                sense: Some(arc.timing_sense),
+                tables: TableKind::ALL.iter().map(|&kind| (kind, kind.of(arc).clone())).collect(),
+                scalars: Vec::new(),
+            });
+        }
+    }
+    Ok(timings)
 }
 
 fn sense_named(name: &str) -> Result<Sense> {
@@ -172,35 +238,56 @@ fn kit_timings<'a>(kit: &'a KitCell, cell: &Cell, file: &str) -> Result<Vec<Timi
         .collect();
     let mut timings = Vec::new();
     for timing in kit.timings.iter().filter(|timing| pairs.contains(&(timing.pin.as_str(), timing.related_pin.as_str()))) {
-        let sense = timing
-            .timing_sense
-            .as_deref()
-            .map(sense_named)
-            .transpose()
-            .map_err(|err| Error::new(format!("{file}: {} {}->{}: {}", kit.name, timing.related_pin, timing.pin, err.message)))?;
-        let tables = TableKind::ALL
-            .iter()
-            .flat_map(|&kind| {
-                timing.tables.iter().filter(move |table| table.kind == kind.liberty_name()).map(move |table| {
+        let fail = |message: String| Error::new(format!("{file}: {} {}->{}: {message}", kit.name, timing.related_pin, timing.pin));
+        let sense = timing.timing_sense.as_deref().map(sense_named).transpose().map_err(|err| fail(err.message))?;
+        let timing_type = timing.timing_type.as_deref().unwrap_or(ArcKind::Combinational.timing_type());
+        if kit_timing_type(timing_type).is_none() {
+            return Err(fail(format!("timing_type '{timing_type}' is not understood")));
+        }
+
+        // Set scalar tables apart, which have no load axis to fall along
+        let mut tables = Vec::new();
+        let mut scalars = Vec::new();
+        for kind in TableKind::ALL {
+            for table in timing.tables.iter().filter(|table| table.kind == kind.liberty_name()) {
+                if table.index_2.is_empty() {
+                    scalars.push(kind);
+                } else {
                     let grid = Table { index_1: table.index_1.clone(), index_2: table.index_2.clone(), values: table.values.clone() };
-                    (kind, grid)
-                })
-            })
-            .collect();
-        timings.push(Timing { pin: &timing.pin, related_pin: &timing.related_pin, when: timing.when.as_deref(), sense, tables });
+                    tables.push((kind, grid));
+                }
+            }
+        }
+        timings.push(Timing {
+            pin: &timing.pin,
+            related_pin: &timing.related_pin,
+            timing_type,
+            when: timing.when.as_deref(),
+            sense,
+            tables,
+            scalars,
+        });
     }
     Ok(timings)
 }
 
 /// The side states of a pin pair that a timing group stands for: those that satisfy its when and,
-/// for a unate group, have its sense.
-fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>) -> Result<Vec<usize>> {
+/// for a unate group, have its sense. The when of a group that holds one output edge alone may also
+/// name the inputs that Pinor's transients of that edge hold at a level.
+fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>, edge: Option<usize>) -> Result<Vec<usize>> {
     let arc = format!("{}->{}", spec.input, spec.output);
+    let levels = edge.map_or(&[][..], |edge| spec.edge_levels(edge));
     let condition = match when {
         Some(text) => {
             let condition =
                 function::parse(text).map_err(|err| Error::new(format!("{arc}: when \"{text}\": {}", err.message)))?;
-            let side: Vec<&str> = spec.states.iter().flat_map(|(state, _)| state.values.iter().map(|(name, _)| name.as_str())).collect();
+            let side: Vec<&str> = spec
+                .states
+                .iter()
+                .flat_map(|(state, _)| state.values.iter())
+                .chain(levels)
+                .map(|(name, _)| name.as_str())
+                .collect();
             if let Some(other) = condition.variables().into_iter().find(|name| !side.contains(&name.as_str())) {
                 return Err(Error::new(format!("{arc}: when \"{text}\" names {other}, which is no side input")));
             }
@@ -212,7 +299,7 @@ fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>) -> Result<Ve
     let mut chosen = Vec::new();
     for (index, (state, state_sense)) in spec.states.iter().enumerate() {
         let held = condition.as_ref().is_none_or(|condition| {
-            condition.eval(&|name: &str| state.values.iter().any(|(side, value)| side == name && *value))
+            condition.eval(&|name: &str| state.values.iter().chain(levels).any(|(side, value)| side == name && *value))
         });
         let sensed = match sense {
             Some(Sense::Positive | Sense::Negative) => sense == Some(*state_sense),
@@ -225,32 +312,48 @@ fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>) -> Result<Ve
     Ok(chosen)
 }
 
-/// Pinor's timing group of a pin pair that stands for the same side states as a kit group, judged
-/// by the meaning of the two whens rather than their text. None when no group does.
+/// Pinor's timing group of a pin pair that has the kind of a kit group's timing_type and stands for
+/// the same side states, judged by the meaning of the two whens rather than their text. None when
+/// no group does.
 pub fn matching_arc<'a>(
     cell: &'a Cell,
     pin: &str,
     related_pin: &str,
+    timing_type: &str,
     when: Option<&str>,
     sense: Option<Sense>,
 ) -> Result<Option<&'a TimingArc>> {
     let fail = |message: String| Error::new(format!("{} {related_pin}->{pin}: {message}", cell.name));
+    let (kind, edge) =
+        kit_timing_type(timing_type).ok_or_else(|| fail(format!("timing_type '{timing_type}' is not understood")))?;
     let output = cell.pins.iter().find(|candidate| candidate.name == pin).ok_or_else(|| fail("no such output".to_string()))?;
     let function = output.function.as_deref().ok_or_else(|| fail("the output has no function, so its states are unknown".to_string()))?;
     let inputs: Vec<String> =
         cell.pins.iter().filter(|candidate| candidate.direction == "input").map(|candidate| candidate.name.clone()).collect();
-    let specs = derive(&inputs, pin, function).map_err(|err| fail(err.message))?;
-    let spec = specs
-        .iter()
-        .find(|spec| spec.input == related_pin)
-        .ok_or_else(|| fail(format!("{pin} does not follow {related_pin}")))?;
+    let specs = match output.three_state.as_deref() {
+        Some(three_state) => derive_three_state(&inputs, pin, function, three_state),
+        None => derive(&inputs, pin, function),
+    }
+    .map_err(|err| fail(err.message))?;
+    let spec = specs.iter().find(|spec| spec.input == related_pin && spec.kind == kind).ok_or_else(|| match kind {
+        ArcKind::Combinational => fail(format!("{pin} does not follow {related_pin}")),
+        _ => fail(format!("{related_pin} has no {} arc to {pin}", kind.timing_type())),
+    })?;
 
-    let wanted = states(spec, when, sense).map_err(|err| fail(err.message))?;
+    // Check the type of every group of the pin pair before any is matched
+    let mut candidates = Vec::new();
+    for arc in output.timings.iter().filter(|arc| arc.related_pin == related_pin) {
+        if pinor_kind(arc).map_err(|err| fail(format!("Pinor's {}", err.message)))? == kind {
+            candidates.push(arc);
+        }
+    }
+
+    let wanted = states(spec, when, sense, edge).map_err(|err| fail(err.message))?;
     if wanted.is_empty() {
         return Ok(None);
     }
-    for arc in output.timings.iter().filter(|arc| arc.related_pin == related_pin) {
-        if states(spec, arc.when.as_deref(), Some(arc.timing_sense)).map_err(|err| fail(err.message))? == wanted {
+    for arc in candidates {
+        if states(spec, arc.when.as_deref(), Some(arc.timing_sense), None).map_err(|err| fail(err.message))? == wanted {
             return Ok(Some(arc));
         }
     }
@@ -269,7 +372,9 @@ pub enum Answer {
 }
 
 fn answer(cell: &Cell, kit_fall: &Listed, kit: Units, pinor: Units) -> Result<Answer> {
-    let Some(arc) = matching_arc(cell, &kit_fall.pin, &kit_fall.related_pin, kit_fall.when.as_deref(), kit_fall.sense)? else {
+    let Some(arc) =
+        matching_arc(cell, &kit_fall.pin, &kit_fall.related_pin, &kit_fall.timing_type, kit_fall.when.as_deref(), kit_fall.sense)?
+    else {
         return Ok(Answer::NoArc);
     };
     let table = kit_fall.kind.of(arc);
@@ -346,10 +451,13 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
     // List the falls of both sides
     let mut pinor_falls = Vec::new();
     let mut kit_falls = Vec::new();
+    let mut kit_scalars = Vec::new();
     for cell in &written.cells {
         let kit_cell = read_cell(kit, file, &cell.name)?;
-        pinor_falls.extend(list("Pinor", &cell.name, &pinor_timings(cell))?);
-        kit_falls.extend(list(&format!("kit {file}"), &cell.name, &kit_timings(&kit_cell, cell, file)?)?);
+        pinor_falls.extend(list("Pinor", &cell.name, &pinor_timings(cell)?)?);
+        let timings = kit_timings(&kit_cell, cell, file)?;
+        kit_falls.extend(list(&format!("kit {file}"), &cell.name, &timings)?);
+        kit_scalars.extend(scalar_tables(&cell.name, &timings));
     }
 
     // Look up Pinor's values at each kit fall
@@ -367,6 +475,9 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
         pinor_falls.len(),
         kit_falls.len()
     );
+    if let Some(line) = scalar_text(&kit_scalars) {
+        let _ = writeln!(text, "{line}");
+    }
     if !pinor_falls.is_empty() || !kit_falls.is_empty() {
         let _ = writeln!(
             text,
@@ -422,6 +533,13 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<String> {
         text,
         "Values and falls are in ps and loads in fF, and a fall in per cent is of the lower-load value. At each kit fall, Pinor's values are read at the same ramp and loads without interpolation, from the group that stands for the same side states as the kit's, judged by the meaning of its `when` and, for a unate group, its sense."
     );
+    let mut pins = libraries.iter().flat_map(|(_, _, written, _)| &written.cells).flat_map(|cell| &cell.pins);
+    if pins.any(|pin| pin.three_state.is_some()) {
+        let _ = writeln!(
+            text,
+            "A group of a three-state output is matched by its `timing_type` as well, and a kit group without one is combinational. A kit type that ends in _rise or _fall holds the tables of that output edge alone, and its `when` may name the inputs that Pinor's transients of that edge hold at a level."
+        );
+    }
     for (library, corner, written, _) in libraries {
         let path = library.liberty_path(pdk_root, &Corner::standard(corner)?.kit_corner);
         let kit = liberty::read(&path)?;
@@ -435,6 +553,7 @@ mod tests {
     use std::sync::OnceLock;
 
     use super::*;
+    use crate::kit::header::{KitPin, KitTable, KitTiming};
     use crate::kit::pdk_root;
     use crate::liberty::Pin;
 
@@ -725,7 +844,7 @@ mod tests {
             ("S", Some("(A0&A1)"), Some(Sense::Negative), None),
             ("A0", Some("(!A1&!S)"), Some(Sense::Positive), None),
         ] {
-            let found = matching_arc(&cell, "Y", related, when, sense).unwrap();
+            let found = matching_arc(&cell, "Y", related, "combinational", when, sense).unwrap();
             println!("  {related} when {when:?} sense {sense:?}: {:?}", found.map(|arc| &arc.when));
             assert_eq!(found.map(|arc| arc.when.as_deref()), want, "{related} {when:?} {sense:?}");
         }
@@ -743,16 +862,16 @@ mod tests {
             ],
         };
         println!("  nand3 A when (B&C)");
-        assert!(matching_arc(&nand, "Y", "A", Some("(B&C)"), Some(Sense::Negative)).unwrap().is_some());
-        assert!(matching_arc(&nand, "Y", "A", Some("(B&!C)"), Some(Sense::Negative)).unwrap().is_none());
+        assert!(matching_arc(&nand, "Y", "A", "combinational", Some("(B&C)"), Some(Sense::Negative)).unwrap().is_some());
+        assert!(matching_arc(&nand, "Y", "A", "combinational", Some("(B&!C)"), Some(Sense::Negative)).unwrap().is_none());
 
         // A when that names the related pin or an unknown pin, or does not parse, fails
         for when in ["S&A1", "A0&C", "A0&&A1"] {
-            let err = matching_arc(&cell, "Y", "S", Some(when), None).unwrap_err();
+            let err = matching_arc(&cell, "Y", "S", "combinational", Some(when), None).unwrap_err();
             println!("  when {when}: {err}");
             assert!(err.message.contains("nokit__mux2i S->Y"), "{err}");
         }
-        assert!(matching_arc(&cell, "X", "S", None, None).is_err());
+        assert!(matching_arc(&cell, "X", "S", "combinational", None, None).is_err());
     }
 
     #[test]
@@ -762,6 +881,7 @@ mod tests {
             cell: "nokit__mux2i".to_string(),
             pin: "Y".to_string(),
             related_pin: "A0".to_string(),
+            timing_type: "combinational".to_string(),
             when: None,
             sense: Some(Sense::Negative),
             state: "-".to_string(),
@@ -785,5 +905,549 @@ mod tests {
                 Answer::NoArc => panic!("no arc"),
             }
         }
+    }
+    /// A table on the given grid whose values rise with ramp and load from `base` ns
+    fn made_up(index_1: &[f64], index_2: &[f64], base: f64) -> Table {
+        Table {
+            index_1: index_1.to_vec(),
+            index_2: index_2.to_vec(),
+            values: index_1.iter().map(|&ramp| index_2.iter().map(|&load| base + 0.2 * ramp + 3.0 * load).collect()).collect(),
+        }
+    }
+
+    const RAMPS: &[f64] = &[0.01, 1.5];
+    const LOADS: &[f64] = &[0.0005, 0.01, 0.1];
+
+    /// A group without when whose four tables rise from `base` ns
+    fn typed(related_pin: &str, timing_type: &str, sense: Sense, base: f64) -> TimingArc {
+        let grid = made_up(RAMPS, LOADS, base);
+        TimingArc {
+            related_pin: related_pin.to_string(),
+            timing_type: timing_type.to_string(),
+            timing_sense: sense,
+            when: None,
+            sdf_cond: None,
+            cell_rise: grid.clone(),
+            cell_fall: grid.clone(),
+            rise_transition: grid.clone(),
+            fall_transition: grid,
+        }
+    }
+
+    /// A three-state buffer, Z = A while TE_B is low
+    fn ebufn(timings: Vec<TimingArc>) -> Cell {
+        let mut output = pin("Z", "output", Some("(A)"), timings);
+        output.three_state = Some("(TE_B)".to_string());
+        Cell {
+            name: "nokit__ebufn".to_string(),
+            area: 1.0,
+            pg_pins: Vec::new(),
+            pins: vec![pin("A", "input", None, Vec::new()), pin("TE_B", "input", None, Vec::new()), output],
+        }
+    }
+
+    /// Pinor's three groups of the buffer, from 0.1, 0.2 and 0.3 ns, each with one fall of its own
+    fn ebufn_groups() -> [TimingArc; 3] {
+        let mut combinational = typed("A", "combinational", Sense::Positive, 0.1);
+        combinational.rise_transition.values[0][2] = combinational.rise_transition.values[0][1] - 0.004;
+        let mut enable = typed("TE_B", "three_state_enable", Sense::Negative, 0.2);
+        enable.cell_rise.values[0][1] = enable.cell_rise.values[0][0] - 0.005;
+        let mut disable = typed("TE_B", "three_state_disable", Sense::Positive, 0.3);
+        disable.cell_fall.values[1][2] = disable.cell_fall.values[1][1] - 0.006;
+        [combinational, enable, disable]
+    }
+
+    fn kit_table(kind: TableKind, grid: &Table) -> KitTable {
+        KitTable {
+            kind: kind.liberty_name().to_string(),
+            template: "nokit_2_3".to_string(),
+            variables: vec!["input_net_transition".to_string(), "total_output_net_capacitance".to_string()],
+            index_1: grid.index_1.clone(),
+            index_2: grid.index_2.clone(),
+            values: grid.values.clone(),
+        }
+    }
+
+    fn kit_scalar(kind: TableKind) -> KitTable {
+        KitTable {
+            kind: kind.liberty_name().to_string(),
+            template: "scalar".to_string(),
+            variables: Vec::new(),
+            index_1: Vec::new(),
+            index_2: Vec::new(),
+            values: vec![vec![0.0]],
+        }
+    }
+
+    fn kit_timing(related_pin: &str, timing_type: Option<&str>, sense: &str, tables: Vec<KitTable>) -> KitTiming {
+        KitTiming {
+            pin: "Z".to_string(),
+            related_pin: related_pin.to_string(),
+            timing_type: timing_type.map(str::to_string),
+            timing_sense: Some(sense.to_string()),
+            when: None,
+            tables,
+        }
+    }
+
+    fn kit_pin(name: &str, direction: &str, function: Option<&str>, three_state: Option<&str>) -> KitPin {
+        KitPin {
+            name: name.to_string(),
+            direction: direction.to_string(),
+            function: function.map(str::to_string),
+            three_state: three_state.map(str::to_string),
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: None,
+            max_capacitance: None,
+        }
+    }
+
+    /// The kit's side of the buffer as the hd kit gives it: a combinational group without
+    /// timing_type from 0.11 ns, an enable group from 0.21 ns and a disable group from 0.31 ns whose
+    /// transitions are scalars, each with one fall of its own
+    fn kit_ebufn_groups() -> [KitTiming; 3] {
+        let tables = |base: f64, fall: (TableKind, usize, usize)| -> Vec<KitTable> {
+            TableKind::ALL
+                .iter()
+                .map(|&kind| {
+                    let mut grid = made_up(RAMPS, LOADS, base);
+                    if kind == fall.0 {
+                        grid.values[fall.1][fall.2] = grid.values[fall.1][fall.2 - 1] - 0.003;
+                    }
+                    kit_table(kind, &grid)
+                })
+                .collect()
+        };
+        let combinational = kit_timing("A", None, "positive_unate", tables(0.11, (TableKind::CellFall, 1, 1)));
+        let enable =
+            kit_timing("TE_B", Some("three_state_enable"), "negative_unate", tables(0.21, (TableKind::RiseTransition, 1, 2)));
+        let mut disable_tables = tables(0.31, (TableKind::CellFall, 0, 1));
+        disable_tables.truncate(2);
+        disable_tables.extend([kit_scalar(TableKind::RiseTransition), kit_scalar(TableKind::FallTransition)]);
+        let disable = kit_timing("TE_B", Some("three_state_disable"), "positive_unate", disable_tables);
+        [combinational, enable, disable]
+    }
+
+    fn kit_ebufn(timings: Vec<KitTiming>) -> KitCell {
+        KitCell {
+            name: "nokit__ebufn".to_string(),
+            area: 1.0,
+            sequential: false,
+            pg_pins: Vec::new(),
+            pins: vec![
+                kit_pin("A", "input", None, None),
+                kit_pin("TE_B", "input", None, None),
+                kit_pin("Z", "output", Some("(A)"), Some("(TE_B)")),
+            ],
+            timings,
+        }
+    }
+
+    fn summary(listed: &Listed) -> (String, &str, &str, &str, f64, [f64; 2]) {
+        let fall = &listed.fall;
+        (listed.arc(), listed.state.as_str(), listed.timing_type.as_str(), listed.kind.liberty_name(), fall.ramp, fall.loads)
+    }
+
+    /// The value in ps that `made_up` gives from `base` at one ramp and load
+    fn made_up_ps(base: f64, ramp: f64, load: f64) -> f64 {
+        (base + 0.2 * ramp + 3.0 * load) * 1000.0
+    }
+
+    fn close(found: [f64; 2], want: [f64; 2]) -> bool {
+        found.iter().zip(want).all(|(found, want)| (found - want).abs() < 1e-9)
+    }
+
+    const NS_PF: Units = Units { picoseconds: 1000.0, femtofarads: 1000.0 };
+
+    #[test]
+    fn three_state_groups_are_listed_and_matched_by_timing_type() {
+        let cell = ebufn(ebufn_groups().to_vec());
+        println!("listing Pinor's falls of a three-state buffer");
+        let listed = list("Pinor", &cell.name, &pinor_timings(&cell).unwrap()).unwrap();
+        for item in &listed {
+            println!("  {:?}", summary(item));
+        }
+        assert_eq!(
+            listed.iter().map(summary).collect::<Vec<_>>(),
+            [
+                ("A->Z".to_string(), "-", "combinational", "rise_transition", 0.01, [0.01, 0.1]),
+                ("TE_B->Z".to_string(), "- (three_state_enable)", "three_state_enable", "cell_rise", 0.01, [0.0005, 0.01]),
+                ("TE_B->Z".to_string(), "- (three_state_disable)", "three_state_disable", "cell_fall", 1.5, [0.01, 0.1]),
+            ]
+        );
+
+        println!("matching kit groups to Pinor's");
+        for (related_pin, timing_type, when, sense, want) in [
+            ("A", "combinational", None, Some(Sense::Positive), Some("combinational")),
+            ("A", "combinational", Some("(!TE_B)"), Some(Sense::Positive), Some("combinational")),
+            ("A", "combinational", Some("(TE_B)"), Some(Sense::Positive), None),
+            ("A", "combinational", None, Some(Sense::Negative), None),
+            ("TE_B", "three_state_enable", None, Some(Sense::Negative), Some("three_state_enable")),
+            ("TE_B", "three_state_enable", None, None, Some("three_state_enable")),
+            ("TE_B", "three_state_enable", None, Some(Sense::Positive), None),
+            ("TE_B", "three_state_disable", None, Some(Sense::Positive), Some("three_state_disable")),
+            ("TE_B", "three_state_disable", None, Some(Sense::Negative), None),
+        ] {
+            let found = matching_arc(&cell, "Z", related_pin, timing_type, when, sense).unwrap();
+            println!("  {related_pin} {timing_type} when {when:?} sense {sense:?}: {:?}", found.map(|arc| &arc.timing_type));
+            assert_eq!(found.map(|arc| arc.timing_type.as_str()), want, "{related_pin} {timing_type} {when:?} {sense:?}");
+        }
+        for (related_pin, timing_type, words) in
+            [("TE_B", "combinational", "Z does not follow TE_B"), ("A", "three_state_enable", "A has no three_state_enable arc to Z")]
+        {
+            let err = matching_arc(&cell, "Z", related_pin, timing_type, None, None).unwrap_err();
+            println!("  {related_pin} {timing_type}: {err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+
+        println!("reading Pinor's values at the kit's falls");
+        let kit = kit_ebufn(kit_ebufn_groups().to_vec());
+        let kit_falls = list("kit", &kit.name, &kit_timings(&kit, &cell, "nokit.lib").unwrap()).unwrap();
+        assert_eq!(kit_falls.len(), 3);
+        for (kit_fall, base) in kit_falls.iter().zip([0.1, 0.2, 0.3]) {
+            let got = answer(&cell, kit_fall, NS_PF, NS_PF).unwrap();
+            let fall = &kit_fall.fall;
+            let want = fall.loads.map(|load| made_up_ps(base, fall.ramp, load));
+            println!("  {:?}: {got:?}, from {base} ns {want:?}", summary(kit_fall));
+            assert!(matches!(got, Answer::Values(values) if close(values, want)), "{got:?}");
+        }
+    }
+
+    #[test]
+    fn scalar_kit_tables_are_counted_not_failed() {
+        let cell = ebufn(ebufn_groups().to_vec());
+        let kit = kit_ebufn(kit_ebufn_groups().to_vec());
+        println!("setting the kit's scalar disable transitions apart");
+        let timings = kit_timings(&kit, &cell, "nokit.lib").unwrap();
+        let disable = &timings[2];
+        assert_eq!(disable.scalars, [TableKind::RiseTransition, TableKind::FallTransition]);
+        assert_eq!(disable.tables.iter().map(|(kind, _)| *kind).collect::<Vec<_>>(), [TableKind::CellRise, TableKind::CellFall]);
+        assert!(timings[..2].iter().all(|timing| timing.scalars.is_empty() && timing.tables.len() == 4));
+        let scalars = scalar_tables(&kit.name, &timings);
+        println!("  {scalars:?}");
+        assert_eq!(
+            scalars,
+            [
+                "nokit__ebufn TE_B->Z - (three_state_disable) rise_transition",
+                "nokit__ebufn TE_B->Z - (three_state_disable) fall_transition"
+            ]
+        );
+        let listed = list("kit", &kit.name, &timings).unwrap();
+        println!("  {} falls listed beside them", listed.len());
+        assert_eq!(listed.iter().filter(|item| item.timing_type == "three_state_disable").count(), 1);
+
+        println!("wording the count");
+        let text = scalar_text(&scalars).unwrap();
+        println!("  {text}");
+        assert_eq!(
+            text,
+            "2 kit tables are scalars without a load axis, so they hold no fall and are not listed: nokit__ebufn TE_B->Z - (three_state_disable) rise_transition, nokit__ebufn TE_B->Z - (three_state_disable) fall_transition."
+        );
+        let one = scalar_text(&scalars[..1]).unwrap();
+        println!("  {one}");
+        assert!(one.starts_with("One kit table is a scalar without a load axis, so it holds no fall"));
+        assert_eq!(scalar_text(&[]), None);
+
+        println!("refusing a Pinor table without a load axis");
+        let mut groups = ebufn_groups();
+        groups[2].rise_transition = Table { index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![0.0]] };
+        let scalar_cell = ebufn(groups.to_vec());
+        let err = list("Pinor", &scalar_cell.name, &pinor_timings(&scalar_cell).unwrap()).unwrap_err();
+        println!("  {err}");
+        assert!(err.message.contains("nokit__ebufn TE_B->Z - (three_state_disable) rise_transition: table index_1 is empty"), "{err}");
+    }
+
+    #[test]
+    fn enable_and_disable_are_not_confused_in_either_order() {
+        let [combinational, enable, disable] = ebufn_groups();
+        let [kit_combinational, kit_enable, kit_disable] = kit_ebufn_groups();
+        for pinor_order in [[&combinational, &enable, &disable], [&disable, &enable, &combinational]] {
+            for kit_order in [[&kit_combinational, &kit_enable, &kit_disable], [&kit_disable, &kit_enable, &kit_combinational]] {
+                let cell = ebufn(pinor_order.iter().map(|&arc| arc.clone()).collect());
+                let kit = kit_ebufn(kit_order.iter().map(|&timing| timing.clone()).collect());
+                println!(
+                    "Pinor's order {:?}, the kit's {:?}",
+                    pinor_order.map(|arc| arc.timing_type.as_str()),
+                    kit_order.map(|timing| timing.timing_type.as_deref().unwrap_or("none"))
+                );
+                let pinor_falls = list("Pinor", &cell.name, &pinor_timings(&cell).unwrap()).unwrap();
+                let mut pinor_states: Vec<String> = pinor_falls.iter().map(|item| item.state.clone()).collect();
+                pinor_states.sort();
+                assert_eq!(pinor_states, ["-", "- (three_state_disable)", "- (three_state_enable)"]);
+
+                let kit_falls = list("kit", &kit.name, &kit_timings(&kit, &cell, "nokit.lib").unwrap()).unwrap();
+                assert_eq!(kit_falls.len(), 3);
+                for kit_fall in &kit_falls {
+                    let base = match kit_fall.timing_type.as_str() {
+                        "combinational" => 0.1,
+                        "three_state_enable" => 0.2,
+                        "three_state_disable" => 0.3,
+                        other => panic!("{other}"),
+                    };
+                    let fall = &kit_fall.fall;
+                    let want = fall.loads.map(|load| made_up_ps(base, fall.ramp, load));
+                    let got = answer(&cell, kit_fall, NS_PF, NS_PF).unwrap();
+                    println!("  {} {} {}: {got:?}", kit_fall.state, kit_fall.kind.liberty_name(), fall.ramp);
+                    assert!(matches!(got, Answer::Values(values) if close(values, want)), "{got:?} against {want:?}");
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn garbled_timing_type_fails() {
+        println!("a Pinor group of a garbled timing_type");
+        let mut groups = ebufn_groups();
+        groups[2].timing_type = "three_state_sideways".to_string();
+        let cell = ebufn(groups.to_vec());
+        let err = pinor_timings(&cell).err().expect("must fail");
+        println!("  listing: {err}");
+        assert!(err.message.contains("Pinor nokit__ebufn TE_B->Z: timing_type 'three_state_sideways' is not combinational"), "{err}");
+        for timing_type in ["three_state_enable", "three_state_disable"] {
+            let err = matching_arc(&cell, "Z", "TE_B", timing_type, None, None).unwrap_err();
+            println!("  matching {timing_type}: {err}");
+            assert!(err.message.contains("nokit__ebufn TE_B->Z: Pinor's timing_type 'three_state_sideways'"), "{err}");
+        }
+
+        println!("a kit group of a garbled timing_type");
+        let good = ebufn(ebufn_groups().to_vec());
+        for garbled in ["three_state_sideways", "three_state_sideways_rise", "three_state_enable_sideways", "rising_edge", ""] {
+            let mut timings = kit_ebufn_groups();
+            timings[1].timing_type = Some(garbled.to_string());
+            let err = kit_timings(&kit_ebufn(timings.to_vec()), &good, "nokit.lib").err().expect("must fail");
+            println!("  {garbled:?}: {err}");
+            assert!(err.message.contains(&format!("nokit.lib: nokit__ebufn TE_B->Z: timing_type '{garbled}' is not understood")), "{err}");
+            let err = matching_arc(&good, "Z", "TE_B", garbled, None, None).unwrap_err();
+            assert!(err.message.contains(&format!("timing_type '{garbled}' is not understood")), "{err}");
+        }
+        for understood in ["three_state_enable_rise", "three_state_disable_fall", "combinational_rise"] {
+            println!("  {understood} is understood");
+            assert!(kit_timing_type(understood).is_some());
+        }
+    }
+
+    #[test]
+    fn split_kit_types_match_by_the_levels_of_their_edge() {
+        let cell = ebufn(ebufn_groups().to_vec());
+        let specs = derive_three_state(&["A".to_string(), "TE_B".to_string()], "Z", "(A)", "(TE_B)").unwrap();
+        for (kind, sense) in [(ArcKind::Enable, Sense::Negative), (ArcKind::Disable, Sense::Positive)] {
+            let spec = specs.iter().find(|spec| spec.kind == kind).unwrap();
+            for (suffix, edge) in [("_rise", 0), ("_fall", 1)] {
+                let timing_type = format!("{}{suffix}", kind.timing_type());
+                let level = spec.edge_levels(edge).iter().find(|(name, _)| name == "A").map(|(_, high)| *high).unwrap();
+                for (when, high) in [("(A)", true), ("(!A)", false)] {
+                    let found = matching_arc(&cell, "Z", "TE_B", &timing_type, Some(when), Some(sense)).unwrap();
+                    println!("  {timing_type} when {when}, A {level} in Pinor's transient: {:?}", found.map(|arc| &arc.timing_type));
+                    let want = (high == level).then_some(kind.timing_type());
+                    assert_eq!(found.map(|arc| arc.timing_type.as_str()), want);
+                }
+            }
+        }
+
+        // A group that holds both edges has no level of A to name
+        let err = matching_arc(&cell, "Z", "TE_B", "three_state_enable", Some("(A)"), None).unwrap_err();
+        println!("  three_state_enable when (A): {err}");
+        assert!(err.message.contains("names A, which is no side input"), "{err}");
+    }
+
+    fn kit_tt(library: Library) -> &'static (liberty::Group, String) {
+        static HD: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
+        static HDLL: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
+        let slot = match library {
+            Library::Hd => &HD,
+            Library::Hdll => &HDLL,
+        };
+        let parsed = slot.get_or_init(|| {
+            println!("parsing the {library} tt Liberty");
+            let path = library.liberty_path(&pdk_root()?, "tt_025C_1v80");
+            Ok((liberty::read(&path)?, path.display().to_string()))
+        });
+        match parsed {
+            Ok(parsed) => parsed,
+            Err(err) => panic!("{err}"),
+        }
+    }
+
+    fn base_of(kind: ArcKind) -> f64 {
+        match kind {
+            ArcKind::Combinational => 0.1,
+            ArcKind::Enable => 0.2,
+            ArcKind::Disable => 0.3,
+        }
+    }
+
+    /// A Pinor-like ebufn_2 with the kit's pins and, for each of its three groups, the grid of the
+    /// kit's first table of that kind with a load axis. The values come from `made_up` with the base
+    /// of the group's kind, and the disable group's cell_fall has one fall at the shortest ramp.
+    fn pinor_ebufn_2(kit: &KitCell) -> Cell {
+        let group = |related_pin: &str, kind: ArcKind, sense: Sense| {
+            let grid = kit
+                .timings
+                .iter()
+                .filter(|timing| kit_timing_type(timing.timing_type.as_deref().unwrap_or("combinational")).unwrap().0 == kind)
+                .flat_map(|timing| &timing.tables)
+                .find(|table| !table.index_2.is_empty())
+                .unwrap();
+            let table = made_up(&grid.index_1, &grid.index_2, base_of(kind));
+            TimingArc {
+                related_pin: related_pin.to_string(),
+                timing_type: kind.timing_type().to_string(),
+                timing_sense: sense,
+                when: None,
+                sdf_cond: None,
+                cell_rise: table.clone(),
+                cell_fall: table.clone(),
+                rise_transition: table.clone(),
+                fall_transition: table,
+            }
+        };
+        let mut disable = group("TE_B", ArcKind::Disable, Sense::Positive);
+        disable.cell_fall.values[0][1] = disable.cell_fall.values[0][0] - 0.0005;
+        let timings =
+            vec![group("A", ArcKind::Combinational, Sense::Positive), group("TE_B", ArcKind::Enable, Sense::Negative), disable];
+        let pins = kit
+            .pins
+            .iter()
+            .map(|kit_pin| Pin {
+                name: kit_pin.name.clone(),
+                direction: kit_pin.direction.clone(),
+                function: kit_pin.function.clone(),
+                three_state: kit_pin.three_state.clone(),
+                rise_capacitance: kit_pin.rise_capacitance,
+                fall_capacitance: kit_pin.fall_capacitance,
+                max_capacitance: kit_pin.max_capacitance,
+                max_transition: kit_pin.max_transition,
+                timings: if kit_pin.name == "Z" { timings.clone() } else { Vec::new() },
+            })
+            .collect();
+        Cell { name: kit.name.clone(), area: kit.area, pg_pins: kit.pg_pins.clone(), pins }
+    }
+
+    /// Pinor's values at a point of every table that a kit group holds, as if the kit fell there
+    fn answers_on_kit_grids<'a>(cell: &Cell, timings: &[Timing<'a>]) -> Vec<(&'a str, String, TableKind, Answer, [f64; 2])> {
+        let mut found = Vec::new();
+        for timing in timings {
+            let kind = kit_timing_type(timing.timing_type).unwrap().0;
+            for (table_kind, grid) in &timing.tables {
+                let last = grid.index_1.len() - 1;
+                let (ramp, loads) = (grid.index_1[last], [grid.index_2[1], grid.index_2[2]]);
+                let point = Listed {
+                    cell: cell.name.clone(),
+                    pin: timing.pin.to_string(),
+                    related_pin: timing.related_pin.to_string(),
+                    timing_type: timing.timing_type.to_string(),
+                    when: timing.when.map(str::to_string),
+                    sense: timing.sense,
+                    state: state_text(timing, timings),
+                    kind: *table_kind,
+                    fall: Fall { ramp, loads, values: [grid.values[last][1], grid.values[last][2]] },
+                };
+                let want = loads.map(|load| made_up_ps(base_of(kind), ramp, load));
+                let got = answer(cell, &point, NS_PF, NS_PF).unwrap();
+                found.push((timing.timing_type, format!("{} {}", point.arc(), point.state), *table_kind, got, want));
+            }
+        }
+        found
+    }
+
+    #[test]
+    fn kit_hd_tt_ebufn_2_is_matched_on_its_own_grids() {
+        let (group, file) = kit_tt(Library::Hd);
+        let kit = read_cell(group, file, "sky130_fd_sc_hd__ebufn_2").unwrap();
+        let header = read_header(group, file).unwrap();
+        assert_eq!((header.time_scale_s(), header.cap_scale_f()), (1e-9, 1e-12));
+        let cell = pinor_ebufn_2(&kit);
+
+        println!("matching the kit's hd tt ebufn_2 groups to Pinor's");
+        let timings = kit_timings(&kit, &cell, file).unwrap();
+        assert_eq!(
+            timings.iter().map(|timing| (timing.related_pin, timing.timing_type, timing.when)).collect::<Vec<_>>(),
+            [("A", "combinational", None), ("TE_B", "three_state_enable", None), ("TE_B", "three_state_disable", None)]
+        );
+        for timing in &timings {
+            let found = matching_arc(&cell, "Z", timing.related_pin, timing.timing_type, timing.when, timing.sense).unwrap();
+            let found = found.unwrap();
+            println!("  {}->Z {} {:?}: Pinor's {}", timing.related_pin, timing.timing_type, timing.sense, found.timing_type);
+            assert_eq!(found.timing_type, timing.timing_type);
+        }
+        let answers = answers_on_kit_grids(&cell, &timings);
+        for (_, place, table_kind, got, want) in &answers {
+            println!("  {place} {}: {got:?}, made {want:?}", table_kind.liberty_name());
+            assert!(matches!(got, Answer::Values(values) if close(*values, *want)), "{place} {got:?}");
+        }
+        assert_eq!(answers.len(), 10);
+
+        println!("writing the section");
+        let written = LibraryOut {
+            name: "pinor_sky130_fd_sc_hd__tt_025C_1v80".to_string(),
+            header,
+            comment: "Values made up for a test".to_string(),
+            cells: vec![cell],
+        };
+        let text = library_section(Library::Hd, "tt", &written, group, file).unwrap();
+        println!("{text}");
+        assert!(text.contains("Pinor's tables hold 1 falling entries and the kit's hold 0.\n2 kit tables are scalars without a load axis, so they hold no fall and are not listed: sky130_fd_sc_hd__ebufn_2 TE_B->Z - (three_state_disable) rise_transition, sky130_fd_sc_hd__ebufn_2 TE_B->Z - (three_state_disable) fall_transition.\n"));
+        assert!(text.contains("| Pinor | sky130_fd_sc_hd__ebufn_2 | TE_B->Z | - (three_state_disable) | cell_fall | 0.0100 | 3.254 | 4.009 |"), "{text}");
+        assert!(!text.contains("At each kit fall"));
+
+        let libraries = vec![(Library::Hd, "tt".to_string(), written, Vec::new())];
+        let whole = section(&libraries, &pdk_root().unwrap()).unwrap();
+        assert!(whole.contains("A group of a three-state output is matched by its `timing_type` as well"));
+        assert!(whole.ends_with(&text));
+    }
+
+    #[test]
+    fn kit_hdll_tt_ebufn_2_split_groups_are_matched_on_their_own_grids() {
+        let (group, file) = kit_tt(Library::Hdll);
+        let kit = read_cell(group, file, "sky130_fd_sc_hdll__ebufn_2").unwrap();
+        let header = read_header(group, file).unwrap();
+        let cell = pinor_ebufn_2(&kit);
+        let specs = derive_three_state(&["A".to_string(), "TE_B".to_string()], "Z", "(A)", "(TE_B)").unwrap();
+
+        println!("matching the kit's hdll tt ebufn_2 groups, split by output edge, to Pinor's");
+        let timings = kit_timings(&kit, &cell, file).unwrap();
+        let mut matched = Vec::new();
+        for timing in &timings {
+            let (kind, edge) = kit_timing_type(timing.timing_type).unwrap();
+            let found = matching_arc(&cell, "Z", timing.related_pin, timing.timing_type, timing.when, timing.sense).unwrap();
+            let name = found.map(|arc| &arc.timing_type);
+            println!("  {}->Z {} when {:?}: {name:?}", timing.related_pin, timing.timing_type, timing.when);
+
+            // A split group stands for Pinor's group where its when holds at the levels of that edge
+            let want = match edge {
+                None => true,
+                Some(edge) => {
+                    let spec = specs.iter().find(|spec| spec.kind == kind).unwrap();
+                    let high = spec.edge_levels(edge) == [("A".to_string(), true)];
+                    timing.when == Some(if high { "(A)" } else { "(!A)" })
+                }
+            };
+            assert_eq!(found.map(|arc| arc.timing_type.as_str()), want.then_some(kind.timing_type()));
+            if want {
+                matched.push(timing.timing_type);
+            }
+        }
+        assert_eq!(matched.len(), 3);
+        for (timing_type, place, table_kind, got, want) in answers_on_kit_grids(&cell, &timings) {
+            println!("  {place} {}: {got:?}, made {want:?}", table_kind.liberty_name());
+            if matched.contains(&timing_type) {
+                assert!(matches!(got, Answer::Values(values) if close(values, want)), "{place} {got:?}");
+            } else {
+                assert_eq!(got, Answer::NoArc, "{place}");
+            }
+        }
+
+        println!("writing the section");
+        let written = LibraryOut {
+            name: "pinor_sky130_fd_sc_hdll__tt_025C_1v80".to_string(),
+            header,
+            comment: "Values made up for a test".to_string(),
+            cells: vec![cell],
+        };
+        let text = library_section(Library::Hdll, "tt", &written, group, file).unwrap();
+        println!("{text}");
+        assert!(text.contains("2 kit tables are scalars without a load axis, so they hold no fall and are not listed: sky130_fd_sc_hdll__ebufn_2 TE_B->Z (!A) (three_state_disable_rise) rise_transition, sky130_fd_sc_hdll__ebufn_2 TE_B->Z (A) (three_state_disable_fall) fall_transition."), "{text}");
     }
 }
