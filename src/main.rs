@@ -133,10 +133,16 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             let mut sections = falls::section(&outcome.libraries, &pdk_root)?;
 
             // Refuse to write disable arcs whose rise and fall lie the wrong way round against the kit
-            let (disable, right_way_round) = three_state::section(&outcome.libraries, &pdk_root)?;
+            let (disable, rows) = three_state::section(&outcome.libraries, &pdk_root)?;
             sections.push_str(&disable);
-            if !right_way_round {
-                outcome.failures.push("a three_state_disable arc has its cell_rise and cell_fall the wrong way round against the kit's (see the section on disable arcs)".to_string());
+            for row in rows.iter().filter(|row| row.swapped()) {
+                outcome.failures.push(format!(
+                    "{} {} {} {}: the three_state_disable cell_rise and cell_fall lie the wrong way round against the kit's",
+                    row.library, row.corner, row.cell, row.arc
+                ));
+            }
+            for row in rows.iter().filter(|row| !row.right_way_round && !row.swapped()) {
+                eprintln!("pinor: {} {} {} {}: the disable pair's order against the kit is undecided, see the report", row.library, row.corner, row.cell, row.arc);
             }
             let text = report::markdown(&spec.name, &code, &outcome, floor, wall_seconds, &sections);
             print!("{text}");

@@ -464,3 +464,115 @@ fn deck_whose_transients_take_ten_times_the_planned_step_fails() {
     println!("plain deck: largest steps {:?} s in {:?} time points", settings.largest_step, settings.time_points);
     assert!(settings.largest_step.iter().all(|step| *step <= 1e-12 * (1.0 + 1e-5)));
 }
+
+/// A point of hd ebufn_2 at tt from TE_B to Z, of the given kind and arc
+fn te_b_to_z(kind: PointKind, arc: ArcKind, plan: PointPlan, sides: Vec<(String, bool)>) -> DeckPoint {
+    let levels = |high: bool| vec![("A".to_string(), high)];
+    DeckPoint {
+        pair: 0,
+        state: 0,
+        input: "TE_B".to_string(),
+        output: "Z".to_string(),
+        sides,
+        sense: if arc == ArcKind::Enable { Sense::Negative } else { Sense::Positive },
+        kind,
+        plan,
+        maxstep: [1e-12, 1e-12],
+        rerun: false,
+        arc,
+        edge_sides: if kind == PointKind::Table { [levels(arc == ArcKind::Enable), levels(arc != ArcKind::Enable)] } else { [Vec::new(), Vec::new()] },
+        driven_high: None,
+    }
+}
+
+#[test]
+fn disable_arc_agrees_with_a_second_deck() {
+    // At this ramp 0 to Z and 1 to Z differ by 200 ps, so a swapped pair or a factor of 2 shows
+    let folder = scratch("disable");
+    let second = second_deck(&folder, "ebufn_2_disable.sp");
+    let want = |key: &str| second.require(key).unwrap();
+    let (setup, slews, loads) = kit_cell(Library::Hd, "tt", "ebufn_2", "Z", "TE_B", &folder);
+    assert!(slews.contains(&0.650743) && loads.contains(&0.00590717), "the second deck is written for a kit grid point");
+
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let plan = PointPlan { slew: 0.650743, load: 0.00590717, window: 3.5e-9 };
+    let point = te_b_to_z(PointKind::Table, ArcKind::Disable, plan, Vec::new());
+    let result = CellJob { setup: &setup, label: "ebufn_2_disable".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
+    let measured = result.points[0].as_ref().unwrap().measured.unwrap();
+    let pairs = [
+        ("0 to Z delay", measured.cell_rise * 1e3, want("rise_delay_ps")),
+        ("0 to Z transition", measured.rise_transition * 1e3, want("rise_transition_ps")),
+        ("1 to Z delay", measured.cell_fall * 1e3, want("fall_delay_ps")),
+        ("1 to Z transition", measured.fall_transition * 1e3, want("fall_transition_ps")),
+    ];
+    for (what, own, reference) in pairs {
+        let bound = (0.01 * reference.abs()).max(0.5);
+        println!("{what}: {own:.3} ps against {reference:.3} ps from the second deck (bound {bound:.3} ps)");
+        assert!((own - reference).abs() <= bound, "{what}: {own} ps against {reference} ps");
+    }
+    assert!((want("rise_delay_ps") - want("fall_delay_ps")).abs() > 100.0, "the point must tell 0 to Z from 1 to Z");
+}
+
+#[test]
+fn enable_pin_capacitance_agrees_with_a_second_deck() {
+    let folder = scratch("enable-capacitance");
+    let second = second_deck(&folder, "ebufn_2_enable_capacitance.sp");
+    let (setup, slews, loads) = kit_cell(Library::Hd, "tt", "ebufn_2", "Z", "TE_B", &folder);
+    let middle = slews[(slews.len() - 1) / 2];
+    assert_eq!((middle, loads[0]), (0.122474, 0.0032537), "the second deck's ramp and load are written for these");
+
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let plan = PointPlan { slew: middle, load: loads[0], window: 1.5e-9 };
+    let points: Vec<DeckPoint> = [false, true]
+        .iter()
+        .map(|&high| DeckPoint { driven_high: Some(high), ..te_b_to_z(PointKind::Capacitance, ArcKind::Enable, plan, vec![("A".to_string(), high)]) })
+        .collect();
+    let result = CellJob { setup: &setup, label: "ebufn_2_te_b".to_string(), points }.run(&runner, &Settings::standard()).unwrap();
+    for (index, level) in ["low", "high"].iter().enumerate() {
+        let (rise, fall) = result.points[index].as_ref().unwrap().capacitance.unwrap();
+        for (edge, own) in [("rise", rise), ("fall", fall)] {
+            let reference = second.require(&format!("a_{level}_{edge}_ff")).unwrap();
+            println!("TE_B {edge} with A {level}: {:.4} fF against {reference:.4} fF from the second deck", own * 1e3);
+            assert!(close(own * 1e3, reference, 0.01), "TE_B {edge} with A {level}: {} fF against {reference} fF", own * 1e3);
+        }
+    }
+
+    // With A high the rise is 5 % above the fall, so a swapped pair shows
+    let (high_rise, high_fall) = (second.require("a_high_rise_ff").unwrap(), second.require("a_high_fall_ff").unwrap());
+    assert!(!close(high_rise, high_fall, 0.02), "rise {high_rise} fF and fall {high_fall} fF are too close to tell a swap");
+}
+
+#[test]
+fn output_capacitance_agrees_with_a_known_capacitor_and_a_second_deck() {
+    // The charge into a known 10 fF beside the floating Z is 10 fF times the swing, by hand
+    let folder = scratch("output-capacitance");
+    let second = second_deck(&folder, "ebufn_2_z_capacitance.sp");
+    let (setup, slews, _) = kit_cell(Library::Hd, "tt", "ebufn_2", "Z", "TE_B", &folder);
+    let middle = slews[(slews.len() - 1) / 2];
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let known = 0.010;
+    let mut points = Vec::new();
+    for load in [0.0, known] {
+        for high in [false, true] {
+            let plan = PointPlan { slew: middle, load, window: 1.5e-9 };
+            let sides = vec![("A".to_string(), high), ("TE_B".to_string(), true)];
+            points.push(te_b_to_z(PointKind::OutputCapacitance, ArcKind::Disable, plan, sides));
+        }
+    }
+    let result = CellJob { setup: &setup, label: "ebufn_2_z".to_string(), points }.run(&runner, &Settings::standard()).unwrap();
+    let values: Vec<(f64, f64)> = result.points.iter().map(|point| point.as_ref().unwrap().capacitance.unwrap()).collect();
+    for (index, level) in ["low", "high"].iter().enumerate() {
+        let (bare, with) = (values[index], values[index + 2]);
+        for (edge, own, added) in [("rise", bare.0, with.0), ("fall", bare.1, with.1)] {
+            let reference = second.require(&format!("a_{level}_{edge}_ff")).unwrap();
+            let by_hand = (added - own) * 1e3;
+            println!(
+                "Z {edge} with A {level}: {:.4} fF against {reference:.4} fF from the second deck; with 10 fF beside it {:.4} fF, {by_hand:.5} fF more",
+                own * 1e3,
+                added * 1e3
+            );
+            assert!(close(own * 1e3, reference, 0.01), "Z {edge} with A {level}: {} fF against {reference} fF", own * 1e3);
+            assert!(close(by_hand, known * 1e3, 0.001), "the known capacitor reads {by_hand} fF");
+        }
+    }
+}

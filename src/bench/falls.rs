@@ -1429,7 +1429,7 @@ mod tests {
                 matched.push(timing.timing_type);
             }
         }
-        assert_eq!(matched.len(), 3);
+        assert_eq!(matched.len(), 5);
         for (timing_type, place, table_kind, got, want) in answers_on_kit_grids(&cell, &timings) {
             println!("  {place} {}: {got:?}, made {want:?}", table_kind.liberty_name());
             if matched.contains(&timing_type) {

@@ -201,6 +201,7 @@ mod tests {
             assert!(request.arcs.is_none(), "the CI sample holds whole cells");
             assert!(baseline.cells.contains(request), "{} {} {} is not in the baseline", request.library, request.corner.name, request.cell);
         }
+        assert!(ci.cells.iter().any(|request| request.cell == "ebufn_2"), "the CI sample must hold the three-state cell");
         for (library, corner) in baseline.library_corners() {
             assert!(
                 ci.cells.iter().any(|request| request.library == library && request.corner.name == corner.name),

@@ -42,7 +42,7 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 | ss | ss | 1.44 | -40 | `ss_n40C_1v44` |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
-here. ebufn_2 and dfrtp_1 are not characterised yet and stand in `signoff/pending`, with the cells
+here. dfrtp_1 is not characterised yet and stands in `signoff/pending`, with the cells
 that a corner left out for a miss. A row there on an accuracy gate (kit median, arcs, unseen points,
 reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
 quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
@@ -66,7 +66,8 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
 one library and corner, with a cell in every written library and corner. It holds hd nand3_2 at tt,
-hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1 at tt and hdll nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+hd ebufn_2 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1 at tt and hdll
+nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
 templates are named from their size and a hash of their index values for the same reason.
@@ -78,8 +79,14 @@ folder and the report goes to `build/runs/NAME/report.failed.md`.
 The report gives each pin pair's figures and the same figures by library and corner. Its section on
 falling entries lists every entry of a written delay or transition table that is smaller than the
 entry at the next smaller load in its ramp row, beside the same list from the kit's tables of those
-cells at that corner, and gives Pinor's values at each kit fall. The report fails when the kit's
+cells at that corner, and gives Pinor's values at each kit fall. Groups are matched by their
+`timing_type` as well as their pin pair and `when`, and a kit table without a load axis (the kit's
+scalar disable transitions) is counted and named rather than listed. The report fails when the kit's
 Liberty or one of its cells cannot be read.
+
+The report's section on three-state disable arcs compares each written `three_state_disable` group
+with the kit's at one point, to catch a cell_rise and cell_fall written the wrong way round (see
+Three-state outputs below). A run in which a pair lies the wrong way round writes no library.
 
 ## Method
 
@@ -99,8 +106,9 @@ of mux2i_1, which is positive-unate with A0 high and A1 low and negative-unate w
 high, the arc without `when` is `non_unate` and each of its entries is the largest over both states
 and both input edges that give that output edge.
 
-A cell that Pinor has no deck for yet, a three-state or a sequential cell, is left out of the library
-with its reason in the `.omitted` file and the run's report, and the other cells are written.
+A cell that Pinor has no deck for yet, a sequential cell, is left out of the library with its reason
+in the `.omitted` file and the run's report, and the other cells are written. Three-state outputs
+have their own arcs, described under Three-state outputs.
 
 The input is a straight ramp. For an index value T the ramp crosses the lower and upper slew
 thresholds `slew_derate_from_library` x T apart, so the full ramp lasts 1.67 T in hd (derate 1.0)
@@ -208,6 +216,77 @@ An output's `max_capacitance` is the smallest of its pin pairs' largest loads, a
 the largest transition in its written tables, as the kits have them. An input's `max_transition` is
 the longest ramp of its grids.
 
+### Three-state outputs
+
+An output with a `three_state` expression (ebufn_2: Z = A while TE_B is low, high impedance while TE_B
+is high) gets three kinds of arc. The function's inputs get combinational arcs in every state that
+turns the driver on, and each input of the `three_state` expression gets an enable and a disable arc in
+every state of the expression's other inputs in which it turns the driver on and off. A function of
+more than one input is refused, because the output of an enable or disable arc must rise in one
+transient and fall in the other.
+
+| arc of ebufn_2 | `timing_type` | `timing_sense` | cell_rise and rise_transition | cell_fall and fall_transition |
+|---|---|---|---|---|
+| A to Z, TE_B low | `combinational` | `positive_unate` | A rises | A falls |
+| TE_B to Z, enable | `three_state_enable` | `negative_unate` | TE_B falls with A high (Z to 1) | TE_B falls with A low (Z to 0) |
+| TE_B to Z, disable | `three_state_disable` | `positive_unate` | TE_B rises with A low (0 to Z) | TE_B rises with A high (1 to Z) |
+
+The rise and fall of the three-state groups follow the timing_type table of the Liberty Reference
+Manual (three_state_enable R->{Z0,Z1}, three_state_disable R->{0Z,1Z}, with Z1 and 0Z the rise).
+ebufn_2 has one state of each arc, so no group carries `when`. The hdll kit splits its enable and
+disable groups into `_rise` and `_fall` groups with `when` on A; Pinor writes one group of each, in
+both libraries.
+
+Every deck of a cell with a three-state output holds a fixture on that output: a switch from a
+voltage source to Z (1 ohm closed, 1e12 ohm open) and a resistor from Z to a second source. Both are
+set by `alter` in every transient and read back like the side inputs. On combinational points the
+switch is open and the resistor is 1e12 ohm. A floating Z sits wherever leakage puts it (1.09 V at ss,
+0.45 or 1.91 V at ff), so no deck relies on its level.
+
+| measurement | how | numbers |
+|---|---|---|
+| enable | Z is held at the opposite rail by the closed switch from the DC operating point. The switch opens over 1 ps from the run's start, and the TE_B ramp starts 10 ps after it. Z must lie within 1 % of the supply of its held rail when the ramp starts. Delay and slew as for combinational arcs. | switch 1 ohm, release 1 ps, TE_B ramp from 11 ps |
+| disable | A 50 kohm resistor to the rail opposite Z's driven level, present from the DC operating point. The delay runs from TE_B's 50 % crossing to Z having moved 10 % of the supply from the level it held when the ramp started. The transition is the time from Z having moved 2 % to its having moved 8 %, divided by the derate. | 50 kohm, 10 %, 2 % and 8 % of the supply |
+| Z capacitance | TE_B at the level that turns the driver off and A low, then high. The closed switch drives Z from its source with the ramp of the kit axis' middle index, the load capacitor is 0, and the charge that the source delivers over its ramp alone is divided by the swing, rise and fall apart. The largest rise and the largest fall of the two A levels are written. The source's current at the end must be at most 1 uA, which shows that the driver was off. | 1 uA |
+| TE_B capacitance | Charge over swing from the TE_B source over its ramp, as for other inputs, with A low and with A high. On the edge that turns the driver on, Z is held at the rail opposite its driven level until the switch opens, and must end within 1 % of the supply of its driven rail. On the edge that turns it off, Z starts driven and then floats. | 1 % |
+
+The disable delay includes the time that the pull needs to move the load, so it grows with load, and
+it is negative at long ramps for 1 to Z, where Z moves before TE_B reaches mid-rail as the pull-up
+weakens. The resistor must be weak beside the driver, or Z would not start near its rail: the
+driver's pull-up at ss is the weakest, and the check above holds its level before every disable edge.
+The transition is taken over the first part of Z's move rather than 20 % to 80 % of a swing, because a
+disabled Z is not driven by the cell, and OpenSTA takes the largest transition of all arcs into an
+output as that output's slew: the pull's full swing (about 1.4 times 50 kohm times the load) would slow
+every path through Z. A disabled Z that has not moved 10 % of the supply by the stop time runs again
+with twice the window, at most three times, and then fails its point with the error "did not move 10 %
+of the supply from its driven level". A Z that is not driven at least 10 % of the supply short of
+mid-rail before the edge fails its point at once.
+
+signoff simulates the A and enable arcs and the input capacitances (the latter only roughly) again,
+and simulates neither the disable arcs nor the output capacitance. These are compared with decks
+written apart in `tests/ngspice.rs`, at a 0.1 ps step and maximum step and reltol 1e-7, on hd ebufn_2
+at tt:
+
+| test | figure | Pinor | second deck |
+|---|---|---|---|
+| `disable_arc_agrees_with_a_second_deck` (ramp 0.650743 ns, 5.90717 fF) | 0 to Z delay and transition | 128.851 and 39.825 ps | 128.850 and 39.817 ps |
+| | 1 to Z delay and transition | -76.904 and 156.477 ps | -76.904 and 156.480 ps |
+| `enable_pin_capacitance_agrees_with_a_second_deck` | TE_B rise and fall, A low | 3.1790 and 3.0926 fF | 3.1792 and 3.0931 fF |
+| | TE_B rise and fall, A high | 3.2110 and 3.0442 fF | 3.2112 and 3.0447 fF |
+| `output_capacitance_agrees_with_a_known_capacitor_and_a_second_deck` | Z rise and fall, A low | 2.4604 and 2.5348 fF | 2.4605 and 2.5350 fF |
+| | Z rise and fall, A high | 2.9571 and 2.8296 fF | 2.9574 and 2.8297 fF |
+
+The delays and transitions must agree within 1 % or 0.5 ps and the capacitances within 1 %. The last
+test also runs the Z points with a known 10 fF load beside the floating Z, whose charge is 10 fF times
+the swing by hand: the difference reads 9.9988 to 9.9993 fF, within the test's 0.1 %.
+
+The kit's disable tables are measured otherwise and are nearly flat in load, so they are used only to
+check the order of each written pair. At the kit disable cell_rise's longest ramp and smallest load,
+Pinor's cell_rise and cell_fall are interpolated and compared with the kit's. The pair is the right
+way round when its distance from the kit's rise and fall taken straight is strictly smaller than taken
+crossed. The run report holds this section, a pair the wrong way round stops the run from writing any
+library, and `committed_disable_arcs_are_the_right_way_round` checks every committed library.
+
 ## Mapping
 
 `make map`, part of `make test`, maps a small design written for Pinor
@@ -255,7 +334,7 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `src/liberty` | functions, arcs, interpolation and the Liberty writer |
 | `src/spice` | deck filling, the ngspice runner and measurement lines |
 | `src/characterize` | run files, cell set-up, the step rule, cell decks, grid refinement, the unseen-point check, pin capacitance and the written libraries |
-| `src/bench` | run reports and the comparison of two written libraries |
+| `src/bench` | run reports, the falling entries, the disable arcs against the kit and the comparison of two written libraries |
 | `src/mapping.rs` | the Yosys mapping and OpenSTA check |
 | `decks` | SPICE deck templates |
 | `runs` | run files |
