@@ -342,8 +342,57 @@ mod tests {
                     Step::Refused(miss) => panic!("model refused: {}", miss.describe()),
                 }
             }
-            pair.capacitance = (0..pair.spec.states.len()).map(|state| (0.002 + 0.001 * state as f64, 0.003)).collect();
+            pair.capacitance = (0..pair.capacitance_states().len()).map(|state| (0.002 + 0.001 * state as f64, 0.003)).collect();
+            pair.output_capacitance = (0..pair.output_capacitance_states().unwrap().len()).map(|state| (0.0025, 0.002 + 0.001 * state as f64)).collect();
         }
+    }
+
+    /// ebufn_2's pins with the A arc and the TE_B enable and disable arcs, each on its own load axis.
+    fn three_state_kit_cell(a_loads: &[f64], enable_loads: &[f64], disable_loads: &[f64]) -> KitCell {
+        let mut cell = kit_cell("A", &[("A", a_loads), ("TE_B", enable_loads)]);
+        let z = cell.pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
+        z.name = "Z".to_string();
+        z.three_state = Some("TE_B".to_string());
+        for timing in &mut cell.timings {
+            timing.pin = "Z".to_string();
+        }
+        cell.timings[1].timing_type = Some("three_state_enable".to_string());
+        let mut disable = cell.timings[1].clone();
+        disable.timing_type = Some("three_state_disable".to_string());
+        disable.tables[0].index_2 = disable_loads.to_vec();
+        disable.tables[0].values = vec![vec![0.1; disable_loads.len()]; SLEWS.len()];
+        cell.timings.push(disable);
+        cell
+    }
+
+    #[test]
+    fn three_state_output_picks_its_limits_over_all_three_arcs_in_both_orders() {
+        let short: &[f64] = &[0.0005, 0.01, 0.2];
+        let long: &[f64] = &[0.0005, 0.01, 0.26];
+        for (a, enable, disable, shortest) in [(short, long, long, "A"), (long, short, long, "enable"), (long, long, short, "disable")] {
+            let cell = built(&three_state_kit_cell(a, enable, disable));
+            let z = cell.pins.iter().find(|pin| pin.name == "Z").unwrap();
+            let largest = model(1.5, 0.26, 0).rise_transition;
+            println!("{shortest} axis shortest: max_capacitance {:?}, max_transition {:?}", z.max_capacitance, z.max_transition);
+            assert_eq!(z.max_capacitance, Some(0.2));
+            assert!((z.max_transition.unwrap() - largest).abs() < 1e-12, "{:?} against {largest}", z.max_transition);
+            let kinds: Vec<&str> = z.timings.iter().map(|arc| arc.timing_type.as_str()).collect();
+            assert_eq!(kinds, ["combinational", "three_state_enable", "three_state_disable"]);
+
+            // The largest output capacitance of the two A levels, rise and fall apart
+            assert_eq!((z.rise_capacitance, z.fall_capacitance), (Some(0.0025), Some(0.003)));
+            let te_b = cell.pins.iter().find(|pin| pin.name == "TE_B").unwrap();
+            assert_eq!((te_b.rise_capacitance, te_b.fall_capacitance), (Some(0.003), Some(0.003)));
+        }
+
+        // A three-state output without its capacitance fails
+        let kit = three_state_kit_cell(short, long, long);
+        let mut pairs = cell_pairs(&kit, 0, Limits::standard()).unwrap();
+        fill(&mut pairs);
+        pairs.iter_mut().find(|pair| pair.spec.kind == ArcKind::Disable).unwrap().output_capacitance.pop();
+        let err = build_cell(&kit, &pairs.iter().collect::<Vec<_>>(), true).unwrap_err();
+        println!("{err}");
+        assert!(err.message.contains("capacitance of Z with its driver off was measured in 1 of 2 states"), "{err}");
     }
 
     fn built(cell: &KitCell) -> Cell {

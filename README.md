@@ -284,8 +284,13 @@ The kit's disable tables are measured otherwise and are nearly flat in load, so 
 check the order of each written pair. At the kit disable cell_rise's longest ramp and smallest load,
 Pinor's cell_rise and cell_fall are interpolated and compared with the kit's. The pair is the right
 way round when its distance from the kit's rise and fall taken straight is strictly smaller than taken
-crossed. The run report holds this section, a pair the wrong way round stops the run from writing any
-library, and `committed_disable_arcs_are_the_right_way_round` checks every committed library.
+crossed, swapped when it is larger, and undecided when the two are equal. The run report holds this
+section, a swapped pair stops the run from writing any library, and
+`committed_disable_arcs_are_the_right_way_round` checks every committed library. At ff the check is
+undecided in both libraries and stands as a listed miss in that test: the kit's ff tables put 1 to Z
+105 ps (hdll) and 206 ps (hd) above 0 to Z at the longest ramp, the reverse of its own tt and ss tables
+and of Pinor's runs, so both of Pinor's values lie below both of the kit's. The order at ff is held by
+the same deck code that `disable_arc_agrees_with_a_second_deck` checks at tt.
 
 ## Mapping
 
