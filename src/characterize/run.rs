@@ -233,15 +233,22 @@ mod tests {
     fn garbled_run_files_fail() {
         let good = BASELINE;
         assert!(RunSpec::parse(good, "test").is_ok());
-        assert!(RunSpec::parse(&good.replace("\"tt\"", "\"nokit\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("\"hdll\"", "\"nokit\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("reltol = 1e-6", "reltol = -1"), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("output_steps = 40", "output_steps = 0"), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("rerun_below_steps = 30", "rerun_below_steps = 41"), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("maxstep_cap_ps = 20.0\n", ""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("cells = [\"inv_1\", \"buf_1\", \"nand2_1\", \"nand3_2\", \"a21oi_4\", \"mux2i_1\", \"o22ai_1\"]", "cells = []"), "test").is_err());
-        assert!(RunSpec::parse(&good.replace("corners = [\"tt\", \"ff\", \"ss\"]\n", ""), "test").is_err());
+
+        // Change one line of the baseline, which must hold it
+        let changed = |from: &str, to: &str| {
+            assert!(good.contains(from), "the baseline run has no '{from}'");
+            good.replace(from, to)
+        };
+        let cells = good.lines().find(|line| line.starts_with("cells = [")).expect("the baseline lists its cells");
+        assert!(RunSpec::parse(&changed("\"tt\"", "\"nokit\""), "test").is_err());
+        assert!(RunSpec::parse(&changed("\"hdll\"", "\"nokit\""), "test").is_err());
+        assert!(RunSpec::parse(&changed("reltol = 1e-6", "reltol = -1"), "test").is_err());
+        assert!(RunSpec::parse(&changed("output_steps = 40", "output_steps = 0"), "test").is_err());
+        assert!(RunSpec::parse(&changed("rerun_below_steps = 30", "rerun_below_steps = 41"), "test").is_err());
+        assert!(RunSpec::parse(&changed("maxstep_cap_ps = 20.0\n", ""), "test").is_err());
+        assert!(RunSpec::parse(&changed("netlist = \"plain\"", "netlist = \"c\""), "test").is_err());
+        assert!(RunSpec::parse(&changed(cells, "cells = []"), "test").is_err());
+        assert!(RunSpec::parse(&changed("corners = [\"tt\", \"ff\", \"ss\"]\n", ""), "test").is_err());
         assert!(RunSpec::parse(&format!("{good}\nunknown = 1\n"), "test").is_err());
         assert!(RunSpec::parse("name = \"x\"", "test").is_err());
     }
