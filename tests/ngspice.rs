@@ -247,12 +247,7 @@ fn kit_cell(library: Library, corner: &str, short: &str, output: &str, input: &s
         ports: subckt.ports.clone(),
         inputs: pins("input"),
         outputs: pins("output"),
-        three_state: kit_cell
-            .pins
-            .iter()
-            .filter(|pin| pin.direction == "output" && pin.three_state.is_some())
-            .map(|pin| pin.name.clone())
-            .collect(),
+        three_state: kit_cell.three_state_outputs(),
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,

@@ -4,8 +4,9 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::bench::compare::TableKind;
+use crate::bench::Units;
 use crate::characterize::write::Written;
-use crate::kit::header::{Header, KitCell, read_cell, read_header};
+use crate::kit::header::{KitCell, read_cell, read_header};
 use crate::kit::{Corner, Library, liberty};
 use crate::liberty::arcs::{ArcKind, ArcSpec, derive, derive_three_state};
 use crate::liberty::{Cell, LibraryOut, Sense, Table, TimingArc, function};
@@ -58,18 +59,6 @@ pub fn falls(table: &Table) -> Result<Vec<Fall>> {
     Ok(found)
 }
 
-/// Picoseconds per library time unit and femtofarads per library capacitance unit
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct Units {
-    picoseconds: f64,
-    femtofarads: f64,
-}
-
-impl Units {
-    fn of(header: &Header) -> Units {
-        Units { picoseconds: header.time_scale_s() * 1e12, femtofarads: header.cap_scale_f() * 1e15 }
-    }
-}
 
 /// The arc kind of a kit group's timing_type, and for a type that ends in _rise or _fall the output
 /// edge whose tables it holds alone (0 rise, 1 fall)
@@ -550,9 +539,11 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<String> {
 
 #[cfg(test)]
 mod tests {
+
     use std::sync::OnceLock;
 
     use super::*;
+    use crate::kit::liberty::kit_tt;
     use crate::kit::header::{KitPin, KitTable, KitTiming};
     use crate::kit::pdk_root;
     use crate::liberty::Pin;
@@ -1252,23 +1243,6 @@ mod tests {
         assert!(err.message.contains("names A, which is no side input"), "{err}");
     }
 
-    fn kit_tt(library: Library) -> &'static (liberty::Group, String) {
-        static HD: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
-        static HDLL: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
-        let slot = match library {
-            Library::Hd => &HD,
-            Library::Hdll => &HDLL,
-        };
-        let parsed = slot.get_or_init(|| {
-            println!("parsing the {library} tt Liberty");
-            let path = library.liberty_path(&pdk_root()?, "tt_025C_1v80");
-            Ok((liberty::read(&path)?, path.display().to_string()))
-        });
-        match parsed {
-            Ok(parsed) => parsed,
-            Err(err) => panic!("{err}"),
-        }
-    }
 
     fn base_of(kind: ArcKind) -> f64 {
         match kind {

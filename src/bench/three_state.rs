@@ -4,6 +4,7 @@ use std::fmt::Write as _;
 use std::path::Path;
 
 use crate::characterize::sweep::{DISABLE_MARK_SHARE, PULL_OHMS};
+use crate::bench::Units;
 use crate::characterize::write::Written;
 use crate::kit::header::{Header, KitCell, read_cell, read_header};
 use crate::kit::{Corner, Library, liberty};
@@ -22,18 +23,6 @@ const AT_END: f64 = 1e-9;
 const KIT_RISE_TYPES: &[&str] = &["three_state_disable", "three_state_disable_rise"];
 const KIT_FALL_TYPES: &[&str] = &["three_state_disable", "three_state_disable_fall"];
 
-/// Picoseconds per library time unit and femtofarads per library capacitance unit
-#[derive(Clone, Copy, Debug, PartialEq)]
-struct Units {
-    picoseconds: f64,
-    femtofarads: f64,
-}
-
-impl Units {
-    fn of(header: &Header) -> Units {
-        Units { picoseconds: header.time_scale_s() * 1e12, femtofarads: header.cap_scale_f() * 1e15 }
-    }
-}
 
 /// One three_state_disable group of a written cell, judged at the kit's point
 #[derive(Clone, Debug, PartialEq)]
@@ -298,9 +287,9 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<(String, Vec<Ro
 #[cfg(test)]
 mod tests {
     use std::path::PathBuf;
-    use std::sync::OnceLock;
 
     use super::*;
+    use crate::kit::liberty::kit_tt;
     use crate::kit::header::{KitPin, KitTable, KitTiming};
     use crate::kit::pdk_root;
     use crate::liberty::writer::tests::header;
@@ -685,24 +674,6 @@ mod tests {
         assert!(rows.is_empty());
     }
 
-    /// Parses each kit's tt Liberty once for all tests in this module
-    fn kit_tt(library: Library) -> &'static (liberty::Group, String) {
-        static HD: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
-        static HDLL: OnceLock<Result<(liberty::Group, String)>> = OnceLock::new();
-        let slot = match library {
-            Library::Hd => &HD,
-            Library::Hdll => &HDLL,
-        };
-        let parsed = slot.get_or_init(|| {
-            println!("parsing the {library} tt Liberty");
-            let path = library.liberty_path(&pdk_root()?, "tt_025C_1v80");
-            Ok((liberty::read(&path)?, path.display().to_string()))
-        });
-        match parsed {
-            Ok(parsed) => parsed,
-            Err(err) => panic!("{err}"),
-        }
-    }
 
     /// A Pinor-like ebufn_2 on the kit's own disable grids. Its delays are the kit's plus an offset
     /// that grows with load, as the pull resistor's RC time adds to Pinor's, and swapped turns

@@ -78,12 +78,7 @@ pub fn set_up(run: &RunSpec, pdk_root: &Path, work: &Path, limits: Limits) -> Re
                 ports: subckt.ports.clone(),
                 inputs: pins_of("input"),
                 outputs: pins_of("output"),
-                three_state: kit_cell
-                    .pins
-                    .iter()
-                    .filter(|pin| pin.direction == "output" && pin.three_state.is_some())
-                    .map(|pin| pin.name.clone())
-                    .collect(),
+                three_state: kit_cell.three_state_outputs(),
                 netlist: netlist_path,
                 models: run.models.clone(),
                 transistors: subckt.transistors,

@@ -353,6 +353,11 @@ impl KitCell {
         self.pins.iter().find(|pin| pin.name == name)
     }
 
+    /// Outputs with a three_state expression
+    pub fn three_state_outputs(&self) -> Vec<String> {
+        self.pins.iter().filter(|pin| pin.direction == "output" && pin.three_state.is_some()).map(|pin| pin.name.clone()).collect()
+    }
+
     /// Input transitions and loads of the first arc from related_pin to pin with a cell_rise table.
     pub fn grid(&self, pin: &str, related_pin: &str) -> Option<(Vec<f64>, Vec<f64>)> {
         self.timings

@@ -271,6 +271,27 @@ pub fn parse(text: &str, file: &str) -> crate::Result<Group> {
     }
 }
 
+/// Each kit's tt Liberty, parsed once for all tests
+#[cfg(test)]
+pub(crate) fn kit_tt(library: crate::kit::Library) -> &'static (Group, String) {
+    use std::sync::OnceLock;
+    static HD: OnceLock<crate::Result<(Group, String)>> = OnceLock::new();
+    static HDLL: OnceLock<crate::Result<(Group, String)>> = OnceLock::new();
+    let slot = match library {
+        crate::kit::Library::Hd => &HD,
+        crate::kit::Library::Hdll => &HDLL,
+    };
+    let parsed = slot.get_or_init(|| {
+        println!("parsing the {library} tt Liberty");
+        let path = library.liberty_path(&crate::kit::pdk_root()?, "tt_025C_1v80");
+        Ok((read(&path)?, path.display().to_string()))
+    });
+    match parsed {
+        Ok(parsed) => parsed,
+        Err(err) => panic!("{err}"),
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

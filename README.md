@@ -245,7 +245,7 @@ switch is open and the resistor is 1e12 ohm. A floating Z sits wherever leakage 
 
 | measurement | how | numbers |
 |---|---|---|
-| enable | Z is held at the opposite rail by the closed switch from the DC operating point. The switch opens over 1 ps from the run's start, and the TE_B ramp starts 10 ps after it. Z must lie within 1 % of the supply of its held rail when the ramp starts. Delay and slew as for combinational arcs. | switch 1 ohm, release 1 ps, TE_B ramp from 11 ps |
+| enable | Z is held at the opposite rail by the closed switch from the DC operating point. The switch opens over the picosecond after the run's start (1 ps), and the TE_B ramp starts 10 ps after the run's start. Z must lie within 1 % of the supply of its held rail when the ramp starts. Delay and slew as for combinational arcs. | switch 1 ohm, open from 2 ps, TE_B ramp from 11 ps |
 | disable | A 50 kohm resistor to the rail opposite Z's driven level, present from the DC operating point. The delay runs from TE_B's 50 % crossing to Z having moved 10 % of the supply from the level it held when the ramp started. The transition is the time from Z having moved 2 % to its having moved 8 %, divided by the derate. | 50 kohm, 10 %, 2 % and 8 % of the supply |
 | Z capacitance | TE_B at the level that turns the driver off and A low, then high. The closed switch drives Z from its source with the ramp of the kit axis' middle index, the load capacitor is 0, and the charge that the source delivers over its ramp alone is divided by the swing, rise and fall apart. The largest rise and the largest fall of the two A levels are written. The source's current at the end must be at most 1 uA, which shows that the driver was off. | 1 uA |
 | TE_B capacitance | Charge over swing from the TE_B source over its ramp, as for other inputs, with A low and with A high. On the edge that turns the driver on, Z is held at the rail opposite its driven level until the switch opens, and must end within 1 % of the supply of its driven rail. On the edge that turns it off, Z starts driven and then floats. | 1 % |
