@@ -31,7 +31,7 @@ pub const DISABLE_MARK_SHARE: f64 = 0.10;
 pub const DISABLE_SLEW_SHARES: [f64; 2] = [0.02, 0.08];
 
 /// The enable edge starts this long after the run's start, and the switch that holds the output at
-/// the other rail opens over the first picosecond of it
+/// the other rail opens over the picosecond that follows the run's start
 pub const ENABLE_LEAD_S: f64 = 10e-12;
 pub const RELEASE_S: f64 = 1e-12;
 
