@@ -228,7 +228,13 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<(String, Vec<Ro
         let file = path.display().to_string();
         let kit = liberty::read(&path)?;
         rows.extend(library_rows(*library, corner, written, &kit, &file)?);
-        sources.push(format!("{library} {corner} is compared with `{file}`, the kit's {kit_corner} corner."));
+
+        // Name the kit file under $PDK_ROOT, so the report holds no path of this machine
+        let named = match path.strip_prefix(pdk_root) {
+            Ok(below) => format!("$PDK_ROOT/{}", below.display()),
+            Err(_) => file.clone(),
+        };
+        sources.push(format!("{library} {corner} is compared with `{named}`, the kit's {kit_corner} corner."));
     }
     let mut text = String::new();
     let _ = writeln!(text, "\n## Three-state disable arcs\n");
@@ -730,7 +736,9 @@ mod tests {
             println!("{text}");
             assert_eq!(rows.iter().all(|row| row.right_way_round), want);
             assert_eq!(rows.iter().any(Row::swapped), !want);
-            assert!(text.contains(&format!("hd tt is compared with `{file}`, the kit's tt_025C_1v80 corner.")), "{text}");
+            let named = file.replacen(&root.display().to_string(), "$PDK_ROOT", 1);
+            assert!(named.starts_with("$PDK_ROOT/sky130A/"), "{named}");
+            assert!(text.contains(&format!("hd tt is compared with `{named}`, the kit's tt_025C_1v80 corner.")), "{text}");
             assert!(text.contains("| hd | tt | sky130_fd_sc_hd__ebufn_2 | TE_B->Z | 1.5000 | 3.254 |"), "{text}");
             assert!(text.contains("| 157.11 | -103.74 |"), "{text}");
             assert!(text.contains(verdict), "{text}");
