@@ -125,7 +125,7 @@ impl PairWork {
     }
 
     /// The input's capacitance: the largest over every side state, rise and fall apart.
-    fn input_capacitance(&self) -> Result<Option<(f64, f64)>> {
+    pub(super) fn input_capacitance(&self) -> Result<Option<(f64, f64)>> {
         if !self.wants_capacitance {
             return Ok(None);
         }
@@ -143,7 +143,7 @@ impl PairWork {
     }
 
     /// The three-state output's capacitance with its driver off: the largest over its states.
-    fn output_capacitance(&self) -> Result<Option<(f64, f64)>> {
+    pub(super) fn output_capacitance(&self) -> Result<Option<(f64, f64)>> {
         if !self.wants_output_capacitance {
             return Ok(None);
         }

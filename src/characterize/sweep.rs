@@ -1,5 +1,6 @@
 // Cell decks
 
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::characterize::refine::Measured;
@@ -350,6 +351,12 @@ impl Fixture {
     }
 }
 
+/// Placeholders of the first and the second transient of the three-state templates
+const TRANSIENT_KEYS: [[&str; 5]; 2] = [
+    ["alter_first", "read_first", "echo_first", "start_first", "ramp_end_first"],
+    ["alter_second", "read_second", "echo_second", "start_second", "ramp_end_second"],
+];
+
 /// Control, Z source, pull resistor and pull source of an output's fixture
 fn fixture_names(output: &str) -> (String, String, String, String) {
     let pin = output.to_lowercase();
@@ -367,9 +374,13 @@ struct Sides {
 
 impl CellJob<'_> {
     fn deck_text(&self, decks: &Path, settings: &Settings, points: &[(usize, DeckPoint)]) -> Result<String> {
+        let mut templates: BTreeMap<&str, String> = BTreeMap::new();
         let mut blocks = String::new();
         for (index, point) in points {
-            let template = deck::load_template(decks, point.template())?;
+            if !templates.contains_key(point.template()) {
+                templates.insert(point.template(), deck::load_template(decks, point.template())?);
+            }
+            let template = &templates[point.template()];
             let values = match (point.kind, point.arc) {
                 (PointKind::Table, ArcKind::Combinational) => self.point_values(settings, *index, point)?,
                 (PointKind::Capacitance, ArcKind::Combinational) => {
@@ -379,7 +390,7 @@ impl CellJob<'_> {
                 }
                 _ => self.three_state_values(settings, *index, point)?,
             };
-            blocks.push_str(&deck::fill(&template, &values)?);
+            blocks.push_str(&deck::fill(template, &values)?);
             blocks.push('\n');
         }
         let charges = points.iter().any(|(_, point)| point.kind != PointKind::Table);
@@ -627,30 +638,12 @@ impl CellJob<'_> {
                 sides.reads.extend(reads);
                 sides.echo.push_str(&echo);
             }
-            let key = |base: &str| -> &'static str {
-                match (base, edge) {
-                    ("alter", 0) => "alter_first",
-                    ("alter", _) => "alter_second",
-                    ("read", 0) => "read_first",
-                    ("read", _) => "read_second",
-                    ("echo", 0) => "echo_first",
-                    _ => "echo_second",
-                }
-            };
-            values.insert(key("alter"), sides.alters.join("\n"));
-            values.insert(key("read"), sides.reads.join("\n"));
-            values.insert(key("echo"), sides.echo);
-            if point.kind != PointKind::OutputCapacitance {
-                let (start_key, end_key) = if edge == 0 { ("start_first", "ramp_end_first") } else { ("start_second", "ramp_end_second") };
-                values.insert(start_key, number(start + lead[edge]));
-                values.insert(end_key, number(start + lead[edge] + ramp));
-            }
-        }
-        if point.kind == PointKind::OutputCapacitance {
-            values.insert("start_first", number(start));
-            values.insert("ramp_end_first", number(start + ramp));
-            values.insert("start_second", number(start));
-            values.insert("ramp_end_second", number(start + ramp));
+            let [alter, read, echo, start_key, end_key] = TRANSIENT_KEYS[edge];
+            values.insert(alter, sides.alters.join("\n"));
+            values.insert(read, sides.reads.join("\n"));
+            values.insert(echo, sides.echo);
+            values.insert(start_key, number(start + lead[edge]));
+            values.insert(end_key, number(start + lead[edge] + ramp));
         }
 
         let span = point.span()?;
@@ -1736,6 +1729,39 @@ mod tests {
         assert!(error(&result, 0).contains("Z did not move 10 % of the supply from its driven level after 3 doublings"), "{}", error(&result, 0));
         assert!(result.points[0].as_ref().is_err());
         assert_eq!(result.late_retries, LATE_RETRIES);
+    }
+
+    #[test]
+    fn disabled_output_is_judged_just_past_its_mark() {
+        // The output must move 10 % of the supply, 0.18 V at tt, from where it started
+        let setup = ebufn(Library::Hd);
+        for (moved, passes) in [(0.181, true), (0.179, false)] {
+            let runner = fake_runner(&format!("disable-move-{moved}"), &[("FAKE_DISABLE_MOVE", moved.to_string())]);
+            let result = job(&setup, vec![three_state_point(PointKind::Table, ArcKind::Disable)]).run(&runner, &Settings::standard()).unwrap();
+            println!("moved {moved} V: {:?}", result.points[0].as_ref().err());
+            assert_eq!(result.points[0].is_ok(), passes, "moved {moved} V");
+            if !passes {
+                assert!(error(&result, 0).contains("did not move 10 % of the supply"), "{}", error(&result, 0));
+            }
+        }
+    }
+
+    #[test]
+    fn enabling_edge_of_the_enable_pin_capacitance_is_judged_just_past_its_settling() {
+        let setup = ebufn(Library::Hd);
+        let vdd = setup.corner.vdd;
+        for (share, passes) in [(0.0099, true), (0.0101, false)] {
+            let runner = fake_runner(&format!("enable-settle-{share}"), &[("FAKE_CAP_END_OFFSET", format!("{:e}", share * vdd))]);
+            let point = DeckPoint {
+                sides: vec![("A".to_string(), true)],
+                edge_sides: [Vec::new(), Vec::new()],
+                driven_high: Some(true),
+                ..three_state_point(PointKind::Capacitance, ArcKind::Enable)
+            };
+            let result = job(&setup, vec![point]).run(&runner, &Settings::standard()).unwrap();
+            println!("end {share} of the supply off its rail: {:?}", result.points[0].as_ref().err());
+            assert_eq!(result.points[0].is_ok(), passes, "share {share}");
+        }
     }
 
     #[test]

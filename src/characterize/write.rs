@@ -237,13 +237,7 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
         };
         if kit_pin.direction == "input" {
             let driven: Vec<&&PairWork> = pairs.iter().filter(|pair| pair.input == kit_pin.name).collect();
-            let mut measured = None;
-            for pair in &driven {
-                if let Some(capacitance) = pair.input_capacitance()? {
-                    measured = Some(capacitance);
-                }
-            }
-            match measured {
+            match measured(&driven, PairWork::input_capacitance)? {
                 Some((rise, fall)) => {
                     pin.rise_capacitance = Some(rise);
                     pin.fall_capacitance = Some(fall);
@@ -261,13 +255,8 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
 
             // Take a three-state output's capacitance with its driver off
             if kit_pin.three_state.is_some() {
-                let mut measured = None;
-                for pair in pairs.iter().filter(|pair| pair.output == kit_pin.name) {
-                    if let Some(capacitance) = pair.output_capacitance()? {
-                        measured = Some(capacitance);
-                    }
-                }
-                match measured {
+                let driving: Vec<&&PairWork> = pairs.iter().filter(|pair| pair.output == kit_pin.name).collect();
+                match measured(&driving, PairWork::output_capacitance)? {
                     Some((rise, fall)) => {
                         pin.rise_capacitance = Some(rise);
                         pin.fall_capacitance = Some(fall);
@@ -293,6 +282,18 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
         pins.push(pin);
     }
     Ok(Cell { name: kit_cell.name.clone(), area: kit_cell.area, pg_pins: kit_cell.pg_pins.clone(), pins })
+}
+
+/// The capacitance that one of the pairs measured for the pin, the pair that measures it being the
+/// only one that gives a value
+fn measured(pairs: &[&&PairWork], measure: fn(&PairWork) -> Result<Option<(f64, f64)>>) -> Result<Option<(f64, f64)>> {
+    let mut found = None;
+    for pair in pairs {
+        if let Some(capacitance) = measure(pair)? {
+            found = Some(capacitance);
+        }
+    }
+    Ok(found)
 }
 
 /// The unconditional arc holds the largest delay and slew of its side states. With more than one

@@ -360,23 +360,20 @@ impl KitCell {
 
     /// Input transitions and loads of the first arc from related_pin to pin with a cell_rise table.
     pub fn grid(&self, pin: &str, related_pin: &str) -> Option<(Vec<f64>, Vec<f64>)> {
-        self.timings
-            .iter()
-            .filter(|timing| timing.pin == pin && timing.related_pin == related_pin)
-            .flat_map(|timing| timing.tables.iter())
-            .find(|table| table.kind == "cell_rise")
-            .map(|table| (table.index_1.clone(), table.index_2.clone()))
+        self.first_grid(pin, related_pin, |_| true)
     }
 
     /// The same for the arcs of one timing type, a group without timing_type being combinational. The
     /// hdll kit splits its three-state arcs into _rise and _fall groups, which count as their type.
     pub fn grid_of_type(&self, pin: &str, related_pin: &str, timing_type: &str) -> Option<(Vec<f64>, Vec<f64>)> {
         let same = |found: &str| found == timing_type || [format!("{timing_type}_rise"), format!("{timing_type}_fall")].iter().any(|split| found == split);
+        self.first_grid(pin, related_pin, |timing| same(timing.timing_type.as_deref().unwrap_or("combinational")))
+    }
+
+    fn first_grid(&self, pin: &str, related_pin: &str, keep: impl Fn(&KitTiming) -> bool) -> Option<(Vec<f64>, Vec<f64>)> {
         self.timings
             .iter()
-            .filter(|timing| {
-                timing.pin == pin && timing.related_pin == related_pin && same(timing.timing_type.as_deref().unwrap_or("combinational"))
-            })
+            .filter(|timing| timing.pin == pin && timing.related_pin == related_pin && keep(timing))
             .flat_map(|timing| timing.tables.iter())
             .find(|table| table.kind == "cell_rise")
             .map(|table| (table.index_1.clone(), table.index_2.clone()))

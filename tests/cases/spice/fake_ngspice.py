@@ -23,6 +23,8 @@
 # FAKE_BEGIN_FIRST, FAKE_BEGIN_SECOND: volts of a three-state output at the edge's start, in place of its
 # hold source (enable) or its driven rail (disable)
 # FAKE_STUCK_DISABLE: a disabled output keeps its level, so its measurements fail and it never moves
+# FAKE_DISABLE_MOVE: volts that a disabled output has moved from its starting level at the end
+# FAKE_CAP_END_OFFSET also moves the end of an enabling edge's output off its driven rail
 # FAKE_DRIVER_CURRENT: amperes through the Z source at the end of an output capacitance point (0 unless set)
 import os
 import re
@@ -77,6 +79,7 @@ loads.update({name: 1e12 for name in re.findall(r"^(rpull_\w+) ", deck, re.M)})
 driver_current = float(os.environ.get("FAKE_DRIVER_CURRENT", "0"))
 begin_override = {"first": os.environ.get("FAKE_BEGIN_FIRST"), "second": os.environ.get("FAKE_BEGIN_SECOND")}
 stuck_disable = os.environ.get("FAKE_STUCK_DISABLE") == "1"
+disable_move = float(os.environ["FAKE_DISABLE_MOVE"]) if "FAKE_DISABLE_MOVE" in os.environ else None
 control = deck.split(".control", 1)[1].split(".endc", 1)[0]
 
 variables = {}
@@ -217,11 +220,15 @@ for raw in control.splitlines():
         variables[f"end_{edge}"] = driver_current
     elif quantity == "end" and stuck:
         variables[f"end_{edge}"] = variables[f"begin_{edge}"]
+    elif quantity == "end" and disable_move is not None and "disable" in current_title:
+        sign = 1.0 if edge == "first" else -1.0
+        variables[f"end_{edge}"] = variables[f"begin_{edge}"] + sign * disable_move
     elif quantity == "end":
         hold = [name for name in sources if name.startswith("vhold_")]
         released = bool(hold) and sources[hold[0]][1] > 0.5 and sources[hold[0]][-1] < 0.5
         if capacitance_point and released:
-            settled = vdd - sources[hold[0].replace("vhold_", "vzsrc_")][1]
+            rail = vdd - sources[hold[0].replace("vhold_", "vzsrc_")][1]
+            settled = rail + (cap_offset if rail == 0.0 else -cap_offset)
         elif capacitance_point and hold and "enable source" in current_title:
             settled = vdd / 2
         elif capacitance_point:
