@@ -999,6 +999,7 @@ mod tests {
                     ArcKind::Combinational => (0.1, 0.1),
                     ArcKind::Enable => (0.2, 0.20015),
                     ArcKind::Disable => (0.3, 0.3),
+                    ArcKind::RisingEdge | ArcKind::Clear => unreachable!("the sample holds no flip-flop"),
                 };
                 println!(
                     "  {}: {} entries, old {:?}, new {:?}",

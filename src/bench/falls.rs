@@ -1249,6 +1249,8 @@ mod tests {
             ArcKind::Combinational => 0.1,
             ArcKind::Enable => 0.2,
             ArcKind::Disable => 0.3,
+            ArcKind::RisingEdge => 0.4,
+            ArcKind::Clear => 0.5,
         }
     }
 

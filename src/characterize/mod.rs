@@ -166,6 +166,8 @@ impl PairWork {
             ArcKind::Combinational => format!("{}->{}", self.input, self.output),
             ArcKind::Enable => format!("{}->{} enable", self.input, self.output),
             ArcKind::Disable => format!("{}->{} disable", self.input, self.output),
+            ArcKind::RisingEdge => format!("{}->{} rising_edge", self.input, self.output),
+            ArcKind::Clear => format!("{}->{} clear", self.input, self.output),
         }
     }
 }

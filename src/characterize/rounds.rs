@@ -77,7 +77,7 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
     for (state, (_, sense)) in pair.spec.states.iter().enumerate() {
         let positive = match (sense, pair.spec.kind) {
             (Sense::NonUnate, _) => return Err(Error::new(format!("{}: a side state must have one sense", pair.name()))),
-            (_, ArcKind::Enable | ArcKind::Disable) => true,
+            (_, ArcKind::Enable | ArcKind::Disable | ArcKind::RisingEdge | ArcKind::Clear) => true,
             (sense, ArcKind::Combinational) => *sense == Sense::Positive,
         };
         let times = |measured: &Measured| step::output_times(measured, positive, derate, time_scale);

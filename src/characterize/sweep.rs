@@ -176,7 +176,7 @@ impl DeckPoint {
         let rises = self.input_rises()?;
         Ok(match self.arc {
             ArcKind::Combinational => rises,
-            ArcKind::Enable | ArcKind::Disable => true,
+            ArcKind::Enable | ArcKind::Disable | ArcKind::RisingEdge | ArcKind::Clear => true,
         })
     }
 
@@ -211,6 +211,7 @@ impl DeckPoint {
             (PointKind::Table, ArcKind::Combinational) => "table_point.sp",
             (PointKind::Table, ArcKind::Enable) => "enable_point.sp",
             (PointKind::Table, ArcKind::Disable) => "disable_point.sp",
+            (PointKind::Table, ArcKind::RisingEdge | ArcKind::Clear) => "sequential_point.sp",
             (PointKind::Capacitance, ArcKind::Enable) => "enable_capacitance_point.sp",
             (PointKind::Capacitance, _) => "capacitance_point.sp",
             (PointKind::OutputCapacitance, _) => "output_capacitance_point.sp",

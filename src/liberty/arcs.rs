@@ -41,13 +41,16 @@ impl SideState {
     }
 }
 
-/// What an arc measures: the output following its input, or the input turning a three-state
-/// output's driver on or off.
+/// What an arc measures: the output following its input, the input turning a three-state
+/// output's driver on or off, a flip-flop's output taking its data on the clock's rising edge, or
+/// its clear input forcing the output low.
 #[derive(Clone, Copy, Debug, PartialEq, Eq)]
 pub enum ArcKind {
     Combinational,
     Enable,
     Disable,
+    RisingEdge,
+    Clear,
 }
 
 impl ArcKind {
@@ -56,11 +59,20 @@ impl ArcKind {
             ArcKind::Combinational => "combinational",
             ArcKind::Enable => "three_state_enable",
             ArcKind::Disable => "three_state_disable",
+            ArcKind::RisingEdge => "rising_edge",
+            ArcKind::Clear => "clear",
         }
     }
 
+    pub const ALL: [ArcKind; 5] = [ArcKind::Combinational, ArcKind::Enable, ArcKind::Disable, ArcKind::RisingEdge, ArcKind::Clear];
+
     pub fn of_timing_type(name: &str) -> Option<ArcKind> {
-        [ArcKind::Combinational, ArcKind::Enable, ArcKind::Disable].into_iter().find(|kind| kind.timing_type() == name)
+        ArcKind::ALL.into_iter().find(|kind| kind.timing_type() == name)
+    }
+
+    /// Whether the arc's groups hold rise tables; a clear arc only moves its output low
+    pub fn has_rise(self) -> bool {
+        self != ArcKind::Clear
     }
 }
 

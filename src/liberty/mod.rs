@@ -93,6 +93,18 @@ impl Sense {
     }
 }
 
+/// A cell's `ff` group: the state and its inverse, the clock pin whose rising edge loads the state,
+/// the data, and the expressions that clear and preset it
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct FlipFlop {
+    pub state: String,
+    pub state_inverted: String,
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: Option<String>,
+    pub preset: Option<String>,
+}
+
 #[derive(Clone, Debug, PartialEq)]
 pub struct TimingArc {
     pub related_pin: String,
