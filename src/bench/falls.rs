@@ -1026,6 +1026,7 @@ mod tests {
             name: "nokit__ebufn".to_string(),
             area: 1.0,
             sequential: false,
+            ff: None,
             pg_pins: Vec::new(),
             pins: vec![
                 kit_pin("A", "input", None, None),

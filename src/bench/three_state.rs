@@ -359,6 +359,7 @@ mod tests {
             name: "nokit__ebufn_2".to_string(),
             area: 1.0,
             sequential: false,
+            ff: None,
             pg_pins: Vec::new(),
             pins: vec![kit_pin("A", "input", None), kit_pin("TE_B", "input", None), kit_pin("Z", "output", Some("(TE_B)"))],
             timings,

@@ -56,12 +56,16 @@ pub struct PairWork {
     /// Capacitance of a three-state output with its driver off, measured with the pair's disable arc
     pub output_capacitance: Vec<(f64, f64)>,
     pub wants_output_capacitance: bool,
+    /// Capacitance of a flip-flop's data input, measured with the pair's rising_edge arc
+    pub data_capacitance: Vec<(f64, f64)>,
+    pub wants_data_capacitance: bool,
     pub records: Vec<PointRecord>,
 }
 
 impl PairWork {
     pub fn new(setup_index: usize, spec: ArcSpec, output: String, refiner: Refiner, wants_capacitance: bool, capacitance_slew: f64) -> PairWork {
         let wants_output_capacitance = spec.kind == ArcKind::Disable;
+        let wants_data_capacitance = spec.kind == ArcKind::RisingEdge;
         PairWork {
             setup_index,
             input: spec.input.clone(),
@@ -78,6 +82,8 @@ impl PairWork {
             capacitance_slew,
             output_capacitance: Vec::new(),
             wants_output_capacitance,
+            data_capacitance: Vec::new(),
+            wants_data_capacitance,
             records: Vec::new(),
         }
     }
@@ -122,6 +128,38 @@ impl PairWork {
             }
         }
         Ok(list)
+    }
+
+    /// Side levels of each capacitance point of a flip-flop's data input: the clear released and the
+    /// clock low, then high.
+    pub fn data_capacitance_states(&self) -> Result<Vec<(usize, Vec<(String, bool)>)>> {
+        let register = self.spec.register.as_ref().ok_or_else(|| Error::new(format!("{}: the pin pair has no flip-flop", self.name())))?;
+        let states = [false, true]
+            .into_iter()
+            .map(|clock| {
+                let mut sides = vec![(register.clear.clone(), register.released()), (register.clock.clone(), clock)];
+                sides.sort_by(|a, b| a.0.cmp(&b.0));
+                (0, sides)
+            })
+            .collect();
+        Ok(states)
+    }
+
+    /// The flip-flop data input's capacitance: the largest over both clock levels.
+    pub(super) fn data_capacitance(&self) -> Result<Option<(f64, f64)>> {
+        if !self.wants_data_capacitance {
+            return Ok(None);
+        }
+        let wanted = self.data_capacitance_states()?.len();
+        if self.data_capacitance.len() != wanted {
+            return Err(Error::new(format!(
+                "{}: capacitance of the data input was measured in {} of {} clock levels",
+                self.name(),
+                self.data_capacitance.len(),
+                wanted
+            )));
+        }
+        Ok(sweep::largest_capacitance(&self.data_capacitance))
     }
 
     /// The input's capacitance: the largest over every side state, rise and fall apart.
@@ -312,7 +350,7 @@ mod tests {
                 }],
             })
             .collect();
-        KitCell { name: "nokit__cell".to_string(), area: 1.0, sequential: false, pg_pins: Vec::new(), pins, timings }
+        KitCell { name: "nokit__cell".to_string(), area: 1.0, sequential: false, ff: None, pg_pins: Vec::new(), pins, timings }
     }
 
     /// State 0 of a pair is slower on rise and faster on fall than state 1, so the largest-of-states

@@ -171,6 +171,8 @@ pub struct Refiner {
     pub unseen: Vec<(f64, f64)>,
     pub limits: Limits,
     pub rounds: usize,
+    /// Quantities that the pin pair measures, by their index in QUANTITIES
+    pub quantities: Vec<usize>,
     cache: BTreeMap<(u64, u64), Vec<Measured>>,
 }
 
@@ -198,7 +200,13 @@ impl Refiner {
             )));
         }
         let unseen = unseen_points(kit_slews, kit_loads);
-        Ok(Refiner { states, slews, loads, unseen, limits, rounds: 0, cache: BTreeMap::new() })
+        Ok(Refiner { states, slews, loads, unseen, limits, rounds: 0, quantities: vec![0, 1, 2, 3], cache: BTreeMap::new() })
+    }
+
+    /// Measure cell_fall and fall_transition alone, as a clear arc does
+    pub fn falls_only(mut self) -> Refiner {
+        self.quantities = vec![1, 3];
+        self
     }
 
     fn checks(&self) -> (Vec<(usize, f64, f64)>, Vec<(usize, f64, f64)>) {
@@ -248,7 +256,7 @@ impl Refiner {
             return Err(Error::new(format!("point has {} states, {} expected", states.len(), self.states)));
         }
         for measured in &states {
-            for quantity in 0..4 {
+            for &quantity in &self.quantities {
                 let value = measured.get(quantity);
                 if !value.is_finite() {
                     return Err(Error::new(format!("{} is not a number at ramp {slew}, load {load}", QUANTITIES[quantity])));
@@ -274,6 +282,9 @@ impl Refiner {
 
     /// The table of one quantity on the current grid, for one state or, with None, the largest of all.
     pub fn table(&self, state: Option<usize>, quantity: usize) -> Result<Table> {
+        if !self.quantities.contains(&quantity) {
+            return Err(Error::new(format!("{} is not measured for this pin pair", QUANTITIES[quantity])));
+        }
         let mut values = Vec::with_capacity(self.slews.len());
         for &slew in &self.slews {
             let mut row = Vec::with_capacity(self.loads.len());
@@ -295,7 +306,7 @@ impl Refiner {
             states.push(None);
         }
         for state in states {
-            for quantity in 0..4 {
+            for &quantity in &self.quantities {
                 tables.push((state, quantity, self.table(state, quantity)?));
             }
         }

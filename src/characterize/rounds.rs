@@ -19,6 +19,9 @@ use crate::{Error, Result};
 /// scaled by corner, that overestimates every cell of the set so that late retries stay rare.
 const FIRST_GUESS_OHMS: f64 = 10e3;
 
+/// Delay at tt before a flip-flop's output moves at all, for the same first guess
+const FIRST_GUESS_SEQUENTIAL_S: f64 = 0.5e-9;
+
 fn corner_scale(corner: &Corner) -> f64 {
     match corner.name.as_str() {
         "ss" => 2.5,
@@ -72,6 +75,7 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
     let needed = if pilot { step::pilot_points(&refiner.slews, &refiner.loads) } else { refiner.needed() };
     let derate = setup.derate();
     let time_scale = setup.header.time_scale_s();
+    let sequential = pair.spec.register.is_some();
 
     let mut points = Vec::new();
     for (state, (_, sense)) in pair.spec.states.iter().enumerate() {
@@ -80,33 +84,46 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
             (_, ArcKind::Enable | ArcKind::Disable | ArcKind::RisingEdge | ArcKind::Clear) => true,
             (sense, ArcKind::Combinational) => *sense == Sense::Positive,
         };
-        let times = |measured: &Measured| step::output_times(measured, positive, derate, time_scale);
+        let times = |measured: &Measured| match pair.spec.kind {
+            ArcKind::Clear => [measured.fall_transition * derate * time_scale; 2],
+            _ => step::output_times(measured, positive, derate, time_scale),
+        };
         for &(slew, load) in &needed {
             let maxstep = match step::expected_times(refiner, state, slew, load, &times) {
                 Some(expected) if !pilot => [settings.maxstep(expected[0])?, settings.maxstep(expected[1])?],
                 _ => [settings.pilot_maxstep; 2],
             };
-            let plan = PointPlan { slew, load, window: window(setup, refiner, slew, load)? };
-            points.push(deck_point(pair, pair_index, state, PointKind::Table, plan, maxstep, false));
+            let plan = PointPlan { slew, load, window: window(setup, refiner, slew, load, sequential)? };
+            points.push(deck_point(setup, pair, pair_index, state, PointKind::Table, plan, maxstep, false));
         }
 
         // Measure the charge at the middle ramp of the kit's grid, with the output left to settle
         if pilot && pair.wants_capacitance && pair.spec.levels.is_none() {
             let (slew, load) = (pair.capacitance_slew, refiner.loads[0]);
-            let plan = PointPlan { slew, load, window: 4.0 * window(setup, refiner, slew, load)? };
-            points.push(deck_point(pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false));
+            let plan = PointPlan { slew, load, window: 4.0 * window(setup, refiner, slew, load, sequential)? };
+            points.push(deck_point(setup, pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false));
         }
     }
 
     // Measure an enable input in both driven levels, and the three-state output with its driver off
     if pilot && pair.spec.levels.is_some() {
         let (slew, load) = (pair.capacitance_slew, refiner.loads[0]);
-        let window = 4.0 * window(setup, refiner, slew, load)?;
+        let window = 4.0 * window(setup, refiner, slew, load, sequential)?;
         if pair.wants_capacitance {
             for (state, sides, driven_high) in pair.capacitance_states() {
                 let plan = PointPlan { slew, load, window };
-                let point = deck_point(pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false);
+                let point = deck_point(setup, pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false);
                 points.push(DeckPoint { sides, edge_sides: [Vec::new(), Vec::new()], driven_high, ..point });
+            }
+        }
+
+        // Drive the flip-flop's data in both clock levels
+        if pair.wants_data_capacitance {
+            for (state, sides) in pair.data_capacitance_states()? {
+                let plan = PointPlan { slew, load, window };
+                let point = deck_point(setup, pair, pair_index, state, PointKind::Capacitance, plan, [settings.pilot_maxstep; 2], false);
+                let data = pair.spec.register.as_ref().map(|register| register.data.clone()).unwrap_or_default();
+                points.push(DeckPoint { input: data, sides, edge_sides: [Vec::new(), Vec::new()], ..point });
             }
         }
 
@@ -114,7 +131,7 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
         if pair.wants_output_capacitance {
             for (state, sides) in pair.output_capacitance_states()? {
                 let plan = PointPlan { slew, load: 0.0, window };
-                let point = deck_point(pair, pair_index, state, PointKind::OutputCapacitance, plan, [settings.pilot_maxstep; 2], false);
+                let point = deck_point(setup, pair, pair_index, state, PointKind::OutputCapacitance, plan, [settings.pilot_maxstep; 2], false);
                 points.push(DeckPoint { sides, edge_sides: [Vec::new(), Vec::new()], ..point });
             }
         }
@@ -122,8 +139,18 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
     Ok(points)
 }
 
-fn deck_point(pair: &PairWork, pair_index: usize, state: usize, kind: PointKind, plan: PointPlan, maxstep: [f64; 2], rerun: bool) -> DeckPoint {
+fn deck_point(
+    setup: &CellSetup,
+    pair: &PairWork,
+    pair_index: usize,
+    state: usize,
+    kind: PointKind,
+    plan: PointPlan,
+    maxstep: [f64; 2],
+    rerun: bool,
+) -> DeckPoint {
     let (side_state, sense) = &pair.spec.states[state];
+    let longest = pair.refiner.slews.last().copied().unwrap_or(0.0);
     DeckPoint {
         pair: pair_index,
         state,
@@ -138,6 +165,8 @@ fn deck_point(pair: &PairWork, pair_index: usize, state: usize, kind: PointKind,
         arc: pair.spec.kind,
         edge_sides: [pair.spec.edge_levels(0).to_vec(), pair.spec.edge_levels(1).to_vec()],
         driven_high: None,
+        register: pair.spec.register.clone(),
+        lead: longest * setup.header.time_scale_s(),
     }
 }
 
@@ -173,7 +202,8 @@ fn gather(pairs: &mut [PairWork], job: &CellJob, result: Result<CellResult>) {
         pair.late_retries += done.late_retries;
         pair.reruns += usize::from(done.settings.rerun);
         match point.kind {
-            PointKind::Capacitance => pair.capacitance.extend(done.capacitance),
+            PointKind::Capacitance if point.input == pair.input => pair.capacitance.extend(done.capacitance),
+            PointKind::Capacitance => pair.data_capacitance.extend(done.capacitance),
             PointKind::OutputCapacitance => pair.output_capacitance.extend(done.capacitance),
             PointKind::Table => {
                 let states = pair.spec.states.len();
@@ -252,7 +282,7 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
                             .ok_or_else(|| Error::new(format!("{}: grid point ramp {slew}, load {load} has no record", pair.name())))?;
                         let run = &record.result.settings;
                         let plan = PointPlan { slew, load, window: run.stop - run.start };
-                        points.push(deck_point(pair, pair_index, state, PointKind::Table, plan, run.maxstep, true));
+                        points.push(deck_point(setup, pair, pair_index, state, PointKind::Table, plan, run.maxstep, true));
                     }
                 }
             }
@@ -296,7 +326,7 @@ fn spread_floor(decks: &[(Vec<(usize, f64)>, f64)], workers: usize) -> BTreeMap<
 /// Transient window of one point: the input ramp and the time for the output to pass its last
 /// threshold with a margin, from measured neighbours where there are any, otherwise from a
 /// generous first guess. A short window only costs a late retry.
-fn window(setup: &CellSetup, refiner: &Refiner, slew: f64, load: f64) -> Result<f64> {
+fn window(setup: &CellSetup, refiner: &Refiner, slew: f64, load: f64, sequential: bool) -> Result<f64> {
     let ramp = setup.ramp_seconds(slew)?;
     let time = setup.header.time_scale_s();
     let derate = setup.derate();
@@ -319,7 +349,10 @@ fn window(setup: &CellSetup, refiner: &Refiner, slew: f64, load: f64) -> Result<
             }
             1.2 * worst * time * (load / known_load.max(1e-9)).max(1.0)
         }
-        None => 50e-12 + 2.0 * FIRST_GUESS_OHMS * load * setup.header.cap_scale_f() * corner_scale(&setup.corner),
+        None => {
+            let intrinsic = if sequential { FIRST_GUESS_SEQUENTIAL_S * corner_scale(&setup.corner) } else { 50e-12 };
+            intrinsic + 2.0 * FIRST_GUESS_OHMS * load * setup.header.cap_scale_f() * corner_scale(&setup.corner)
+        }
     };
     Ok(ramp + output.max(50e-12))
 }

@@ -97,8 +97,8 @@ pub fn set_up(run: &RunSpec, pdk_root: &Path, work: &Path, limits: Limits) -> Re
 
 /// Why Pinor has no deck for a cell yet, if it has none.
 pub(super) fn unsupported_reason(kit_cell: &KitCell) -> Option<String> {
-    if kit_cell.sequential {
-        return Some("sequential cells have no table deck yet".to_string());
+    if kit_cell.sequential && kit_cell.ff.is_none() {
+        return Some("latches and state tables have no deck yet".to_string());
     }
     None
 }
@@ -137,17 +137,21 @@ pub(super) fn cell_pairs(kit_cell: &KitCell, setup_index: usize, limits: Limits)
             .function
             .as_ref()
             .ok_or_else(|| Error::new(format!("{}: output {} has no function", kit_cell.name, pin.name)))?;
-        let specs = match &pin.three_state {
-            Some(three_state) => arcs::derive_three_state(&inputs, &pin.name, function, three_state)
-                .map_err(|err| Error::new(format!("{}: {}", kit_cell.name, err.message)))?,
-            None => arcs::derive(&inputs, &pin.name, function)?,
-        };
+        let specs = match (&pin.three_state, &kit_cell.ff) {
+            (Some(three_state), _) => arcs::derive_three_state(&inputs, &pin.name, function, three_state),
+            (None, Some(ff)) => arcs::derive_sequential(&inputs, &pin.name, function, ff),
+            (None, None) => arcs::derive(&inputs, &pin.name, function),
+        }
+        .map_err(|err| Error::new(format!("{}: {}", kit_cell.name, err.message)))?;
         for spec in specs {
             let timing_type = spec.kind.timing_type();
             let (slews, loads) = kit_cell.grid_of_type(&pin.name, &spec.input, timing_type).ok_or_else(|| {
                 Error::new(format!("{}: the kit has no {timing_type} grid for {} to {}", kit_cell.name, spec.input, pin.name))
             })?;
-            let refiner = Refiner::new(spec.states.len(), &slews, &loads, limits)?;
+            let mut refiner = Refiner::new(spec.states.len(), &slews, &loads, limits)?;
+            if !spec.kind.has_rise() {
+                refiner = refiner.falls_only();
+            }
             let wants_capacitance = !capacitance_taken.contains(&spec.input);
             capacitance_taken.push(spec.input.clone());
             let middle = slews[(slews.len() - 1) / 2];

@@ -8,7 +8,7 @@ use crate::characterize::step::{PointSettings, Settings};
 use crate::kit::header::Header;
 use crate::kit::{Corner, Library};
 use crate::liberty::Sense;
-use crate::liberty::arcs::ArcKind;
+use crate::liberty::arcs::{ArcKind, Register};
 use crate::spice::deck::{self, Values, number};
 use crate::spice::measure;
 use crate::spice::runner::Runner;
@@ -43,6 +43,17 @@ pub const OPEN_OHMS: f64 = 1e12;
 /// Largest current through the output's source at the end of an output capacitance point, which
 /// tells that the output's driver was off
 pub const DRIVER_OFF_AMPS: f64 = 1e-6;
+
+/// Index of the ramp of every edge that sets a flip-flop's state, the shortest of the kits' grids
+pub const PREPARE_SLEW: f64 = 0.01;
+
+/// Output times, each the point's window less its ramp, that a loaded output is given to settle
+pub const SETTLE_OUTPUT_TIMES: f64 = 3.0;
+
+/// Leads between a flip-flop's edges, in leads of the point: from the clear's release to the first
+/// clock edge, and from the last change of data or clock to the measured edge
+pub const RELEASE_LEADS: f64 = 1.0;
+pub const SETTLE_LEADS: f64 = 2.0;
 
 /// A cell ready to simulate at one corner.
 pub struct CellSetup {
@@ -144,9 +155,74 @@ pub struct DeckPoint {
     pub edge_sides: [Vec<(String, bool)>; 2],
     /// The level that the output is driven to once enabled, for the enable pin's capacitance
     pub driven_high: Option<bool>,
+    /// A flip-flop's clock, data and clear, whose own edges set the state before the measured edge
+    pub register: Option<Register>,
+    /// Seconds between a flip-flop's preparing edges: the longest ramp of the kit's grid of the pin pair
+    pub lead: f64,
+}
+
+/// One transient of a flip-flop point: every input's waveform as time and volt pairs, the measured
+/// edge, the edge that returns the pin for a capacitance point, and the stop time.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Sequence {
+    pub waves: Vec<(String, Vec<(f64, f64)>)>,
+    pub measured: [f64; 2],
+    pub back: Option<[f64; 2]>,
+    pub stop: f64,
+    pub output_rises: bool,
+}
+
+/// A waveform that starts at a level and moves by straight ramps
+#[derive(Clone)]
+struct Wave {
+    points: Vec<(f64, f64)>,
+}
+
+impl Wave {
+    fn at(level: f64, time: f64) -> Wave {
+        Wave { points: vec![(0.0, level), (time, level)] }
+    }
+
+    fn level(&self) -> f64 {
+        self.points.last().expect("wave").1
+    }
+
+    /// Ramp to a level from a time, unless the wave is there already
+    fn to(&mut self, time: f64, ramp: f64, level: f64) -> bool {
+        if self.level() == level {
+            return false;
+        }
+        let (last, from) = *self.points.last().expect("wave");
+        if time > last {
+            self.points.push((time, from));
+        }
+        self.points.push((time + ramp, level));
+        true
+    }
 }
 
 impl DeckPoint {
+    /// Transients of the point: a clear point and every flip-flop capacitance point run one
+    pub fn transients(&self) -> usize {
+        match (self.kind, self.arc) {
+            (PointKind::Table, ArcKind::Clear) => 1,
+            (PointKind::Capacitance, ArcKind::RisingEdge | ArcKind::Clear) => 1,
+            _ => 2,
+        }
+    }
+
+    fn sequential(&self) -> bool {
+        matches!(self.arc, ArcKind::RisingEdge | ArcKind::Clear)
+    }
+
+    fn level_of(&self, levels: &[(String, bool)], pin: &str) -> Result<bool> {
+        levels
+            .iter()
+            .find(|(name, _)| name == pin)
+            .map(|(_, high)| *high)
+            .ok_or_else(|| Error::new(format!("{}: input {pin} has no level in the side state", self.describe())))
+    }
+
     fn arc_name(&self) -> String {
         format!("{}->{}", self.input, self.output)
     }
@@ -176,7 +252,8 @@ impl DeckPoint {
         let rises = self.input_rises()?;
         Ok(match self.arc {
             ArcKind::Combinational => rises,
-            ArcKind::Enable | ArcKind::Disable | ArcKind::RisingEdge | ArcKind::Clear => true,
+            ArcKind::Enable | ArcKind::Disable | ArcKind::RisingEdge => true,
+            ArcKind::Clear => false,
         })
     }
 
@@ -213,6 +290,7 @@ impl DeckPoint {
             (PointKind::Table, ArcKind::Disable) => "disable_point.sp",
             (PointKind::Table, ArcKind::RisingEdge | ArcKind::Clear) => "sequential_point.sp",
             (PointKind::Capacitance, ArcKind::Enable) => "enable_capacitance_point.sp",
+            (PointKind::Capacitance, ArcKind::RisingEdge | ArcKind::Clear) => "sequential_capacitance_point.sp",
             (PointKind::Capacitance, _) => "capacitance_point.sp",
             (PointKind::OutputCapacitance, _) => "output_capacitance_point.sp",
         }
@@ -261,7 +339,8 @@ pub struct CellJob<'a> {
 
 enum Verdict {
     Done(PointResult, [f64; 2]),
-    Late,
+    /// Run again with twice the window, and fail with this reason after the last retry
+    Late(String),
 }
 
 /// What ngspice ran each transient of a point with: the largest step between time points and the
@@ -382,6 +461,13 @@ impl CellJob<'_> {
                 templates.insert(point.template(), deck::load_template(decks, point.template())?);
             }
             let template = &templates[point.template()];
+            if point.sequential() {
+                for values in self.sequential_values(settings, *index, point)? {
+                    blocks.push_str(&deck::fill(template, &values)?);
+                    blocks.push('\n');
+                }
+                continue;
+            }
             let values = match (point.kind, point.arc) {
                 (PointKind::Table, ArcKind::Combinational) => self.point_values(settings, *index, point)?,
                 (PointKind::Capacitance, ArcKind::Combinational) => {
@@ -548,6 +634,195 @@ impl CellJob<'_> {
         Ok(all)
     }
 
+    /// The transients of a flip-flop point. The clear is active from the DC operating point, so the
+    /// state starts cleared, and is released over the first preparing ramp. A point whose output
+    /// must start high loads the data (high) with a clock edge one lead later, and its output is
+    /// given the settling time before the clock falls and the data and clock take the point's levels.
+    /// Every input then rests two leads before the measured edge. A capacitance point's pin returns
+    /// once its output has settled after the measured edge.
+    pub fn sequences(&self, settings: &Settings, point: &DeckPoint) -> Result<Vec<Sequence>> {
+        let setup = self.setup;
+        let vdd = setup.corner.vdd;
+        let register = point.register.as_ref().ok_or_else(|| Error::new(format!("{}: {} has no flip-flop", setup.cell, point.describe())))?;
+        let start = settings.start();
+        let prepare = setup.ramp_seconds(PREPARE_SLEW)?;
+        let ramp = setup.ramp_seconds(point.plan.slew)?;
+        let output_time = point.plan.window - ramp;
+        if !(output_time > 0.0 && point.lead > 0.0) {
+            return Err(Error::new(format!("{}: {}: the window must outlast the ramp, and the lead be positive", setup.cell, point.describe())));
+        }
+        let settle = SETTLE_OUTPUT_TIMES * output_time;
+        let level = |high: bool| if high { vdd } else { 0.0 };
+        let released = level(register.released());
+        let active = level(register.clear_high);
+        let first_edge = start + prepare + RELEASE_LEADS * point.lead;
+
+        // Clear from DC and release
+        let mut clear = Wave::at(active, start);
+        clear.to(start, prepare, released);
+
+        // Set the state, then each case's measured edge
+        let mut sequences = Vec::new();
+        let mut finish = |clear: Wave, clock: Wave, data: Wave, measured: f64, back: Option<f64>, output_rises: bool| {
+            let waves = vec![(register.clock.clone(), clock.points), (register.data.clone(), data.points), (register.clear.clone(), clear.points)];
+            let ordered = setup.inputs.iter().map(|pin| waves.iter().find(|(name, _)| name == pin).cloned().ok_or_else(|| Error::new(format!("{}: input {pin} is no pin of the flip-flop", setup.cell)))).collect::<Result<Vec<_>>>()?;
+            let back = back.map(|time| [time, time + ramp]);
+            let last = back.map_or(measured + ramp, |[_, end]| end);
+            let stop = match back {
+                Some(_) => last + output_time,
+                None => measured + point.plan.window,
+            };
+            sequences.push(Sequence { waves: ordered, measured: [measured, measured + ramp], back, stop, output_rises });
+            Ok::<(), Error>(())
+        };
+        let load_high = |clock: &mut Wave, data: &mut Wave| -> f64 {
+            clock.to(first_edge, prepare, vdd);
+            let _ = data;
+            first_edge + prepare + settle
+        };
+        match (point.kind, point.arc) {
+            (PointKind::Table, ArcKind::RisingEdge) | (PointKind::Capacitance, ArcKind::RisingEdge) if point.input == register.clock => {
+                let edges: Vec<usize> = match point.kind {
+                    PointKind::Table => vec![0, 1],
+                    _ => vec![if point.level_of(&point.sides, &register.data)? { 0 } else { 1 }],
+                };
+                for edge in edges {
+                    let mut clock = Wave::at(0.0, start);
+                    let mut data = Wave::at(vdd, start);
+                    let measured = if edge == 0 {
+                        first_edge
+                    } else {
+                        let changed = load_high(&mut clock, &mut data);
+                        clock.to(changed, prepare, 0.0);
+                        data.to(changed, prepare, 0.0);
+                        changed + prepare + SETTLE_LEADS * point.lead
+                    };
+                    clock.to(measured, ramp, vdd);
+                    let back = (point.kind == PointKind::Capacitance).then(|| measured + ramp + settle);
+                    if let Some(time) = back {
+                        clock.to(time, ramp, 0.0);
+                    }
+                    finish(clear.clone(), clock, data, measured, back, edge == 0)?;
+                }
+            }
+            (PointKind::Capacitance, ArcKind::RisingEdge) if point.input == register.data => {
+                let mut clock = Wave::at(0.0, start);
+                let mut data = Wave::at(0.0, start);
+                let mut measured = first_edge;
+                if clock.to(first_edge, prepare, level(point.level_of(&point.sides, &register.clock)?)) {
+                    measured = first_edge + prepare + SETTLE_LEADS * point.lead;
+                }
+                data.to(measured, ramp, vdd);
+                let back = measured + ramp + point.lead;
+                data.to(back, ramp, 0.0);
+                finish(clear.clone(), clock, data, measured, Some(back), false)?;
+            }
+            (PointKind::Table | PointKind::Capacitance, ArcKind::Clear) if point.input == register.clear => {
+                let mut clock = Wave::at(0.0, start);
+                let mut data = Wave::at(vdd, start);
+                let changed = load_high(&mut clock, &mut data);
+                let moved_clock = clock.to(changed, prepare, level(point.level_of(&point.sides, &register.clock)?));
+                let moved_data = data.to(changed, prepare, level(point.level_of(&point.sides, &register.data)?));
+                let measured = if moved_clock || moved_data { changed + prepare + SETTLE_LEADS * point.lead } else { changed };
+                let mut wave = clear.clone();
+                wave.to(measured, ramp, active);
+                let back = (point.kind == PointKind::Capacitance).then(|| measured + ramp + settle);
+                if let Some(time) = back {
+                    wave.to(time, ramp, released);
+                }
+                finish(wave, clock, data, measured, back, false)?;
+            }
+            _ => return Err(Error::new(format!("{}: {} is no flip-flop point", setup.cell, point.describe()))),
+        }
+        Ok(sequences)
+    }
+
+    /// Alter, read-back and echo lines of a flip-flop transient's waveforms, with the values that the
+    /// read-back must give
+    fn wave_lines(&self, settings: &Settings, sequence: &Sequence, edge: &str) -> Sides {
+        let vdd = self.setup.corner.vdd;
+        let mut sides = Sides { alters: Vec::new(), reads: Vec::new(), echo: String::new(), expected: Vec::new() };
+        for (pin, points) in &sequence.waves {
+            let source = input_source(pin);
+            let text: Vec<String> = points.iter().map(|(time, volts)| format!("{} {}", number(*time), number(*volts))).collect();
+            sides.alters.push(format!("alter @{source}[pwl] = [ {} ]", text.join(" ")));
+            let mut reads = vec![format!("let held_wave = @{source}[pwl]")];
+            for (at, (time, volts)) in points.iter().enumerate() {
+                for (slot, value, scale) in [(2 * at, *time, settings.start()), (2 * at + 1, *volts, vdd)] {
+                    let key = format!("wave_{}_{edge}_{slot}", pin.to_lowercase());
+                    reads.push(format!("let {key} = held_wave[{slot}]"));
+                    sides.echo.push_str(&format!(" {key}=$&{key}"));
+                    sides.expected.push((key, value, scale));
+                }
+            }
+            sides.reads.push(reads.join("\n"));
+        }
+        sides
+    }
+
+    /// Values of the flip-flop templates, one set a transient
+    fn sequential_values(&self, settings: &Settings, index: usize, point: &DeckPoint) -> Result<Vec<Values>> {
+        let setup = self.setup;
+        let header = &setup.header;
+        let vdd = setup.corner.vdd;
+        let register = point.register.as_ref().ok_or_else(|| Error::new(format!("{}: {} has no flip-flop", setup.cell, point.describe())))?;
+        if !setup.inputs.contains(&point.input) || !setup.outputs.contains(&point.output) {
+            return Err(Error::new(format!("{}: {} is no pin pair of the cell", setup.cell, point.arc_name())));
+        }
+        let sequences = self.sequences(settings, point)?;
+        let count = sequences.len();
+        let mut all = Vec::new();
+        for (at, sequence) in sequences.iter().enumerate() {
+            let edge = ["first", "second"][at];
+            let lines = self.wave_lines(settings, sequence, edge);
+            let mut values = Values::new();
+            values.insert("index", index.to_string());
+            values.insert("arc", point.arc_name());
+            values.insert("state", point.state_text());
+            values.insert("alters", lines.alters.join("\n"));
+            values.insert("reads", lines.reads.join("\n"));
+            values.insert("echo", lines.echo);
+            values.insert("load_source", load_source(&point.output));
+            values.insert("load", number(point.plan.load * header.cap_scale_f()));
+            values.insert("step", number(settings.step));
+            values.insert("stop", number(sequence.stop));
+            values.insert("maxstep", number(point.maxstep[at]));
+            values.insert("output_node", output_node(&point.output));
+            values.insert("t_end", number(sequence.stop - 0.005 * (sequence.stop - sequence.measured[0])));
+            if point.kind == PointKind::Table {
+                values.insert("output", point.output.clone());
+                values.insert("edge", edge.to_string());
+                values.insert("rusage", if at + 1 == count { "rusage trantime" } else { "" }.to_string());
+                let input_rises = point.input == register.clock || register.clear_high;
+                let (input_edge, v_in) = if input_rises {
+                    ("rise", header.input_threshold_pct_rise)
+                } else {
+                    ("fall", header.input_threshold_pct_fall)
+                };
+                let output_edge = if sequence.output_rises { "rise" } else { "fall" };
+                let (from, to) = slew_from_to(header, vdd, output_edge);
+                values.insert("input_node", input_node(&point.input));
+                values.insert("input_edge", input_edge.to_string());
+                values.insert("v_in", number(v_in * vdd / 100.0));
+                values.insert("output_edge", output_edge.to_string());
+                values.insert("v_out", number(output_threshold(header, vdd, output_edge)));
+                values.insert("v_slew_from", number(from));
+                values.insert("v_slew_to", number(to));
+                values.insert("t_measured", number(sequence.measured[0]));
+            } else {
+                let back = sequence.back.ok_or_else(|| Error::new(format!("{}: {} has no return edge", setup.cell, point.describe())))?;
+                values.insert("input", point.input.clone());
+                values.insert("input_source", input_source(&point.input));
+                values.insert("measured_start", number(sequence.measured[0]));
+                values.insert("measured_end", number(sequence.measured[1]));
+                values.insert("back_start", number(back[0]));
+                values.insert("back_end", number(back[1]));
+            }
+            all.push(values);
+        }
+        Ok(all)
+    }
+
     /// Values that the table and capacitance templates both take.
     fn shared_values(&self, settings: &Settings, index: usize, point: &DeckPoint) -> Result<Values> {
         let setup = self.setup;
@@ -698,9 +973,129 @@ impl CellJob<'_> {
         Ok(values)
     }
 
+    /// Compare a flip-flop point's waveforms, load and stop, as ngspice holds them, with the plan,
+    /// and read what each transient ran with.
+    fn check_held_sequential(&self, settings: &Settings, line: &measure::EchoLine, point: &DeckPoint) -> Result<Held> {
+        let load = point.plan.load * self.setup.header.cap_scale_f();
+        let mut expected: Vec<(String, f64, f64)> = Vec::new();
+        for (at, sequence) in self.sequences(settings, point)?.iter().enumerate() {
+            let edge = ["first", "second"][at];
+            expected.extend(self.wave_lines(settings, sequence, edge).expected);
+            expected.push((format!("load_{edge}"), load, load.max(1e-18)));
+            expected.push((format!("stop_{edge}"), sequence.stop, sequence.stop));
+        }
+        for (key, planned, scale) in expected {
+            let held = line.require(&key)?;
+            if !held_close(held, planned, scale) {
+                return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
+            }
+        }
+        read_steps(line, point)
+    }
+
+    /// Judge a flip-flop point. Its output must sit within the settling share of its starting rail
+    /// when the measured edge starts, and cross after the input does.
+    fn verdict_sequential(&self, settings: &Settings, scan: &measure::Scan, index: usize, point: &DeckPoint, held: Held) -> Result<Verdict> {
+        let setup = self.setup;
+        let header = &setup.header;
+        let vdd = setup.corner.vdd;
+        let register = point.register.as_ref().ok_or_else(|| Error::new(format!("{}: {} has no flip-flop", setup.cell, point.describe())))?;
+        let line = scan.line(index).ok_or_else(|| Error::new(format!("{}: {} printed nothing", setup.cell, point.describe())))?;
+        let value = |key: &str| -> Result<f64> {
+            line.require(key).map_err(|err| Error::new(format!("{}: {}: {err}{}", setup.cell, point.describe(), ngspice_said(scan, index))))
+        };
+        let fail = |message: String| Error::new(format!("{}: {}: {message}", setup.cell, point.describe()));
+        let sequences = self.sequences(settings, point)?;
+        let first = &sequences[0];
+        let run_settings = PointSettings {
+            step: settings.step,
+            reltol: settings.reltol,
+            start: first.measured[0],
+            stop: first.stop,
+            maxstep: point.maxstep,
+            rerun: point.rerun,
+            largest_step: held.largest_step,
+            time_points: held.time_points,
+        };
+
+        // Charge over the measured edge and the return edge, with the output settled at the end
+        if point.kind == PointKind::Capacitance {
+            let end_level = if point.input == register.clock { point.level_of(&point.sides, &register.data)? } else { false };
+            let end = value("end_first")?;
+            if !settled(end, if end_level { vdd } else { 0.0 }, vdd) {
+                return Ok(Verdict::Late(format!("{} has not settled at its end level", point.output)));
+            }
+            let measured_rises = point.input == register.clock || point.input == register.data || register.clear_high;
+            let (edge, back) = (value("q_first")?, value("q_second")?);
+            let (rising, falling) = if measured_rises { (edge, back) } else { (back, edge) };
+            let (rise_charge, fall_charge) = input_charge(rising, falling).map_err(|err| fail(err.message))?;
+            let scale = header.cap_scale_f() * vdd;
+            let result = PointResult {
+                measured: None,
+                capacitance: Some((rise_charge / scale, fall_charge / scale)),
+                settings: run_settings,
+                late_retries: 0,
+                seconds: 0.0,
+                transient_seconds: 0.0,
+            };
+            return Ok(Verdict::Done(result, [f64::INFINITY; 2]));
+        }
+
+        // Check the state before the edge, the crossing and the order of the two edges
+        let mut delays = Vec::new();
+        for (at, sequence) in sequences.iter().enumerate() {
+            let edge = ["first", "second"][at];
+            let begin = value(&format!("begin_{edge}"))?;
+            let rail = if sequence.output_rises { 0.0 } else { vdd };
+            if !settled(begin, rail, vdd) {
+                return Ok(Verdict::Late(format!(
+                    "{} did not reach its state before the measured edge ({begin} V where {rail} V)",
+                    point.output
+                )));
+            }
+            let end = value(&format!("end_{edge}"))?;
+            let crossed = if sequence.output_rises {
+                end >= header.slew_upper_threshold_pct_rise * vdd / 100.0
+            } else {
+                end <= header.slew_lower_threshold_pct_fall * vdd / 100.0
+            };
+            if !crossed {
+                return Ok(Verdict::Late("output has not crossed its last threshold".to_string()));
+            }
+            if scan.failed.contains_key(&index) {
+                return Err(Error::new(format!("{}: {}: a measurement failed{}", setup.cell, point.describe(), ngspice_said(scan, index))));
+            }
+            let (delay, slew) = (value(&format!("d_{edge}"))?, value(&format!("s_{edge}"))?);
+            if !(delay > 0.0) {
+                return Err(fail(format!("{} moved before the {} edge: it crossed {:e} s after it", point.output, point.input, delay)));
+            }
+            delays.push((delay, slew));
+        }
+        let time_scale = header.time_scale_s();
+        let derate = setup.derate();
+        let scaled = |(delay, slew): (f64, f64)| (delay / time_scale, slew / time_scale / derate);
+        let (measured, times) = match delays.as_slice() {
+            [rise, fall] if point.arc == ArcKind::RisingEdge => {
+                let (cell_rise, rise_transition) = scaled(*rise);
+                let (cell_fall, fall_transition) = scaled(*fall);
+                (Measured { cell_rise, cell_fall, rise_transition, fall_transition }, [rise.1, fall.1])
+            }
+            [fall] if point.arc == ArcKind::Clear => {
+                let (cell_fall, fall_transition) = scaled(*fall);
+                (Measured { cell_rise: f64::NAN, cell_fall, rise_transition: f64::NAN, fall_transition }, [fall.1, fall.1])
+            }
+            _ => return Err(fail(format!("{} transients do not make a {} point", delays.len(), point.arc.timing_type()))),
+        };
+        let result = PointResult { measured: Some(measured), capacitance: None, settings: run_settings, late_retries: 0, seconds: 0.0, transient_seconds: 0.0 };
+        Ok(Verdict::Done(result, times))
+    }
+
     /// Compare what ngspice holds after its `alter` lines and what each transient ran with (the
     /// ramp's start, the last time point and the largest step between time points) with the plan.
     fn check_held(&self, settings: &Settings, line: &measure::EchoLine, point: &DeckPoint) -> Result<Held> {
+        if point.sequential() {
+            return self.check_held_sequential(settings, line, point);
+        }
         let setup = self.setup;
         let vdd = setup.corner.vdd;
         let ramp = setup.ramp_seconds(point.plan.slew)?;
@@ -746,29 +1141,15 @@ impl CellJob<'_> {
             }
         }
 
-        // Read the largest step and the time-point count of each transient
-        let mut held = Held { largest_step: [0.0; 2], time_points: [0; 2] };
-        for (at, edge) in ["first", "second"].iter().enumerate() {
-            let largest = line.require(&format!("largest_{edge}"))?;
-            if !(largest > 0.0 && largest <= point.maxstep[at] * (1.0 + HELD_SHARE)) {
-                return Err(Error::new(format!(
-                    "ngspice took a step of {largest:e} s in the {edge} transient where the plan allows at most {:e} s",
-                    point.maxstep[at]
-                )));
-            }
-            let count = line.require(&format!("points_{edge}"))?;
-            if !(count >= 2.0 && count.fract() == 0.0) {
-                return Err(Error::new(format!("ngspice reports {count} time points in the {edge} transient")));
-            }
-            held.largest_step[at] = largest;
-            held.time_points[at] = count as usize;
-        }
-        Ok(held)
+        read_steps(line, point)
     }
 
     /// Judge one point of a deck: a result, or late when its output had not crossed its last
     /// threshold (settled on its rail, for a capacitance point) by the stop time.
     fn verdict(&self, settings: &Settings, scan: &measure::Scan, index: usize, point: &DeckPoint, held: Held) -> Result<Verdict> {
+        if point.sequential() {
+            return self.verdict_sequential(settings, scan, index, point, held);
+        }
         let setup = self.setup;
         let header = &setup.header;
         let vdd = setup.corner.vdd;
@@ -809,7 +1190,7 @@ impl CellJob<'_> {
             (PointKind::Capacitance, ArcKind::Combinational) => {
                 let (rail_first, rail_second) = if rise_first { (vdd, 0.0) } else { (0.0, vdd) };
                 if !settled(end_first, rail_first, vdd) || !settled(end_second, rail_second, vdd) {
-                    return Ok(Verdict::Late);
+                    return Ok(Verdict::Late("output has not settled on its rail".to_string()));
                 }
                 return charge_result(value("q_first")?, value("q_second")?);
             }
@@ -818,7 +1199,7 @@ impl CellJob<'_> {
                 let driven = point.driven_high.ok_or_else(|| fail("no driven level".to_string()))?;
                 let end = if point.enables_first()? { end_first } else { end_second };
                 if !settled(end, if driven { vdd } else { 0.0 }, vdd) {
-                    return Ok(Verdict::Late);
+                    return Ok(Verdict::Late("output has not settled on its rail".to_string()));
                 }
                 return charge_result(value("q_first")?, value("q_second")?);
             }
@@ -844,7 +1225,7 @@ impl CellJob<'_> {
                     return Err(fail(format!("{} is not driven high before the edge: {begin_second} V", point.output)));
                 }
                 if !(end_first - begin_first >= mark) || !(begin_second - end_second >= mark) {
-                    return Ok(Verdict::Late);
+                    return Ok(Verdict::Late(format!("{} did not move {:.0} % of the supply from its driven level", point.output, 100.0 * DISABLE_MARK_SHARE)));
                 }
             }
             (PointKind::Table, arc) => {
@@ -861,7 +1242,7 @@ impl CellJob<'_> {
                 let fall_last = header.slew_lower_threshold_pct_fall * vdd / 100.0;
                 let crossed = |end: f64, rising: bool| if rising { end >= rise_last } else { end <= fall_last };
                 if !crossed(end_first, rise_first) || !crossed(end_second, !rise_first) {
-                    return Ok(Verdict::Late);
+                    return Ok(Verdict::Late("output has not crossed its last threshold".to_string()));
                 }
             }
         }
@@ -976,20 +1357,12 @@ impl CellJob<'_> {
                     None => Held { largest_step: [f64::NAN; 2], time_points: [0; 2] },
                 };
                 match self.verdict(settings, &scan, index, &point, held) {
-                    Ok(Verdict::Late) if late < LATE_RETRIES => {
+                    Ok(Verdict::Late(_)) if late < LATE_RETRIES => {
                         late_count += 1;
                         let plan = PointPlan { window: 2.0 * point.plan.window, ..point.plan };
                         next.push((slot, DeckPoint { plan, ..point }, late + 1));
                     }
-                    Ok(Verdict::Late) => {
-                        let what = match (point.kind, point.arc) {
-                            (PointKind::Table, ArcKind::Disable) => format!(
-                                "{} did not move {:.0} % of the supply from its driven level",
-                                point.output,
-                                100.0 * DISABLE_MARK_SHARE
-                            ),
-                            _ => "output has not crossed its last threshold".to_string(),
-                        };
+                    Ok(Verdict::Late(what)) => {
                         outcomes[slot] = Some(Err(Error::new(format!(
                             "{}: {}: {what} after {LATE_RETRIES} doublings",
                             self.setup.cell,
@@ -999,7 +1372,7 @@ impl CellJob<'_> {
                     Ok(Verdict::Done(done, times)) => {
                         let short = point.kind == PointKind::Table
                             && !point.rerun
-                            && (0..2).any(|edge| settings.needs_rerun(times[edge], point.maxstep[edge]));
+                            && (0..point.transients()).any(|edge| settings.needs_rerun(times[edge], point.maxstep[edge]));
                         if short {
                             match (settings.maxstep(times[0]), settings.maxstep(times[1])) {
                                 (Ok(first), Ok(second)) => {
@@ -1040,6 +1413,32 @@ impl CellJob<'_> {
             .collect();
         Ok(result)
     }
+}
+
+/// The largest step and the time-point count of each transient of a point, which must lie within
+/// its plan.
+fn read_steps(line: &measure::EchoLine, point: &DeckPoint) -> Result<Held> {
+    let mut held = Held { largest_step: [0.0; 2], time_points: [0; 2] };
+    for (at, edge) in ["first", "second"].iter().enumerate().take(point.transients()) {
+        let largest = line.require(&format!("largest_{edge}"))?;
+        if !(largest > 0.0 && largest <= point.maxstep[at] * (1.0 + HELD_SHARE)) {
+            return Err(Error::new(format!(
+                "ngspice took a step of {largest:e} s in the {edge} transient where the plan allows at most {:e} s",
+                point.maxstep[at]
+            )));
+        }
+        let count = line.require(&format!("points_{edge}"))?;
+        if !(count >= 2.0 && count.fract() == 0.0) {
+            return Err(Error::new(format!("ngspice reports {count} time points in the {edge} transient")));
+        }
+        held.largest_step[at] = largest;
+        held.time_points[at] = count as usize;
+    }
+    if point.transients() == 1 {
+        held.largest_step[1] = held.largest_step[0];
+        held.time_points[1] = held.time_points[0];
+    }
+    Ok(held)
 }
 
 fn slew_from_to(header: &Header, vdd: f64, edge: &str) -> (f64, f64) {
@@ -1170,6 +1569,8 @@ mod tests {
             arc: ArcKind::Combinational,
             edge_sides: [Vec::new(), Vec::new()],
             driven_high: None,
+            register: None,
+            lead: 0.0,
         }
     }
 
@@ -1842,5 +2243,214 @@ mod tests {
         let runner = fake_runner("nonunate", &[]);
         let bad = DeckPoint { sense: Sense::NonUnate, ..point(0.1, 0.01, WIDTH) };
         assert!(job(&setup, vec![bad]).run(&runner, &Settings::standard()).is_err());
+    }
+
+    fn dfrtp(library: Library) -> CellSetup {
+        CellSetup {
+            cell: library.cell_name("dfrtp_1"),
+            ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|port| port.to_string()).collect(),
+            inputs: vec!["CLK".to_string(), "D".to_string(), "RESET_B".to_string()],
+            outputs: vec!["Q".to_string()],
+            transistors: 28,
+            ..setup(library)
+        }
+    }
+
+    const LEAD: f64 = 1.5e-9;
+
+    fn register() -> Register {
+        Register { clock: "CLK".to_string(), data: "D".to_string(), clear: "RESET_B".to_string(), clear_high: false }
+    }
+
+    /// A point of dfrtp_1's rising_edge arc, or of its clear arc in one clock and data level
+    fn flop_point(kind: PointKind, arc: ArcKind, clock: bool, data: bool) -> DeckPoint {
+        let base = DeckPoint { kind, arc, register: Some(register()), lead: LEAD, ..point(0.1, 0.01, WIDTH) };
+        match arc {
+            ArcKind::RisingEdge => DeckPoint {
+                input: "CLK".to_string(),
+                output: "Q".to_string(),
+                sides: vec![("RESET_B".to_string(), true)],
+                sense: Sense::Positive,
+                edge_sides: [vec![("D".to_string(), true)], vec![("D".to_string(), false)]],
+                ..base
+            },
+            _ => DeckPoint {
+                input: "RESET_B".to_string(),
+                output: "Q".to_string(),
+                sides: vec![("CLK".to_string(), clock), ("D".to_string(), data)],
+                sense: Sense::Positive,
+                edge_sides: [Vec::new(), Vec::new()],
+                ..base
+            },
+        }
+    }
+
+    fn close(found: f64, want: f64) -> bool {
+        (found - want).abs() <= 1e-15
+    }
+
+    #[test]
+    fn rising_edge_point_sets_its_state_with_the_cell_inputs_and_maps_first_to_rise() {
+        let setup = dfrtp(Library::Hd);
+        let settings = Settings::standard();
+        let point = flop_point(PointKind::Table, ArcKind::RisingEdge, false, false);
+        let job = job(&setup, vec![point.clone()]);
+        let sequences = job.sequences(&settings, &point).unwrap();
+        let (start, prepare, ramp) = (1e-12, setup.ramp_seconds(PREPARE_SLEW).unwrap(), setup.ramp_seconds(0.1).unwrap());
+        let settle = SETTLE_OUTPUT_TIMES * (WIDTH - ramp);
+        println!("prepare {prepare:e} s, ramp {ramp:e} s, settle {settle:e} s, lead {LEAD:e} s");
+        for sequence in &sequences {
+            println!("  output rises {}: measured {:?}, stop {:e}", sequence.output_rises, sequence.measured, sequence.stop);
+            for (pin, wave) in &sequence.waves {
+                println!("    {pin}: {wave:?}");
+            }
+        }
+
+        // The clear is active from DC and released over the first preparing ramp in both
+        for sequence in &sequences {
+            let clear = &sequence.waves[2];
+            assert_eq!(clear.0, "RESET_B");
+            assert_eq!(clear.1, vec![(0.0, 0.0), (start, 0.0), (start + prepare, 1.8)]);
+        }
+
+        // Q rises on the first clock edge, one lead after the release, with D high from DC
+        let first = &sequences[0];
+        assert!(first.output_rises && close(first.measured[0], start + prepare + LEAD));
+        assert_eq!(first.waves[1].1, vec![(0.0, 1.8), (start, 1.8)]);
+
+        // Q falls after a loading edge, with D low and the clock at rest two leads before the edge
+        let second = &sequences[1];
+        let loading = start + prepare + LEAD;
+        let changed = loading + prepare + settle;
+        let edge = changed + prepare + 2.0 * LEAD;
+        assert!(!second.output_rises && close(second.measured[0], edge), "{:?}", second.measured);
+        let clock = &second.waves[0].1;
+        assert_eq!(clock.len(), 8);
+        assert!(close(clock[2].0, loading) && close(clock[4].0, changed) && close(clock[6].0, edge) && close(clock[7].0, edge + ramp));
+        let data = &second.waves[1].1;
+        assert!(close(data[2].0, changed) && data[3].1 == 0.0);
+        assert!(close(second.stop, edge + WIDTH));
+
+        // Through the stand-in, the first transient gives the rise and the second the fall
+        let runner = fake_runner("rising-edge", &[]);
+        let result = job.run(&runner, &settings).unwrap();
+        let measured = measured(&result, 0);
+        println!("measured {measured:?}");
+        assert!((measured.cell_rise - 0.020).abs() < 1e-9 && (measured.cell_fall - 0.040).abs() < 1e-9);
+        assert!((measured.rise_transition - 0.030).abs() < 1e-9 && (measured.fall_transition - 0.050).abs() < 1e-9);
+        let kept = result.points[0].as_ref().unwrap().settings;
+        assert!(close(kept.start, first.measured[0]) && close(kept.stop, first.stop));
+    }
+
+    #[test]
+    fn clear_point_runs_one_transient_and_rests_its_inputs_before_the_edge_in_every_level() {
+        let setup = dfrtp(Library::Hd);
+        let settings = Settings::standard();
+        let (start, prepare) = (1e-12, setup.ramp_seconds(PREPARE_SLEW).unwrap());
+        let settle = SETTLE_OUTPUT_TIMES * (WIDTH - setup.ramp_seconds(0.1).unwrap());
+        let changed = start + prepare + LEAD + prepare + settle;
+        for (clock, data, rests) in [(false, false, true), (false, true, true), (true, false, true), (true, true, false)] {
+            let point = flop_point(PointKind::Table, ArcKind::Clear, clock, data);
+            let sequences = job(&setup, vec![point.clone()]).sequences(&settings, &point).unwrap();
+            assert_eq!(sequences.len(), 1);
+            let sequence = &sequences[0];
+            let want = if rests { changed + prepare + 2.0 * LEAD } else { changed };
+            println!("CLK={} D={}: clear edge at {:e} s, {want:e} s wanted", u8::from(clock), u8::from(data), sequence.measured[0]);
+            assert!(close(sequence.measured[0], want) && !sequence.output_rises);
+            assert_eq!(sequence.waves[0].1.last().unwrap().1, if clock { 1.8 } else { 0.0 });
+            assert_eq!(sequence.waves[1].1.last().unwrap().1, if data { 1.8 } else { 0.0 });
+            assert_eq!(sequence.waves[2].1.last().unwrap().1, 0.0);
+        }
+
+        // Only the fall is measured, and the rise stays unknown
+        let runner = fake_runner("clear", &[]);
+        let result = job(&setup, vec![flop_point(PointKind::Table, ArcKind::Clear, false, true)]).run(&runner, &settings).unwrap();
+        let measured = measured(&result, 0);
+        println!("measured {measured:?}");
+        assert!((measured.cell_fall - 0.020).abs() < 1e-9 && (measured.fall_transition - 0.030).abs() < 1e-9);
+        assert!(measured.cell_rise.is_nan() && measured.rise_transition.is_nan());
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert_eq!(deck.matches("pinor-begin").count(), 1);
+        assert_eq!(deck.matches("rusage trantime").count(), 1);
+    }
+
+    #[test]
+    fn flip_flop_output_off_its_state_before_the_edge_fails_just_past_its_limit() {
+        // The output must lie within 1 % of the supply of its rail, 18 mV at tt, on either edge
+        let setup = dfrtp(Library::Hd);
+        for (offset, passes) in [("0.0179", true), ("0.0181", false)] {
+            for (arc, words) in [(ArcKind::RisingEdge, "(0.0181 V where 0 V)"), (ArcKind::Clear, "(1.7819 V where 1.8 V)")] {
+                let runner = fake_runner(&format!("flop-begin-{offset}-{arc:?}"), &[("FAKE_Q_BEGIN", offset.to_string())]);
+                let result = job(&setup, vec![flop_point(PointKind::Table, arc, false, false)]).run(&runner, &Settings::standard()).unwrap();
+                println!("{arc:?}, Q {offset} V off its rail: {:?}", result.points[0].as_ref().map(|done| done.measured).map_err(|err| err.message.clone()));
+                match (&result.points[0], passes) {
+                    (Ok(_), true) => {}
+                    (Err(err), false) => assert!(err.message.contains(&format!("Q did not reach its state before the measured edge {words} after 3 doublings")), "{err}"),
+                    (other, _) => panic!("{arc:?} with Q {offset} V off: {other:?}"),
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn flip_flop_output_that_moves_before_its_input_fails_with_a_named_error() {
+        let setup = dfrtp(Library::Hd);
+        let runner = fake_runner("flop-early", &[("FAKE_Q_EARLY", "1".to_string())]);
+        let result = job(&setup, vec![flop_point(PointKind::Table, ArcKind::RisingEdge, false, false)]).run(&runner, &Settings::standard()).unwrap();
+        let err = error(&result, 0);
+        println!("{err}");
+        assert!(err.contains("Q moved before the CLK edge: it crossed -2e-11 s after it"), "{err}");
+    }
+
+    #[test]
+    fn flip_flop_pins_give_rise_and_fall_charge_from_their_own_edges() {
+        let setup = dfrtp(Library::Hdll);
+        let runner = fake_runner("flop-capacitance", &[]);
+        let clock = DeckPoint {
+            sides: vec![("RESET_B".to_string(), true), ("D".to_string(), true)],
+            edge_sides: [Vec::new(), Vec::new()],
+            ..flop_point(PointKind::Capacitance, ArcKind::RisingEdge, false, false)
+        };
+        let data = DeckPoint {
+            input: "D".to_string(),
+            sides: vec![("CLK".to_string(), true), ("RESET_B".to_string(), true)],
+            ..clock.clone()
+        };
+        let clear = flop_point(PointKind::Capacitance, ArcKind::Clear, true, false);
+        let result = job(&setup, vec![clock, data, clear]).run(&runner, &Settings::standard()).unwrap();
+        let scale = 1e-12 * 1.8;
+        for (index, pin) in ["CLK", "D", "RESET_B"].iter().enumerate() {
+            let capacitance = result.points[index].as_ref().unwrap().capacitance.unwrap();
+            println!("{pin}: rise {} pF, fall {} pF", capacitance.0, capacitance.1);
+            assert!((capacitance.0 - 9e-15 / scale).abs() < 1e-12 && (capacitance.1 - 9e-15 / scale).abs() < 1e-12);
+        }
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        assert_eq!(deck.matches("pinor-begin").count(), 3);
+
+        // A charge of the wrong sign fails
+        let turned = fake_runner("flop-capacitance-sign", &[("FAKE_CHARGE_SIGN", "-1".to_string())]);
+        let clear = flop_point(PointKind::Capacitance, ArcKind::Clear, false, false);
+        let result = job(&setup, vec![clear]).run(&turned, &Settings::standard()).unwrap();
+        let err = error(&result, 0);
+        println!("{err}");
+        assert!(err.contains("drew no charge on the rising edge"), "{err}");
+    }
+
+    #[test]
+    fn flip_flop_waveform_that_reads_back_another_way_fails_the_deck() {
+        let setup = dfrtp(Library::Hd);
+        let runner = fake_runner("flop-wrong-wave", &[("FAKE_MODE", "wrong-side".to_string())]);
+        let err = job(&setup, vec![flop_point(PointKind::Table, ArcKind::RisingEdge, false, false)])
+            .run(&runner, &Settings::standard())
+            .err()
+            .expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds wave_"), "{err}");
+
+        // A point without its flip-flop fails alone
+        let runner = fake_runner("flop-no-register", &[]);
+        let point = DeckPoint { register: None, ..flop_point(PointKind::Table, ArcKind::Clear, false, false) };
+        let err = job(&setup, vec![point]).run(&runner, &Settings::standard()).err().expect("must fail");
+        assert!(err.message.contains("has no flip-flop"), "{err}");
     }
 }

@@ -237,6 +237,17 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
         };
         if kit_pin.direction == "input" {
             let driven: Vec<&&PairWork> = pairs.iter().filter(|pair| pair.input == kit_pin.name).collect();
+            let loading: Vec<&&PairWork> =
+                pairs.iter().filter(|pair| pair.spec.register.as_ref().is_some_and(|register| register.data == kit_pin.name)).collect();
+            if driven.is_empty() && !loading.is_empty() {
+                if let Some((rise, fall)) = measured(&loading, PairWork::data_capacitance)? {
+                    pin.rise_capacitance = Some(rise);
+                    pin.fall_capacitance = Some(fall);
+                }
+                pin.max_transition = loading.iter().filter_map(|pair| pair.refiner.slews.last().copied()).reduce(f64::max);
+                pins.push(pin);
+                continue;
+            }
             match measured(&driven, PairWork::input_capacitance)? {
                 Some((rise, fall)) => {
                     pin.rise_capacitance = Some(rise);

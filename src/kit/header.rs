@@ -1,6 +1,7 @@
 // Kit Liberty header and cells
 
 use crate::Error;
+use crate::liberty::FlipFlop;
 use crate::kit::liberty::{self, Group, parse_floats};
 use crate::kit::{Corner, Library, pdk_root};
 
@@ -343,6 +344,7 @@ pub struct KitCell {
     pub name: String,
     pub area: f64,
     pub sequential: bool,
+    pub ff: Option<FlipFlop>,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<KitPin>,
     pub timings: Vec<KitTiming>,
@@ -358,7 +360,8 @@ impl KitCell {
         self.pins.iter().filter(|pin| pin.direction == "output" && pin.three_state.is_some()).map(|pin| pin.name.clone()).collect()
     }
 
-    /// Input transitions and loads of the first arc from related_pin to pin with a cell_rise table.
+    /// Input transitions and loads of the first arc from related_pin to pin with a cell_rise table,
+    /// or with a cell_fall table where no group has a cell_rise (a clear arc).
     pub fn grid(&self, pin: &str, related_pin: &str) -> Option<(Vec<f64>, Vec<f64>)> {
         self.first_grid(pin, related_pin, |_| true)
     }
@@ -375,7 +378,8 @@ impl KitCell {
             .iter()
             .filter(|timing| timing.pin == pin && timing.related_pin == related_pin && keep(timing))
             .flat_map(|timing| timing.tables.iter())
-            .find(|table| table.kind == "cell_rise")
+            .filter(|table| table.kind == "cell_rise" || table.kind == "cell_fall")
+            .min_by_key(|table| table.kind != "cell_rise")
             .map(|table| (table.index_1.clone(), table.index_2.clone()))
     }
 }
@@ -567,6 +571,20 @@ fn read_pg_pin(group: &Group, file: &str, supplies: &[String]) -> crate::Result<
     })
 }
 
+fn read_ff(group: &Group, file: &str) -> crate::Result<FlipFlop> {
+    let [state, state_inverted] = group.args.as_slice() else {
+        return Err(Error::new(format!("{file}:{}: ff group must name its state and inverse", group.line)));
+    };
+    Ok(FlipFlop {
+        state: state.clone(),
+        state_inverted: state_inverted.clone(),
+        clocked_on: text(group, file, "clocked_on")?,
+        next_state: text(group, file, "next_state")?,
+        clear: optional_text(group, file, "clear")?,
+        preset: optional_text(group, file, "preset")?,
+    })
+}
+
 fn read_pin(group: &Group, file: &str) -> crate::Result<KitPin> {
     let (direction, line) = single(group, file, "direction")?;
     if !DIRECTIONS.contains(&direction) {
@@ -651,7 +669,10 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         pins.push(pin);
     }
 
-    Ok(KitCell { name: cell.to_string(), area, sequential, pg_pins, pins, timings })
+    // Read the flip-flop
+    let ff = group.groups("ff").next().map(|ff| read_ff(ff, file)).transpose()?;
+
+    Ok(KitCell { name: cell.to_string(), area, sequential, ff, pg_pins, pins, timings })
 }
 
 #[cfg(test)]

@@ -1,7 +1,7 @@
 // Timing arcs by Boolean difference
 
 use super::function;
-use super::Sense;
+use super::{FlipFlop, Sense};
 use crate::{Error, Result};
 
 /// Values of the side inputs of one arc, in the cell's pin order.
@@ -92,6 +92,24 @@ pub struct ArcSpec {
     pub sense: Sense,
     pub kind: ArcKind,
     pub levels: Option<[Vec<(String, bool)>; 2]>,
+    pub register: Option<Register>,
+}
+
+/// The inputs of a flip-flop that clear arcs and rising_edge arcs drive and hold: the clock, whose
+/// rising edge loads the data, and the clear input with the level that clears the state.
+#[derive(Clone, Debug, PartialEq, Eq)]
+pub struct Register {
+    pub clock: String,
+    pub data: String,
+    pub clear: String,
+    pub clear_high: bool,
+}
+
+impl Register {
+    /// The level of the clear input that lets the flip-flop load its data
+    pub fn released(&self) -> bool {
+        !self.clear_high
+    }
 }
 
 impl ArcSpec {
@@ -192,6 +210,7 @@ pub fn derive(inputs: &[String], output: &str, function: &str) -> Result<Vec<Arc
             sense,
             kind: ArcKind::Combinational,
             levels: None,
+            register: None,
         });
     }
     Ok(specs)
@@ -297,10 +316,91 @@ pub fn derive_three_state(inputs: &[String], output: &str, function: &str, three
                 sense,
                 kind,
                 levels: Some(levels),
+                register: None,
             });
         }
     }
     Ok(specs)
+}
+
+/// The one input that a flip-flop expression names, and whether the expression is true with that
+/// input high. Only a plain pin or its inverse is understood.
+fn single_input(inputs: &[String], attribute: &str, text: &str) -> Result<(String, bool)> {
+    let expr = function::parse(text).map_err(|err| Error::new(format!("{attribute} \"{text}\": {}", err.message)))?;
+    let names = expr.variables();
+    let [name] = names.as_slice() else {
+        return Err(Error::new(format!("{attribute} \"{text}\" must name one input, it names {}", names.len())));
+    };
+    if !inputs.contains(name) {
+        return Err(Error::new(format!("{attribute} \"{text}\" names {name}, which is not an input of the cell")));
+    }
+    let high = expr.eval(&|_: &str| true);
+    let low = expr.eval(&|_: &str| false);
+    if high == low {
+        return Err(Error::new(format!("{attribute} \"{text}\" does not depend on {name}")));
+    }
+    Ok((name.clone(), high))
+}
+
+/// Arcs of a flip-flop's output, whose function is the state of its `ff` group: a rising_edge arc
+/// from the clock, and a clear arc from the clear input in every level of the clock and the data.
+///
+/// The rising_edge arc has one state, the clear input released, and is written non_unate, because Q
+/// rises with the data high and falls with it low on the same clock edge. Its `levels` hold the data
+/// of the transient that gives cell_rise and of the one that gives cell_fall. The clear arc moves
+/// the output low only; a clear input that is active low is positive_unate.
+pub fn derive_sequential(inputs: &[String], output: &str, function: &str, ff: &FlipFlop) -> Result<Vec<ArcSpec>> {
+    let fail = |message: String| Error::new(format!("output {output}: {message}"));
+    if function.trim() != ff.state {
+        return Err(fail(format!("function \"{function}\" is not the state {} of the ff group", ff.state)));
+    }
+    if let Some(preset) = &ff.preset {
+        return Err(fail(format!("preset \"{preset}\" is not characterised yet")));
+    }
+    let (clock, rising) = single_input(inputs, "clocked_on", &ff.clocked_on).map_err(|err| fail(err.message))?;
+    if !rising {
+        return Err(fail(format!("clocked_on \"{}\" loads on the falling edge, which is not characterised yet", ff.clocked_on)));
+    }
+    let (data, positive) = single_input(inputs, "next_state", &ff.next_state).map_err(|err| fail(err.message))?;
+    if !positive {
+        return Err(fail(format!("next_state \"{}\" is inverted, which is not characterised yet", ff.next_state)));
+    }
+    let clear_text = ff.clear.as_ref().ok_or_else(|| fail("a flip-flop without clear is not characterised yet".to_string()))?;
+    let (clear, clear_high) = single_input(inputs, "clear", clear_text).map_err(|err| fail(err.message))?;
+    if clock == data || clock == clear || data == clear {
+        return Err(fail(format!("clock {clock}, data {data} and clear {clear} must be three inputs")));
+    }
+    if let Some(other) = inputs.iter().find(|name| ![&clock, &data, &clear].contains(name)) {
+        return Err(fail(format!("input {other} is neither clock, data nor clear")));
+    }
+    let register = Register { clock: clock.clone(), data: data.clone(), clear: clear.clone(), clear_high };
+
+    // Load the data on the clock's rising edge with the clear released
+    let released = SideState { values: vec![(clear.clone(), register.released())] };
+    let rising_edge = ArcSpec {
+        input: clock.clone(),
+        output: output.to_string(),
+        states: vec![(released, Sense::Positive)],
+        sense: Sense::NonUnate,
+        kind: ArcKind::RisingEdge,
+        levels: Some([vec![(data.clone(), true)], vec![(data.clone(), false)]]),
+        register: Some(register.clone()),
+    };
+
+    // Clear a high output in every level of the clock and the data
+    let order: Vec<String> = inputs.iter().filter(|name| **name == clock || **name == data).cloned().collect();
+    let sense = if clear_high { Sense::Negative } else { Sense::Positive };
+    let states = assignments(&order).into_iter().map(|values| (SideState { values }, sense)).collect();
+    let clear_arc = ArcSpec {
+        input: clear,
+        output: output.to_string(),
+        states,
+        sense,
+        kind: ArcKind::Clear,
+        levels: None,
+        register: Some(register),
+    };
+    Ok(vec![rising_edge, clear_arc])
 }
 
 #[cfg(test)]
@@ -499,5 +599,60 @@ mod tests {
         assert!(derive(&names(&["A", "B"]), "Y", "!(A&").is_err());
         assert!(derive(&names(&["A", "A"]), "Y", "!A").is_err());
         assert!(derive(&names(&["A", "Y"]), "Y", "!A").is_err());
+    }
+
+    fn dfrtp() -> FlipFlop {
+        FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            preset: None,
+        }
+    }
+
+    #[test]
+    fn flip_flop_gets_a_rising_edge_arc_and_a_clear_arc_in_every_clock_and_data_level() {
+        println!("deriving dfrtp_1 arcs");
+        let specs = derive_sequential(&names(&["CLK", "D", "RESET_B"]), "Q", "IQ", &dfrtp()).unwrap();
+        assert_eq!(specs.len(), 2);
+        let (edge, clear) = (&specs[0], &specs[1]);
+        assert_eq!((edge.input.as_str(), edge.kind, edge.sense), ("CLK", ArcKind::RisingEdge, Sense::NonUnate));
+        assert_eq!(whens(edge), ["RESET_B"]);
+        assert_eq!(edge.levels, Some([vec![("D".to_string(), true)], vec![("D".to_string(), false)]]));
+        assert_eq!((clear.input.as_str(), clear.kind, clear.sense), ("RESET_B", ArcKind::Clear, Sense::Positive));
+        assert_eq!(whens(clear), ["!CLK&!D", "!CLK&D", "CLK&!D", "CLK&D"]);
+        let register = clear.register.as_ref().unwrap();
+        assert_eq!((register.clock.as_str(), register.data.as_str(), register.clear.as_str(), register.released()), ("CLK", "D", "RESET_B", true));
+
+        // An active-high clear moves the output against its input
+        let high = FlipFlop { clear: Some("(RESET)".to_string()), ..dfrtp() };
+        let specs = derive_sequential(&names(&["CLK", "D", "RESET"]), "Q", "IQ", &high).unwrap();
+        assert_eq!((specs[1].sense, whens(&specs[0])), (Sense::Negative, vec!["!RESET".to_string()]));
+    }
+
+    #[test]
+    fn flip_flop_that_is_not_characterised_yet_is_refused() {
+        let inputs = names(&["CLK", "D", "RESET_B"]);
+        let cases = [
+            (FlipFlop { preset: Some("!SET_B".to_string()), ..dfrtp() }, "IQ", "preset \"!SET_B\" is not characterised yet"),
+            (FlipFlop { clocked_on: "!CLK".to_string(), ..dfrtp() }, "IQ", "loads on the falling edge"),
+            (FlipFlop { next_state: "!D".to_string(), ..dfrtp() }, "IQ", "next_state \"!D\" is inverted"),
+            (FlipFlop { clear: None, ..dfrtp() }, "IQ", "without clear"),
+            (FlipFlop { clear: Some("!SET_B".to_string()), ..dfrtp() }, "IQ", "names SET_B, which is not an input"),
+            (FlipFlop { clear: Some("RESET_B&!RESET_B".to_string()), ..dfrtp() }, "IQ", "does not depend on RESET_B"),
+            (FlipFlop { clocked_on: "CLK&D".to_string(), ..dfrtp() }, "IQ", "must name one input, it names 2"),
+            (FlipFlop { next_state: "CLK".to_string(), ..dfrtp() }, "IQ", "must be three inputs"),
+            (dfrtp(), "IQ_N", "is not the state IQ"),
+            (FlipFlop { clocked_on: "CLK(".to_string(), ..dfrtp() }, "IQ", "clocked_on \"CLK(\""),
+        ];
+        for (ff, function, words) in cases {
+            let err = derive_sequential(&inputs, "Q", function, &ff).unwrap_err();
+            println!("{ff:?} with Q = {function}: {err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+        let err = derive_sequential(&names(&["CLK", "D", "RESET_B", "SCE"]), "Q", "IQ", &dfrtp()).unwrap_err();
+        assert!(err.message.contains("input SCE is neither clock, data nor clear"), "{err}");
     }
 }

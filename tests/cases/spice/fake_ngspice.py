@@ -26,6 +26,8 @@
 # FAKE_DISABLE_MOVE: volts that a disabled output has moved from its starting level at the end
 # FAKE_CAP_END_OFFSET also moves the end of an enabling edge's output off its driven rail
 # FAKE_DRIVER_CURRENT: amperes through the Z source at the end of an output capacitance point (0 unless set)
+# FAKE_Q_BEGIN: volts between a flip-flop's output and the rail it must start at, toward mid-rail, when its measured edge starts
+# FAKE_Q_EARLY: a flip-flop's output crosses before its input does, so its delay reads negative
 import os
 import re
 import sys
@@ -80,6 +82,8 @@ driver_current = float(os.environ.get("FAKE_DRIVER_CURRENT", "0"))
 begin_override = {"first": os.environ.get("FAKE_BEGIN_FIRST"), "second": os.environ.get("FAKE_BEGIN_SECOND")}
 stuck_disable = os.environ.get("FAKE_STUCK_DISABLE") == "1"
 disable_move = float(os.environ["FAKE_DISABLE_MOVE"]) if "FAKE_DISABLE_MOVE" in os.environ else None
+q_begin = os.environ.get("FAKE_Q_BEGIN")
+q_early = os.environ.get("FAKE_Q_EARLY") == "1"
 control = deck.split(".control", 1)[1].split(".endc", 1)[0]
 
 variables = {}
@@ -113,6 +117,19 @@ def value_of(expression):
     if expression in variables:
         return variables[expression]
     return float(expression)
+
+
+def wave_at(wave, time):
+    # Level of a pwl source at a time, from its (time, value) pairs
+    pairs = list(zip(wave[0::2], wave[1::2]))
+    level = pairs[0][1]
+    for (t0, v0), (t1, v1) in zip(pairs, pairs[1:]):
+        if time >= t1:
+            level = v1
+        elif time > t0:
+            level = v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+            break
+    return level
 
 
 def emit(line):
@@ -165,7 +182,7 @@ for raw in control.splitlines():
     if match:
         name, expression = match.groups()
         held = value_of(expression)
-        if name == "held_side" and mode == "wrong-side":
+        if name in ("held_side", "held_wave") and mode == "wrong-side":
             held = [vdd - v if i % 2 == 1 else v for i, v in enumerate(held)]
         variables[name] = held
         continue
@@ -198,6 +215,16 @@ for raw in control.splitlines():
             continue
         values = {("d", "first"): 2e-11, ("s", "first"): slew_first, ("d", "second"): 4e-11, ("s", "second"): 5e-11}
         variables[f"{quantity}_{edge}"] = values[(quantity, edge)]
+        if quantity == "d" and q_early and "on the measured edge" in current_title:
+            variables[f"{quantity}_{edge}"] = -values[(quantity, edge)]
+    elif quantity == "q" and "and its return edge" in current_title:
+        # A flip-flop pin draws charge on its rising edge and returns it on its falling one
+        capacitance_point = True
+        driven = re.search(r"i\((\w+)\)", line).group(1)
+        start = float(re.search(r"from=(\S+)", line).group(1))
+        end = float(re.search(r"to=(\S+)", line).group(1))
+        rising = wave_at(sources[driven], end) > wave_at(sources[driven], start)
+        variables[f"q_{edge}"] = (-9e-15 if rising else 9e-15) * charge_sign
     elif quantity == "q":
         capacitance_point = True
         driven = re.search(r"i\((\w+)\)", line).group(1)
@@ -206,6 +233,10 @@ for raw in control.splitlines():
         low = len(levels) - high
         scale = (1 + (high if edge == "first" else low)) if by_sides else 1
         variables[f"q_{edge}"] = (-9e-15 if edge == "first" else 9e-15) * scale * charge_sign
+    elif quantity == "begin" and "on the measured edge" in current_title:
+        # A flip-flop's output starts at the rail opposite its edge
+        offset = float(q_begin) if q_begin is not None else 0.0
+        variables[f"begin_{edge}"] = offset if " rises on " in current_title else vdd - offset
     elif quantity == "begin":
         # A held output sits at its hold source, a driven one at its rail
         hold = [name for name in sources if name.startswith("vhold_")]
@@ -216,6 +247,10 @@ for raw in control.splitlines():
             variables[f"begin_{edge}"] = sources[hold[0].replace("vhold_", "vzsrc_")][1]
         else:
             variables[f"begin_{edge}"] = 0.0 if edge == "first" else vdd
+    elif quantity == "end" and "and its return edge" in current_title:
+        # The clock's capacitance point leaves the output at the data, the others cleared
+        level = wave_at(sources["vin_d"], 1.0) if " pin CLK " in current_title else 0.0
+        variables[f"end_{edge}"] = vdd / 2 if late else level + (cap_offset if level == 0.0 else -cap_offset)
     elif quantity == "end" and " i(" in line:
         variables[f"end_{edge}"] = driver_current
     elif quantity == "end" and stuck:
