@@ -7,7 +7,7 @@ use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, PointKind, Point
 use pinor::kit::header::{self, kit_header};
 use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
-use pinor::liberty::arcs::ArcKind;
+use pinor::liberty::arcs::{ArcKind, Register};
 use pinor::spice::deck::{self, Values, number};
 use pinor::spice::measure;
 use pinor::spice::runner::Runner;
@@ -59,6 +59,8 @@ fn a_to_y(kind: PointKind, plan: PointPlan) -> DeckPoint {
         arc: ArcKind::Combinational,
         edge_sides: [Vec::new(), Vec::new()],
         driven_high: None,
+        register: None,
+        lead: 0.0,
     }
 }
 
@@ -212,6 +214,8 @@ fn pin_capacitance_agrees_with_a_second_deck() {
         arc: ArcKind::Combinational,
         edge_sides: [Vec::new(), Vec::new()],
         driven_high: None,
+        register: None,
+        lead: 0.0,
     };
     let result = CellJob { setup: &setup, label: "mux2i_1_s".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
     let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.expect("a capacitance point was asked for");
@@ -364,6 +368,8 @@ fn step_rule_case(library: Library, corner: &str, short: &str, input: &str, outp
         arc: ArcKind::Combinational,
         edge_sides: [Vec::new(), Vec::new()],
         driven_high: None,
+        register: None,
+        lead: 0.0,
     };
     let grid = [(shortest, smallest), (longest, smallest), (longest, largest)];
 
@@ -477,6 +483,8 @@ fn te_b_to_z(kind: PointKind, arc: ArcKind, plan: PointPlan, sides: Vec<(String,
         arc,
         edge_sides: if kind == PointKind::Table { [levels(arc == ArcKind::Enable), levels(arc != ArcKind::Enable)] } else { [Vec::new(), Vec::new()] },
         driven_high: None,
+        register: None,
+        lead: 0.0,
     }
 }
 
@@ -570,4 +578,89 @@ fn output_capacitance_agrees_with_a_known_capacitor_and_a_second_deck() {
             assert!(close(by_hand, known * 1e3, 0.001), "the known capacitor reads {by_hand} fF");
         }
     }
+}
+
+/// CLK to Q of hd dfrtp_1 at one kit grid point of a corner, from Pinor's sequence of its own inputs
+/// and from the second deck, whose own clock loads Q high and then low in one transient
+fn clock_to_q_case(corner: &str, slew: f64, load: f64, unit: f64) {
+    let folder = scratch(&format!("clock-to-q-{corner}"));
+    let (setup, slews, loads) = kit_cell(Library::Hd, corner, "dfrtp_1", "Q", "CLK", &folder);
+    assert!(slews.contains(&slew) && loads.contains(&load), "the point must lie on the kit's {corner} grid");
+    let vdd = setup.corner.vdd;
+    let ramp = setup.ramp_seconds(slew).unwrap();
+
+    // Run the second deck with its own timing
+    let pdk = pdk_root().unwrap();
+    let mut values = Values::new();
+    values.insert("pdk_root", pdk.display().to_string());
+    values.insert("section", setup.corner.section.clone());
+    values.insert("temp", number(setup.corner.temp));
+    values.insert("vdd", number(vdd));
+    values.insert("load", number(load * 1e-12));
+    values.insert("t_first", number(unit));
+    values.insert("t_first_end", number(unit + ramp));
+    values.insert("t_data", number(2.0 * unit));
+    values.insert("t_data_end", number(2.0 * unit + 20e-12));
+    values.insert("t_second", number(3.5 * unit));
+    values.insert("t_second_end", number(3.5 * unit + ramp));
+    values.insert("t_stop", number(5.0 * unit));
+    values.insert("mid", number(0.5 * vdd));
+    values.insert("low", number(0.2 * vdd));
+    values.insert("high", number(0.8 * vdd));
+    let template = deck::load_template(&root().join("tests/cases/spice"), "dfrtp_1_clk_to_q.sp").unwrap().replace("echo \"second ", "echo \"pinor point=0 ");
+    let mut lines = measure::parse(&run_ngspice(&folder, "second.sp", &deck::fill(&template, &values).unwrap())).unwrap();
+    let second = lines.remove(0);
+    let want = |key: &str| second.require(key).unwrap();
+    assert!(want("held_v").abs() < 0.01 * vdd, "the reset must leave Q low before the first edge");
+
+    // Run Pinor's point at the step rule's maximum step for the reference's output times
+    let settings = Settings::standard();
+    let maxstep = [settings.maxstep(want("rise_transition_ps") * 1e-12).unwrap(), settings.maxstep(want("fall_transition_ps") * 1e-12).unwrap()];
+    let point = DeckPoint {
+        pair: 0,
+        state: 0,
+        input: "CLK".to_string(),
+        output: "Q".to_string(),
+        sides: vec![("RESET_B".to_string(), true)],
+        sense: Sense::Positive,
+        kind: PointKind::Table,
+        plan: PointPlan { slew, load, window: ramp + unit },
+        maxstep,
+        rerun: false,
+        arc: ArcKind::RisingEdge,
+        edge_sides: [vec![("D".to_string(), true)], vec![("D".to_string(), false)]],
+        driven_high: None,
+        register: Some(Register { clock: "CLK".to_string(), data: "D".to_string(), clear: "RESET_B".to_string(), clear_high: false }),
+        lead: slews.last().unwrap() * 1e-9,
+    };
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let result = CellJob { setup: &setup, label: format!("dfrtp_1_{corner}"), points: vec![point] }.run(&runner, &settings).unwrap();
+    let measured = result.points[0].as_ref().unwrap().measured.unwrap();
+    let pairs = [
+        ("cell_rise", measured.cell_rise * 1e3, want("rise_delay_ps")),
+        ("rise_transition", measured.rise_transition * 1e3, want("rise_transition_ps")),
+        ("cell_fall", measured.cell_fall * 1e3, want("fall_delay_ps")),
+        ("fall_transition", measured.fall_transition * 1e3, want("fall_transition_ps")),
+    ];
+    println!("hd dfrtp_1 at {corner}, ramp {slew} ns, load {load} pF, maximum steps {maxstep:?} s");
+    for (what, own, reference) in pairs {
+        let bound = (0.002 * reference.abs()).max(0.1);
+        println!("  {what}: {own:.3} ps against {reference:.3} ps from the second deck (bound {bound:.3} ps)");
+        assert!((own - reference).abs() <= bound, "{corner} {what}: {own} ps against {reference} ps");
+    }
+}
+
+#[test]
+fn clock_to_q_agrees_with_a_second_deck_at_tt() {
+    clock_to_q_case("tt", 0.0531329, 0.00935082, 1.5e-9);
+}
+
+#[test]
+fn clock_to_q_agrees_with_a_second_deck_at_ff() {
+    clock_to_q_case("ff", 0.0531329, 0.011097, 1.5e-9);
+}
+
+#[test]
+fn clock_to_q_agrees_with_a_second_deck_at_ss() {
+    clock_to_q_case("ss", 0.0793701, 0.0100546, 4e-9);
 }

@@ -22,6 +22,11 @@ const FIRST_GUESS_OHMS: f64 = 10e3;
 /// Delay at tt before a flip-flop's output moves at all, for the same first guess
 const FIRST_GUESS_SEQUENTIAL_S: f64 = 0.5e-9;
 
+/// Decks a round of a flip-flop is split into. Each of its transients runs through the state-setting
+/// edges at the point's own step, so one deck would hold a worker for tens of minutes while the
+/// others wait.
+const SEQUENTIAL_DECKS: usize = 4;
+
 fn corner_scale(corner: &Corner) -> f64 {
     match corner.name.as_str() {
         "ss" => 2.5,
@@ -45,9 +50,19 @@ pub fn sweep(cells: &mut Cells, runner: &Runner, settings: &Settings, pool: &ray
                     points.extend(plan_points(setup, pair, pair_index, settings)?);
                 }
             }
-            if !points.is_empty() {
-                let label = format!("{}_{}_{}_r{round}", setup.library, setup.corner.name, short_name(&setup.cell));
+            if points.is_empty() {
+                continue;
+            }
+            let label = format!("{}_{}_{}_r{round}", setup.library, setup.corner.name, short_name(&setup.cell));
+            let sequential = points.iter().any(|point| point.register.is_some());
+            let decks = if sequential { SEQUENTIAL_DECKS.min(points.len()) } else { 1 };
+            if decks == 1 {
                 jobs.push(CellJob { setup, label, points });
+                continue;
+            }
+
+            for (part, points) in deal(points, decks).into_iter().enumerate() {
+                jobs.push(CellJob { setup, label: format!("{label}_d{part}"), points });
             }
         }
         if jobs.is_empty() {
@@ -170,6 +185,27 @@ fn deck_point(
     }
 }
 
+/// Deal a cell's points round its decks so that each deck gets its share of every pin pair. Every
+/// side state of one pin pair's ramp and load goes to the same deck, because a point is taken into
+/// its table only with all its states.
+fn deal(points: Vec<DeckPoint>, decks: usize) -> Vec<Vec<DeckPoint>> {
+    let mut parts: Vec<Vec<DeckPoint>> = vec![Vec::new(); decks];
+    let mut seen: Vec<(usize, PointKind, u64, u64)> = Vec::new();
+    for point in points {
+        let key = (point.pair, point.kind, point.plan.slew.to_bits(), point.plan.load.to_bits());
+        let at = match seen.iter().position(|known| *known == key) {
+            Some(at) => at,
+            None => {
+                seen.push(key);
+                seen.len() - 1
+            }
+        };
+        parts[at % decks].push(point);
+    }
+    parts.retain(|part| !part.is_empty());
+    parts
+}
+
 /// Take a cell deck's results into its pin pairs. A failed deck fails every pair in it, and a
 /// failed point its own pair.
 fn gather(pairs: &mut [PairWork], job: &CellJob, result: Result<CellResult>) {
@@ -287,8 +323,13 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
                 }
             }
         }
-        if !points.is_empty() {
-            let label = format!("{}_{}_{}_floor", setup.library, setup.corner.name, short_name(&setup.cell));
+        if points.is_empty() {
+            continue;
+        }
+        let label = format!("{}_{}_{}_floor", setup.library, setup.corner.name, short_name(&setup.cell));
+        let decks = if points.iter().any(|point| point.register.is_some()) { SEQUENTIAL_DECKS.min(points.len()) } else { 1 };
+        for (part, points) in deal(points, decks).into_iter().enumerate() {
+            let label = if decks == 1 { label.clone() } else { format!("{label}_d{part}") };
             jobs.push(CellJob { setup, label, points });
         }
     }
@@ -381,5 +422,49 @@ mod tests {
         let more = spread_floor(&decks, 8);
         assert!((more.values().sum::<f64>() - (29.0 - 15.0 + 15.0)).abs() < 1e-12);
         assert!(spread_floor(&[], 2).is_empty());
+    }
+
+    #[test]
+    fn dealt_decks_keep_every_state_of_a_point_together() {
+        use crate::liberty::arcs::ArcKind;
+        let point = |pair: usize, state: usize, slew: f64, load: f64| DeckPoint {
+            pair,
+            state,
+            input: "RESET_B".to_string(),
+            output: "Q".to_string(),
+            sides: Vec::new(),
+            sense: Sense::Positive,
+            kind: PointKind::Table,
+            plan: PointPlan { slew, load, window: 1e-9 },
+            maxstep: [1e-12; 2],
+            rerun: false,
+            arc: ArcKind::Clear,
+            edge_sides: [Vec::new(), Vec::new()],
+            driven_high: None,
+            register: None,
+            lead: 1.5e-9,
+        };
+        let mut points = Vec::new();
+        for (slew, load) in [(0.01, 0.0005), (0.01, 0.002), (0.1, 0.0005), (0.1, 0.002), (1.5, 0.0005)] {
+            for state in 0..4 {
+                points.push(point(1, state, slew, load));
+            }
+            points.push(point(0, 0, slew, load));
+        }
+        let parts = deal(points, 4);
+        for (at, part) in parts.iter().enumerate() {
+            println!("deck {at}: {:?}", part.iter().map(|point| (point.pair, point.state, point.plan.slew, point.plan.load)).collect::<Vec<_>>());
+        }
+        assert_eq!(parts.len(), 4);
+        assert_eq!(parts.iter().map(Vec::len).sum::<usize>(), 25);
+        for part in &parts {
+            for point in part.iter().filter(|point| point.pair == 1) {
+                let together = part.iter().filter(|other| other.pair == 1 && other.plan == point.plan).count();
+                assert_eq!(together, 4, "every state of a clear point shares its deck");
+            }
+        }
+
+        // Fewer points than decks make fewer decks, none empty
+        assert_eq!(deal(vec![point(0, 0, 0.01, 0.0005)], 4).len(), 1);
     }
 }

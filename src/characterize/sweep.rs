@@ -51,9 +51,9 @@ pub const PREPARE_SLEW: f64 = 0.01;
 pub const SETTLE_OUTPUT_TIMES: f64 = 3.0;
 
 /// Leads between a flip-flop's edges, in leads of the point: from the clear's release to the first
-/// clock edge, and from the last change of data or clock to the measured edge
-pub const RELEASE_LEADS: f64 = 1.0;
-pub const SETTLE_LEADS: f64 = 2.0;
+/// clock edge, and from the last preparing edge to the measured edge
+pub const RELEASE_LEADS: f64 = 0.5;
+pub const SETTLE_LEADS: f64 = 1.0;
 
 /// A cell ready to simulate at one corner.
 pub struct CellSetup {
@@ -638,7 +638,7 @@ impl CellJob<'_> {
     /// state starts cleared, and is released over the first preparing ramp. A point whose output
     /// must start high loads the data (high) with a clock edge one lead later, and its output is
     /// given the settling time before the clock falls and the data and clock take the point's levels.
-    /// Every input then rests two leads before the measured edge. A capacitance point's pin returns
+    /// Every input then rests a lead before the measured edge. A capacitance point's pin returns
     /// once its output has settled after the measured edge.
     pub fn sequences(&self, settings: &Settings, point: &DeckPoint) -> Result<Vec<Sequence>> {
         let setup = self.setup;
@@ -708,10 +708,8 @@ impl CellJob<'_> {
             (PointKind::Capacitance, ArcKind::RisingEdge) if point.input == register.data => {
                 let mut clock = Wave::at(0.0, start);
                 let mut data = Wave::at(0.0, start);
-                let mut measured = first_edge;
-                if clock.to(first_edge, prepare, level(point.level_of(&point.sides, &register.clock)?)) {
-                    measured = first_edge + prepare + SETTLE_LEADS * point.lead;
-                }
+                clock.to(first_edge, prepare, level(point.level_of(&point.sides, &register.clock)?));
+                let measured = first_edge + prepare + SETTLE_LEADS * point.lead;
                 data.to(measured, ramp, vdd);
                 let back = measured + ramp + point.lead;
                 data.to(back, ramp, 0.0);
@@ -721,9 +719,9 @@ impl CellJob<'_> {
                 let mut clock = Wave::at(0.0, start);
                 let mut data = Wave::at(vdd, start);
                 let changed = load_high(&mut clock, &mut data);
-                let moved_clock = clock.to(changed, prepare, level(point.level_of(&point.sides, &register.clock)?));
-                let moved_data = data.to(changed, prepare, level(point.level_of(&point.sides, &register.data)?));
-                let measured = if moved_clock || moved_data { changed + prepare + SETTLE_LEADS * point.lead } else { changed };
+                clock.to(changed, prepare, level(point.level_of(&point.sides, &register.clock)?));
+                data.to(changed, prepare, level(point.level_of(&point.sides, &register.data)?));
+                let measured = changed + prepare + SETTLE_LEADS * point.lead;
                 let mut wave = clear.clone();
                 wave.to(measured, ramp, active);
                 let back = (point.kind == PointKind::Capacitance).then(|| measured + ramp + settle);
@@ -2313,16 +2311,16 @@ mod tests {
             assert_eq!(clear.1, vec![(0.0, 0.0), (start, 0.0), (start + prepare, 1.8)]);
         }
 
-        // Q rises on the first clock edge, one lead after the release, with D high from DC
+        // Q rises on the first clock edge, half a lead after the release, with D high from DC
         let first = &sequences[0];
-        assert!(first.output_rises && close(first.measured[0], start + prepare + LEAD));
+        assert!(first.output_rises && close(first.measured[0], start + prepare + 0.5 * LEAD));
         assert_eq!(first.waves[1].1, vec![(0.0, 1.8), (start, 1.8)]);
 
-        // Q falls after a loading edge, with D low and the clock at rest two leads before the edge
+        // Q falls after a loading edge, with D low and the clock at rest a lead before the edge
         let second = &sequences[1];
-        let loading = start + prepare + LEAD;
+        let loading = start + prepare + 0.5 * LEAD;
         let changed = loading + prepare + settle;
-        let edge = changed + prepare + 2.0 * LEAD;
+        let edge = changed + prepare + LEAD;
         assert!(!second.output_rises && close(second.measured[0], edge), "{:?}", second.measured);
         let clock = &second.waves[0].1;
         assert_eq!(clock.len(), 8);
@@ -2348,13 +2346,13 @@ mod tests {
         let settings = Settings::standard();
         let (start, prepare) = (1e-12, setup.ramp_seconds(PREPARE_SLEW).unwrap());
         let settle = SETTLE_OUTPUT_TIMES * (WIDTH - setup.ramp_seconds(0.1).unwrap());
-        let changed = start + prepare + LEAD + prepare + settle;
-        for (clock, data, rests) in [(false, false, true), (false, true, true), (true, false, true), (true, true, false)] {
+        let changed = start + prepare + 0.5 * LEAD + prepare + settle;
+        for (clock, data) in [(false, false), (false, true), (true, false), (true, true)] {
             let point = flop_point(PointKind::Table, ArcKind::Clear, clock, data);
             let sequences = job(&setup, vec![point.clone()]).sequences(&settings, &point).unwrap();
             assert_eq!(sequences.len(), 1);
             let sequence = &sequences[0];
-            let want = if rests { changed + prepare + 2.0 * LEAD } else { changed };
+            let want = changed + prepare + LEAD;
             println!("CLK={} D={}: clear edge at {:e} s, {want:e} s wanted", u8::from(clock), u8::from(data), sequence.measured[0]);
             assert!(close(sequence.measured[0], want) && !sequence.output_rises);
             assert_eq!(sequence.waves[0].1.last().unwrap().1, if clock { 1.8 } else { 0.0 });
