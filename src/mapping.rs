@@ -275,7 +275,7 @@ pub fn within_grids(library: &LibraryOut, input_transition_ns: f64, output_load_
     for cell in &library.cells {
         for pin in &cell.pins {
             for arc in &pin.timings {
-                for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                for (_, table) in arc.tables() {
                     let (Some(first_transition), Some(last_transition)) = (table.index_1.first(), table.index_1.last())
                     else {
                         continue;
@@ -809,7 +809,7 @@ Path Type: max
             .iter()
             .flat_map(|cell| cell.pins.iter())
             .flat_map(|pin| pin.timings.iter())
-            .flat_map(|arc| [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition])
+            .flat_map(|arc| arc.tables().into_iter().map(|(_, table)| table))
             .collect();
         let lowest_transition = tables.iter().map(|table| table.index_1[0]).fold(f64::NEG_INFINITY, f64::max);
         let highest_transition =

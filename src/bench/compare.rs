@@ -34,12 +34,13 @@ impl TableKind {
         }
     }
 
-    pub fn of(self, arc: &TimingArc) -> &Table {
+    /// The table of this kind, none where the group holds no such table
+    pub fn of(self, arc: &TimingArc) -> Option<&Table> {
         match self {
-            TableKind::CellRise => &arc.cell_rise,
-            TableKind::CellFall => &arc.cell_fall,
-            TableKind::RiseTransition => &arc.rise_transition,
-            TableKind::FallTransition => &arc.fall_transition,
+            TableKind::CellRise => arc.cell_rise.as_ref(),
+            TableKind::CellFall => Some(&arc.cell_fall),
+            TableKind::RiseTransition => arc.rise_transition.as_ref(),
+            TableKind::FallTransition => Some(&arc.fall_transition),
         }
     }
 }
@@ -73,7 +74,7 @@ impl ArcKey {
     fn of(arc: &TimingArc) -> Result<ArcKey> {
         let Some(kind) = ArcKind::of_timing_type(&arc.timing_type) else {
             return Err(Error::new(format!(
-                "timing from {}: timing_type '{}' is not combinational, three_state_enable or three_state_disable",
+                "timing from {}: timing_type '{}' is not combinational, three_state_enable, three_state_disable, rising_edge or clear",
                 arc.related_pin, arc.timing_type
             )));
         };
@@ -191,20 +192,25 @@ pub struct CellRow {
     pub summary: Option<Summary>,
 }
 
-/// A cell, an output pin of a shared cell or a timing group of a shared pin that only one file holds
+/// A cell, an output pin of a shared cell, a timing group of a shared pin or a table of a shared
+/// timing group that only one file holds
 #[derive(Clone, Debug, PartialEq)]
 pub struct OneSided {
     pub side: Side,
     pub cell: String,
     pub pin: Option<String>,
     pub arc: Option<ArcKey>,
+    pub table: Option<TableKind>,
 }
 
 impl OneSided {
     pub fn describe(&self) -> String {
-        match (&self.pin, &self.arc) {
-            (Some(pin), Some(arc)) => format!("cell {} pin {pin} {}", self.cell, arc.describe()),
-            (Some(pin), None) => format!("cell {} pin {pin}", self.cell),
+        match (&self.pin, &self.arc, self.table) {
+            (Some(pin), Some(arc), Some(table)) => {
+                format!("{} of cell {} pin {pin} {}", table.liberty_name(), self.cell, arc.describe())
+            }
+            (Some(pin), Some(arc), None) => format!("cell {} pin {pin} {}", self.cell, arc.describe()),
+            (Some(pin), None, _) => format!("cell {} pin {pin}", self.cell),
             _ => format!("cell {}", self.cell),
         }
     }
@@ -252,7 +258,7 @@ pub fn compare(old: &LibraryOut, new: &LibraryOut) -> Result<Comparison> {
     let mut cells = Vec::new();
     for old_cell in &old.cells {
         let Some(new_cell) = new.cells.iter().find(|cell| cell.name == old_cell.name) else {
-            one_sided.push(OneSided { side: Side::Old, cell: old_cell.name.clone(), pin: None, arc: None });
+            one_sided.push(OneSided { side: Side::Old, cell: old_cell.name.clone(), pin: None, arc: None, table: None });
             continue;
         };
         let start = entries.len();
@@ -261,7 +267,7 @@ pub fn compare(old: &LibraryOut, new: &LibraryOut) -> Result<Comparison> {
     }
     for new_cell in &new.cells {
         if !old.cells.iter().any(|cell| cell.name == new_cell.name) {
-            one_sided.push(OneSided { side: Side::New, cell: new_cell.name.clone(), pin: None, arc: None });
+            one_sided.push(OneSided { side: Side::New, cell: new_cell.name.clone(), pin: None, arc: None, table: None });
         }
     }
 
@@ -333,11 +339,11 @@ fn check_library(side: Side, library: &LibraryOut) -> Result<()> {
                 }
                 arcs.push(key);
 
-                // Check shapes and values of every table
+                // Check shapes and values of every table present
                 for kind in TableKind::ALL {
-                    kind.of(arc)
-                        .check()
-                        .map_err(|err| fail(format!("{place} {}: {}", kind.liberty_name(), err.message)))?;
+                    if let Some(table) = kind.of(arc) {
+                        table.check().map_err(|err| fail(format!("{place} {}: {}", kind.liberty_name(), err.message)))?;
+                    }
                 }
             }
         }
@@ -352,8 +358,13 @@ fn compare_cell(
     entries: &mut Vec<Entry>,
     one_sided: &mut Vec<OneSided>,
 ) -> Result<()> {
-    let lone_pin =
-        |side: Side, pin: &Pin| OneSided { side, cell: old.name.clone(), pin: Some(pin.name.clone()), arc: None };
+    let lone_pin = |side: Side, pin: &Pin| OneSided {
+        side,
+        cell: old.name.clone(),
+        pin: Some(pin.name.clone()),
+        arc: None,
+        table: None,
+    };
     for old_pin in old.pins.iter().filter(|pin| timed(pin)) {
         let Some(new_pin) = timed_pin(new, &old_pin.name) else {
             one_sided.push(lone_pin(Side::Old, old_pin));
@@ -370,12 +381,30 @@ fn compare_cell(
                     cell: old.name.clone(),
                     pin: Some(old_pin.name.clone()),
                     arc: Some(key),
+                    table: None,
                 });
                 continue;
             };
+
+            // Compare the tables that both groups hold, and list those that one holds alone
             for kind in TableKind::ALL {
-                let place = Place { cell: &old.name, pin: &old_pin.name, arc: &key, kind };
-                compare_table(&place, kind.of(old_arc), kind.of(new_arc), scale, entries)?;
+                let side = match (kind.of(old_arc), kind.of(new_arc)) {
+                    (Some(old_table), Some(new_table)) => {
+                        let place = Place { cell: &old.name, pin: &old_pin.name, arc: &key, kind };
+                        compare_table(&place, old_table, new_table, scale, entries)?;
+                        continue;
+                    }
+                    (Some(_), None) => Side::Old,
+                    (None, Some(_)) => Side::New,
+                    (None, None) => continue,
+                };
+                one_sided.push(OneSided {
+                    side,
+                    cell: old.name.clone(),
+                    pin: Some(old_pin.name.clone()),
+                    arc: Some(key.clone()),
+                    table: Some(kind),
+                });
             }
         }
         for key in new_keys {
@@ -385,6 +414,7 @@ fn compare_cell(
                     cell: old.name.clone(),
                     pin: Some(old_pin.name.clone()),
                     arc: Some(key),
+                    table: None,
                 });
             }
         }
@@ -554,7 +584,7 @@ impl Comparison {
         // One side only
         let _ = writeln!(text, "\n## One side only\n");
         if self.one_sided.is_empty() {
-            let _ = writeln!(text, "Both runs hold the same cells, output pins and timing groups.");
+            let _ = writeln!(text, "Both runs hold the same cells, output pins, timing groups and tables.");
         } else {
             for item in &self.one_sided {
                 let run = match item.side {
@@ -614,9 +644,9 @@ mod tests {
             timing_sense: Sense::Negative,
             when: when.map(str::to_string),
             sdf_cond: when.map(|when| format!("{when} == 1'b1")),
-            cell_rise,
+            cell_rise: Some(cell_rise),
             cell_fall,
-            rise_transition,
+            rise_transition: Some(rise_transition),
             fall_transition,
         }
     }
@@ -629,6 +659,7 @@ mod tests {
         Pin {
             name: name.to_string(),
             direction: "input".to_string(),
+            clock: false,
             function: None,
             three_state: None,
             rise_capacitance: Some(0.0017),
@@ -643,6 +674,7 @@ mod tests {
         let output = Pin {
             name: "Y".to_string(),
             direction: "output".to_string(),
+            clock: false,
             function: Some("!(A&B)".to_string()),
             three_state: None,
             rise_capacitance: None,
@@ -655,6 +687,7 @@ mod tests {
             name: name.to_string(),
             area: 3.75,
             pg_pins: vec![supply("VGND", "primary_ground"), supply("VPWR", "primary_power")],
+            ff: None,
             pins: vec![input("A"), input("B"), output],
         }
     }
@@ -865,12 +898,12 @@ mod tests {
         new.cells[0].pins[2].timings[0].fall_transition.values[1][0] = f64::NAN;
         fails(&old, &new, &["new library", "cell pinor_test_nand2", "fall_transition", "not finite"]);
         let (mut old, new) = one_arc(0.1, 0.1);
-        old.cells[0].pins[2].timings[0].cell_rise.values[0][1] = f64::INFINITY;
+        old.cells[0].pins[2].timings[0].cell_rise.as_mut().unwrap().values[0][1] = f64::INFINITY;
         fails(&old, &new, &["old library", "cell pinor_test_nand2", "cell_rise", "not finite"]);
 
         // Grids without a shared point on one axis
         let (old, mut new) = one_arc(0.1, 0.1);
-        new.cells[0].pins[2].timings[0].rise_transition.index_2 = vec![0.0006, 0.002001];
+        new.cells[0].pins[2].timings[0].rise_transition.as_mut().unwrap().index_2 = vec![0.0006, 0.002001];
         fails(&old, &new, &["cell pinor_test_nand2", "rise_transition", "share no index point"]);
 
         // An empty library on either side
@@ -938,7 +971,8 @@ mod tests {
                 .iter()
                 .flat_map(|cell| &cell.pins)
                 .flat_map(|pin| &pin.timings)
-                .flat_map(|arc| TableKind::ALL.map(|kind| kind.of(arc).index_1.len() * kind.of(arc).index_2.len()))
+                .flat_map(|arc| TableKind::ALL.into_iter().filter_map(|kind| kind.of(arc)))
+                .map(|table| table.index_1.len() * table.index_2.len())
                 .sum();
             assert_eq!(comparison.summary.entries, total);
         }
@@ -952,6 +986,7 @@ mod tests {
         let output = Pin {
             name: "Z".to_string(),
             direction: "output".to_string(),
+            clock: false,
             function: Some("(A)".to_string()),
             three_state: Some("(TE_B)".to_string()),
             rise_capacitance: None,
@@ -964,6 +999,7 @@ mod tests {
             name: name.to_string(),
             area: 10.0,
             pg_pins: vec![supply("VGND", "primary_ground"), supply("VPWR", "primary_power")],
+            ff: None,
             pins: vec![input("A"), input("TE_B"), output],
         }
     }
@@ -1062,7 +1098,7 @@ mod tests {
         let mut groups = ebufn_groups(0.0);
         groups[2].timing_type = "three_state_sideways".to_string();
         let garbled = library("garbled", vec![ebufn("pinor_test_ebufn", groups.to_vec())]);
-        let words = "cell pinor_test_ebufn pin Z timing from TE_B: timing_type 'three_state_sideways' is not combinational, three_state_enable or three_state_disable";
+        let words = "cell pinor_test_ebufn pin Z timing from TE_B: timing_type 'three_state_sideways' is not combinational, three_state_enable, three_state_disable, rising_edge or clear";
         fails(&garbled, &good, &["old library", words]);
         fails(&good, &garbled, &["new library", words]);
 

@@ -71,11 +71,11 @@ fn kit_timing_type(name: &str) -> Option<(ArcKind, Option<usize>)> {
         .find_map(|(suffix, edge)| name.strip_suffix(suffix).and_then(ArcKind::of_timing_type).map(|kind| (kind, Some(edge))))
 }
 
-/// The arc kind of one of Pinor's groups, which is always one of the three that Pinor writes
+/// The arc kind of one of Pinor's groups, which is always one of the kinds that Pinor writes
 fn pinor_kind(arc: &TimingArc) -> Result<ArcKind> {
     ArcKind::of_timing_type(&arc.timing_type).ok_or_else(|| {
         Error::new(format!(
-            "timing_type '{}' is not combinational, three_state_enable or three_state_disable",
+            "timing_type '{}' is not combinational, three_state_enable, three_state_disable, rising_edge or clear",
             arc.timing_type
         ))
     })
@@ -203,7 +203,7 @@ fn pinor_timings(cell: &Cell) -> Result<Vec<Timing<'_>>> {
                 timing_type: &arc.timing_type,
                 when: arc.when.as_deref(),
                 sense: Some(arc.timing_sense),
-                tables: TableKind::ALL.iter().map(|&kind| (kind, kind.of(arc).clone())).collect(),
+                tables: TableKind::ALL.iter().filter_map(|&kind| kind.of(arc).map(|table| (kind, table.clone()))).collect(),
                 scalars: Vec::new(),
             });
         }
@@ -317,6 +317,16 @@ pub fn matching_arc<'a>(
         kit_timing_type(timing_type).ok_or_else(|| fail(format!("timing_type '{timing_type}' is not understood")))?;
     let output = cell.pins.iter().find(|candidate| candidate.name == pin).ok_or_else(|| fail("no such output".to_string()))?;
     let function = output.function.as_deref().ok_or_else(|| fail("the output has no function, so its states are unknown".to_string()))?;
+
+    // Refuse an output of a flip-flop, whose states are not derived from its function
+    if let Some(ff) = &cell.ff {
+        let named = function::parse(function).map_err(|err| fail(format!("function '{function}': {}", err.message)))?.variables();
+        if let Some(state) = ff.states().into_iter().find(|state| named.iter().any(|name| name == state)) {
+            return Err(fail(format!(
+                "the function '{function}' names the flip-flop state {state}, and the states of a flip-flop's arcs are not derived here"
+            )));
+        }
+    }
     let inputs: Vec<String> =
         cell.pins.iter().filter(|candidate| candidate.direction == "input").map(|candidate| candidate.name.clone()).collect();
     let specs = match output.three_state.as_deref() {
@@ -356,6 +366,8 @@ pub enum Answer {
     Values([f64; 2]),
     /// No Pinor group stands for the kit group's states
     NoArc,
+    /// Pinor's group holds no table of the kit fall's kind
+    NoTable,
     /// The kit index point that Pinor's grid lacks
     OffGrid(String),
 }
@@ -366,7 +378,9 @@ fn answer(cell: &Cell, kit_fall: &Listed, kit: Units, pinor: Units) -> Result<An
     else {
         return Ok(Answer::NoArc);
     };
-    let table = kit_fall.kind.of(arc);
+    let Some(table) = kit_fall.kind.of(arc) else {
+        return Ok(Answer::NoTable);
+    };
     table.check().map_err(|err| Error::new(format!("Pinor {} {} {}: {}", cell.name, kit_fall.arc(), kit_fall.kind.liberty_name(), err.message)))?;
     let find = |axis: &[f64], scale: f64, wanted: f64| {
         axis.iter().position(|&point| (point * scale - wanted).abs() <= ON_GRID * wanted.abs())
@@ -428,6 +442,7 @@ fn answer_text(answer: &Answer) -> (String, String, String) {
             (format!("{lower:.2}"), format!("{higher:.2}"), verdict)
         }
         Answer::NoArc => ("-".to_string(), "-".to_string(), "has no group of this state".to_string()),
+        Answer::NoTable => ("-".to_string(), "-".to_string(), "has no table of this kind in its group".to_string()),
         Answer::OffGrid(point) => ("-".to_string(), "-".to_string(), format!("has {point} on its grid")),
     }
 }
@@ -643,6 +658,7 @@ mod tests {
             .map(|pin| Pin {
                 name: pin.name.clone(),
                 direction: pin.direction.clone(),
+                clock: pin.clock,
                 function: pin.function.clone(),
                 three_state: None,
                 rise_capacitance: pin.rise_capacitance,
@@ -664,16 +680,16 @@ mod tests {
                             timing_sense: sense_named(timing.timing_sense.as_deref().unwrap()).unwrap(),
                             when: None,
                             sdf_cond: None,
-                            cell_rise: kind("cell_rise"),
+                            cell_rise: Some(kind("cell_rise")),
                             cell_fall: kind("cell_fall"),
-                            rise_transition: kind("rise_transition"),
+                            rise_transition: Some(kind("rise_transition")),
                             fall_transition: kind("fall_transition"),
                         }
                     })
                     .collect(),
             })
             .collect();
-        Cell { name: kit.name.clone(), area: kit.area, pg_pins: kit.pg_pins.clone(), pins }
+        Cell { name: kit.name.clone(), area: kit.area, pg_pins: kit.pg_pins.clone(), ff: kit.ff.clone(), pins }
     }
 
     fn nand3_2() -> (KitCell, LibraryOut) {
@@ -720,14 +736,14 @@ mod tests {
 
         println!("Pinor's entry at 1.39 fF raised above its neighbour");
         let (_, mut raised) = nand3_2();
-        raised.cells[0].pins[3].timings[0].rise_transition.values[6][1] = 0.6400;
+        raised.cells[0].pins[3].timings[0].rise_transition.as_mut().unwrap().values[6][1] = 0.6400;
         let text = library_section(Library::Hdll, "ss", &raised, group, file).unwrap();
         assert!(text.contains("Pinor's tables hold 0 falling entries and the kit's hold 1."));
         assert!(text.contains(&format!("{row} 633.38 | 640.00 | rises 6.62 ps |")), "{text}");
 
         println!("Pinor's grid without the 1.39 fF load");
         let (_, mut cut) = nand3_2();
-        let rise = &mut cut.cells[0].pins[3].timings[0].rise_transition;
+        let rise = cut.cells[0].pins[3].timings[0].rise_transition.as_mut().unwrap();
         rise.index_2.remove(1);
         rise.values.iter_mut().for_each(|values| {
             values.remove(1);
@@ -737,7 +753,7 @@ mod tests {
 
         println!("Pinor's grid without the 5 ns ramp");
         let (_, mut short) = nand3_2();
-        let rise = &mut short.cells[0].pins[3].timings[0].rise_transition;
+        let rise = short.cells[0].pins[3].timings[0].rise_transition.as_mut().unwrap();
         rise.index_1.pop();
         rise.values.pop();
         let text = library_section(Library::Hdll, "ss", &short, group, file).unwrap();
@@ -774,9 +790,9 @@ mod tests {
             timing_sense: sense,
             when: when.map(str::to_string),
             sdf_cond: None,
-            cell_rise: flat(),
+            cell_rise: Some(flat()),
             cell_fall: flat(),
-            rise_transition: flat(),
+            rise_transition: Some(flat()),
             fall_transition: flat(),
         }
     }
@@ -785,6 +801,7 @@ mod tests {
         Pin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: function.map(str::to_string),
             three_state: None,
             rise_capacitance: None,
@@ -809,6 +826,7 @@ mod tests {
             name: "nokit__mux2i".to_string(),
             area: 1.0,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![
                 pin("A0", "input", None, Vec::new()),
                 pin("A1", "input", None, Vec::new()),
@@ -845,6 +863,7 @@ mod tests {
             name: "nokit__nand3".to_string(),
             area: 1.0,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![
                 pin("A", "input", None, Vec::new()),
                 pin("B", "input", None, Vec::new()),
@@ -893,7 +912,7 @@ mod tests {
                     assert!(!found, "{offset}");
                     assert_eq!(point, "no 10.000 fF load");
                 }
-                Answer::NoArc => panic!("no arc"),
+                Answer::NoArc | Answer::NoTable => panic!("no arc or table: {got:?}"),
             }
         }
     }
@@ -918,9 +937,9 @@ mod tests {
             timing_sense: sense,
             when: None,
             sdf_cond: None,
-            cell_rise: grid.clone(),
+            cell_rise: Some(grid.clone()),
             cell_fall: grid.clone(),
-            rise_transition: grid.clone(),
+            rise_transition: Some(grid.clone()),
             fall_transition: grid,
         }
     }
@@ -933,6 +952,7 @@ mod tests {
             name: "nokit__ebufn".to_string(),
             area: 1.0,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![pin("A", "input", None, Vec::new()), pin("TE_B", "input", None, Vec::new()), output],
         }
     }
@@ -940,9 +960,11 @@ mod tests {
     /// Pinor's three groups of the buffer, from 0.1, 0.2 and 0.3 ns, each with one fall of its own
     fn ebufn_groups() -> [TimingArc; 3] {
         let mut combinational = typed("A", "combinational", Sense::Positive, 0.1);
-        combinational.rise_transition.values[0][2] = combinational.rise_transition.values[0][1] - 0.004;
+        let transition = combinational.rise_transition.as_mut().unwrap();
+        transition.values[0][2] = transition.values[0][1] - 0.004;
         let mut enable = typed("TE_B", "three_state_enable", Sense::Negative, 0.2);
-        enable.cell_rise.values[0][1] = enable.cell_rise.values[0][0] - 0.005;
+        let delay = enable.cell_rise.as_mut().unwrap();
+        delay.values[0][1] = delay.values[0][0] - 0.005;
         let mut disable = typed("TE_B", "three_state_disable", Sense::Positive, 0.3);
         disable.cell_fall.values[1][2] = disable.cell_fall.values[1][1] - 0.006;
         [combinational, enable, disable]
@@ -985,6 +1007,7 @@ mod tests {
         KitPin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: function.map(str::to_string),
             three_state: three_state.map(str::to_string),
             capacitance: None,
@@ -1027,6 +1050,7 @@ mod tests {
             area: 1.0,
             sequential: false,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![
                 kit_pin("A", "input", None, None),
                 kit_pin("TE_B", "input", None, None),
@@ -1143,7 +1167,7 @@ mod tests {
 
         println!("refusing a Pinor table without a load axis");
         let mut groups = ebufn_groups();
-        groups[2].rise_transition = Table { index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![0.0]] };
+        groups[2].rise_transition = Some(Table { index_1: Vec::new(), index_2: Vec::new(), values: vec![vec![0.0]] });
         let scalar_cell = ebufn(groups.to_vec());
         let err = list("Pinor", &scalar_cell.name, &pinor_timings(&scalar_cell).unwrap()).unwrap_err();
         println!("  {err}");
@@ -1204,7 +1228,7 @@ mod tests {
 
         println!("a kit group of a garbled timing_type");
         let good = ebufn(ebufn_groups().to_vec());
-        for garbled in ["three_state_sideways", "three_state_sideways_rise", "three_state_enable_sideways", "rising_edge", ""] {
+        for garbled in ["three_state_sideways", "three_state_sideways_rise", "three_state_enable_sideways", "falling_edge", ""] {
             let mut timings = kit_ebufn_groups();
             timings[1].timing_type = Some(garbled.to_string());
             let err = kit_timings(&kit_ebufn(timings.to_vec()), &good, "nokit.lib").err().expect("must fail");
@@ -1273,9 +1297,9 @@ mod tests {
                 timing_sense: sense,
                 when: None,
                 sdf_cond: None,
-                cell_rise: table.clone(),
+                cell_rise: Some(table.clone()),
                 cell_fall: table.clone(),
-                rise_transition: table.clone(),
+                rise_transition: Some(table.clone()),
                 fall_transition: table,
             }
         };
@@ -1289,6 +1313,7 @@ mod tests {
             .map(|kit_pin| Pin {
                 name: kit_pin.name.clone(),
                 direction: kit_pin.direction.clone(),
+                clock: kit_pin.clock,
                 function: kit_pin.function.clone(),
                 three_state: kit_pin.three_state.clone(),
                 rise_capacitance: kit_pin.rise_capacitance,
@@ -1298,7 +1323,7 @@ mod tests {
                 timings: if kit_pin.name == "Z" { timings.clone() } else { Vec::new() },
             })
             .collect();
-        Cell { name: kit.name.clone(), area: kit.area, pg_pins: kit.pg_pins.clone(), pins }
+        Cell { name: kit.name.clone(), area: kit.area, pg_pins: kit.pg_pins.clone(), ff: kit.ff.clone(), pins }
     }
 
     /// Pinor's values at a point of every table that a kit group holds, as if the kit fell there

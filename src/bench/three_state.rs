@@ -176,11 +176,12 @@ pub fn disable_rows(library: Library, corner: &str, cell: &Cell, own_header: &He
             ];
 
             // Interpolate Pinor's tables there
-            let own_value = |kind: &str, table: &Table| {
-                value_at(table, own_units, ramp, load)
-                    .map_err(|err| Error::new(format!("Pinor {library} {corner} {} {name} {kind}: {}", cell.name, err.message)))
+            let own_value = |kind: &str, table: Option<&Table>| {
+                let fail = |message: String| Error::new(format!("Pinor {library} {corner} {} {name} {kind}: {message}", cell.name));
+                let table = table.ok_or_else(|| fail("the group holds no such table".to_string()))?;
+                value_at(table, own_units, ramp, load).map_err(|err| fail(err.message))
             };
-            let own = [own_value("cell_rise", &arc.cell_rise)?, own_value("cell_fall", &arc.cell_fall)?];
+            let own = [own_value("cell_rise", arc.cell_rise.as_ref())?, own_value("cell_fall", Some(&arc.cell_fall))?];
 
             let (straight, crossed, right_way_round) = judge(own, kit_values);
             rows.push(Row {
@@ -344,6 +345,7 @@ mod tests {
         KitPin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: (direction == "output").then(|| "(A)".to_string()),
             three_state: three_state.map(str::to_string),
             capacitance: None,
@@ -360,6 +362,7 @@ mod tests {
             area: 1.0,
             sequential: false,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![kit_pin("A", "input", None), kit_pin("TE_B", "input", None), kit_pin("Z", "output", Some("(TE_B)"))],
             timings,
         }
@@ -378,9 +381,9 @@ mod tests {
             timing_sense: Sense::Positive,
             when: None,
             sdf_cond: None,
-            cell_rise,
+            cell_rise: Some(cell_rise),
             cell_fall,
-            rise_transition: transition.clone(),
+            rise_transition: Some(transition.clone()),
             fall_transition: transition,
         }
     }
@@ -389,6 +392,7 @@ mod tests {
         Pin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: (direction == "output").then(|| "(A)".to_string()),
             three_state: three_state.map(str::to_string),
             rise_capacitance: None,
@@ -404,6 +408,7 @@ mod tests {
             name: name.to_string(),
             area: 1.0,
             pg_pins: Vec::new(),
+            ff: None,
             pins: vec![pin("A", "input", None, Vec::new()), pin("TE_B", "input", None, Vec::new()), pin("Z", "output", Some("(TE_B)"), timings)],
         }
     }

@@ -280,6 +280,7 @@ mod tests {
         KitPin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: function.map(str::to_string),
             three_state: None,
             capacitance: None,
@@ -312,7 +313,7 @@ mod tests {
                 }],
             })
             .collect();
-        KitCell { name: "nokit__cell".to_string(), area: 1.0, sequential: false, pg_pins: Vec::new(), pins, timings }
+        KitCell { name: "nokit__cell".to_string(), area: 1.0, sequential: false, ff: None, pg_pins: Vec::new(), pins, timings }
     }
 
     /// State 0 of a pair is slower on rise and faster on fall than state 1, so the largest-of-states
@@ -448,10 +449,10 @@ mod tests {
         assert!(whens.iter().all(|when| when.contains("!S")) && conds.iter().all(|cond| cond.contains("S == 1'b0")));
 
         // The unconditional arc takes the slower state entry by entry
-        let state_0 = &from_a0[1].cell_rise.values;
-        let state_1 = &from_a0[2].cell_rise.values;
+        let rise = |arc: &TimingArc| arc.cell_rise.clone().unwrap().values;
+        let (state_0, state_1) = (rise(from_a0[1]), rise(from_a0[2]));
         assert!(state_0[0][0] > state_1[0][0]);
-        assert_eq!(from_a0[0].cell_rise.values, *state_0);
+        assert_eq!(rise(from_a0[0]), state_0);
         assert_eq!(from_a0[0].cell_fall.values, from_a0[2].cell_fall.values);
 
         // An input with one side state gets one arc and no when
@@ -495,11 +496,11 @@ mod tests {
             assert_eq!((from_s[1].timing_sense, from_s[1].when.as_deref()), (Sense::Negative, Some("!A0&A1")));
             assert_eq!((from_s[2].timing_sense, from_s[2].when.as_deref()), (Sense::Positive, Some("A0&!A1")));
             let (rise_state, fall_state) = (from_s[1 + slower], from_s[2 - slower]);
-            assert_eq!(from_s[0].cell_rise.values, rise_state.cell_rise.values);
+            assert_eq!(from_s[0].cell_rise, rise_state.cell_rise);
             assert_eq!(from_s[0].fall_transition.values, rise_state.fall_transition.values);
             assert_eq!(from_s[0].cell_fall.values, fall_state.cell_fall.values);
-            assert_eq!(from_s[0].rise_transition.values, fall_state.rise_transition.values);
-            assert_ne!(from_s[1].cell_rise.values, from_s[2].cell_rise.values);
+            assert_eq!(from_s[0].rise_transition, fall_state.rise_transition);
+            assert_ne!(from_s[1].cell_rise, from_s[2].cell_rise);
         }
     }
 

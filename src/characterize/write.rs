@@ -227,6 +227,7 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
         let mut pin = Pin {
             name: kit_pin.name.clone(),
             direction: kit_pin.direction.clone(),
+            clock: kit_pin.clock,
             function: kit_pin.function.clone(),
             three_state: kit_pin.three_state.clone(),
             rise_capacitance: None,
@@ -275,13 +276,20 @@ pub(super) fn build_cell(kit_cell: &KitCell, pairs: &[&PairWork], whole: bool) -
             pin.max_transition = pin
                 .timings
                 .iter()
-                .flat_map(|arc| [&arc.rise_transition, &arc.fall_transition])
+                .flat_map(|arc| [arc.rise_transition.as_ref(), Some(&arc.fall_transition)])
+                .flatten()
                 .flat_map(|table| table.values.iter().flatten().copied())
                 .reduce(f64::max);
         }
         pins.push(pin);
     }
-    Ok(Cell { name: kit_cell.name.clone(), area: kit_cell.area, pg_pins: kit_cell.pg_pins.clone(), pins })
+    Ok(Cell {
+        name: kit_cell.name.clone(),
+        area: kit_cell.area,
+        pg_pins: kit_cell.pg_pins.clone(),
+        ff: kit_cell.ff.clone(),
+        pins,
+    })
 }
 
 /// The capacitance that one of the pairs measured for the pin, the pair that measures it being the
@@ -297,18 +305,17 @@ fn measured(pairs: &[&&PairWork], measure: fn(&PairWork) -> Result<Option<(f64, 
 }
 
 /// The unconditional arc holds the largest delay and slew of its side states. With more than one
-/// state, each state is also written as its own conditional arc.
+/// state, each state is also written as its own conditional arc. A kind of arc that only falls
+/// has no rise tables.
 fn pair_timings(pair: &PairWork) -> Result<Vec<TimingArc>> {
-    let tables = |state: Option<usize>| -> Result<[Table; 4]> {
-        Ok([
-            pair.refiner.table(state, 0)?,
-            pair.refiner.table(state, 1)?,
-            pair.refiner.table(state, 2)?,
-            pair.refiner.table(state, 3)?,
-        ])
+    let rise = |state: Option<usize>, quantity: usize| -> Result<Option<Table>> {
+        pair.spec.kind.has_rise().then(|| pair.refiner.table(state, quantity)).transpose()
     };
     let arc = |state: Option<usize>, sense: Sense| -> Result<TimingArc> {
-        let [cell_rise, cell_fall, rise_transition, fall_transition] = tables(state)?;
+        let cell_rise = rise(state, 0)?;
+        let cell_fall = pair.refiner.table(state, 1)?;
+        let rise_transition = rise(state, 2)?;
+        let fall_transition = pair.refiner.table(state, 3)?;
         let (when, sdf_cond) = match state {
             Some(index) => {
                 let side = &pair.spec.states[index].0;

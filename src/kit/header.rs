@@ -3,6 +3,7 @@
 use crate::Error;
 use crate::kit::liberty::{self, Group, parse_floats};
 use crate::kit::{Corner, Library, pdk_root};
+use crate::liberty::FlipFlop;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct OperatingConditions {
@@ -306,6 +307,7 @@ pub struct PgPin {
 pub struct KitPin {
     pub name: String,
     pub direction: String,
+    pub clock: bool,
     pub function: Option<String>,
     pub three_state: Option<String>,
     pub capacitance: Option<f64>,
@@ -343,6 +345,7 @@ pub struct KitCell {
     pub name: String,
     pub area: f64,
     pub sequential: bool,
+    pub ff: Option<FlipFlop>,
     pub pg_pins: Vec<PgPin>,
     pub pins: Vec<KitPin>,
     pub timings: Vec<KitTiming>,
@@ -572,9 +575,17 @@ fn read_pin(group: &Group, file: &str) -> crate::Result<KitPin> {
     if !DIRECTIONS.contains(&direction) {
         return Err(Error::new(format!("{file}:{line}: direction '{direction}' is not understood")));
     }
+    let clock = match optional(group, file, "clock")? {
+        None | Some(("false", _)) => false,
+        Some(("true", _)) => true,
+        Some((found, line)) => {
+            return Err(Error::new(format!("{file}:{line}: clock '{found}' is neither true nor false")));
+        }
+    };
     Ok(KitPin {
         name: group_name(group, file)?.to_string(),
         direction: direction.to_string(),
+        clock,
         function: optional_text(group, file, "function")?,
         three_state: optional_text(group, file, "three_state")?,
         capacitance: optional_number(group, file, "capacitance")?,
@@ -582,6 +593,39 @@ fn read_pin(group: &Group, file: &str) -> crate::Result<KitPin> {
         fall_capacitance: optional_number(group, file, "fall_capacitance")?,
         max_transition: optional_number(group, file, "max_transition")?,
         max_capacitance: optional_number(group, file, "max_capacitance")?,
+    })
+}
+
+/// Read an ff group. An attribute that FlipFlop has no place for, such as clear_preset_var1, fails
+/// rather than being dropped, since it changes what the flip-flop does.
+fn read_flip_flop(group: &Group, file: &str) -> crate::Result<FlipFlop> {
+    let [state, state_inverted] = group.args.as_slice() else {
+        return Err(Error::new(format!(
+            "{file}:{}: ff group needs the state and its inverse as two names, found {}",
+            group.line,
+            group.args.len()
+        )));
+    };
+    for item in &group.items {
+        let (what, line) = match item {
+            liberty::Item::Simple { name, .. } if FlipFlop::ATTRIBUTES.contains(&name.as_str()) => continue,
+            liberty::Item::Simple { name, line, .. } | liberty::Item::Complex { name, line, .. } => {
+                (format!("attribute {name}"), *line)
+            }
+            liberty::Item::Group(child) => (format!("group {}", child.kind), child.line),
+        };
+        return Err(Error::new(format!(
+            "{file}:{line}: ff group holds {what}, which Pinor does not read (it reads {})",
+            FlipFlop::ATTRIBUTES.join(", ")
+        )));
+    }
+    Ok(FlipFlop {
+        state: state.clone(),
+        state_inverted: state_inverted.clone(),
+        clocked_on: text(group, file, "clocked_on")?,
+        next_state: text(group, file, "next_state")?,
+        clear: optional_text(group, file, "clear")?,
+        preset: optional_text(group, file, "preset")?,
     })
 }
 
@@ -626,8 +670,16 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         return Err(Error::new(format!("{file}:{}: {} pins of {cell} are not read", bus.line, bus.kind)));
     }
 
-    // Mark flip-flops and latches
+    // Mark flip-flops and latches, and read a single flip-flop
     let sequential = SEQUENTIAL_GROUPS.iter().any(|kind| group.groups(kind).next().is_some());
+    let flip_flops: Vec<&Group> = group.groups("ff").collect();
+    if let [first, again, ..] = flip_flops.as_slice() {
+        return Err(Error::new(format!(
+            "{file}:{}: cell {cell} holds a second ff group (first at line {})",
+            again.line, first.line
+        )));
+    }
+    let ff = flip_flops.first().map(|ff| read_flip_flop(ff, file)).transpose()?;
 
     let area = single_number(group, file, "area")?;
     if area <= 0.0 {
@@ -651,7 +703,7 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         pins.push(pin);
     }
 
-    Ok(KitCell { name: cell.to_string(), area, sequential, pg_pins, pins, timings })
+    Ok(KitCell { name: cell.to_string(), area, sequential, ff, pg_pins, pins, timings })
 }
 
 #[cfg(test)]

@@ -446,7 +446,8 @@ mod tests {
         }
         assert_eq!((ArcKind::Enable.timing_type(), ArcKind::Disable.timing_type()), ("three_state_enable", "three_state_disable"));
         assert_eq!(ArcKind::of_timing_type("three_state_disable"), Some(ArcKind::Disable));
-        assert_eq!(ArcKind::of_timing_type("rising_edge"), None);
+        assert_eq!(ArcKind::of_timing_type("rising_edge"), Some(ArcKind::RisingEdge));
+        assert_eq!(ArcKind::of_timing_type("falling_edge"), None);
     }
 
     #[test]

@@ -105,6 +105,27 @@ pub struct FlipFlop {
     pub preset: Option<String>,
 }
 
+impl FlipFlop {
+    pub const ATTRIBUTES: [&str; 4] = ["clear", "clocked_on", "next_state", "preset"];
+
+    /// The expressions on the cell's pins, by their Liberty names in the order the kits write them
+    pub fn expressions(&self) -> Vec<(&'static str, &str)> {
+        let all = [
+            ("clear", self.clear.as_deref()),
+            ("clocked_on", Some(self.clocked_on.as_str())),
+            ("next_state", Some(self.next_state.as_str())),
+            ("preset", self.preset.as_deref()),
+        ];
+        all.into_iter().filter_map(|(name, text)| text.map(|text| (name, text))).collect()
+    }
+
+    pub fn states(&self) -> [&str; 2] {
+        [&self.state, &self.state_inverted]
+    }
+}
+
+/// One timing group. Every group holds its fall tables, and every kind but a clear arc, which
+/// only moves its output low, also holds its rise tables.
 #[derive(Clone, Debug, PartialEq)]
 pub struct TimingArc {
     pub related_pin: String,
@@ -112,18 +133,32 @@ pub struct TimingArc {
     pub timing_sense: Sense,
     pub when: Option<String>,
     pub sdf_cond: Option<String>,
-    pub cell_rise: Table,
+    pub cell_rise: Option<Table>,
     pub cell_fall: Table,
-    pub rise_transition: Table,
+    pub rise_transition: Option<Table>,
     pub fall_transition: Table,
 }
 
+impl TimingArc {
+    /// The tables that the group holds, by their Liberty names in the order they are written
+    pub fn tables(&self) -> Vec<(&'static str, &Table)> {
+        let all = [
+            ("cell_rise", self.cell_rise.as_ref()),
+            ("rise_transition", self.rise_transition.as_ref()),
+            ("cell_fall", Some(&self.cell_fall)),
+            ("fall_transition", Some(&self.fall_transition)),
+        ];
+        all.into_iter().filter_map(|(name, table)| table.map(|table| (name, table))).collect()
+    }
+}
+
 /// One pin of a written cell. The plain `capacitance` attribute is written as the larger of
-/// rise and fall.
+/// rise and fall, and `clock` only on a clock pin.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Pin {
     pub name: String,
     pub direction: String,
+    pub clock: bool,
     pub function: Option<String>,
     pub three_state: Option<String>,
     pub rise_capacitance: Option<f64>,
@@ -138,6 +173,7 @@ pub struct Cell {
     pub name: String,
     pub area: f64,
     pub pg_pins: Vec<PgPin>,
+    pub ff: Option<FlipFlop>,
     pub pins: Vec<Pin>,
 }
 

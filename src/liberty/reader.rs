@@ -2,8 +2,9 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 
+use super::arcs::ArcKind;
 use super::writer::{self, template_name};
-use super::{Cell, LibraryOut, Pin, Sense, Table, TimingArc};
+use super::{Cell, FlipFlop, LibraryOut, Pin, Sense, Table, TimingArc};
 use crate::kit::header::{PgPin, group_name, number, read_header};
 use crate::kit::liberty::{self, Group, Item, parse_floats};
 use crate::{Error, Result};
@@ -32,6 +33,7 @@ const HEADER_ATTRIBUTES: &[&str] = &[
 
 const PIN_ATTRIBUTES: &[&str] = &[
     "direction",
+    "clock",
     "capacitance",
     "rise_capacitance",
     "fall_capacitance",
@@ -296,9 +298,17 @@ fn read_template(group: &Group, file: &str) -> Result<(String, Template)> {
 
 fn read_cell(group: &Group, file: &str, templates: &mut BTreeMap<String, Template>) -> Result<Cell> {
     let name = group_name(group, file)?;
-    let attributes = Attributes::of(group, file, &["area"], &[], &["pg_pin", "pin"])?;
+    let attributes = Attributes::of(group, file, &["area"], &[], &["pg_pin", "ff", "pin"])?;
     let area = attributes.number("area")?;
     let pg_pins = group.groups("pg_pin").map(|pg_pin| read_pg_pin(pg_pin, file)).collect::<Result<Vec<_>>>()?;
+
+    // Take at most one ff group
+    let flip_flops: Vec<&Group> = group.groups("ff").collect();
+    if let [first, again, ..] = flip_flops.as_slice() {
+        let message = format!("cell {name} holds a second ff group (first at line {})", first.line);
+        return Err(at(file, again.line, message));
+    }
+    let ff = flip_flops.first().map(|ff| read_flip_flop(ff, file)).transpose()?;
 
     // Find the supplies that every signal pin names
     let supply = |pg_type: &str| {
@@ -311,9 +321,25 @@ fn read_cell(group: &Group, file: &str, templates: &mut BTreeMap<String, Templat
 
     let pins =
         group.groups("pin").map(|pin| read_pin(pin, file, &supplies, templates)).collect::<Result<Vec<_>>>()?;
-    let cell = Cell { name: name.to_string(), area, pg_pins, pins };
+    let cell = Cell { name: name.to_string(), area, pg_pins, ff, pins };
     writer::check_cell(&cell).map_err(|err| at(file, group.line, format!("cell {name}: {}", err.message)))?;
     Ok(cell)
+}
+
+fn read_flip_flop(group: &Group, file: &str) -> Result<FlipFlop> {
+    let [state, state_inverted] = group.args.as_slice() else {
+        let message = format!("ff group needs the state and its inverse as two names, found {}", group.args.len());
+        return Err(at(file, group.line, message));
+    };
+    let attributes = Attributes::of(group, file, &FlipFlop::ATTRIBUTES, &[], &[])?;
+    Ok(FlipFlop {
+        state: state.clone(),
+        state_inverted: state_inverted.clone(),
+        clocked_on: attributes.text("clocked_on")?,
+        next_state: attributes.text("next_state")?,
+        clear: attributes.optional_text("clear"),
+        preset: attributes.optional_text("preset"),
+    })
 }
 
 fn read_pg_pin(group: &Group, file: &str) -> Result<PgPin> {
@@ -377,11 +403,22 @@ fn read_pin(
         }
     }
 
+    // Take clock only as the writer writes it
+    let clock = match attributes.optional_text("clock").as_deref() {
+        None => false,
+        Some("true") => true,
+        Some(found) => {
+            let message = format!("clock of pin {name} is '{found}', but pinor writes clock only as \"true\" on a clock pin");
+            return Err(at(file, attributes.line("clock"), message));
+        }
+    };
+
     let timings =
         group.groups("timing").map(|timing| read_timing(timing, file, templates)).collect::<Result<Vec<_>>>()?;
     Ok(Pin {
         name: name.to_string(),
         direction: attributes.text("direction")?,
+        clock,
         function: attributes.optional_text("function"),
         three_state: attributes.optional_text("three_state"),
         rise_capacitance,
@@ -414,24 +451,38 @@ fn read_timing(group: &Group, file: &str, templates: &mut BTreeMap<String, Templ
         ));
     };
 
-    // Take each of the four tables exactly once
-    let mut tables = Vec::new();
-    for kind in TABLE_KINDS {
+    // Take each table at most once
+    let mut take = |kind: &str| -> Result<Option<(Table, usize)>> {
         let mut found = group.groups(kind);
-        let Some(table) = found.next() else {
-            return Err(at(file, group.line, format!("timing group has no {kind} table")));
-        };
+        let Some(table) = found.next() else { return Ok(None) };
         if let Some(again) = found.next() {
             return Err(at(file, again.line, format!("{kind} is given again (first at line {})", table.line)));
         }
-        tables.push(read_table(table, file, templates)?);
-    }
-    let [cell_rise, rise_transition, cell_fall, fall_transition] =
-        <[Table; 4]>::try_from(tables).expect("four tables");
+        Ok(Some((read_table(table, file, templates)?, table.line)))
+    };
+
+    // Require the fall tables, and the rise tables where the arc's kind holds them
+    let timing_type = attributes.text("timing_type")?;
+    let has_rise = ArcKind::of_timing_type(&timing_type).is_none_or(ArcKind::has_rise);
+    let missing = |kind: &str| at(file, group.line, format!("timing group has no {kind} table"));
+    let mut rise = |kind: &str| -> Result<Option<Table>> {
+        match take(kind)? {
+            Some((_, line)) if !has_rise => {
+                Err(at(file, line, format!("a {timing_type} arc only falls, but its timing group holds a {kind} table")))
+            }
+            Some((table, _)) => Ok(Some(table)),
+            None if has_rise => Err(missing(kind)),
+            None => Ok(None),
+        }
+    };
+    let cell_rise = rise("cell_rise")?;
+    let rise_transition = rise("rise_transition")?;
+    let cell_fall = take("cell_fall")?.ok_or_else(|| missing("cell_fall"))?.0;
+    let fall_transition = take("fall_transition")?.ok_or_else(|| missing("fall_transition"))?.0;
 
     Ok(TimingArc {
         related_pin: attributes.text("related_pin")?,
-        timing_type: attributes.text("timing_type")?,
+        timing_type,
         timing_sense,
         when: attributes.optional_text("when"),
         sdf_cond: attributes.optional_text("sdf_cond"),
@@ -527,8 +578,8 @@ mod tests {
             timing_sense: sense,
             when: None,
             sdf_cond: None,
-            cell_rise: table(grid, seed),
-            rise_transition: table(grid, seed + 1),
+            cell_rise: Some(table(grid, seed)),
+            rise_transition: Some(table(grid, seed + 1)),
             cell_fall: table(grid, seed + 2),
             fall_transition: table(grid, seed + 3),
         }
@@ -538,6 +589,7 @@ mod tests {
         Pin {
             name: name.to_string(),
             direction: "output".to_string(),
+            clock: false,
             function: Some(function.to_string()),
             three_state: None,
             rise_capacitance: None,
@@ -563,6 +615,7 @@ mod tests {
             name: "pinor_test_a_inv".to_string(),
             area: 1.25,
             pg_pins: kit_supplies(),
+            ff: None,
             pins: vec![
                 input("A", 0.0017, 0.0018),
                 output("Y", "!A", Some(0.05), vec![arc("A", Sense::Negative, GRID_A, 10)]),
@@ -576,6 +629,7 @@ mod tests {
             name: "pinor_test_b_nand2".to_string(),
             area: 3.7536,
             pg_pins: kit_supplies(),
+            ff: None,
             pins: vec![
                 input("A", 0.0023456, 0.0023446),
                 input("B", 0.0021, 0.0022),
@@ -600,6 +654,7 @@ mod tests {
             name: "pinor_test_c_ebufn".to_string(),
             area: 6.25,
             pg_pins: vec![pg_pin("VGND", "primary_ground", None, None), pg_pin("VPWR", "primary_power", None, None)],
+            ff: None,
             pins: vec![data, input("TE_B", 0.0031, 0.0029), tristate],
         };
         vec![inverter, nand, buffer]
@@ -654,7 +709,7 @@ mod tests {
             .iter()
             .flat_map(|cell| &cell.pins)
             .flat_map(|pin| &pin.timings)
-            .flat_map(|arc| [&arc.cell_rise, &arc.rise_transition, &arc.cell_fall, &arc.fall_transition])
+            .flat_map(|arc| arc.tables().into_iter().map(|(_, table)| table))
             .collect();
         assert_eq!(tables.len(), 24);
         for (at, table) in tables.iter().enumerate() {

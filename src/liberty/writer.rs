@@ -3,8 +3,9 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
+use super::arcs::ArcKind;
 use super::function;
-use super::{Cell, LibraryOut, Pin, Table, TimingArc};
+use super::{Cell, FlipFlop, LibraryOut, Pin, Table, TimingArc};
 use crate::kit::header::Header;
 use crate::{Error, Result};
 
@@ -90,7 +91,7 @@ fn collect_templates(cells: &[&Cell]) -> Result<BTreeMap<String, Grid>> {
     for cell in cells {
         for pin in &cell.pins {
             for arc in &pin.timings {
-                for table in arc_tables(arc) {
+                for (_, table) in arc.tables() {
                     let grid = grid_of(table)?;
                     let name = grid_name(table, &grid);
                     add_template(&mut templates, name, grid)
@@ -143,15 +144,6 @@ fn grid_of(table: &Table) -> Result<Grid> {
     Ok((number_list(&table.index_1)?, number_list(&table.index_2)?))
 }
 
-fn arc_tables(arc: &TimingArc) -> [&Table; 4] {
-    [
-        &arc.cell_rise,
-        &arc.rise_transition,
-        &arc.cell_fall,
-        &arc.fall_transition,
-    ]
-}
-
 // Checks
 
 fn check_library(lib: &LibraryOut) -> Result<()> {
@@ -199,14 +191,36 @@ pub(super) fn check_cell(cell: &Cell) -> Result<()> {
     }
 
     let pin_names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+    if let Some(ff) = &cell.ff {
+        check_flip_flop(ff, &names, &pin_names)?;
+    }
+    let states = cell.ff.as_ref().map(FlipFlop::states);
     for pin in &cell.pins {
-        check_pin(pin, &pin_names)
+        check_pin(pin, &pin_names, states)
             .map_err(|err| Error::new(format!("pin {}: {}", pin.name, err.message)))?;
     }
     Ok(())
 }
 
-fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
+/// The state names must be new names of the cell, and the expressions may name only its pins.
+fn check_flip_flop(ff: &FlipFlop, taken: &BTreeSet<&str>, pin_names: &[&str]) -> Result<()> {
+    let fail = |message: String| Error::new(format!("ff (\"{}\", \"{}\"): {message}", ff.state, ff.state_inverted));
+    for state in ff.states() {
+        quote(state).map_err(|err| fail(err.message))?;
+        if taken.contains(state) {
+            return Err(fail(format!("state {state} is also the name of a pin or pg_pin of the cell")));
+        }
+    }
+    if ff.state == ff.state_inverted {
+        return Err(fail("the state and its inverse have one name".to_string()));
+    }
+    for (attribute, text) in ff.expressions() {
+        check_expression(attribute, text, pin_names, "a pin of the cell").map_err(|err| fail(err.message))?;
+    }
+    Ok(())
+}
+
+fn check_pin(pin: &Pin, pin_names: &[&str], states: Option<[&str; 2]>) -> Result<()> {
     if !["input", "output", "inout", "internal"].contains(&pin.direction.as_str()) {
         return Err(Error::new(format!(
             "direction '{}' is not a Liberty direction",
@@ -227,13 +241,20 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
             )));
         }
     }
-    for (attribute, text) in [
-        ("function", &pin.function),
-        ("three_state", &pin.three_state),
-    ] {
-        if let Some(text) = text {
-            check_expression(attribute, text, pin_names)?;
+
+    // Let an output function name the flip-flop's states
+    if let Some(text) = &pin.function {
+        match states {
+            Some(states) if pin.direction == "output" || pin.direction == "inout" => {
+                let names: Vec<&str> = pin_names.iter().copied().chain(states).collect();
+                check_expression("function", text, &names, "a pin of the cell or a state of its ff group")?;
+            }
+            Some(_) => check_expression("function", text, pin_names, "a pin of the cell")?,
+            None => check_expression("function", text, pin_names, "a pin of the cell, and the cell has no ff group")?,
         }
+    }
+    if let Some(text) = &pin.three_state {
+        check_expression("three_state", text, pin_names, "a pin of the cell")?;
     }
 
     for arc in &pin.timings {
@@ -246,18 +267,26 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
         }
         quote(&arc.timing_type).map_err(|err| fail(err.message))?;
         if let Some(when) = &arc.when {
-            check_expression("when", when, pin_names).map_err(|err| fail(err.message))?;
+            check_expression("when", when, pin_names, "a pin of the cell").map_err(|err| fail(err.message))?;
         }
         if let Some(sdf_cond) = &arc.sdf_cond {
             quote(sdf_cond).map_err(|err| fail(err.message))?;
         }
-        let names = [
-            "cell_rise",
-            "rise_transition",
-            "cell_fall",
-            "fall_transition",
-        ];
-        for (name, table) in names.iter().zip(arc_tables(arc)) {
+
+        // Hold rise tables on every kind but a clear arc
+        let has_rise = ArcKind::of_timing_type(&arc.timing_type).is_none_or(ArcKind::has_rise);
+        for (name, table) in [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition)] {
+            match (has_rise, table) {
+                (true, None) => {
+                    return Err(fail(format!("a {} arc needs a {name} table", arc.timing_type)));
+                }
+                (false, Some(_)) => {
+                    return Err(fail(format!("a {} arc only falls, so it holds no {name} table", arc.timing_type)));
+                }
+                _ => {}
+            }
+        }
+        for (name, table) in arc.tables() {
             table
                 .check()
                 .map_err(|err| fail(format!("{name}: {}", err.message)))?;
@@ -266,17 +295,18 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
     Ok(())
 }
 
-fn check_expression(attribute: &str, text: &str, pin_names: &[&str]) -> Result<()> {
+/// Fails unless the expression parses and names only the given names, which `known` describes.
+fn check_expression(attribute: &str, text: &str, names: &[&str], known: &str) -> Result<()> {
     quote(text)?;
     let expr =
         function::parse(text).map_err(|err| Error::new(format!("{attribute}: {}", err.message)))?;
     if let Some(unknown) = expr
         .variables()
         .iter()
-        .find(|name| !pin_names.contains(&name.as_str()))
+        .find(|name| !names.contains(&name.as_str()))
     {
         return Err(Error::new(format!(
-            "{attribute} '{text}' uses {unknown}, which is not a pin of the cell"
+            "{attribute} '{text}' uses {unknown}, which is not {known}"
         )));
     }
     Ok(())
@@ -432,6 +462,15 @@ fn write_cell(out: &mut String, cell: &Cell) -> Result<()> {
         writeln!(out, "        }}").unwrap();
     }
 
+    // Write the ff group as the kits do
+    if let Some(ff) = &cell.ff {
+        writeln!(out, "        ff ({},{}) {{", quote(&ff.state)?, quote(&ff.state_inverted)?).unwrap();
+        for (attribute, text) in ff.expressions() {
+            writeln!(out, "            {attribute} : {};", quote(text)?).unwrap();
+        }
+        writeln!(out, "        }}").unwrap();
+    }
+
     // Supplies of the signal pins
     let supply = |pg_type: &str| {
         cell.pg_pins
@@ -445,6 +484,9 @@ fn write_cell(out: &mut String, cell: &Cell) -> Result<()> {
     for pin in &cell.pins {
         writeln!(out, "        pin ({}) {{", quote(&pin.name)?).unwrap();
         writeln!(out, "            direction : {};", quote(&pin.direction)?).unwrap();
+        if pin.clock {
+            writeln!(out, "            clock : \"true\";").unwrap();
+        }
         let capacitance = match (pin.rise_capacitance, pin.fall_capacitance) {
             (Some(rise), Some(fall)) => Some(rise.max(fall)),
             (rise, fall) => rise.or(fall),
@@ -514,13 +556,7 @@ fn write_timing(out: &mut String, arc: &TimingArc) -> Result<()> {
         writeln!(out, "                sdf_cond : {};", quote(sdf_cond)?).unwrap();
     }
 
-    let names = [
-        "cell_rise",
-        "rise_transition",
-        "cell_fall",
-        "fall_transition",
-    ];
-    for (name, table) in names.iter().zip(arc_tables(arc)) {
+    for (name, table) in arc.tables() {
         writeln!(
             out,
             "                {name} ({}) {{",
@@ -643,9 +679,9 @@ pub(crate) mod tests {
             timing_sense: Sense::Negative,
             when: when.map(str::to_string),
             sdf_cond: sdf_cond.map(str::to_string),
-            cell_rise: table(offset),
+            cell_rise: Some(table(offset)),
             cell_fall: table(offset + 0.001),
-            rise_transition: table(offset + 0.002),
+            rise_transition: Some(table(offset + 0.002)),
             fall_transition: table(offset + 0.003),
         }
     }
@@ -654,6 +690,7 @@ pub(crate) mod tests {
         Pin {
             name: name.to_string(),
             direction: "input".to_string(),
+            clock: false,
             function: None,
             three_state: None,
             rise_capacitance: Some(rise),
@@ -668,6 +705,7 @@ pub(crate) mod tests {
         let output = Pin {
             name: "Y".to_string(),
             direction: "output".to_string(),
+            clock: false,
             function: Some("!(A&B)".to_string()),
             three_state: None,
             rise_capacitance: None,
@@ -689,6 +727,7 @@ pub(crate) mod tests {
                 pg_pin("VPB", "nwell", None, Some("device_layer")),
                 pg_pin("VPWR", "primary_power", Some("VPB"), None),
             ],
+            ff: None,
             pins: vec![
                 input("A", 0.0023456, 0.0023446),
                 input("B", 0.0021, 0.0022),
@@ -839,13 +878,7 @@ pub(crate) mod tests {
         let original = sample();
         let arcs = &original.cells[0].pins[2].timings;
         for (group, arc) in timings.iter().zip(arcs) {
-            let names = [
-                "cell_rise",
-                "rise_transition",
-                "cell_fall",
-                "fall_transition",
-            ];
-            for (name, table) in names.iter().zip(arc_tables(arc)) {
+            for (name, table) in arc.tables() {
                 let read = group.groups(name).next().unwrap();
                 assert_eq!(read.args, ["pinor_del_3x2_00d8ee73"]);
                 assert_eq!(floats(read, "index_1"), table.index_1);
@@ -869,7 +902,7 @@ pub(crate) mod tests {
         let mut library = sample();
         let mut second = library.cells[0].clone();
         second.name = "pinor_sample_a_first".to_string();
-        second.pins[2].timings[0].cell_rise.index_2 = vec![0.0005, 0.0007];
+        second.pins[2].timings[0].cell_rise.as_mut().unwrap().index_2 = vec![0.0005, 0.0007];
         library.cells.push(second);
         let forward = write(&library).unwrap();
         library.cells.reverse();
@@ -984,12 +1017,12 @@ pub(crate) mod tests {
         assert!(write(&sample()).is_ok());
 
         // Tables
-        assert!(with_arc(|a| a.cell_rise.values[1][0] = f64::NAN).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().values[1][0] = f64::NAN).is_err());
         assert!(with_arc(|a| a.fall_transition.values[2][1] = f64::INFINITY).is_err());
-        assert!(with_arc(|a| a.rise_transition.values[0].push(0.1)).is_err());
+        assert!(with_arc(|a| a.rise_transition.as_mut().unwrap().values[0].push(0.1)).is_err());
         assert!(with_arc(|a| a.cell_fall.values.truncate(2)).is_err());
-        assert!(with_arc(|a| a.cell_rise.index_2 = vec![0.0005]).is_err());
-        assert!(with_arc(|a| a.cell_rise.index_1 = vec![0.01, 0.1, 0.1]).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().index_2 = vec![0.0005]).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().index_1 = vec![0.01, 0.1, 0.1]).is_err());
 
         // Arcs
         assert!(with_arc(|a| a.when = Some("B &".to_string())).is_err());
@@ -1100,8 +1133,8 @@ pub(crate) mod tests {
         for ((slew, load), mut got) in points.iter().zip(reported) {
             let mut want: Vec<f64> = arcs
                 .iter()
-                .flat_map(|arc| arc_tables(arc))
-                .map(|table| crate::liberty::interp::bilinear(table, *slew, *load).unwrap())
+                .flat_map(|arc| arc.tables())
+                .map(|(_, table)| crate::liberty::interp::bilinear(table, *slew, *load).unwrap())
                 .collect();
             got.sort_by(f64::total_cmp);
             want.sort_by(f64::total_cmp);
