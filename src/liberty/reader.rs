@@ -461,7 +461,7 @@ fn read_timing(group: &Group, file: &str, templates: &mut BTreeMap<String, Templ
         Ok(Some((read_table(table, file, templates)?, table.line)))
     };
 
-    // Require the fall tables, and the rise tables where the arc's kind holds them
+    // Require the tables of the arc's kind
     let timing_type = attributes.text("timing_type")?;
     let has_rise = ArcKind::of_timing_type(&timing_type).is_none_or(ArcKind::has_rise);
     let missing = |kind: &str| at(file, group.line, format!("timing group has no {kind} table"));
@@ -552,7 +552,7 @@ fn check_as_written(text: &str, file: &str, library: &LibraryOut) -> Result<()> 
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::writer::tests::{header, input, pg_pin};
+    use crate::liberty::writer::tests::{flip_flop_library, header, input, pg_pin};
     use crate::liberty::writer::write;
 
     const GRID_A: (&[f64], &[f64]) = (&[0.01, 0.5], &[0.0005, 0.002]);
@@ -992,5 +992,65 @@ mod tests {
         assert!(err.message.contains("footprint"), "{err}");
 
         assert!(subset("", "empty.lib", &names(&["pinor_test_a_inv"])).is_err());
+    }
+
+    /// The span of the group that opens at the first line holding `opening` after `from`, up to its
+    /// closing brace at the same indent
+    fn group_span(text: &str, opening: &str, from: usize) -> (usize, usize) {
+        let start = from + text[from..].find(opening).unwrap_or_else(|| panic!("no {opening:?} in the text"));
+        let indent = opening.len() - opening.trim_start().len();
+        let closing = format!("\n{}}}\n", " ".repeat(indent));
+        let end = start + text[start..].find(&closing).unwrap() + closing.len();
+        (start, end)
+    }
+
+    #[test]
+    fn flip_flop_reads_back_and_bad_ff_groups_fail() {
+        println!("reading a written flip-flop back");
+        let text = write(&flip_flop_library()).unwrap();
+        assert_eq!(read(&text, "flip_flop.lib").unwrap(), flip_flop_library());
+        let changed = |from: &str, to: &str| {
+            assert!(text.contains(from), "no {from:?} in the written text");
+            text.replacen(from, to, 1)
+        };
+
+        println!("rejecting ff groups that pinor does not write");
+        let (ff_start, ff_end) = group_span(&text, "        ff (", 0);
+        let ff = &text[ff_start..ff_end];
+        let ff_line = line_of(&text, "        ff (");
+        let next_state = "            next_state : \"D\";\n";
+        let extra = format!("{next_state}            clear_preset_var1 : \"L\";\n");
+        fails(&changed(next_state, &extra), line_of(&text, next_state) + 1, "ff group holds attribute clear_preset_var1");
+        let second = ff_line + ff.matches('\n').count();
+        fails(&changed(ff, &ff.repeat(2)), second, &format!("holds a second ff group (first at line {ff_line})"));
+        fails(&changed("            clocked_on : \"CLK\";\n", ""), ff_line, "ff group has no clocked_on");
+        fails(&changed("        ff (\"IQ\",\"IQ_N\")", "        ff (\"IQ\")"), ff_line, "two names, found 1");
+        let cell_line = line_of(&text, "    cell (");
+        fails(&changed("clocked_on : \"CLK\"", "clocked_on : \"CLK_N\""), cell_line, "clocked_on 'CLK_N' uses CLK_N");
+
+        println!("rejecting latch and statetable groups");
+        let latch = "        latch (\"IQ\",\"IQ_N\") {\n            enable : \"CLK\";\n            data_in : \"D\";\n        }\n";
+        let after_ff = ff_line + ff.matches('\n').count();
+        fails(&changed(ff, &format!("{ff}{latch}")), after_ff, "cell group holds group latch");
+        let statetable = "        statetable (\"D CLK\", \"IQ\") {\n            table : \"H R : - : H, L R : - : L\";\n        }\n";
+        fails(&changed(ff, statetable), ff_line, "cell group holds group statetable");
+
+        println!("rejecting a clock attribute that the writer would not write");
+        let clock = "            clock : \"true\";";
+        fails(&changed(clock, "            clock : \"false\";"), line_of(&text, clock), "clock of pin CLK is 'false'");
+
+        println!("rejecting timing groups without the tables of their kind");
+        let clear_at = text.find("timing_type : \"clear\";").unwrap();
+        let clear_line = text[..text[..clear_at].rfind("            timing () {").unwrap()].matches('\n').count() + 1;
+        let (fall_start, fall_end) = group_span(&text, "                cell_fall (", clear_at);
+        let (rise_start, rise_end) = group_span(&text, "                cell_rise (", 0);
+        let with_rise = format!("{}{}{}", &text[..fall_start], &text[rise_start..rise_end], &text[fall_start..]);
+        let fall_line = text[..fall_start].matches('\n').count() + 1;
+        fails(&with_rise, fall_line, "a clear arc only falls, but its timing group holds a cell_rise table");
+        let without_fall = format!("{}{}", &text[..fall_start], &text[fall_end..]);
+        fails(&without_fall, clear_line, "timing group has no cell_fall table");
+        let without_rise = format!("{}{}", &text[..rise_start], &text[rise_end..]);
+        let rising_line = line_of(&text, "            timing () {");
+        fails(&without_rise, rising_line, "timing group has no cell_rise table");
     }
 }
