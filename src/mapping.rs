@@ -835,4 +835,22 @@ Path Type: max
             assert!(within_grids(&library, transition, load).is_err(), "{transition} ns, {load} pF passed");
         }
     }
+
+    #[test]
+    fn stimulus_inside_the_grids_of_fall_only_tables() {
+        println!("bounding the stimulus by a clear group that holds fall tables alone");
+        let mut library = crate::liberty::writer::tests::flip_flop_library();
+        let clear = &mut library.cells[0].pins[3].timings[1];
+        assert!(clear.cell_rise.is_none() && clear.rise_transition.is_none());
+        for table in [&mut clear.cell_fall, &mut clear.fall_transition] {
+            table.index_1[2] = 1.2;
+            table.index_2[1] = 0.00058;
+        }
+        within_grids(&library, 1.2, 0.00058).unwrap();
+        for (transition, load) in [(1.3, 0.00055), (0.5, 0.00059)] {
+            let err = within_grids(&library, transition, load).unwrap_err();
+            println!("  {transition} ns and {load} pF: {err}");
+            assert!(err.message.contains("lies outside"), "{err}");
+        }
+    }
 }

@@ -386,7 +386,7 @@ fn compare_cell(
                 continue;
             };
 
-            // Compare the tables that both groups hold, and list those that one holds alone
+            // Compare shared tables, list lone ones
             for kind in TableKind::ALL {
                 let side = match (kind.of(old_arc), kind.of(new_arc)) {
                     (Some(old_table), Some(new_table)) => {
@@ -1107,5 +1107,75 @@ mod tests {
         let twice = library("twice", vec![ebufn("pinor_test_ebufn", vec![combinational, enable.clone(), enable])]);
         fails(&twice, &good, &["old library", "cell pinor_test_ebufn pin Z three_state_enable timing from TE_B is given twice"]);
         assert!(compare(&good, &good).is_ok());
+    }
+
+    /// A flip-flop whose Q has a rising_edge group from CLK and a clear group from RESET_B that
+    /// holds fall tables alone
+    fn dff(rising: f64, clear: f64) -> Cell {
+        let output = Pin {
+            name: "Q".to_string(),
+            direction: "output".to_string(),
+            clock: false,
+            function: Some("IQ".to_string()),
+            three_state: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: Some(0.05),
+            max_transition: Some(1.5),
+            timings: vec![
+                typed("CLK", "rising_edge", Sense::NonUnate, rising),
+                TimingArc { cell_rise: None, rise_transition: None, ..typed("RESET_B", "clear", Sense::Positive, clear) },
+            ],
+        };
+        Cell {
+            name: "nokit__dff".to_string(),
+            area: 25.0,
+            pg_pins: vec![supply("VGND", "primary_ground"), supply("VPWR", "primary_power")],
+            ff: Some(crate::liberty::FlipFlop {
+                state: "IQ".to_string(),
+                state_inverted: "IQ_N".to_string(),
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
+            pins: vec![Pin { clock: true, ..input("CLK") }, input("D"), input("RESET_B"), output],
+        }
+    }
+
+    #[test]
+    fn table_on_one_side_only_is_listed_and_tables_on_neither_are_skipped() {
+        println!("comparing a flip-flop whose clear group holds fall tables alone");
+        let old = library("old", vec![dff(0.3, 0.4)]);
+        let new = library("new", vec![dff(0.3, 0.4002)]);
+
+        // Go through the printed text, as the files are read
+        let old = reader::read(&writer::write(&old).unwrap(), "old.lib").unwrap();
+        let new = reader::read(&writer::write(&new).unwrap(), "new.lib").unwrap();
+        let comparison = compare(&old, &new).unwrap();
+        let count = |kind: ArcKind| comparison.entries.iter().filter(|entry| entry.arc.kind == kind).count();
+        println!("  rising_edge entries {}, clear entries {}", count(ArcKind::RisingEdge), count(ArcKind::Clear));
+        assert_eq!((count(ArcKind::RisingEdge), count(ArcKind::Clear)), (16, 8));
+        assert!(comparison.entries.iter().filter(|entry| entry.arc.kind == ArcKind::Clear).all(|entry| {
+            matches!(entry.kind, TableKind::CellFall | TableKind::FallTransition) && (entry.new - 0.4002).abs() < 1e-12
+        }));
+        assert!(comparison.one_sided.is_empty());
+
+        println!("listing a cell_rise that one side holds alone");
+        let mut with_rise = dff(0.3, 0.4);
+        with_rise.pins[3].timings[1].cell_rise = Some(flat(0.4));
+        let with_rise = library("rise", vec![with_rise]);
+        let without = library("plain", vec![dff(0.3, 0.4)]);
+        for (old, new, side, run) in [(&with_rise, &without, Side::Old, "old-run"), (&without, &with_rise, Side::New, "new-run")] {
+            let comparison = compare(old, new).unwrap();
+            let listed: Vec<String> =
+                comparison.one_sided.iter().map(|item| format!("{} {}", item.side.name(), item.describe())).collect();
+            println!("  {listed:?}");
+            assert_eq!(listed, [format!("{} cell_rise of cell nokit__dff pin Q clear timing from RESET_B", side.name())]);
+            assert_eq!(comparison.entries.len(), 24);
+            let report = comparison.markdown("old-run", "new-run");
+            assert!(report.contains(&format!("- cell_rise of cell nokit__dff pin Q clear timing from RESET_B is only in `{run}`.")), "{report}");
+            assert!(report.contains("| Cells in both runs | Only in `old-run` | Only in `new-run` |\n|---:|---:|---:|\n| 1 | 0 | 0 |"));
+        }
     }
 }

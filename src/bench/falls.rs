@@ -318,7 +318,7 @@ pub fn matching_arc<'a>(
     let output = cell.pins.iter().find(|candidate| candidate.name == pin).ok_or_else(|| fail("no such output".to_string()))?;
     let function = output.function.as_deref().ok_or_else(|| fail("the output has no function, so its states are unknown".to_string()))?;
 
-    // Refuse an output of a flip-flop, whose states are not derived from its function
+    // Refuse outputs of a flip-flop state
     if let Some(ff) = &cell.ff {
         let named = function::parse(function).map_err(|err| fail(format!("function '{function}': {}", err.message)))?.variables();
         if let Some(state) = ff.states().into_iter().find(|state| named.iter().any(|name| name == state)) {
@@ -1267,6 +1267,77 @@ mod tests {
         assert!(err.message.contains("names A, which is no side input"), "{err}");
     }
 
+
+    /// A flip-flop whose Q has a rising_edge group from CLK and a clear group from RESET_B that
+    /// holds fall tables alone, the clear group's cell_fall with one fall at the longest ramp
+    fn dff() -> Cell {
+        let mut clear = TimingArc { cell_rise: None, rise_transition: None, ..typed("RESET_B", "clear", Sense::Positive, 0.5) };
+        clear.cell_fall.values[1][2] = clear.cell_fall.values[1][1] - 0.002;
+        let timings = vec![typed("CLK", "rising_edge", Sense::NonUnate, 0.4), clear];
+        Cell {
+            name: "nokit__dff".to_string(),
+            area: 1.0,
+            pg_pins: Vec::new(),
+            ff: Some(crate::liberty::FlipFlop {
+                state: "IQ".to_string(),
+                state_inverted: "IQ_N".to_string(),
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
+            pins: vec![
+                Pin { clock: true, ..pin("CLK", "input", None, Vec::new()) },
+                pin("D", "input", None, Vec::new()),
+                pin("RESET_B", "input", None, Vec::new()),
+                pin("Q", "output", Some("IQ"), timings),
+            ],
+        }
+    }
+
+    #[test]
+    fn flip_flop_groups_list_their_present_tables_and_are_not_matched_here() {
+        let cell = dff();
+        println!("listing the tables and falls of a flip-flop's groups");
+        let timings = pinor_timings(&cell).unwrap();
+        let kinds: Vec<(&str, Vec<&str>)> = timings
+            .iter()
+            .map(|timing| (timing.timing_type, timing.tables.iter().map(|(kind, _)| kind.liberty_name()).collect()))
+            .collect();
+        println!("  {kinds:?}");
+        assert_eq!(
+            kinds,
+            [
+                ("rising_edge", vec!["cell_rise", "cell_fall", "rise_transition", "fall_transition"]),
+                ("clear", vec!["cell_fall", "fall_transition"])
+            ]
+        );
+        let listed = list("Pinor", &cell.name, &timings).unwrap();
+        assert_eq!(listed.iter().map(summary).collect::<Vec<_>>(), [("RESET_B->Q".to_string(), "-", "clear", "cell_fall", 1.5, [0.01, 0.1])]);
+
+        println!("refusing to match a group of an output that follows the flip-flop's state");
+        for (related_pin, timing_type) in [("CLK", "rising_edge"), ("RESET_B", "clear")] {
+            let err = matching_arc(&cell, "Q", related_pin, timing_type, None, None).unwrap_err();
+            println!("  {related_pin} {timing_type}: {err}");
+            assert!(err.message.contains(&format!("nokit__dff {related_pin}->Q: the function 'IQ' names the flip-flop state IQ")), "{err}");
+        }
+    }
+
+    #[test]
+    fn kit_fall_on_a_table_pinor_lacks_is_answered_so() {
+        println!("answering a kit fall on a table that Pinor's group does not hold");
+        let mut groups = ebufn_groups();
+        groups[0].rise_transition = None;
+        let cell = ebufn(groups.to_vec());
+        let kit = kit_ebufn(kit_ebufn_groups().to_vec());
+        let mut kit_falls = list("kit", &kit.name, &kit_timings(&kit, &cell, "nokit.lib").unwrap()).unwrap();
+        let fall = kit_falls.iter_mut().find(|listed| listed.related_pin == "A").unwrap();
+        fall.kind = TableKind::RiseTransition;
+        let got = answer(&cell, fall, NS_PF, NS_PF).unwrap();
+        println!("  {got:?}: {:?}", answer_text(&got));
+        assert_eq!(got, Answer::NoTable);
+        assert_eq!(answer_text(&got).2, "has no table of this kind in its group");
+    }
 
     fn base_of(kind: ArcKind) -> f64 {
         match kind {

@@ -591,6 +591,16 @@ mod tests {
     }
 
     #[test]
+    fn disable_group_without_cell_rise_fails_naming_it() {
+        println!("judging a Pinor disable group that holds no cell_rise");
+        let mut cell = pinor_with(0.157, -0.104);
+        cell.pins[2].timings[0].cell_rise = None;
+        let err = one_row(&cell, &kit_with(0.157, -0.104)).unwrap_err();
+        println!("  {err}");
+        assert!(err.message.contains("Pinor hd tt nokit__ebufn_2 TE_B->Z cell_rise: the group holds no such table"), "{err}");
+    }
+
+    #[test]
     fn missing_scalar_or_garbled_kit_tables_fail() {
         let rise = kit_grid("cell_rise", &through(0.157));
         let fall = kit_grid("cell_fall", &through(-0.104));

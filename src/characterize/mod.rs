@@ -405,6 +405,39 @@ mod tests {
     }
 
     #[test]
+    fn pair_of_a_falling_kind_writes_no_rise_tables_and_the_cell_keeps_its_flip_flop() {
+        println!("building a cell whose one pair is of a kind that only falls");
+        let loads: &[f64] = &[0.0005, 0.01, 0.26];
+        let mut kit = kit_cell("A", &[("A", loads)]);
+        kit.pins[0].clock = true;
+        let ff = crate::liberty::FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "A".to_string(),
+            next_state: "A".to_string(),
+            clear: None,
+            preset: None,
+        };
+        kit.ff = Some(ff.clone());
+        let mut pairs = cell_pairs(&kit, 0, Limits::standard()).unwrap();
+        fill(&mut pairs);
+        pairs[0].spec.kind = ArcKind::Clear;
+        let cell = build_cell(&kit, &pairs.iter().collect::<Vec<_>>(), true).unwrap();
+
+        let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+        let arc = &y.timings[0];
+        println!("  {} arc: cell_rise {:?}, rise_transition {:?}", arc.timing_type, arc.cell_rise.is_some(), arc.rise_transition.is_some());
+        assert_eq!(arc.timing_type, "clear");
+        assert!(arc.cell_rise.is_none() && arc.rise_transition.is_none());
+        let largest_fall = arc.fall_transition.values.iter().flatten().copied().fold(f64::NEG_INFINITY, f64::max);
+        println!("  max_transition {:?}, largest fall_transition {largest_fall}", y.max_transition);
+        assert_eq!(y.max_transition, Some(largest_fall));
+        assert!(largest_fall < model(1.5, 0.26, 0).rise_transition);
+        assert_eq!(cell.ff, Some(ff));
+        assert!(cell.pins[0].clock && !y.clock);
+    }
+
+    #[test]
     fn max_capacitance_is_the_smallest_last_load_in_both_orders() {
         let short: &[f64] = &[0.0005, 0.01, 0.2];
         let long: &[f64] = &[0.0005, 0.01, 0.26];

@@ -1007,17 +1007,83 @@ mod tests {
     fn read_cell_marks_sequential_cells() {
         println!("marking sequential cells of the small case");
         let (group, file) = read_case("sequential.lib");
-        for (name, sequential) in [
-            ("nokit__ff", true),
-            ("nokit__latch", true),
-            ("nokit__ff_bank", true),
-            ("nokit__latch_bank", true),
-            ("nokit__statetable", true),
-            ("nokit__and", false),
+        for (name, sequential, ff) in [
+            ("nokit__ff", true, true),
+            ("nokit__latch", true, false),
+            ("nokit__ff_bank", true, false),
+            ("nokit__latch_bank", true, false),
+            ("nokit__statetable", true, false),
+            ("nokit__and", false, false),
+            ("nokit__dff", true, true),
         ] {
             let cell = read_cell(&group, &file, name).unwrap();
-            println!("  {name}: sequential {}", cell.sequential);
+            println!("  {name}: sequential {}, ff {:?}", cell.sequential, cell.ff);
             assert_eq!(cell.sequential, sequential, "{name}");
+            assert_eq!(cell.ff.is_some(), ff, "{name}");
+        }
+    }
+
+    fn dfrtp_flip_flop() -> FlipFlop {
+        FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            preset: None,
+        }
+    }
+
+    #[test]
+    fn read_cell_reads_the_ff_group_and_clock_pins() {
+        println!("reading the ff group and clock pins of the small case");
+        let (group, file) = read_case("sequential.lib");
+        let cell = read_cell(&group, &file, "nokit__dff").unwrap();
+        println!("  {:?}", cell.ff);
+        assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+        let clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
+        println!("  clock pins {clocks:?}");
+        assert_eq!(clocks, [("CLK", true), ("D", false), ("Q", false), ("RESET_B", false)]);
+
+        let plain = read_cell(&group, &file, "nokit__ff").unwrap().ff.unwrap();
+        assert_eq!((plain.clocked_on.as_str(), plain.next_state.as_str()), ("CLK", "D"));
+        assert_eq!((plain.clear, plain.preset), (None, None));
+    }
+
+    #[test]
+    fn read_cell_refuses_bad_ff_groups() {
+        println!("rejecting ff groups and clock attributes that Pinor cannot hold");
+        let (group, file) = read_case("sequential.lib");
+        for (name, line, words) in [
+            ("nokit__dff_twice", 86, "cell nokit__dff_twice holds a second ff group (first at line 82)"),
+            ("nokit__dff_clear_preset_var", 95, "ff group holds attribute clear_preset_var1, which Pinor does not read"),
+            ("nokit__dff_one_name", 103, "ff group needs the state and its inverse as two names, found 1"),
+            ("nokit__dff_no_clock", 110, "ff group has no clocked_on"),
+            ("nokit__dff_clock_twice", 118, "clocked_on is given again (first at line 117)"),
+            ("nokit__clock_maybe", 125, "clock 'maybe' is neither true nor false"),
+        ] {
+            let err = read_cell(&group, &file, name).unwrap_err();
+            println!("  {name}: {err}");
+            assert!(err.message.starts_with(&format!("{file}:{line}: ")), "{err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    #[test]
+    fn read_cell_reads_dfrtp_1_of_both_kits() {
+        for lib in [Library::Hd, Library::Hdll] {
+            let (group, file) = kit_tt(lib);
+            let name = lib.cell_name("dfrtp_1");
+            println!("reading the ff group and clock pins of {name}");
+            let cell = read_cell(group, file, &name).unwrap();
+            println!("  {:?}", cell.ff);
+            assert!(cell.sequential);
+            assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+            let mut clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
+            clocks.sort();
+            println!("  clock pins {clocks:?}");
+            assert_eq!(clocks, [("CLK", true), ("D", false), ("Q", false), ("RESET_B", false)]);
+            assert_eq!(cell.pin("Q").unwrap().function.as_deref(), Some("IQ"));
         }
     }
 
@@ -1031,6 +1097,9 @@ mod tests {
                 let cell = read_cell(group, file, &name).unwrap();
                 println!("  {name}: {} arcs, sequential {}", cell.timings.len(), cell.sequential);
                 assert_eq!(cell.sequential, short == "dfrtp_1", "{name}");
+                assert_eq!(cell.ff.is_some(), short == "dfrtp_1", "{name}");
+                let clocks: Vec<&str> = cell.pins.iter().filter(|pin| pin.clock).map(|pin| pin.name.as_str()).collect();
+                assert_eq!(clocks, if short == "dfrtp_1" { &["CLK"][..] } else { &[] }, "{name}");
                 assert!(!cell.timings.is_empty(), "{name}");
 
                 // Check the axes of every table

@@ -53,4 +53,77 @@ library ("nokit__tt") {
             function : "A&B";
         }
     }
+    cell ("nokit__dff") {
+        area : 25.0;
+        ff ("IQ","IQ_N") {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin ("CLK") {
+            clock : "true";
+            direction : "input";
+        }
+        pin ("D") {
+            clock : "false";
+            direction : "input";
+        }
+        pin ("Q") {
+            direction : "output";
+            function : "IQ";
+        }
+        pin ("RESET_B") {
+            clock : "false";
+            direction : "input";
+        }
+    }
+    cell ("nokit__dff_twice") {
+        area : 1.0;
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        ff ("IQ2","IQ2_N") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+    }
+    cell ("nokit__dff_clear_preset_var") {
+        area : 1.0;
+        ff ("IQ","IQ_N") {
+            clear : "!RESET_B";
+            clear_preset_var1 : "H";
+            clocked_on : "CLK";
+            next_state : "D";
+            preset : "!SET_B";
+        }
+    }
+    cell ("nokit__dff_one_name") {
+        area : 1.0;
+        ff ("IQ") {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+    }
+    cell ("nokit__dff_no_clock") {
+        area : 1.0;
+        ff ("IQ","IQ_N") {
+            next_state : "D";
+        }
+    }
+    cell ("nokit__dff_clock_twice") {
+        area : 1.0;
+        ff ("IQ","IQ_N") {
+            clocked_on : "CLK";
+            clocked_on : "CLK_N";
+            next_state : "D";
+        }
+    }
+    cell ("nokit__clock_maybe") {
+        area : 1.0;
+        pin ("CLK") {
+            clock : "maybe";
+            direction : "input";
+        }
+    }
 }
