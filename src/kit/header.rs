@@ -652,7 +652,7 @@ fn read_timing(lib: &Group, file: &str, pin: &str, group: &Group) -> crate::Resu
     })
 }
 
-/// Read one cell's area, pins, pg_pins and timing tables from the kit Liberty.
+/// Read one cell's area, pins, pg_pins, ff group and timing tables from the kit Liberty.
 pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> {
     let mut found = lib.groups("cell").filter(|group| group.args.first().is_some_and(|name| name == cell));
     let Some(group) = found.next() else {

@@ -10,7 +10,8 @@ use crate::kit::header::Header;
 use crate::{Error, Result};
 
 /// Renders a library as Liberty text. Cells and templates are written in name order, and pins,
-/// pg_pins and timing groups in the order given.
+/// pg_pins and timing groups in the order given. A cell's ff group comes between its pg_pins and
+/// its pins, and a timing group holds only the tables it has.
 pub fn write(lib: &LibraryOut) -> Result<String> {
     check_library(lib)?;
 

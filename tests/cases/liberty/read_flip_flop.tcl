@@ -1,4 +1,4 @@
-# Read one Liberty file and report the arcs and clock pins of its cells
+# Read one Liberty file and report its arcs
 
 set path $::env(PINOR_LIBERTY)
 puts "reading $path"
