@@ -275,7 +275,7 @@ pub fn within_grids(library: &LibraryOut, input_transition_ns: f64, output_load_
     for cell in &library.cells {
         for pin in &cell.pins {
             for arc in &pin.timings {
-                for table in [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition] {
+                for (_, table) in arc.tables() {
                     let (Some(first_transition), Some(last_transition)) = (table.index_1.first(), table.index_1.last())
                     else {
                         continue;
@@ -809,7 +809,7 @@ Path Type: max
             .iter()
             .flat_map(|cell| cell.pins.iter())
             .flat_map(|pin| pin.timings.iter())
-            .flat_map(|arc| [&arc.cell_rise, &arc.cell_fall, &arc.rise_transition, &arc.fall_transition])
+            .flat_map(|arc| arc.tables().into_iter().map(|(_, table)| table))
             .collect();
         let lowest_transition = tables.iter().map(|table| table.index_1[0]).fold(f64::NEG_INFINITY, f64::max);
         let highest_transition =
@@ -833,6 +833,24 @@ Path Type: max
         ] {
             println!("rejecting {transition} ns and {load} pF");
             assert!(within_grids(&library, transition, load).is_err(), "{transition} ns, {load} pF passed");
+        }
+    }
+
+    #[test]
+    fn stimulus_inside_the_grids_of_fall_only_tables() {
+        println!("bounding the stimulus by a clear group that holds fall tables alone");
+        let mut library = crate::liberty::writer::tests::flip_flop_library();
+        let clear = &mut library.cells[0].pins[3].timings[1];
+        assert!(clear.cell_rise.is_none() && clear.rise_transition.is_none());
+        for table in [&mut clear.cell_fall, &mut clear.fall_transition] {
+            table.index_1[2] = 1.2;
+            table.index_2[1] = 0.00058;
+        }
+        within_grids(&library, 1.2, 0.00058).unwrap();
+        for (transition, load) in [(1.3, 0.00055), (0.5, 0.00059)] {
+            let err = within_grids(&library, transition, load).unwrap_err();
+            println!("  {transition} ns and {load} pF: {err}");
+            assert!(err.message.contains("lies outside"), "{err}");
         }
     }
 }

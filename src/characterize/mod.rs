@@ -318,6 +318,7 @@ mod tests {
         KitPin {
             name: name.to_string(),
             direction: direction.to_string(),
+            clock: false,
             function: function.map(str::to_string),
             three_state: None,
             capacitance: None,
@@ -442,6 +443,39 @@ mod tests {
     }
 
     #[test]
+    fn pair_of_a_falling_kind_writes_no_rise_tables_and_the_cell_keeps_its_flip_flop() {
+        println!("building a cell whose one pair is of a kind that only falls");
+        let loads: &[f64] = &[0.0005, 0.01, 0.26];
+        let mut kit = kit_cell("A", &[("A", loads)]);
+        kit.pins[0].clock = true;
+        let ff = crate::liberty::FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "A".to_string(),
+            next_state: "A".to_string(),
+            clear: None,
+            preset: None,
+        };
+        let mut pairs = cell_pairs(&kit, 0, Limits::standard()).unwrap();
+        kit.ff = Some(ff.clone());
+        fill(&mut pairs);
+        pairs[0].spec.kind = ArcKind::Clear;
+        let cell = build_cell(&kit, &pairs.iter().collect::<Vec<_>>(), true).unwrap();
+
+        let y = cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+        let arc = &y.timings[0];
+        println!("  {} arc: cell_rise {:?}, rise_transition {:?}", arc.timing_type, arc.cell_rise.is_some(), arc.rise_transition.is_some());
+        assert_eq!(arc.timing_type, "clear");
+        assert!(arc.cell_rise.is_none() && arc.rise_transition.is_none());
+        let largest_fall = arc.fall_transition.values.iter().flatten().copied().fold(f64::NEG_INFINITY, f64::max);
+        println!("  max_transition {:?}, largest fall_transition {largest_fall}", y.max_transition);
+        assert_eq!(y.max_transition, Some(largest_fall));
+        assert!(largest_fall < model(1.5, 0.26, 0).rise_transition);
+        assert_eq!(cell.ff, Some(ff));
+        assert!(cell.pins[0].clock && !y.clock);
+    }
+
+    #[test]
     fn max_capacitance_is_the_smallest_last_load_in_both_orders() {
         let short: &[f64] = &[0.0005, 0.01, 0.2];
         let long: &[f64] = &[0.0005, 0.01, 0.26];
@@ -486,10 +520,10 @@ mod tests {
         assert!(whens.iter().all(|when| when.contains("!S")) && conds.iter().all(|cond| cond.contains("S == 1'b0")));
 
         // The unconditional arc takes the slower state entry by entry
-        let state_0 = &from_a0[1].cell_rise.values;
-        let state_1 = &from_a0[2].cell_rise.values;
+        let rise = |arc: &TimingArc| arc.cell_rise.clone().unwrap().values;
+        let (state_0, state_1) = (rise(from_a0[1]), rise(from_a0[2]));
         assert!(state_0[0][0] > state_1[0][0]);
-        assert_eq!(from_a0[0].cell_rise.values, *state_0);
+        assert_eq!(rise(from_a0[0]), state_0);
         assert_eq!(from_a0[0].cell_fall.values, from_a0[2].cell_fall.values);
 
         // An input with one side state gets one arc and no when
@@ -533,11 +567,11 @@ mod tests {
             assert_eq!((from_s[1].timing_sense, from_s[1].when.as_deref()), (Sense::Negative, Some("!A0&A1")));
             assert_eq!((from_s[2].timing_sense, from_s[2].when.as_deref()), (Sense::Positive, Some("A0&!A1")));
             let (rise_state, fall_state) = (from_s[1 + slower], from_s[2 - slower]);
-            assert_eq!(from_s[0].cell_rise.values, rise_state.cell_rise.values);
+            assert_eq!(from_s[0].cell_rise, rise_state.cell_rise);
             assert_eq!(from_s[0].fall_transition.values, rise_state.fall_transition.values);
             assert_eq!(from_s[0].cell_fall.values, fall_state.cell_fall.values);
-            assert_eq!(from_s[0].rise_transition.values, fall_state.rise_transition.values);
-            assert_ne!(from_s[1].cell_rise.values, from_s[2].cell_rise.values);
+            assert_eq!(from_s[0].rise_transition, fall_state.rise_transition);
+            assert_ne!(from_s[1].cell_rise, from_s[2].cell_rise);
         }
     }
 
@@ -644,7 +678,7 @@ mod tests {
 
     #[test]
     fn cells_without_a_deck_are_left_out_and_the_others_written() {
-        let (outcome, _) = fake_run("unsupported", &["nand3_2", "ebufn_2", "dfrtp_1"], &[]);
+        let (outcome, _) = fake_run("unsupported", &["nand3_2", "ebufn_2", "dlxtp_1"], &[]);
         let outcome = outcome.unwrap();
         assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);
         let (_, _, library, omitted) = &outcome.libraries[0];
@@ -652,7 +686,48 @@ mod tests {
         println!("written {names:?}, left out {omitted:?}");
         assert_eq!(names, ["sky130_fd_sc_hd__nand3_2", "sky130_fd_sc_hd__ebufn_2"]);
         assert_eq!(omitted.len(), 1);
-        assert!(omitted.iter().any(|line| line.contains("dfrtp_1: not characterised: sequential cells have no table deck yet")));
+        assert!(omitted.iter().any(|line| line.contains("dlxtp_1: not characterised: latches and state tables have no deck yet")));
+    }
+
+    #[test]
+    fn flip_flop_gets_its_edge_and_clear_arcs_its_ff_group_and_every_pin_capacitance() {
+        let (outcome, work) = fake_run("flip-flop", &["dfrtp_1"], &[]);
+        let outcome = outcome.unwrap();
+        assert!(outcome.failures.is_empty(), "{:?}", outcome.failures);
+        let cell = &outcome.libraries[0].2.cells[0];
+        let ff = cell.ff.as_ref().expect("the ff group is written");
+        println!("ff {ff:?}");
+        assert_eq!((ff.clocked_on.as_str(), ff.next_state.as_str(), ff.clear.as_deref()), ("CLK", "D", Some("!RESET_B")));
+        let q = cell.pins.iter().find(|pin| pin.name == "Q").unwrap();
+        assert_eq!(q.function.as_deref(), Some("IQ"));
+        let arcs: Vec<(&str, &str, Sense, Option<&str>, bool)> = q
+            .timings
+            .iter()
+            .map(|arc| (arc.related_pin.as_str(), arc.timing_type.as_str(), arc.timing_sense, arc.when.as_deref(), arc.cell_rise.is_some()))
+            .collect();
+        println!("Q arcs {arcs:?}");
+        assert_eq!(
+            arcs,
+            [
+                ("CLK", "rising_edge", Sense::NonUnate, None, true),
+                ("RESET_B", "clear", Sense::Positive, None, false),
+                ("RESET_B", "clear", Sense::Positive, Some("!CLK&!D"), false),
+                ("RESET_B", "clear", Sense::Positive, Some("!CLK&D"), false),
+                ("RESET_B", "clear", Sense::Positive, Some("CLK&!D"), false),
+                ("RESET_B", "clear", Sense::Positive, Some("CLK&D"), false),
+            ]
+        );
+
+        // Every input has its charge, and only the clock is a clock
+        for pin in cell.pins.iter().filter(|pin| pin.direction == "input") {
+            println!("{}: rise {:?} fall {:?}, clock {}, max_transition {:?}", pin.name, pin.rise_capacitance, pin.fall_capacitance, pin.clock, pin.max_transition);
+            assert!(pin.rise_capacitance.is_some() && pin.fall_capacitance.is_some());
+            assert_eq!(pin.clock, pin.name == "CLK");
+            assert_eq!(pin.max_transition, Some(1.5));
+        }
+        let points = std::fs::read_to_string(work.join("points.csv")).unwrap();
+        let capacitance_rows = points.lines().filter(|line| line.contains(",capacitance,")).count();
+        assert_eq!(capacitance_rows, 2 + 2 + 4, "CLK in both data levels, D in both clock levels, RESET_B in four states");
     }
 
     #[test]

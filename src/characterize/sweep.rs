@@ -2006,7 +2006,7 @@ mod tests {
         assert!(result.points[0].is_ok());
         let past = fake_runner("settle-past", &[("FAKE_CAP_END_OFFSET", format!("{:e}", 0.0101 * vdd))]);
         let result = job(&setup, vec![capacitance_point()]).run(&past, &Settings::standard()).unwrap();
-        assert!(error(&result, 0).contains("has not crossed"), "{}", error(&result, 0));
+        assert!(error(&result, 0).contains("has not settled on its rail"), "{}", error(&result, 0));
     }
 
     #[test]

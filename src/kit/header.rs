@@ -307,6 +307,7 @@ pub struct PgPin {
 pub struct KitPin {
     pub name: String,
     pub direction: String,
+    pub clock: bool,
     pub function: Option<String>,
     pub three_state: Option<String>,
     pub capacitance: Option<f64>,
@@ -571,28 +572,22 @@ fn read_pg_pin(group: &Group, file: &str, supplies: &[String]) -> crate::Result<
     })
 }
 
-fn read_ff(group: &Group, file: &str) -> crate::Result<FlipFlop> {
-    let [state, state_inverted] = group.args.as_slice() else {
-        return Err(Error::new(format!("{file}:{}: ff group must name its state and inverse", group.line)));
-    };
-    Ok(FlipFlop {
-        state: state.clone(),
-        state_inverted: state_inverted.clone(),
-        clocked_on: text(group, file, "clocked_on")?,
-        next_state: text(group, file, "next_state")?,
-        clear: optional_text(group, file, "clear")?,
-        preset: optional_text(group, file, "preset")?,
-    })
-}
-
 fn read_pin(group: &Group, file: &str) -> crate::Result<KitPin> {
     let (direction, line) = single(group, file, "direction")?;
     if !DIRECTIONS.contains(&direction) {
         return Err(Error::new(format!("{file}:{line}: direction '{direction}' is not understood")));
     }
+    let clock = match optional(group, file, "clock")? {
+        None | Some(("false", _)) => false,
+        Some(("true", _)) => true,
+        Some((found, line)) => {
+            return Err(Error::new(format!("{file}:{line}: clock '{found}' is neither true nor false")));
+        }
+    };
     Ok(KitPin {
         name: group_name(group, file)?.to_string(),
         direction: direction.to_string(),
+        clock,
         function: optional_text(group, file, "function")?,
         three_state: optional_text(group, file, "three_state")?,
         capacitance: optional_number(group, file, "capacitance")?,
@@ -600,6 +595,39 @@ fn read_pin(group: &Group, file: &str) -> crate::Result<KitPin> {
         fall_capacitance: optional_number(group, file, "fall_capacitance")?,
         max_transition: optional_number(group, file, "max_transition")?,
         max_capacitance: optional_number(group, file, "max_capacitance")?,
+    })
+}
+
+/// Read an ff group. An attribute that FlipFlop has no place for, such as clear_preset_var1, fails
+/// rather than being dropped, since it changes what the flip-flop does.
+fn read_flip_flop(group: &Group, file: &str) -> crate::Result<FlipFlop> {
+    let [state, state_inverted] = group.args.as_slice() else {
+        return Err(Error::new(format!(
+            "{file}:{}: ff group needs the state and its inverse as two names, found {}",
+            group.line,
+            group.args.len()
+        )));
+    };
+    for item in &group.items {
+        let (what, line) = match item {
+            liberty::Item::Simple { name, .. } if FlipFlop::ATTRIBUTES.contains(&name.as_str()) => continue,
+            liberty::Item::Simple { name, line, .. } | liberty::Item::Complex { name, line, .. } => {
+                (format!("attribute {name}"), *line)
+            }
+            liberty::Item::Group(child) => (format!("group {}", child.kind), child.line),
+        };
+        return Err(Error::new(format!(
+            "{file}:{line}: ff group holds {what}, which Pinor does not read (it reads {})",
+            FlipFlop::ATTRIBUTES.join(", ")
+        )));
+    }
+    Ok(FlipFlop {
+        state: state.clone(),
+        state_inverted: state_inverted.clone(),
+        clocked_on: text(group, file, "clocked_on")?,
+        next_state: text(group, file, "next_state")?,
+        clear: optional_text(group, file, "clear")?,
+        preset: optional_text(group, file, "preset")?,
     })
 }
 
@@ -626,7 +654,7 @@ fn read_timing(lib: &Group, file: &str, pin: &str, group: &Group) -> crate::Resu
     })
 }
 
-/// Read one cell's area, pins, pg_pins and timing tables from the kit Liberty.
+/// Read one cell's area, pins, pg_pins, ff group and timing tables from the kit Liberty.
 pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> {
     let mut found = lib.groups("cell").filter(|group| group.args.first().is_some_and(|name| name == cell));
     let Some(group) = found.next() else {
@@ -644,8 +672,16 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         return Err(Error::new(format!("{file}:{}: {} pins of {cell} are not read", bus.line, bus.kind)));
     }
 
-    // Mark flip-flops and latches
+    // Mark flip-flops and latches, and read a single flip-flop
     let sequential = SEQUENTIAL_GROUPS.iter().any(|kind| group.groups(kind).next().is_some());
+    let flip_flops: Vec<&Group> = group.groups("ff").collect();
+    if let [first, again, ..] = flip_flops.as_slice() {
+        return Err(Error::new(format!(
+            "{file}:{}: cell {cell} holds a second ff group (first at line {})",
+            again.line, first.line
+        )));
+    }
+    let ff = flip_flops.first().map(|ff| read_flip_flop(ff, file)).transpose()?;
 
     let area = single_number(group, file, "area")?;
     if area <= 0.0 {
@@ -668,9 +704,6 @@ pub fn read_cell(lib: &Group, file: &str, cell: &str) -> crate::Result<KitCell> 
         }
         pins.push(pin);
     }
-
-    // Read the flip-flop
-    let ff = group.groups("ff").next().map(|ff| read_ff(ff, file)).transpose()?;
 
     Ok(KitCell { name: cell.to_string(), area, sequential, ff, pg_pins, pins, timings })
 }
@@ -976,17 +1009,83 @@ mod tests {
     fn read_cell_marks_sequential_cells() {
         println!("marking sequential cells of the small case");
         let (group, file) = read_case("sequential.lib");
-        for (name, sequential) in [
-            ("nokit__ff", true),
-            ("nokit__latch", true),
-            ("nokit__ff_bank", true),
-            ("nokit__latch_bank", true),
-            ("nokit__statetable", true),
-            ("nokit__and", false),
+        for (name, sequential, ff) in [
+            ("nokit__ff", true, true),
+            ("nokit__latch", true, false),
+            ("nokit__ff_bank", true, false),
+            ("nokit__latch_bank", true, false),
+            ("nokit__statetable", true, false),
+            ("nokit__and", false, false),
+            ("nokit__dff", true, true),
         ] {
             let cell = read_cell(&group, &file, name).unwrap();
-            println!("  {name}: sequential {}", cell.sequential);
+            println!("  {name}: sequential {}, ff {:?}", cell.sequential, cell.ff);
             assert_eq!(cell.sequential, sequential, "{name}");
+            assert_eq!(cell.ff.is_some(), ff, "{name}");
+        }
+    }
+
+    fn dfrtp_flip_flop() -> FlipFlop {
+        FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            preset: None,
+        }
+    }
+
+    #[test]
+    fn read_cell_reads_the_ff_group_and_clock_pins() {
+        println!("reading the ff group and clock pins of the small case");
+        let (group, file) = read_case("sequential.lib");
+        let cell = read_cell(&group, &file, "nokit__dff").unwrap();
+        println!("  {:?}", cell.ff);
+        assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+        let clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
+        println!("  clock pins {clocks:?}");
+        assert_eq!(clocks, [("CLK", true), ("D", false), ("Q", false), ("RESET_B", false)]);
+
+        let plain = read_cell(&group, &file, "nokit__ff").unwrap().ff.unwrap();
+        assert_eq!((plain.clocked_on.as_str(), plain.next_state.as_str()), ("CLK", "D"));
+        assert_eq!((plain.clear, plain.preset), (None, None));
+    }
+
+    #[test]
+    fn read_cell_refuses_bad_ff_groups() {
+        println!("rejecting ff groups and clock attributes that Pinor cannot hold");
+        let (group, file) = read_case("sequential.lib");
+        for (name, line, words) in [
+            ("nokit__dff_twice", 86, "cell nokit__dff_twice holds a second ff group (first at line 82)"),
+            ("nokit__dff_clear_preset_var", 95, "ff group holds attribute clear_preset_var1, which Pinor does not read"),
+            ("nokit__dff_one_name", 103, "ff group needs the state and its inverse as two names, found 1"),
+            ("nokit__dff_no_clock", 110, "ff group has no clocked_on"),
+            ("nokit__dff_clock_twice", 118, "clocked_on is given again (first at line 117)"),
+            ("nokit__clock_maybe", 125, "clock 'maybe' is neither true nor false"),
+        ] {
+            let err = read_cell(&group, &file, name).unwrap_err();
+            println!("  {name}: {err}");
+            assert!(err.message.starts_with(&format!("{file}:{line}: ")), "{err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    #[test]
+    fn read_cell_reads_dfrtp_1_of_both_kits() {
+        for lib in [Library::Hd, Library::Hdll] {
+            let (group, file) = kit_tt(lib);
+            let name = lib.cell_name("dfrtp_1");
+            println!("reading the ff group and clock pins of {name}");
+            let cell = read_cell(group, file, &name).unwrap();
+            println!("  {:?}", cell.ff);
+            assert!(cell.sequential);
+            assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+            let mut clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
+            clocks.sort();
+            println!("  clock pins {clocks:?}");
+            assert_eq!(clocks, [("CLK", true), ("D", false), ("Q", false), ("RESET_B", false)]);
+            assert_eq!(cell.pin("Q").unwrap().function.as_deref(), Some("IQ"));
         }
     }
 
@@ -1000,6 +1099,9 @@ mod tests {
                 let cell = read_cell(group, file, &name).unwrap();
                 println!("  {name}: {} arcs, sequential {}", cell.timings.len(), cell.sequential);
                 assert_eq!(cell.sequential, short == "dfrtp_1", "{name}");
+                assert_eq!(cell.ff.is_some(), short == "dfrtp_1", "{name}");
+                let clocks: Vec<&str> = cell.pins.iter().filter(|pin| pin.clock).map(|pin| pin.name.as_str()).collect();
+                assert_eq!(clocks, if short == "dfrtp_1" { &["CLK"][..] } else { &[] }, "{name}");
                 assert!(!cell.timings.is_empty(), "{name}");
 
                 // Check the axes of every table

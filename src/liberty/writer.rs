@@ -3,13 +3,15 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 
+use super::arcs::ArcKind;
 use super::function;
-use super::{Cell, LibraryOut, Pin, Table, TimingArc};
+use super::{Cell, FlipFlop, LibraryOut, Pin, Table, TimingArc};
 use crate::kit::header::Header;
 use crate::{Error, Result};
 
 /// Renders a library as Liberty text. Cells and templates are written in name order, and pins,
-/// pg_pins and timing groups in the order given.
+/// pg_pins and timing groups in the order given. A cell's ff group comes between its pg_pins and
+/// its pins, and a timing group holds only the tables it has.
 pub fn write(lib: &LibraryOut) -> Result<String> {
     check_library(lib)?;
 
@@ -90,7 +92,7 @@ fn collect_templates(cells: &[&Cell]) -> Result<BTreeMap<String, Grid>> {
     for cell in cells {
         for pin in &cell.pins {
             for arc in &pin.timings {
-                for table in arc_tables(arc) {
+                for (_, table) in arc.tables() {
                     let grid = grid_of(table)?;
                     let name = grid_name(table, &grid);
                     add_template(&mut templates, name, grid)
@@ -143,15 +145,6 @@ fn grid_of(table: &Table) -> Result<Grid> {
     Ok((number_list(&table.index_1)?, number_list(&table.index_2)?))
 }
 
-fn arc_tables(arc: &TimingArc) -> [&Table; 4] {
-    [
-        &arc.cell_rise,
-        &arc.rise_transition,
-        &arc.cell_fall,
-        &arc.fall_transition,
-    ]
-}
-
 // Checks
 
 fn check_library(lib: &LibraryOut) -> Result<()> {
@@ -199,14 +192,36 @@ pub(super) fn check_cell(cell: &Cell) -> Result<()> {
     }
 
     let pin_names: Vec<&str> = cell.pins.iter().map(|p| p.name.as_str()).collect();
+    if let Some(ff) = &cell.ff {
+        check_flip_flop(ff, &names, &pin_names)?;
+    }
+    let states = cell.ff.as_ref().map(FlipFlop::states);
     for pin in &cell.pins {
-        check_pin(pin, &pin_names)
+        check_pin(pin, &pin_names, states)
             .map_err(|err| Error::new(format!("pin {}: {}", pin.name, err.message)))?;
     }
     Ok(())
 }
 
-fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
+/// The state names must be new names of the cell, and the expressions may name only its pins.
+fn check_flip_flop(ff: &FlipFlop, taken: &BTreeSet<&str>, pin_names: &[&str]) -> Result<()> {
+    let fail = |message: String| Error::new(format!("ff (\"{}\", \"{}\"): {message}", ff.state, ff.state_inverted));
+    for state in ff.states() {
+        quote(state).map_err(|err| fail(err.message))?;
+        if taken.contains(state) {
+            return Err(fail(format!("state {state} is also the name of a pin or pg_pin of the cell")));
+        }
+    }
+    if ff.state == ff.state_inverted {
+        return Err(fail("the state and its inverse have one name".to_string()));
+    }
+    for (attribute, text) in ff.expressions() {
+        check_expression(attribute, text, pin_names, "a pin of the cell").map_err(|err| fail(err.message))?;
+    }
+    Ok(())
+}
+
+fn check_pin(pin: &Pin, pin_names: &[&str], states: Option<[&str; 2]>) -> Result<()> {
     if !["input", "output", "inout", "internal"].contains(&pin.direction.as_str()) {
         return Err(Error::new(format!(
             "direction '{}' is not a Liberty direction",
@@ -227,13 +242,20 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
             )));
         }
     }
-    for (attribute, text) in [
-        ("function", &pin.function),
-        ("three_state", &pin.three_state),
-    ] {
-        if let Some(text) = text {
-            check_expression(attribute, text, pin_names)?;
+
+    // Let an output function name the flip-flop's states
+    if let Some(text) = &pin.function {
+        match states {
+            Some(states) if pin.direction == "output" || pin.direction == "inout" => {
+                let names: Vec<&str> = pin_names.iter().copied().chain(states).collect();
+                check_expression("function", text, &names, "a pin of the cell or a state of its ff group")?;
+            }
+            Some(_) => check_expression("function", text, pin_names, "a pin of the cell")?,
+            None => check_expression("function", text, pin_names, "a pin of the cell, and the cell has no ff group")?,
         }
+    }
+    if let Some(text) = &pin.three_state {
+        check_expression("three_state", text, pin_names, "a pin of the cell")?;
     }
 
     for arc in &pin.timings {
@@ -246,18 +268,26 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
         }
         quote(&arc.timing_type).map_err(|err| fail(err.message))?;
         if let Some(when) = &arc.when {
-            check_expression("when", when, pin_names).map_err(|err| fail(err.message))?;
+            check_expression("when", when, pin_names, "a pin of the cell").map_err(|err| fail(err.message))?;
         }
         if let Some(sdf_cond) = &arc.sdf_cond {
             quote(sdf_cond).map_err(|err| fail(err.message))?;
         }
-        let names = [
-            "cell_rise",
-            "rise_transition",
-            "cell_fall",
-            "fall_transition",
-        ];
-        for (name, table) in names.iter().zip(arc_tables(arc)) {
+
+        // Check rise tables against the kind
+        let has_rise = ArcKind::of_timing_type(&arc.timing_type).is_none_or(ArcKind::has_rise);
+        for (name, table) in [("cell_rise", &arc.cell_rise), ("rise_transition", &arc.rise_transition)] {
+            match (has_rise, table) {
+                (true, None) => {
+                    return Err(fail(format!("a {} arc needs a {name} table", arc.timing_type)));
+                }
+                (false, Some(_)) => {
+                    return Err(fail(format!("a {} arc only falls, so it holds no {name} table", arc.timing_type)));
+                }
+                _ => {}
+            }
+        }
+        for (name, table) in arc.tables() {
             table
                 .check()
                 .map_err(|err| fail(format!("{name}: {}", err.message)))?;
@@ -266,17 +296,18 @@ fn check_pin(pin: &Pin, pin_names: &[&str]) -> Result<()> {
     Ok(())
 }
 
-fn check_expression(attribute: &str, text: &str, pin_names: &[&str]) -> Result<()> {
+/// Fails unless the expression parses and names only the given names, which `known` describes.
+fn check_expression(attribute: &str, text: &str, names: &[&str], known: &str) -> Result<()> {
     quote(text)?;
     let expr =
         function::parse(text).map_err(|err| Error::new(format!("{attribute}: {}", err.message)))?;
     if let Some(unknown) = expr
         .variables()
         .iter()
-        .find(|name| !pin_names.contains(&name.as_str()))
+        .find(|name| !names.contains(&name.as_str()))
     {
         return Err(Error::new(format!(
-            "{attribute} '{text}' uses {unknown}, which is not a pin of the cell"
+            "{attribute} '{text}' uses {unknown}, which is not {known}"
         )));
     }
     Ok(())
@@ -432,6 +463,15 @@ fn write_cell(out: &mut String, cell: &Cell) -> Result<()> {
         writeln!(out, "        }}").unwrap();
     }
 
+    // Write the ff group as the kits do
+    if let Some(ff) = &cell.ff {
+        writeln!(out, "        ff ({},{}) {{", quote(&ff.state)?, quote(&ff.state_inverted)?).unwrap();
+        for (attribute, text) in ff.expressions() {
+            writeln!(out, "            {attribute} : {};", quote(text)?).unwrap();
+        }
+        writeln!(out, "        }}").unwrap();
+    }
+
     // Supplies of the signal pins
     let supply = |pg_type: &str| {
         cell.pg_pins
@@ -445,6 +485,9 @@ fn write_cell(out: &mut String, cell: &Cell) -> Result<()> {
     for pin in &cell.pins {
         writeln!(out, "        pin ({}) {{", quote(&pin.name)?).unwrap();
         writeln!(out, "            direction : {};", quote(&pin.direction)?).unwrap();
+        if pin.clock {
+            writeln!(out, "            clock : \"true\";").unwrap();
+        }
         let capacitance = match (pin.rise_capacitance, pin.fall_capacitance) {
             (Some(rise), Some(fall)) => Some(rise.max(fall)),
             (rise, fall) => rise.or(fall),
@@ -514,13 +557,7 @@ fn write_timing(out: &mut String, arc: &TimingArc) -> Result<()> {
         writeln!(out, "                sdf_cond : {};", quote(sdf_cond)?).unwrap();
     }
 
-    let names = [
-        "cell_rise",
-        "rise_transition",
-        "cell_fall",
-        "fall_transition",
-    ];
-    for (name, table) in names.iter().zip(arc_tables(arc)) {
+    for (name, table) in arc.tables() {
         writeln!(
             out,
             "                {name} ({}) {{",
@@ -567,7 +604,7 @@ pub(crate) mod tests {
     use crate::kit::header::{OperatingConditions, PgPin, kit_header};
     use crate::kit::liberty::{self, Group};
     use crate::kit::{Corner, Library};
-    use crate::liberty::Sense;
+    use crate::liberty::{FlipFlop, Sense, reader};
 
     pub(crate) fn header() -> Header {
         Header {
@@ -643,9 +680,9 @@ pub(crate) mod tests {
             timing_sense: Sense::Negative,
             when: when.map(str::to_string),
             sdf_cond: sdf_cond.map(str::to_string),
-            cell_rise: table(offset),
+            cell_rise: Some(table(offset)),
             cell_fall: table(offset + 0.001),
-            rise_transition: table(offset + 0.002),
+            rise_transition: Some(table(offset + 0.002)),
             fall_transition: table(offset + 0.003),
         }
     }
@@ -654,6 +691,7 @@ pub(crate) mod tests {
         Pin {
             name: name.to_string(),
             direction: "input".to_string(),
+            clock: false,
             function: None,
             three_state: None,
             rise_capacitance: Some(rise),
@@ -668,6 +706,7 @@ pub(crate) mod tests {
         let output = Pin {
             name: "Y".to_string(),
             direction: "output".to_string(),
+            clock: false,
             function: Some("!(A&B)".to_string()),
             three_state: None,
             rise_capacitance: None,
@@ -689,6 +728,7 @@ pub(crate) mod tests {
                 pg_pin("VPB", "nwell", None, Some("device_layer")),
                 pg_pin("VPWR", "primary_power", Some("VPB"), None),
             ],
+            ff: None,
             pins: vec![
                 input("A", 0.0023456, 0.0023446),
                 input("B", 0.0021, 0.0022),
@@ -708,6 +748,89 @@ pub(crate) mod tests {
             std::env::temp_dir().join(format!("pinor-liberty-{}-{test}", std::process::id()));
         std::fs::create_dir_all(&folder).unwrap();
         folder
+    }
+
+    // Values are whole hundredths of a picosecond, so they print exactly and read back equal
+    fn steps(seed: u32) -> Table {
+        let value = |row: u32, column: u32| f64::from(seed * 1000 + row * 37 + column * 11 + 3) / 1e5;
+        Table {
+            index_1: vec![0.01, 0.1, 1.5],
+            index_2: vec![0.0005, 0.0006],
+            values: (0..3).map(|row| (0..2).map(|column| value(row, column)).collect()).collect(),
+        }
+    }
+
+    /// A made-up flip-flop: Q takes D on the rising edge of CLK and clears while RESET_B is low.
+    /// Its clear arc holds fall tables only.
+    pub(crate) fn flip_flop_library() -> LibraryOut {
+        let rising = TimingArc {
+            related_pin: "CLK".to_string(),
+            timing_type: "rising_edge".to_string(),
+            timing_sense: Sense::NonUnate,
+            when: None,
+            sdf_cond: None,
+            cell_rise: Some(steps(30)),
+            cell_fall: steps(31),
+            rise_transition: Some(steps(32)),
+            fall_transition: steps(33),
+        };
+        let clear = TimingArc {
+            related_pin: "RESET_B".to_string(),
+            timing_type: "clear".to_string(),
+            timing_sense: Sense::Positive,
+            when: None,
+            sdf_cond: None,
+            cell_rise: None,
+            cell_fall: steps(40),
+            rise_transition: None,
+            fall_transition: steps(43),
+        };
+        let output = Pin {
+            name: "Q".to_string(),
+            direction: "output".to_string(),
+            clock: false,
+            function: Some("IQ".to_string()),
+            three_state: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_capacitance: Some(0.0512),
+            max_transition: Some(1.5),
+            timings: vec![rising, clear],
+        };
+        let clock = Pin { clock: true, ..input("CLK", 0.0017, 0.0018) };
+        let cell = Cell {
+            name: "nokit__dff".to_string(),
+            area: 25.024,
+            pg_pins: vec![
+                pg_pin("VGND", "primary_ground", Some("VNB"), None),
+                pg_pin("VNB", "pwell", None, Some("device_layer")),
+                pg_pin("VPB", "nwell", None, Some("device_layer")),
+                pg_pin("VPWR", "primary_power", Some("VPB"), None),
+            ],
+            ff: Some(FlipFlop {
+                state: "IQ".to_string(),
+                state_inverted: "IQ_N".to_string(),
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
+            pins: vec![clock, input("D", 0.0019, 0.0017), input("RESET_B", 0.0015, 0.0016), output],
+        };
+        let header = Header { library: "nokit__tt".to_string(), ..header() };
+        LibraryOut {
+            name: header.library.clone(),
+            header,
+            comment: "Generated by pinor, run writer-test, corner tt".to_string(),
+            cells: vec![cell],
+        }
+    }
+
+    fn write_flip_flop(test: &str) -> PathBuf {
+        let path = scratch(test).join("flip_flop.lib");
+        std::fs::write(&path, write(&flip_flop_library()).unwrap()).unwrap();
+        println!("wrote {}", path.display());
+        path
     }
 
     fn write_sample(test: &str) -> PathBuf {
@@ -839,13 +962,7 @@ pub(crate) mod tests {
         let original = sample();
         let arcs = &original.cells[0].pins[2].timings;
         for (group, arc) in timings.iter().zip(arcs) {
-            let names = [
-                "cell_rise",
-                "rise_transition",
-                "cell_fall",
-                "fall_transition",
-            ];
-            for (name, table) in names.iter().zip(arc_tables(arc)) {
+            for (name, table) in arc.tables() {
                 let read = group.groups(name).next().unwrap();
                 assert_eq!(read.args, ["pinor_del_3x2_00d8ee73"]);
                 assert_eq!(floats(read, "index_1"), table.index_1);
@@ -869,7 +986,7 @@ pub(crate) mod tests {
         let mut library = sample();
         let mut second = library.cells[0].clone();
         second.name = "pinor_sample_a_first".to_string();
-        second.pins[2].timings[0].cell_rise.index_2 = vec![0.0005, 0.0007];
+        second.pins[2].timings[0].cell_rise.as_mut().unwrap().index_2 = vec![0.0005, 0.0007];
         library.cells.push(second);
         let forward = write(&library).unwrap();
         library.cells.reverse();
@@ -984,12 +1101,12 @@ pub(crate) mod tests {
         assert!(write(&sample()).is_ok());
 
         // Tables
-        assert!(with_arc(|a| a.cell_rise.values[1][0] = f64::NAN).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().values[1][0] = f64::NAN).is_err());
         assert!(with_arc(|a| a.fall_transition.values[2][1] = f64::INFINITY).is_err());
-        assert!(with_arc(|a| a.rise_transition.values[0].push(0.1)).is_err());
+        assert!(with_arc(|a| a.rise_transition.as_mut().unwrap().values[0].push(0.1)).is_err());
         assert!(with_arc(|a| a.cell_fall.values.truncate(2)).is_err());
-        assert!(with_arc(|a| a.cell_rise.index_2 = vec![0.0005]).is_err());
-        assert!(with_arc(|a| a.cell_rise.index_1 = vec![0.01, 0.1, 0.1]).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().index_2 = vec![0.0005]).is_err());
+        assert!(with_arc(|a| a.cell_rise.as_mut().unwrap().index_1 = vec![0.01, 0.1, 0.1]).is_err());
 
         // Arcs
         assert!(with_arc(|a| a.when = Some("B &".to_string())).is_err());
@@ -1100,8 +1217,8 @@ pub(crate) mod tests {
         for ((slew, load), mut got) in points.iter().zip(reported) {
             let mut want: Vec<f64> = arcs
                 .iter()
-                .flat_map(|arc| arc_tables(arc))
-                .map(|table| crate::liberty::interp::bilinear(table, *slew, *load).unwrap())
+                .flat_map(|arc| arc.tables())
+                .map(|(_, table)| crate::liberty::interp::bilinear(table, *slew, *load).unwrap())
                 .collect();
             got.sort_by(f64::total_cmp);
             want.sort_by(f64::total_cmp);
@@ -1163,5 +1280,180 @@ pub(crate) mod tests {
             text.contains("Imported 1 cell types"),
             "Yosys did not import the cell"
         );
+    }
+
+    #[test]
+    fn flip_flop_writes_and_rereads() {
+        println!("writing and re-reading a flip-flop");
+        let library = flip_flop_library();
+        let path = write_flip_flop("flip-flop-reread");
+        let text = std::fs::read_to_string(&path).unwrap();
+
+        // Find the ff group before the pins
+        let ff = "        }\n        ff (\"IQ\",\"IQ_N\") {\n            clear : \"!RESET_B\";\n            clocked_on : \"CLK\";\n            \
+                  next_state : \"D\";\n        }\n        pin (\"CLK\") {\n            direction : \"input\";\n            clock : \"true\";\n";
+        assert!(text.contains(ff), "no ff group before the pins:\n{text}");
+        assert!(text.find("pg_pin (\"VPWR\")").unwrap() < text.find("ff (").unwrap());
+        println!("  clock written {} times", text.matches("clock :").count());
+        assert_eq!(text.matches("clock :").count(), 1);
+
+        // Check the tables of each group
+        let parsed = liberty::parse(&text, "flip_flop.lib").unwrap();
+        let q = parsed.group("cell", "nokit__dff").unwrap().group("pin", "Q").unwrap();
+        let kinds = |group: &Group| -> Vec<String> {
+            let tables = group.items.iter().filter_map(|item| match item {
+                liberty::Item::Group(table) => Some(table.kind.clone()),
+                _ => None,
+            });
+            tables.collect()
+        };
+        let timings: Vec<&Group> = q.groups("timing").collect();
+        println!("  {:?}: {:?}", timings[0].simple("timing_type"), kinds(timings[0]));
+        println!("  {:?}: {:?}", timings[1].simple("timing_type"), kinds(timings[1]));
+        assert_eq!(timings[0].simple("timing_sense"), Some("non_unate"));
+        assert_eq!(kinds(timings[0]), ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]);
+        assert_eq!(timings[1].simple("timing_sense"), Some("positive_unate"));
+        assert_eq!(kinds(timings[1]), ["cell_fall", "fall_transition"]);
+
+        // Read back and write again
+        let read = reader::read(&text, &path.display().to_string()).unwrap();
+        assert_eq!(read, library);
+        assert_eq!(write(&read).unwrap(), text);
+    }
+
+    fn with_flip_flop(change: impl Fn(&mut Cell)) -> Result<String> {
+        let mut library = flip_flop_library();
+        change(&mut library.cells[0]);
+        write(&library)
+    }
+
+    fn flip_flop_fails(what: &str, change: impl Fn(&mut Cell), words: &[&str]) {
+        let err = with_flip_flop(change).unwrap_err();
+        println!("  {what}: {err}");
+        for word in words {
+            assert!(err.message.contains(word), "{err} does not name {word}");
+        }
+    }
+
+    #[test]
+    fn bad_flip_flops_fail() {
+        println!("rejecting flip-flops that do not hold together");
+        assert!(with_flip_flop(|_| {}).is_ok());
+        let q = 3;
+        flip_flop_fails("no ff group", |cell| cell.ff = None, &["cell nokit__dff", "pin Q", "function 'IQ' uses IQ", "no ff group"]);
+        flip_flop_fails(
+            "unknown clock",
+            |cell| cell.ff.as_mut().unwrap().clocked_on = "CLK_N".to_string(),
+            &["cell nokit__dff", "clocked_on 'CLK_N' uses CLK_N, which is not a pin of the cell"],
+        );
+        flip_flop_fails(
+            "unknown data",
+            |cell| cell.ff.as_mut().unwrap().next_state = "D&DE".to_string(),
+            &["next_state 'D&DE' uses DE"],
+        );
+        flip_flop_fails(
+            "unknown clear",
+            |cell| cell.ff.as_mut().unwrap().clear = Some("!RESET".to_string()),
+            &["clear '!RESET' uses RESET"],
+        );
+        flip_flop_fails(
+            "unknown preset",
+            |cell| cell.ff.as_mut().unwrap().preset = Some("!SET_B".to_string()),
+            &["preset '!SET_B' uses SET_B"],
+        );
+        flip_flop_fails("garbled clock", |cell| cell.ff.as_mut().unwrap().clocked_on = "CLK &".to_string(), &["clocked_on"]);
+        flip_flop_fails("a state named as a pin", |cell| cell.ff.as_mut().unwrap().state = "D".to_string(), &["state D"]);
+        flip_flop_fails("one name for both states", |cell| cell.ff.as_mut().unwrap().state_inverted = "IQ".to_string(), &["one name"]);
+        flip_flop_fails("a state in a when", |cell| cell.pins[q].timings[0].when = Some("IQ".to_string()), &["when 'IQ' uses IQ"]);
+        flip_flop_fails("a state in an input function", |cell| cell.pins[1].function = Some("IQ".to_string()), &["pin D", "uses IQ"]);
+
+        // Misplace rise tables
+        let table = |cell: &Cell| cell.pins[q].timings[0].cell_fall.clone();
+        flip_flop_fails(
+            "clear with cell_rise",
+            |cell| cell.pins[q].timings[1].cell_rise = Some(table(cell)),
+            &["timing from RESET_B", "clear arc only falls, so it holds no cell_rise"],
+        );
+        flip_flop_fails(
+            "clear with rise_transition",
+            |cell| cell.pins[q].timings[1].rise_transition = Some(table(cell)),
+            &["no rise_transition"],
+        );
+        flip_flop_fails(
+            "rising_edge without cell_rise",
+            |cell| cell.pins[q].timings[0].cell_rise = None,
+            &["timing from CLK", "rising_edge arc needs a cell_rise table"],
+        );
+        flip_flop_fails(
+            "rising_edge without rise_transition",
+            |cell| cell.pins[q].timings[0].rise_transition = None,
+            &["needs a rise_transition table"],
+        );
+        let err = with_arc(|arc| arc.rise_transition = None).unwrap_err();
+        println!("  combinational without rise_transition: {err}");
+        assert!(err.message.contains("combinational arc needs a rise_transition table"), "{err}");
+    }
+
+    #[test]
+    fn opensta_reads_written_flip_flop() {
+        println!("reading the flip-flop library in OpenSTA");
+        let path = write_flip_flop("opensta-flip-flop");
+        let script = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/read_flip_flop.tcl");
+        let text = run("sta", &["-no_init", "-no_splash", "-exit", script.to_str().unwrap()], &[("PINOR_LIBERTY", &path)]);
+        for line in text.lines() {
+            assert!(!line.contains("Warning") && !line.contains("Error"), "OpenSTA complained: {line}");
+        }
+        assert!(text.lines().any(|l| l == "cell nokit__dff"), "OpenSTA did not list the cell");
+        assert!(text.lines().any(|l| l == "PINOR_LIBERTY_READ"), "OpenSTA did not reach the end of the script");
+
+        // Check the register and clear arcs
+        let arcs = "Timing arcs\n CLK -> Q\n  Reg Clk to Q\n  ^ -> ^\n  ^ -> v\n RESET_B -> Q\n  Reg Set/Clr\n  v -> v\n";
+        assert!(text.contains(arcs), "OpenSTA did not take the arcs as written");
+        assert!(text.lines().any(|l| l == "pin CLK clock 1"), "OpenSTA does not clock the register on CLK");
+    }
+
+    #[test]
+    fn yosys_reads_written_flip_flop() {
+        println!("reading the flip-flop library in Yosys");
+        let path = write_flip_flop("yosys-flip-flop");
+        let text = run("yosys", &["-p", &format!("read_liberty -lib {}", path.display())], &[]);
+        for line in text.lines() {
+            assert!(!line.contains("ERROR") && !line.contains("Warning"), "Yosys complained: {line}");
+        }
+        assert!(text.contains("Imported 1 cell types"), "Yosys did not import the cell");
+    }
+
+    #[test]
+    fn yosys_maps_a_reset_flop_onto_written_flip_flop() {
+        println!("mapping a flip-flop with an active-low reset onto the written cell");
+        let path = write_flip_flop("yosys-dfflibmap");
+        let design = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/liberty/reset_flop.sv");
+        let script = format!(
+            "read_verilog -sv {}; synth -top reset_flop; dfflibmap -liberty {}; stat",
+            design.display(),
+            path.display()
+        );
+        let text = run("yosys", &["-p", &script], &[]);
+        for line in text.lines() {
+            assert!(!line.contains("ERROR") && !line.contains("Warning"), "Yosys complained: {line}");
+        }
+
+        // Count the mapped flip-flops
+        assert!(text.contains("is a direct match for cell type $_DFF_PN0_"), "dfflibmap found no cell for the flip-flop");
+        assert!(text.contains("mapped 1 $_DFF_PN0_ cells to \\nokit__dff cells."), "dfflibmap did not take the cell");
+        let statistics = &text[text.rfind("Printing statistics").expect("no statistics")..];
+        let count = |name: &str| {
+            statistics.lines().find_map(|line| {
+                let mut words = line.split_whitespace();
+                match (words.next(), words.next(), words.next()) {
+                    (Some(count), Some(found), None) if found == name => count.parse::<usize>().ok(),
+                    (Some(found), Some(count), None) if found == name => count.parse::<usize>().ok(),
+                    _ => None,
+                }
+            })
+        };
+        println!("  nokit__dff cells: {:?}", count("nokit__dff"));
+        assert_eq!(count("nokit__dff"), Some(1), "{statistics}");
+        assert!(!statistics.contains("$_DFF_"), "a generic flip-flop is left:\n{statistics}");
     }
 }
