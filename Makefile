@@ -4,6 +4,8 @@ PINOR := target/release/pinor
 CARGO ?= cargo
 MAP_DESIGN := tests/cases/map/adder_compare_mux.v
 MAP_TOP := adder_compare_mux
+MAP_CLOCK := clk
+MAP_PERIOD := 10
 MAP_TRANSITION := 0.1
 MAP_LOAD := 0.01
 
@@ -40,12 +42,13 @@ committed-sample: build
 	$(call timed,committed sample,$(PINOR) subset --run runs/ci.toml --from lib --to build/lib/committed)
 
 # Map the test design onto the tt and ss libraries of both kits with Yosys and time it with OpenSTA
-# Both corners take the same stimulus, which lies inside every table's grid of both.
+# Both corners take the same clock and stimulus, which lies inside every table's grid of both.
 map: build
 	$(call timed,mapping check,for library in hd hdll; do \
 		for corner in tt ss; do \
 			test -f lib/$$library/$$corner.lib || { echo "make: lib/$$library/$$corner.lib is missing"; exit 2; }; \
 			$(PINOR) map --lib lib/$$library/$$corner.lib --design $(MAP_DESIGN) --top $(MAP_TOP) \
+				--clock $(MAP_CLOCK) --clock-period $(MAP_PERIOD) \
 				--input-transition $(MAP_TRANSITION) --output-load $(MAP_LOAD) \
 				--work build/map/$${library}_$$corner || exit 2; \
 		done; \
@@ -54,7 +57,7 @@ map: build
 # Write the mapped netlists that are kept under tests/cases/map
 map-netlists: build
 	for library in hd hdll; do \
-		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $(MAP_TOP) \
+		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $(MAP_TOP) --clock $(MAP_CLOCK) \
 			--work build/map/$$library --netlist tests/cases/map/$(MAP_TOP)_$$library.v || exit 2; \
 	done
 

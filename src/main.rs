@@ -86,6 +86,12 @@ struct MapArgs {
     /// Also copy the mapped Verilog here, headed by the command that made it
     #[arg(long)]
     netlist: Option<PathBuf>,
+    /// Input port of the design's clock
+    #[arg(long, default_value = "clk")]
+    clock: String,
+    /// Clock period in ns
+    #[arg(long, default_value_t = 10.0)]
+    clock_period: f64,
     /// Transition on every input in ns
     #[arg(long, default_value_t = 0.1)]
     input_transition: f64,
@@ -191,8 +197,13 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
         Command::Map(args) => {
             let work = args.work.clone().unwrap_or_else(|| default_map_work(&args.lib));
             eprintln!("pinor: mapping {} onto {} in {}", args.design.display(), args.lib.display(), work.display());
-            let report =
-                mapping::check(&args.lib, &args.design, &args.top, &work, args.input_transition, args.output_load)?;
+            let constraints = mapping::Constraints {
+                clock: args.clock.clone(),
+                period_ns: args.clock_period,
+                input_transition_ns: args.input_transition,
+                output_load_pf: args.output_load,
+            };
+            let report = mapping::check(&args.lib, &args.design, &args.top, &work, &constraints)?;
             print!("{}", report.markdown(&args.lib.display().to_string()));
 
             // Copy the netlist under the command that made it

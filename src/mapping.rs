@@ -19,7 +19,30 @@ const YOSYS_SCRIPT: &str = "map.ys";
 const YOSYS_LOG: &str = "yosys.log";
 const STA_SCRIPT: &str = "sta.tcl";
 const STA_LOG: &str = "sta.log";
-const VIRTUAL_CLOCK_PERIOD_NS: f64 = 10.0;
+
+/// Lines that the OpenSTA script prints before each of its two reports
+const WORST_MARK: &str = "Pinor report: worst path";
+const CLOCKED_MARK: &str = "Pinor report: clocked path";
+
+/// The clock and stimulus under which OpenSTA times the mapped netlist. Every input but the
+/// clock arrives at the clock's rising edge, and every output is required at the next one.
+#[derive(Clone, Debug, PartialEq)]
+pub struct Constraints {
+    pub clock: String,
+    pub period_ns: f64,
+    pub input_transition_ns: f64,
+    pub output_load_pf: f64,
+}
+
+impl Constraints {
+    fn check(&self) -> Result<()> {
+        check_name(&self.clock, "clock port")?;
+        if !self.period_ns.is_finite() || self.period_ns <= 0.0 {
+            return Err(Error::new(format!("clock period {} ns is not a positive number", self.period_ns)));
+        }
+        Ok(())
+    }
+}
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct CellCount {
@@ -41,11 +64,32 @@ impl StatArea {
     }
 }
 
+/// One path of `report_checks`. A path that leaves a cell starts at that cell's pin, named
+/// INSTANCE/PIN, and `start_cell` names the cell; a path from an input port has none.
 #[derive(Clone, Debug, PartialEq)]
-pub struct WorstPath {
+pub struct TimedPath {
     pub start: String,
+    pub start_cell: Option<String>,
     pub end: String,
     pub arrival_ns: f64,
+    pub slack_ns: f64,
+}
+
+impl TimedPath {
+    fn start_text(&self) -> String {
+        match &self.start_cell {
+            Some(cell) => format!("{} ({cell})", self.start),
+            None => self.start.clone(),
+        }
+    }
+}
+
+/// The path of least slack, and the path of least slack among those that start at a
+/// flip-flop's clock pin
+#[derive(Clone, Debug, PartialEq)]
+pub struct Timing {
+    pub worst: TimedPath,
+    pub clocked: TimedPath,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -56,9 +100,8 @@ pub struct MapReport {
     pub counts: Vec<CellCount>,
     pub stat_area: StatArea,
     pub library_area: f64,
-    pub input_transition_ns: f64,
-    pub output_load_pf: f64,
-    pub worst: WorstPath,
+    pub constraints: Constraints,
+    pub timing: Timing,
 }
 
 impl MapReport {
@@ -72,14 +115,18 @@ impl MapReport {
         let _ = writeln!(
             text,
             "Yosys and ABC mapped `{}` onto {} instances of {} cells of library `{}`, whose inverter is {}. \
-             OpenSTA timed the mapped netlist with an input transition of {} ns on every input and a load of {} pF on every output.\n",
+             OpenSTA timed the mapped netlist against a clock of {} ns on port `{}`. Every other input arrives at the \
+             clock's rising edge with a transition of {} ns, and every output drives a load of {} pF and is required \
+             at the next rising edge.\n",
             self.top,
             self.instances(),
             self.counts.len(),
             self.library,
             self.inverters.join(" and "),
-            self.input_transition_ns,
-            self.output_load_pf
+            self.constraints.period_ns,
+            self.constraints.clock,
+            self.constraints.input_transition_ns,
+            self.constraints.output_load_pf
         );
 
         // Cells
@@ -103,28 +150,25 @@ impl MapReport {
         let _ =
             writeln!(text, "| Chip area from Yosys stat | {:.*} µm² |", self.stat_area.decimals, self.stat_area.area);
         let _ = writeln!(text, "| Sum of the library's cell areas | {:.4} µm² |", self.library_area);
-        let _ = writeln!(text, "| Worst path start | {} |", self.worst.start);
-        let _ = writeln!(text, "| Worst path end | {} |", self.worst.end);
-        let _ = writeln!(text, "| Worst data arrival | {:.4} ns |", self.worst.arrival_ns);
+        for (label, path) in [("Worst", &self.timing.worst), ("Clocked", &self.timing.clocked)] {
+            let _ = writeln!(text, "| {label} path start | {} |", path.start_text());
+            let _ = writeln!(text, "| {label} path end | {} |", path.end);
+            let _ = writeln!(text, "| {label} path data arrival | {:.4} ns |", path.arrival_ns);
+            let _ = writeln!(text, "| {label} path slack | {:.4} ns |", path.slack_ns);
+        }
         text
     }
 }
 
 /// Maps a design onto a library that pinor wrote and checks the result with Yosys and OpenSTA.
 /// The work folder receives the scripts, the logs and the mapped netlist.
-pub fn check(
-    library: &Path,
-    design: &Path,
-    top: &str,
-    work: &Path,
-    input_transition_ns: f64,
-    output_load_pf: f64,
-) -> Result<MapReport> {
+pub fn check(library: &Path, design: &Path, top: &str, work: &Path, constraints: &Constraints) -> Result<MapReport> {
     let library_path = existing(library, "library")?;
     let design_path = existing(design, "design")?;
+    constraints.check()?;
     let written = read_library(&library_path)?;
     let found = inverters(&written, &library_path.display().to_string())?;
-    within_grids(&written, input_transition_ns, output_load_pf)?;
+    within_grids(&written, constraints.input_transition_ns, constraints.output_load_pf)?;
 
     // Clear the outputs of an earlier run
     std::fs::create_dir_all(work)
@@ -142,6 +186,14 @@ pub fn check(
     write_file(&work.join(YOSYS_SCRIPT), &script)?;
     let output = run_tool("yosys", &["-q", "-l", YOSYS_LOG, "-s", YOSYS_SCRIPT], work)?;
     if !output.success {
+        if let Some(refusal) = refused_registers(&output.text) {
+            return Err(Error::new(format!(
+                "library {} holds no flip-flop that Yosys's dfflibmap can use for {} (log in {})",
+                library_path.display(),
+                refusal,
+                work.join(YOSYS_LOG).display()
+            )));
+        }
         return Err(Error::new(format!(
             "yosys failed on {} (log in {}):\n{}",
             design.display(),
@@ -150,23 +202,18 @@ pub fn check(
         )));
     }
 
-    judge_outputs(&library_path, written, found, work, top, input_transition_ns, output_load_pf)
+    judge_outputs(&library_path, written, found, work, top, constraints)
 }
 
 /// Checks what Yosys left in the work folder: the instances of the mapped JSON, the area of
-/// `stat -liberty` and the worst path that OpenSTA finds through the mapped Verilog.
-pub fn check_outputs(
-    library: &Path,
-    work: &Path,
-    top: &str,
-    input_transition_ns: f64,
-    output_load_pf: f64,
-) -> Result<MapReport> {
+/// `stat -liberty` and the paths that OpenSTA finds through the mapped Verilog.
+pub fn check_outputs(library: &Path, work: &Path, top: &str, constraints: &Constraints) -> Result<MapReport> {
     let library_path = existing(library, "library")?;
+    constraints.check()?;
     let written = read_library(&library_path)?;
     let found = inverters(&written, &library_path.display().to_string())?;
-    within_grids(&written, input_transition_ns, output_load_pf)?;
-    judge_outputs(&library_path, written, found, work, top, input_transition_ns, output_load_pf)
+    within_grids(&written, constraints.input_transition_ns, constraints.output_load_pf)?;
+    judge_outputs(&library_path, written, found, work, top, constraints)
 }
 
 fn judge_outputs(
@@ -175,8 +222,7 @@ fn judge_outputs(
     inverters: Vec<String>,
     work: &Path,
     top: &str,
-    input_transition_ns: f64,
-    output_load_pf: f64,
+    constraints: &Constraints,
 ) -> Result<MapReport> {
     // Count the instances
     let counts = count_instances(&read_output(work, MAPPED_JSON)?, &written, top)?;
@@ -188,7 +234,7 @@ fn judge_outputs(
 
     // Time the netlist
     let netlist = existing(&work.join(MAPPED_VERILOG), "mapped netlist")?;
-    let worst = timing(library_path, &netlist, top, work, input_transition_ns, output_load_pf)?;
+    let timing = timing(library_path, &netlist, top, work, constraints)?;
 
     Ok(MapReport {
         library: written.name.clone(),
@@ -197,25 +243,19 @@ fn judge_outputs(
         counts,
         stat_area,
         library_area,
-        input_transition_ns,
-        output_load_pf,
-        worst,
+        constraints: constraints.clone(),
+        timing,
     })
 }
 
-/// Runs OpenSTA on a netlist with a virtual clock on every input and output, and returns the
-/// worst path. Any warning or error that OpenSTA prints fails.
-pub fn timing(
-    library: &Path,
-    netlist: &Path,
-    top: &str,
-    work: &Path,
-    input_transition_ns: f64,
-    output_load_pf: f64,
-) -> Result<WorstPath> {
+/// Runs OpenSTA on a netlist under the constraints and returns the worst path and the worst path
+/// from a flip-flop's clock pin. Any warning or error that OpenSTA prints fails, and so does a
+/// clocked path that does not start at the clock pin of a flip-flop of the library.
+pub fn timing(library: &Path, netlist: &Path, top: &str, work: &Path, constraints: &Constraints) -> Result<Timing> {
     let library_path = existing(library, "library")?;
     let netlist_path = existing(netlist, "netlist")?;
-    let script = sta_script(&library_path, &netlist_path, top, input_transition_ns, output_load_pf)?;
+    constraints.check()?;
+    let script = sta_script(&library_path, &netlist_path, top, constraints)?;
     std::fs::create_dir_all(work)
         .map_err(|err| Error::new(format!("cannot make work folder {}: {err}", work.display())))?;
     write_file(&work.join(STA_SCRIPT), &script)?;
@@ -225,7 +265,9 @@ pub fn timing(
     if !output.success {
         return Err(Error::new(format!("OpenSTA failed on {}:\n{}", netlist.display(), last_lines(&output.text, 20))));
     }
-    worst_path(&output.text)
+    let timing = read_timing(&output.text)?;
+    clock_pin_start(&read_library(&library_path)?, &timing.clocked)?;
+    Ok(timing)
 }
 
 /// Names of the library's inverters: cells of one input and one output whose function is the
@@ -416,55 +458,181 @@ pub fn compare_areas(stat: StatArea, library_area: f64) -> Result<()> {
     Ok(())
 }
 
-/// Reads the one path of `report_checks`. A warning or error anywhere in the log fails.
-pub fn worst_path(log: &str) -> Result<WorstPath> {
+/// Reads the two reports of the OpenSTA log: the worst path, and the worst path from a
+/// register's clock pin. Each report may hold one path for each path group, and the path of least
+/// slack is kept. A warning or error anywhere in the log fails.
+pub fn read_timing(log: &str) -> Result<Timing> {
     let complaints: Vec<&str> = log.lines().filter(|line| line.contains("Warning") || line.contains("Error")).collect();
     if !complaints.is_empty() {
         return Err(Error::new(format!("OpenSTA complained:\n{}", complaints.join("\n"))));
     }
 
-    // Find the path's ends
-    let points = |label: &str| -> Vec<String> {
-        log.lines()
-            .filter_map(|line| line.trim().strip_prefix(label))
-            .map(|rest| rest.trim().split(" (").next().unwrap_or_default().trim().to_string())
-            .collect()
+    // Split the log at the marks
+    let lines: Vec<&str> = log.lines().collect();
+    let mark = |text: &str| -> Result<usize> {
+        let found: Vec<usize> = (0..lines.len()).filter(|&index| lines[index].trim() == text).collect();
+        match found.as_slice() {
+            [one] => Ok(*one),
+            _ => Err(Error::new(format!("OpenSTA's log holds {} lines '{text}' where one was expected", found.len()))),
+        }
     };
-    let starts = points("Startpoint:");
-    let ends = points("Endpoint:");
-    if starts.is_empty() || ends.is_empty() {
-        let found = log.lines().find(|line| line.contains("No paths")).unwrap_or("no path report");
-        return Err(Error::new(format!("OpenSTA reported no path ({})", found.trim())));
-    }
-    if starts.len() != 1 || ends.len() != 1 {
-        return Err(Error::new(format!(
-            "OpenSTA reported {} start points and {} end points where one path was expected",
-            starts.len(),
-            ends.len()
-        )));
-    }
-    if starts[0].is_empty() || ends[0].is_empty() {
-        return Err(Error::new("OpenSTA's path has an unnamed start or end point".to_string()));
+    let worst_at = mark(WORST_MARK)?;
+    let clocked_at = mark(CLOCKED_MARK)?;
+    if clocked_at < worst_at {
+        return Err(Error::new("OpenSTA's log gives the clocked path before the worst path".to_string()));
     }
 
-    // Read the arrival
-    let arrival = log
-        .lines()
+    // Keep the least slack of each report
+    let worst = least_slack(&lines[worst_at + 1..clocked_at], "worst")?;
+    let clocked = least_slack(&lines[clocked_at + 1..], "clocked")?;
+    if clocked.start_cell.is_none() {
+        return Err(Error::new(format!(
+            "OpenSTA's clocked path starts at {}, which is not a pin of a register",
+            clocked.start
+        )));
+    }
+    Ok(Timing { worst, clocked })
+}
+
+fn least_slack(lines: &[&str], what: &str) -> Result<TimedPath> {
+    let starts: Vec<usize> =
+        (0..lines.len()).filter(|&index| lines[index].trim_start().starts_with("Startpoint:")).collect();
+    if starts.is_empty() {
+        let found = lines.iter().find(|line| line.contains("No paths")).map_or("no path report", |line| line.trim());
+        return Err(Error::new(format!("OpenSTA reported no {what} path ({found})")));
+    }
+
+    // Read each path from its start point to the next
+    let mut paths = Vec::new();
+    for (number, &first) in starts.iter().enumerate() {
+        let last = starts.get(number + 1).copied().unwrap_or(lines.len());
+        paths.push(timed_path(&lines[first..last], what)?);
+    }
+    Ok(paths.into_iter().min_by(|one, other| one.slack_ns.total_cmp(&other.slack_ns)).expect("one path at least"))
+}
+
+fn timed_path(lines: &[&str], what: &str) -> Result<TimedPath> {
+    // Find the path's ends
+    let point = |label: &str, name: &str| -> Result<String> {
+        let found: Vec<String> = lines
+            .iter()
+            .filter_map(|line| line.trim().strip_prefix(label))
+            .map(|rest| rest.trim())
+            .map(|rest| if rest.starts_with('(') { "" } else { rest.split(" (").next().unwrap_or_default().trim() })
+            .map(str::to_string)
+            .collect();
+        match found.as_slice() {
+            [one] if !one.is_empty() => Ok(one.clone()),
+            [_] => Err(Error::new(format!("OpenSTA's {what} path has an unnamed {name}"))),
+            _ => Err(Error::new(format!("OpenSTA's {what} path has {} {name}s where one was expected", found.len()))),
+        }
+    };
+    let start_point = point("Startpoint:", "start point")?;
+    let end = point("Endpoint:", "end point")?;
+
+    // Find the start's pin. A path from a register lists the register's clock pin, then its output.
+    let pins: Vec<(String, Option<String>)> = lines.iter().filter_map(|line| path_pin(line)).collect();
+    let of_start = |pin: &str| pin.strip_prefix(start_point.as_str()).is_some_and(|rest| rest.starts_with('/'));
+    let (start, start_cell) = match pins.as_slice() {
+        [(pin, None), ..] if *pin == start_point => (pin.clone(), None),
+        [(pin, Some(cell)), (output, Some(same)), ..] if of_start(pin) && of_start(output) && cell == same => {
+            (pin.clone(), Some(cell.clone()))
+        }
+        _ => {
+            return Err(Error::new(format!(
+                "OpenSTA's {what} path does not begin with the pins of its start point {start_point}"
+            )));
+        }
+    };
+
+    // Read the arrival and the slack
+    let arrival = lines
+        .iter()
         .filter_map(|line| line.trim().strip_suffix("data arrival time"))
         .map(str::trim)
         .find(|number| !number.starts_with('-'))
-        .ok_or_else(|| Error::new("OpenSTA's path has no data arrival time".to_string()))?;
-    let arrival_ns: f64 = arrival
-        .parse()
+        .ok_or_else(|| Error::new(format!("OpenSTA's {what} path has no data arrival time")))?;
+    let arrival_ns = number(arrival, what, "data arrival time")?;
+    let slacks: Vec<&str> =
+        lines.iter().filter_map(|line| line.split_once("slack (")).map(|(number, _)| number.trim()).collect();
+    let [slack] = slacks.as_slice() else {
+        return Err(Error::new(format!(
+            "OpenSTA's {what} path has {} slack lines where one was expected",
+            slacks.len()
+        )));
+    };
+    let slack_ns = number(slack, what, "slack")?;
+
+    Ok(TimedPath { start, start_cell, end, arrival_ns, slack_ns })
+}
+
+/// Reads the pin and the cell of one line of a path, such as `^ _137_/CLK (cell)`. A port's
+/// line names `(in)` or `(out)` in place of a cell.
+fn path_pin(line: &str) -> Option<(String, Option<String>)> {
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let edge = words.iter().position(|word| *word == "^" || *word == "v")?;
+    let pin = words.get(edge + 1)?;
+    let owner = words.get(edge + 2)?.strip_prefix('(')?.strip_suffix(')')?;
+    let cell = (owner != "in" && owner != "out").then(|| owner.to_string());
+    Some((pin.to_string(), cell))
+}
+
+fn number(text: &str, what: &str, name: &str) -> Result<f64> {
+    text.parse()
         .ok()
         .filter(|value: &f64| value.is_finite())
-        .ok_or_else(|| Error::new(format!("OpenSTA's data arrival time '{arrival}' is not a number")))?;
+        .ok_or_else(|| Error::new(format!("OpenSTA's {what} path has a {name} of '{text}', which is not a number")))
+}
 
-    Ok(WorstPath { start: starts[0].clone(), end: ends[0].clone(), arrival_ns })
+/// Fails unless a path starts at the clock pin of a cell of the library
+pub fn clock_pin_start(library: &LibraryOut, path: &TimedPath) -> Result<()> {
+    let Some(cell_name) = &path.start_cell else {
+        return Err(Error::new(format!("path from {} does not start at a pin of a cell", path.start)));
+    };
+    let cell = library.cells.iter().find(|cell| cell.name == *cell_name).ok_or_else(|| {
+        Error::new(format!("path from {} starts at cell {cell_name}, which is not in {}", path.start, library.name))
+    })?;
+    let pin_name = path.start.rsplit_once('/').map_or("", |(_, pin)| pin);
+    let pin = cell
+        .pins
+        .iter()
+        .find(|pin| pin.name == pin_name)
+        .ok_or_else(|| Error::new(format!("path from {} starts at no pin of {cell_name}", path.start)))?;
+    if pin.direction != "input" {
+        return Err(Error::new(format!(
+            "path from {} starts at pin {pin_name} of {cell_name}, which is not a clock",
+            path.start
+        )));
+    }
+    Ok(())
+}
+
+/// Reads Yosys's refusal to map registers: dfflibmap names each register type that no cell of
+/// the library can implement, such as `$_DFF_PN0_` for a flip-flop with an active-low clear.
+fn refused_registers(output: &str) -> Option<String> {
+    let mut kinds = BTreeMap::new();
+    for line in output.lines().filter(|line| line.contains("cannot be legalized")) {
+        for piece in line.split("(type ").skip(1) {
+            let Some((kind, rest)) = piece.split_once(')') else {
+                continue;
+            };
+            let reason = rest.split_once("cannot be legalized:").map_or("", |(_, reason)| reason);
+            let reason = reason.split("ERROR:").next().unwrap_or_default().trim();
+            kinds.entry(kind.trim().to_string()).or_insert_with(|| reason.to_string());
+        }
+    }
+    if kinds.is_empty() {
+        return None;
+    }
+    let named: Vec<String> = kinds
+        .iter()
+        .map(|(kind, reason)| if reason.is_empty() { kind.clone() } else { format!("{kind} ({reason})") })
+        .collect();
+    Some(format!("the design's registers of type {}", named.join(", ")))
 }
 
 fn yosys_script(library: &Path, design: &Path, top: &str) -> Result<String> {
-    check_name(top)?;
+    check_name(top, "top module")?;
     let library = quoted_for_yosys(library)?;
     let design = quoted_for_yosys(design)?;
     // Drop the scope cells that flattening leaves for each submodule, as they hold no logic
@@ -472,6 +640,7 @@ fn yosys_script(library: &Path, design: &Path, top: &str) -> Result<String> {
         "read_verilog {design}\n\
          synth -top {top} -flatten\n\
          delete t:$scopeinfo\n\
+         dfflibmap -liberty {library}\n\
          abc -liberty {library}\n\
          opt_clean\n\
          tee -o {STAT} stat -liberty {library}\n\
@@ -480,33 +649,31 @@ fn yosys_script(library: &Path, design: &Path, top: &str) -> Result<String> {
     ))
 }
 
-fn sta_script(
-    library: &Path,
-    netlist: &Path,
-    top: &str,
-    input_transition_ns: f64,
-    output_load_pf: f64,
-) -> Result<String> {
-    check_name(top)?;
+fn sta_script(library: &Path, netlist: &Path, top: &str, constraints: &Constraints) -> Result<String> {
+    check_name(top, "top module")?;
     let library = braced_for_tcl(library)?;
     let netlist = braced_for_tcl(netlist)?;
+    let Constraints { clock, period_ns, input_transition_ns, output_load_pf } = constraints;
     Ok(format!(
         "read_liberty {library}\n\
          read_verilog {netlist}\n\
          link_design {top}\n\
-         create_clock -name virtual_clock -period {VIRTUAL_CLOCK_PERIOD_NS}\n\
-         set_input_delay 0 -clock virtual_clock [all_inputs]\n\
-         set_output_delay 0 -clock virtual_clock [all_outputs]\n\
+         create_clock -name {clock} -period {period_ns} [get_ports {clock}]\n\
+         set_input_delay 0 -clock {clock} [all_inputs -no_clocks]\n\
+         set_output_delay 0 -clock {clock} [all_outputs]\n\
          set_input_transition {input_transition_ns} [all_inputs]\n\
          set_load {output_load_pf} [all_outputs]\n\
          check_setup -verbose\n\
-         report_checks -path_delay max -digits 4 -fields {{slew cap}}\n"
+         puts \"{WORST_MARK}\"\n\
+         report_checks -path_delay max -digits 4 -fields {{slew cap}}\n\
+         puts \"{CLOCKED_MARK}\"\n\
+         report_checks -path_delay max -from [all_registers -clock_pins] -digits 4 -fields {{slew cap}}\n"
     ))
 }
 
-fn check_name(top: &str) -> Result<()> {
-    if top.is_empty() || !top.chars().all(|c| c.is_ascii_alphanumeric() || c == '_' || c == '$') {
-        return Err(Error::new(format!("top module name '{top}' is not a plain Verilog name")));
+fn check_name(name: &str, what: &str) -> Result<()> {
+    if name.is_empty() || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+        return Err(Error::new(format!("{what} name '{name}' is not a plain Verilog name")));
     }
     Ok(())
 }
@@ -616,24 +783,61 @@ mod tests {
         )
     }
 
-    const STA_LOG: &str = "Startpoint: a[0] (input port clocked by virtual_clock)
-Endpoint: result[3] (output port clocked by virtual_clock)
-Path Group: virtual_clock
+    const INPUT_PATH: &str = "Startpoint: carry_in (input port clocked by clk)
+Endpoint: carry_out (output port clocked by clk)
+Path Group: clk
 Path Type: max
 
       Cap      Slew     Delay      Time   Description
 -------------------------------------------------------------------------------
-             0.0000    0.0000    0.0000   clock virtual_clock (rise edge)
-   0.0061    0.1000    0.0000    0.0000 v a[0] (in)
-   0.0040    0.0543    0.0855    0.0855 ^ _076_/Y (sky130_fd_sc_hd__inv_1)
-             0.0884    0.0000    0.8761 ^ result[3] (out)
-                                 0.8761   data arrival time
+             0.0000    0.0000    0.0000   clock clk (rise edge)
+                       0.0000    0.0000   clock network delay (ideal)
+                       0.0000    0.0000 ^ input external delay
+   0.0061    0.1000    0.0000    0.0000 ^ carry_in (in)
+   0.0040    0.0543    0.0855    0.0855 v _076_/Y (sky130_fd_sc_hd__inv_1)
+             0.0884    0.0000    0.4761 v carry_out (out)
+                                 0.4761   data arrival time
 
                                 10.0000   data required time
-                                -0.8761   data arrival time
+                                -0.4761   data arrival time
 -------------------------------------------------------------------------------
-                                 9.1239   slack (MET)
+                                 9.5239   slack (MET)
 ";
+
+    const CLOCKED_PATH: &str = "Startpoint: _137_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: result[3] (output port clocked by clk)
+Path Group: clk
+Path Type: max
+
+      Cap      Slew     Delay      Time   Description
+-------------------------------------------------------------------------------
+             0.0000    0.0000    0.0000   clock clk (rise edge)
+                       0.0000    0.0000   clock network delay (ideal)
+             0.0000    0.0000    0.0000 ^ _137_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.0075    0.0600    0.4120    0.4120 v _137_/Q (sky130_fd_sc_hd__dfrtp_1)
+   0.0100    0.2500    0.7230    1.1350 ^ _136_/Y (sky130_fd_sc_hd__mux2i_1)
+             0.2500    0.0000    1.1350 ^ result[3] (out)
+                                 1.1350   data arrival time
+
+                                10.0000   data required time
+                                -1.1350   data arrival time
+-------------------------------------------------------------------------------
+                                 8.8650   slack (MET)
+";
+
+    fn sta_log(worst: &str, clocked: &str) -> String {
+        format!("{WORST_MARK}\n{worst}\n\n{CLOCKED_MARK}\n{clocked}\n")
+    }
+
+    fn clocked_path() -> TimedPath {
+        TimedPath {
+            start: "_137_/CLK".to_string(),
+            start_cell: Some("sky130_fd_sc_hd__dfrtp_1".to_string()),
+            end: "result[3]".to_string(),
+            arrival_ns: 1.1350,
+            slack_ns: 8.8650,
+        }
+    }
 
     #[test]
     fn library_cells_count() {
@@ -731,10 +935,26 @@ Path Type: max
     }
 
     #[test]
-    fn opensta_path_is_read() {
-        println!("reading the worst path of an OpenSTA log");
-        let worst = worst_path(STA_LOG).unwrap();
-        assert_eq!(worst, WorstPath { start: "a[0]".to_string(), end: "result[3]".to_string(), arrival_ns: 0.8761 });
+    fn opensta_paths_are_read() {
+        println!("reading the worst and the clocked path of an OpenSTA log");
+        let timing = read_timing(&sta_log(CLOCKED_PATH, CLOCKED_PATH)).unwrap();
+        assert_eq!(timing, Timing { worst: clocked_path(), clocked: clocked_path() });
+
+        println!("reading a path from an input port");
+        let timing = read_timing(&sta_log(INPUT_PATH, CLOCKED_PATH)).unwrap();
+        let from_port = TimedPath {
+            start: "carry_in".to_string(),
+            start_cell: None,
+            end: "carry_out".to_string(),
+            arrival_ns: 0.4761,
+            slack_ns: 9.5239,
+        };
+        assert_eq!(timing.worst, from_port);
+
+        println!("keeping the least slack of two path groups");
+        let groups = format!("{INPUT_PATH}\n{CLOCKED_PATH}");
+        let timing = read_timing(&sta_log(&groups, &groups)).unwrap();
+        assert_eq!(timing, Timing { worst: clocked_path(), clocked: clocked_path() });
     }
 
     #[test]
@@ -742,32 +962,50 @@ Path Type: max
         for line in [
             "Warning 198: mapped.v line 63, module $_NAND_ not found. Creating black box for _43_.",
             "Warning: There are 7 unconstrained endpoints.",
-            "Error: cannot read file nofile.lib.",
+            "Warning 366: sta.tcl line 1, port 'clock' not found.",
+            "Error 511: sta.tcl line 1, report_checks command failed.",
         ] {
             println!("rejecting an OpenSTA log with '{line}'");
-            let log = format!("{line}\n{STA_LOG}");
-            let err = worst_path(&log).unwrap_err().message;
+            let log = format!("{line}\n{}", sta_log(CLOCKED_PATH, CLOCKED_PATH));
+            let err = read_timing(&log).unwrap_err().message;
             assert!(err.contains(line), "{err}");
         }
     }
 
     #[test]
-    fn opensta_log_without_path_fails() {
-        let without_arrival: String =
-            STA_LOG.lines().filter(|line| !line.contains("data arrival")).map(|line| format!("{line}\n")).collect();
-        let without_end: String =
-            STA_LOG.lines().filter(|line| !line.starts_with("Endpoint")).map(|line| format!("{line}\n")).collect();
-        for (what, log) in [
-            ("no paths", "No paths found.\n".to_string()),
-            ("nothing", String::new()),
-            ("no arrival", without_arrival),
-            ("no end point", without_end),
-            ("two paths", format!("{STA_LOG}{STA_LOG}")),
-            ("a garbled arrival", STA_LOG.replace("  0.8761   data arrival", "  0.87x1   data arrival")),
-        ] {
-            println!("rejecting an OpenSTA log with {what}");
-            assert!(worst_path(&log).is_err(), "{what} passed");
-        }
+    fn clocked_path_starts_at_a_clock_pin() {
+        let library = hd();
+        let inv = cell_named(&library, "inv_1").name.clone();
+        println!("rejecting a path from {inv}, which has no clock pin");
+        let mut path = clocked_path();
+        path.start = "_076_/Y".to_string();
+        path.start_cell = Some(inv);
+        assert!(clock_pin_start(&library, &path).is_err());
+
+        println!("rejecting a path from a cell that is not in {}", library.name);
+        assert!(
+            clock_pin_start(&library, &TimedPath { start_cell: Some("nokit_dff".to_string()), ..clocked_path() })
+                .is_err()
+        );
+
+        println!("rejecting a path from a port");
+        assert!(
+            clock_pin_start(&library, &TimedPath { start: "a[0]".to_string(), start_cell: None, ..clocked_path() })
+                .is_err()
+        );
+    }
+
+    #[test]
+    fn refused_registers_are_named() {
+        let output = "3.1. Executing DFFLEGALIZE pass (convert FFs and LATCHes to types supported by the target).\n\
+                      ERROR: FF top.$auto$ff.cc:337:slice$130 (type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported\
+                      ERROR: FF top.$auto$ff.cc:337:slice$130 (type $_DFF_PN0_) cannot be legalized: dffs with async set or reset are not supported\n";
+        println!("reading dfflibmap's refusal");
+        assert_eq!(
+            refused_registers(output).unwrap(),
+            "the design's registers of type $_DFF_PN0_ (dffs with async set or reset are not supported)"
+        );
+        assert_eq!(refused_registers("ERROR: Module `missing_top' not found!\n"), None);
     }
 
     #[test]

@@ -4,11 +4,13 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use pinor::liberty::reader;
-use pinor::mapping::{self, MapReport};
+use pinor::mapping::{self, Constraints, MapReport, TimedPath};
 
 const TOP: &str = "adder_compare_mux";
-const TRANSITION_NS: f64 = 0.1;
-const LOAD_PF: f64 = 0.01;
+
+fn constraints() -> Constraints {
+    Constraints { clock: "clk".to_string(), period_ns: 10.0, input_transition_ns: 0.1, output_load_pf: 0.01 }
+}
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -19,7 +21,11 @@ fn design() -> PathBuf {
 }
 
 fn library(name: &str) -> PathBuf {
-    root().join("lib").join(name).join("tt.lib")
+    corner(name, "tt")
+}
+
+fn corner(name: &str, corner: &str) -> PathBuf {
+    root().join("lib").join(name).join(format!("{corner}.lib"))
 }
 
 fn scratch(name: &str) -> PathBuf {
@@ -40,10 +46,25 @@ fn print_report(name: &str, report: &MapReport) {
         "{name}: stat area {:.*} against library sum {:.4}",
         report.stat_area.decimals, report.stat_area.area, report.library_area
     );
+    print_path(name, "worst", &report.timing.worst);
+    print_path(name, "clocked", &report.timing.clocked);
+}
+
+fn print_path(name: &str, what: &str, path: &TimedPath) {
     println!(
-        "{name}: worst path {} to {} arrives at {:.4} ns",
-        report.worst.start, report.worst.end, report.worst.arrival_ns
+        "{name}: {what} path {} ({}) to {} arrives at {:.4} ns with {:.4} ns of slack",
+        path.start,
+        path.start_cell.as_deref().unwrap_or("port"),
+        path.end,
+        path.arrival_ns,
+        path.slack_ns
     );
+}
+
+/// Fails unless a path starts at the CLK pin of the kit's dfrtp_1
+fn assert_from_dfrtp(name: &str, path: &TimedPath) {
+    assert!(path.start.ends_with("/CLK"), "{name}: clocked path starts at {}", path.start);
+    assert_eq!(path.start_cell.as_deref(), Some(format!("sky130_fd_sc_{name}__dfrtp_1").as_str()), "{name}");
 }
 
 /// Runs Yosys on a script in a folder and fails the test when Yosys fails
@@ -58,26 +79,35 @@ fn yosys(folder: &Path, script: &str) {
 }
 
 #[test]
-fn both_libraries_map() {
+fn committed_libraries_map() {
     for name in ["hd", "hdll"] {
-        println!("{name}: mapping {TOP} onto lib/{name}/tt.lib");
-        let work = scratch(name);
-        let report = mapping::check(&library(name), &design(), TOP, &work, TRANSITION_NS, LOAD_PF)
-            .unwrap_or_else(|err| panic!("{name}: {err}"));
-        print_report(name, &report);
+        for corner_name in ["tt", "ss"] {
+            let label = format!("{name} {corner_name}");
+            println!("{label}: mapping {TOP} onto lib/{name}/{corner_name}.lib");
+            let work = scratch(&format!("{name}-{corner_name}"));
+            let report = mapping::check(&corner(name, corner_name), &design(), TOP, &work, &constraints())
+                .unwrap_or_else(|err| panic!("{label}: {err}"));
+            print_report(&label, &report);
 
-        assert!(report.counts.iter().all(|count| count.cell.starts_with(&format!("sky130_fd_sc_{name}__"))));
-        assert!(report.inverters.contains(&format!("sky130_fd_sc_{name}__inv_1")));
-        assert!((report.stat_area.area - report.library_area).abs() <= report.stat_area.resolution());
-        assert!(report.worst.arrival_ns > 0.0, "{name}: arrival {}", report.worst.arrival_ns);
+            assert!(report.counts.iter().all(|count| count.cell.starts_with(&format!("sky130_fd_sc_{name}__"))));
+            assert!(report.inverters.contains(&format!("sky130_fd_sc_{name}__inv_1")));
+            assert!((report.stat_area.area - report.library_area).abs() <= report.stat_area.resolution());
 
-        // Check that the path runs from an input port to an output port
-        let port = |point: &str| point.split('[').next().unwrap_or_default().to_string();
-        let inputs = ["a", "b", "carry_in", "pick_larger"];
-        let outputs = ["result", "carry_out", "a_greater", "equal"];
-        assert!(inputs.contains(&port(&report.worst.start).as_str()), "start {}", report.worst.start);
-        assert!(outputs.contains(&port(&report.worst.end).as_str()), "end {}", report.worst.end);
-        print!("{}", report.markdown(&format!("lib/{name}/tt.lib")));
+            // Check the eight operand registers and the path from one of them
+            let flip_flops = report.counts.iter().find(|count| count.cell == format!("sky130_fd_sc_{name}__dfrtp_1"));
+            assert_eq!(flip_flops.map(|count| count.instances), Some(8), "{label}: {:?}", report.counts);
+            let clocked = &report.timing.clocked;
+            assert_from_dfrtp(name, clocked);
+            assert!(clocked.arrival_ns > 0.0 && clocked.slack_ns > 0.0, "{label}: {clocked:?}");
+
+            // Check that the worst path ends at an output port
+            let worst = &report.timing.worst;
+            let port = |point: &str| point.split('[').next().unwrap_or_default().to_string();
+            let outputs = ["result", "carry_out", "a_greater", "equal"];
+            assert!(outputs.contains(&port(&worst.end).as_str()), "{label}: end {}", worst.end);
+            assert!(worst.slack_ns <= clocked.slack_ns, "{label}: worst {worst:?}, clocked {clocked:?}");
+            print!("{}", report.markdown(&format!("lib/{name}/{corner_name}.lib")));
+        }
     }
 }
 
@@ -91,10 +121,29 @@ fn committed_netlists_time_cleanly() {
         assert!(first.starts_with("// Generated by \"pinor map ") && first.ends_with("do not edit."), "{first}");
 
         let work = scratch(&format!("committed-{name}"));
-        let worst = mapping::timing(&library(name), &netlist, TOP, &work, TRANSITION_NS, LOAD_PF)
+        let timing = mapping::timing(&library(name), &netlist, TOP, &work, &constraints())
             .unwrap_or_else(|err| panic!("{name}: {err}"));
-        println!("{name}: worst path {} to {} arrives at {:.4} ns", worst.start, worst.end, worst.arrival_ns);
+        print_path(name, "worst", &timing.worst);
+        print_path(name, "clocked", &timing.clocked);
+        assert_from_dfrtp(name, &timing.clocked);
     }
+}
+
+#[test]
+fn library_without_flip_flop_fails() {
+    let source = library("hd");
+    let text = std::fs::read_to_string(&source).unwrap();
+    let written = reader::read(&text, "lib/hd/tt.lib").unwrap();
+    let kept: Vec<String> =
+        written.cells.iter().map(|cell| cell.name.clone()).filter(|name| !name.contains("__dfrtp_")).collect();
+    println!("cutting lib/hd/tt.lib down to {}", kept.join(", "));
+
+    let work = scratch("no-flip-flop");
+    let cut = work.join("no_flip_flop.lib");
+    std::fs::write(&cut, reader::subset(&text, "lib/hd/tt.lib", &kept).unwrap()).unwrap();
+    let err = mapping::check(&cut, &design(), TOP, &work.join("map"), &constraints()).unwrap_err().message;
+    println!("check failed with: {err}");
+    assert!(err.contains("no_flip_flop.lib") && err.contains("no flip-flop") && err.contains("$_DFF_PN0_"), "{err}");
 }
 
 #[test]
@@ -110,7 +159,7 @@ fn library_without_inverter_fails() {
     let work = scratch("no-inverter");
     let cut = work.join("no_inverter.lib");
     std::fs::write(&cut, reader::subset(&text, "lib/hd/tt.lib", &kept).unwrap()).unwrap();
-    let err = mapping::check(&cut, &design(), TOP, &work.join("map"), TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::check(&cut, &design(), TOP, &work.join("map"), &constraints()).unwrap_err().message;
     println!("check failed with: {err}");
     assert!(err.contains("no_inverter.lib") && err.contains("no inverter"), "{err}");
     assert!(!work.join("map").join("map.ys").exists(), "yosys ran on a library without an inverter");
@@ -135,7 +184,7 @@ fn generic_netlist_fails() {
     );
 
     // Check the instances, then the area and the timing alone
-    let err = mapping::check_outputs(&lib, &work, TOP, TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::check_outputs(&lib, &work, TOP, &constraints()).unwrap_err().message;
     println!("check of the generic outputs failed with: {err}");
     assert!(err.contains("generic cell $_"), "{err}");
 
@@ -145,44 +194,27 @@ fn generic_netlist_fails() {
     assert!(err.contains("no chip area"), "{err}");
 
     let netlist = work.join(mapping::MAPPED_VERILOG);
-    let err = mapping::timing(&lib, &netlist, TOP, &work.join("sta"), TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::timing(&lib, &netlist, TOP, &work.join("sta"), &constraints()).unwrap_err().message;
     println!("timing of the generic netlist failed with: {err}");
     assert!(err.contains("Warning") && err.contains("$_"), "{err}");
-}
-
-#[test]
-fn design_with_flip_flop_fails() {
-    let work = scratch("flop");
-    let flop = work.join("flop.v");
-    std::fs::write(
-        &flop,
-        "module flop (input clock, input d, output reg q);\n  always @(posedge clock) q <= ~d;\nendmodule\n",
-    )
-    .unwrap();
-    println!("mapping a flip-flop onto lib/hd/tt.lib, which has none");
-    let err =
-        mapping::check(&library("hd"), &flop, "flop", &work.join("map"), TRANSITION_NS, LOAD_PF).unwrap_err().message;
-    println!("check failed with: {err}");
-    assert!(err.contains("generic cell $_DFF"), "{err}");
 }
 
 #[test]
 fn missing_outputs_fail() {
     let work = scratch("empty");
     println!("checking an empty work folder");
-    let err = mapping::check_outputs(&library("hd"), &work, TOP, TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::check_outputs(&library("hd"), &work, TOP, &constraints()).unwrap_err().message;
     println!("check failed with: {err}");
     assert!(err.contains("Yosys left no"), "{err}");
 
     println!("mapping a design that does not exist");
     let missing = work.join("missing.v");
-    let err = mapping::check(&library("hd"), &missing, TOP, &work, TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::check(&library("hd"), &missing, TOP, &work, &constraints()).unwrap_err().message;
     println!("check failed with: {err}");
     assert!(err.contains("missing.v"), "{err}");
 
     println!("mapping onto a top module that the design does not hold");
-    let err =
-        mapping::check(&library("hd"), &design(), "missing_top", &work, TRANSITION_NS, LOAD_PF).unwrap_err().message;
+    let err = mapping::check(&library("hd"), &design(), "missing_top", &work, &constraints()).unwrap_err().message;
     println!("check failed with: {err}");
     assert!(err.contains("yosys failed"), "{err}");
 }
@@ -194,13 +226,82 @@ fn design_with_submodule_maps() {
     std::fs::write(
         &nested,
         "module leaf (input a, input b, output y);\n  assign y = a & b;\nendmodule\n\n\
-         module nested (input a, input b, input c, output y);\n  wire t;\n  leaf inner (.a(a), .b(b), .y(t));\n  \
-         assign y = t | c;\nendmodule\n",
+         module nested (input clk, input rst_n, input a, input b, input c, output y);\n  reg held;\n  wire t;\n  \
+         always @(posedge clk or negedge rst_n)\n    if (!rst_n) held <= 1'b0;\n    else held <= c;\n  \
+         leaf inner (.a(a), .b(b), .y(t));\n  assign y = t | held;\nendmodule\n",
     )
     .unwrap();
     println!("mapping a design whose submodule flattening leaves a scope cell");
-    let report = mapping::check(&library("hd"), &nested, "nested", &work.join("map"), TRANSITION_NS, LOAD_PF)
+    let report = mapping::check(&library("hd"), &nested, "nested", &work.join("map"), &constraints())
         .unwrap_or_else(|err| panic!("{err}"));
     print_report("nested", &report);
-    assert_eq!(report.worst.end, "y");
+    assert_eq!(report.timing.worst.end, "y");
+    assert_eq!(report.timing.clocked.end, "y");
+    assert_from_dfrtp("hd", &report.timing.clocked);
+}
+
+#[test]
+fn garbled_or_missing_path_line_fails() {
+    let path = "Startpoint: _20_ (rising edge-triggered flip-flop clocked by clk)
+Endpoint: equal (output port clocked by clk)
+Path Group: clk
+Path Type: max
+
+      Cap      Slew     Delay      Time   Description
+-------------------------------------------------------------------------------
+             0.0000    0.0000    0.0000   clock clk (rise edge)
+                       0.0000    0.0000   clock network delay (ideal)
+             0.0000    0.0000    0.0000 ^ _20_/CLK (sky130_fd_sc_hd__dfrtp_1)
+   0.0040    0.0500    0.4000    0.4000 v _20_/Q (sky130_fd_sc_hd__dfrtp_1)
+   0.0100    0.1200    0.2000    0.6000 ^ _21_/Y (sky130_fd_sc_hd__inv_1)
+             0.1200    0.0000    0.6000 ^ equal (out)
+                                 0.6000   data arrival time
+
+                                10.0000   data required time
+                                -0.6000   data arrival time
+-------------------------------------------------------------------------------
+                                 9.4000   slack (MET)
+";
+    let log = |worst: &str, clocked: &str| {
+        format!("Pinor report: worst path\n{worst}\n\nPinor report: clocked path\n{clocked}\n")
+    };
+    let good = log(path, path);
+    let timing = mapping::read_timing(&good).unwrap();
+    print_path("sample", "clocked", &timing.clocked);
+    assert_eq!(timing.clocked.start, "_20_/CLK");
+
+    // Drop or garble one line at a time
+    let without = |cut: &str| -> String {
+        good.lines().filter(|line| !line.contains(cut)).map(|line| format!("{line}\n")).collect()
+    };
+    let from_port = path
+        .replace("_20_ (rising edge-triggered flip-flop", "a[0] (input port")
+        .replace("^ _20_/CLK (sky130_fd_sc_hd__dfrtp_1)", "^ a[0] (in)");
+    for (what, text) in [
+        ("an empty log", String::new()),
+        ("no path in either report", log("No paths found.", "No paths found.")),
+        ("no clocked path", log(path, "No paths found.")),
+        ("a clocked path from an input port", log(path, &from_port)),
+        ("no report marks", format!("{path}{path}")),
+        (
+            "the reports swapped",
+            good.replace("worst path", "first").replace("clocked path", "worst path").replace("first", "clocked path"),
+        ),
+        ("no start point", without("Startpoint")),
+        ("no end point", without("Endpoint")),
+        ("no CLK line", without("_20_/CLK")),
+        ("no data arrival", without("data arrival")),
+        ("no slack", without("slack (")),
+        ("an unnamed start point", good.replace("Startpoint: _20_", "Startpoint:")),
+        ("two end points", good.replace("Path Group", "Endpoint: a_greater (output port clocked by clk)\nPath Group")),
+        ("a garbled arrival", good.replace("  0.6000   data arrival", "  0.6O00   data arrival")),
+        ("a garbled slack", good.replace("9.4000   slack", "9.4.00   slack")),
+        ("a warning", format!("Warning: There is 1 unclocked register/latch pin.\n{good}")),
+    ] {
+        println!("rejecting an OpenSTA log with {what}");
+        match mapping::read_timing(&text) {
+            Ok(timing) => panic!("a log with {what} passed as {timing:?}"),
+            Err(err) => println!("  {}", err.message.lines().next().unwrap_or_default()),
+        }
+    }
 }

@@ -1,5 +1,7 @@
-// Test input written for Pinor's mapping check: an adder, a comparator and a multiplexer
+// Test input written for Pinor's mapping check: operand registers, an adder, a comparator and a multiplexer
 module adder_compare_mux (
+    input        clk,
+    input        rst_n,
     input  [3:0] a,
     input  [3:0] b,
     input        carry_in,
@@ -10,16 +12,29 @@ module adder_compare_mux (
     output       equal
 );
 
+    // Hold the operands, cleared while rst_n is low
+    reg [3:0] a_held;
+    reg [3:0] b_held;
+    always @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            a_held <= 4'd0;
+            b_held <= 4'd0;
+        end else begin
+            a_held <= a;
+            b_held <= b;
+        end
+    end
+
     // Add with carry
     wire [3:0] sum;
-    assign {carry_out, sum} = a + b + carry_in;
+    assign {carry_out, sum} = a_held + b_held + carry_in;
 
     // Compare magnitudes
-    assign a_greater = a > b;
-    assign equal = a == b;
+    assign a_greater = a_held > b_held;
+    assign equal = a_held == b_held;
 
     // Pick the sum or the larger operand
-    wire [3:0] larger = a_greater ? a : b;
+    wire [3:0] larger = a_greater ? a_held : b_held;
     assign result = pick_larger ? larger : sum;
 
 endmodule

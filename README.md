@@ -295,32 +295,67 @@ the same deck code that `disable_arc_agrees_with_a_second_deck` checks at tt.
 ## Mapping
 
 `make map`, part of `make test`, maps a small design written for Pinor
-(`tests/cases/map/adder_compare_mux.v`: a 4-bit adder, a magnitude comparator and a 2-to-1
-multiplexer) onto the tt and ss libraries of each kit with Yosys and times it with OpenSTA:
+(`tests/cases/map/adder_compare_mux.v`) onto the tt and ss libraries of each kit with Yosys and
+times it with OpenSTA:
 
     pinor map --lib lib/hd/ss.lib --design tests/cases/map/adder_compare_mux.v --top adder_compare_mux \
-        --input-transition 0.1 --output-load 0.01 --work build/map/hd_ss
+        --clock clk --clock-period 10 --input-transition 0.1 --output-load 0.01 --work build/map/hd_ss
 
-| library | input transition | output load | work folder |
+The design holds its two operands in a register stage with an asynchronous active-low reset. A 4-bit
+adder, a magnitude comparator and a 2-to-1 multiplexer then work on the held operands, so the paths
+from the registers run through the library's gates.
+
+| port | direction | width | use |
 |---|---|---|---|
-| `lib/hd/tt.lib` | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
-| `lib/hd/ss.lib` | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
-| `lib/hdll/tt.lib` | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
-| `lib/hdll/ss.lib` | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
+| `clk` | input | 1 | clock, whose rising edge loads the operand registers |
+| `rst_n` | input | 1 | clears the operand registers while low |
+| `a`, `b` | input | 4 | operands |
+| `carry_in` | input | 1 | carry into the adder |
+| `pick_larger` | input | 1 | picks the larger held operand in place of the sum |
+| `result` | output | 4 | sum or larger operand |
+| `carry_out` | output | 1 | carry out of the adder |
+| `a_greater` | output | 1 | held `a` is greater than held `b` |
+| `equal` | output | 1 | held operands are equal |
 
-Both corners take the same stimulus, so the worst paths of tt and ss can be read side by side. The
-kit's ss grids of the seven cells run from 0.01 to 5 ns and from 0.0005 pF to at least 0.046 pF, and
-Pinor keeps the kit's ends, so the stimulus lies well inside them.
+Yosys first maps the registers onto the library's flip-flop with `dfflibmap`, which picks `dfrtp_1`
+for a register cleared by an active-low reset, and then maps the logic with ABC.
+
+| library | clock period | input transition | output load | work folder |
+|---|---|---|---|---|
+| `lib/hd/tt.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
+| `lib/hd/ss.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
+| `lib/hdll/tt.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
+| `lib/hdll/ss.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
+
+OpenSTA puts a clock with the period above on the `clk` port. Every other input arrives at the
+clock's rising edge with the transition above, and every output drives the load above and is
+required at the next rising edge. Paths into a flip-flop's D pin are timed only where the library
+gives that pin a setup check. Both corners take the same clock and stimulus, so you can read the
+paths of tt and ss side by side. The kit's ss grids of the seven cells run from 0.01 to 5 ns and
+from 0.0005 pF to at least 0.046 pF, and Pinor keeps the kit's ends, so the stimulus lies well
+inside them.
+
+| result | what the report gives |
+|---|---|
+| cells | the instances and area of each cell of the library |
+| chip area | the area that `stat -liberty` prints beside the sum of the library's cell areas |
+| worst path | the start, end, data arrival and slack of the path of least slack |
+| clocked path | the same for the path of least slack that starts at a flip-flop's clock pin, such as `_137_/CLK` of `dfrtp_1` |
 
 The check fails when any of the four libraries is missing, when a library holds no inverter (ABC
 cannot map without one), when Yosys or OpenSTA is missing or fails, when any instance of the mapped
-netlist is a generic cell or a cell that is not in the library, when the area that `stat -liberty`
-prints differs from the sum of the cells' areas in the library, and when OpenSTA prints a warning or
-an error or reports no path. OpenSTA times the mapped netlist with a virtual clock and the transition
-and load above on every input and output. Both must lie inside every table's grid, and the report
-gives the worst path. The mapped netlists
-under `tests/cases/map/` are written by `make map-netlists` from the tt libraries alone and say so in
-their first line.
+netlist is a generic cell or a cell that is not in the library, and when the area that
+`stat -liberty` prints differs from the sum of the cells' areas in the library. It also fails when
+OpenSTA prints a warning or an error, when it reports no worst path, and when it reports no path
+that starts at the clock pin of a flip-flop of the library. The transition and load must lie inside
+every table's grid.
+
+A library without a flip-flop that `dfflibmap` can use for the design's registers fails the check
+with a message that names the library and the register type that Yosys could not map, such as
+`$_DFF_PN0_` for a register with an active-low clear.
+
+The mapped netlists under `tests/cases/map/` are written by `make map-netlists` from the tt
+libraries alone and say so in their first line.
 
 ## Faults
 
