@@ -584,7 +584,7 @@ fn number(text: &str, what: &str, name: &str) -> Result<f64> {
         .ok_or_else(|| Error::new(format!("OpenSTA's {what} path has a {name} of '{text}', which is not a number")))
 }
 
-/// Fails unless a path starts at the clock pin of a cell of the library
+/// Fails unless a path starts at the clock pin of a flip-flop of the library
 pub fn clock_pin_start(library: &LibraryOut, path: &TimedPath) -> Result<()> {
     let Some(cell_name) = &path.start_cell else {
         return Err(Error::new(format!("path from {} does not start at a pin of a cell", path.start)));
@@ -598,9 +598,9 @@ pub fn clock_pin_start(library: &LibraryOut, path: &TimedPath) -> Result<()> {
         .iter()
         .find(|pin| pin.name == pin_name)
         .ok_or_else(|| Error::new(format!("path from {} starts at no pin of {cell_name}", path.start)))?;
-    if pin.direction != "input" {
+    if cell.ff.is_none() || !pin.clock {
         return Err(Error::new(format!(
-            "path from {} starts at pin {pin_name} of {cell_name}, which is not a clock",
+            "path from {} starts at pin {pin_name} of {cell_name}, which is not the clock of a flip-flop",
             path.start
         )));
     }

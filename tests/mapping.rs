@@ -135,7 +135,7 @@ fn library_without_flip_flop_fails() {
     let text = std::fs::read_to_string(&source).unwrap();
     let written = reader::read(&text, "lib/hd/tt.lib").unwrap();
     let kept: Vec<String> =
-        written.cells.iter().map(|cell| cell.name.clone()).filter(|name| !name.contains("__dfrtp_")).collect();
+        written.cells.iter().filter(|cell| cell.ff.is_none()).map(|cell| cell.name.clone()).collect();
     println!("cutting lib/hd/tt.lib down to {}", kept.join(", "));
 
     let work = scratch("no-flip-flop");
@@ -144,6 +144,7 @@ fn library_without_flip_flop_fails() {
     let err = mapping::check(&cut, &design(), TOP, &work.join("map"), &constraints()).unwrap_err().message;
     println!("check failed with: {err}");
     assert!(err.contains("no_flip_flop.lib") && err.contains("no flip-flop") && err.contains("$_DFF_PN0_"), "{err}");
+    assert!(work.join("map").join("map.ys").exists(), "the check failed before Yosys ran");
 }
 
 #[test]
