@@ -993,6 +993,15 @@ Path Type: max
             clock_pin_start(&library, &TimedPath { start: "a[0]".to_string(), start_cell: None, ..clocked_path() })
                 .is_err()
         );
+
+        // Start at each pin of a made-up flip-flop
+        let flip_flop = crate::liberty::writer::tests::flip_flop_library();
+        let cell = flip_flop.cells[0].name.clone();
+        for (pin, passes) in [("CLK", true), ("D", false), ("RESET_B", false), ("Q", false), ("CK", false)] {
+            println!("starting at pin {pin} of {cell}, expecting pass {passes}");
+            let path = TimedPath { start: format!("_137_/{pin}"), start_cell: Some(cell.clone()), ..clocked_path() };
+            assert_eq!(clock_pin_start(&flip_flop, &path).is_ok(), passes, "{pin}");
+        }
     }
 
     #[test]
