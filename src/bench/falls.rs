@@ -8,7 +8,7 @@ use crate::bench::Units;
 use crate::characterize::write::Written;
 use crate::kit::header::{KitCell, read_cell, read_header};
 use crate::kit::{Corner, Library, liberty};
-use crate::liberty::arcs::{ArcKind, ArcSpec, derive, derive_three_state};
+use crate::liberty::arcs::{ArcKind, ArcSpec, derive, derive_sequential, derive_three_state};
 use crate::liberty::{Cell, LibraryOut, Sense, Table, TimingArc, function};
 use crate::{Error, Result};
 
@@ -265,7 +265,13 @@ fn kit_timings<'a>(kit: &'a KitCell, cell: &Cell, file: &str) -> Result<Vec<Timi
 /// name the inputs that Pinor's transients of that edge hold at a level.
 fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>, edge: Option<usize>) -> Result<Vec<usize>> {
     let arc = format!("{}->{}", spec.input, spec.output);
-    let levels = edge.map_or(&[][..], |edge| spec.edge_levels(edge));
+
+    // A group of either edge may name the levels of both, as the hdll kit's rising_edge groups do with D
+    let levels: Vec<&[(String, bool)]> = match (edge, &spec.levels) {
+        (Some(edge), _) => vec![spec.edge_levels(edge)],
+        (None, Some(_)) if spec.kind == ArcKind::RisingEdge => vec![spec.edge_levels(0), spec.edge_levels(1)],
+        (None, _) => vec![&[]],
+    };
     let condition = match when {
         Some(text) => {
             let condition =
@@ -274,7 +280,7 @@ fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>, edge: Option
                 .states
                 .iter()
                 .flat_map(|(state, _)| state.values.iter())
-                .chain(levels)
+                .chain(levels.iter().flat_map(|list| list.iter()))
                 .map(|(name, _)| name.as_str())
                 .collect();
             if let Some(other) = condition.variables().into_iter().find(|name| !side.contains(&name.as_str())) {
@@ -288,10 +294,10 @@ fn states(spec: &ArcSpec, when: Option<&str>, sense: Option<Sense>, edge: Option
     let mut chosen = Vec::new();
     for (index, (state, state_sense)) in spec.states.iter().enumerate() {
         let held = condition.as_ref().is_none_or(|condition| {
-            condition.eval(&|name: &str| state.values.iter().chain(levels).any(|(side, value)| side == name && *value))
+            levels.iter().any(|list| condition.eval(&|name: &str| state.values.iter().chain(list.iter()).any(|(side, value)| side == name && *value)))
         });
         let sensed = match sense {
-            Some(Sense::Positive | Sense::Negative) => sense == Some(*state_sense),
+            Some(Sense::Positive | Sense::Negative) if spec.kind != ArcKind::RisingEdge => sense == Some(*state_sense),
             _ => true,
         };
         if held && sensed {
@@ -318,20 +324,12 @@ pub fn matching_arc<'a>(
     let output = cell.pins.iter().find(|candidate| candidate.name == pin).ok_or_else(|| fail("no such output".to_string()))?;
     let function = output.function.as_deref().ok_or_else(|| fail("the output has no function, so its states are unknown".to_string()))?;
 
-    // Refuse outputs of a flip-flop state
-    if let Some(ff) = &cell.ff {
-        let named = function::parse(function).map_err(|err| fail(format!("function '{function}': {}", err.message)))?.variables();
-        if let Some(state) = ff.states().into_iter().find(|state| named.iter().any(|name| name == state)) {
-            return Err(fail(format!(
-                "the function '{function}' names the flip-flop state {state}, and the states of a flip-flop's arcs are not derived here"
-            )));
-        }
-    }
     let inputs: Vec<String> =
         cell.pins.iter().filter(|candidate| candidate.direction == "input").map(|candidate| candidate.name.clone()).collect();
-    let specs = match output.three_state.as_deref() {
-        Some(three_state) => derive_three_state(&inputs, pin, function, three_state),
-        None => derive(&inputs, pin, function),
+    let specs = match (output.three_state.as_deref(), &cell.ff) {
+        (Some(three_state), _) => derive_three_state(&inputs, pin, function, three_state),
+        (None, Some(ff)) => derive_sequential(&inputs, pin, function, ff),
+        (None, None) => derive(&inputs, pin, function),
     }
     .map_err(|err| fail(err.message))?;
     let spec = specs.iter().find(|spec| spec.input == related_pin && spec.kind == kind).ok_or_else(|| match kind {
@@ -1315,12 +1313,22 @@ mod tests {
         let listed = list("Pinor", &cell.name, &timings).unwrap();
         assert_eq!(listed.iter().map(summary).collect::<Vec<_>>(), [("RESET_B->Q".to_string(), "-", "clear", "cell_fall", 1.5, [0.01, 0.1])]);
 
-        println!("refusing to match a group of an output that follows the flip-flop's state");
-        for (related_pin, timing_type) in [("CLK", "rising_edge"), ("RESET_B", "clear")] {
-            let err = matching_arc(&cell, "Q", related_pin, timing_type, None, None).unwrap_err();
-            println!("  {related_pin} {timing_type}: {err}");
-            assert!(err.message.contains(&format!("nokit__dff {related_pin}->Q: the function 'IQ' names the flip-flop state IQ")), "{err}");
+        println!("matching the kit's groups of a flip-flop, the hdll kit's split rising_edge groups by the data level");
+        for (related_pin, timing_type, when, sense) in [
+            ("CLK", "rising_edge", None, Some(Sense::NonUnate)),
+            ("CLK", "rising_edge", Some("(D&RESET_B)"), Some(Sense::Positive)),
+            ("CLK", "rising_edge", Some("(!D&RESET_B)"), Some(Sense::Negative)),
+            ("RESET_B", "clear", None, Some(Sense::Positive)),
+        ] {
+            let found = matching_arc(&cell, "Q", related_pin, timing_type, when, sense).unwrap();
+            println!("  {related_pin} {timing_type} {when:?}: {:?}", found.map(|arc| (&arc.timing_type, &arc.when)));
+            assert_eq!(found.map(|arc| arc.timing_type.as_str()), Some(timing_type));
         }
+
+        // A when that names no input of the flip-flop fails, and a clock held low matches no group
+        let err = matching_arc(&cell, "Q", "CLK", "rising_edge", Some("(SCE)"), None).unwrap_err();
+        assert!(err.message.contains("names SCE, which is no side input"), "{err}");
+        assert!(matching_arc(&cell, "Q", "CLK", "rising_edge", Some("(!RESET_B)"), None).unwrap().is_none());
     }
 
     #[test]
