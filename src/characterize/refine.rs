@@ -612,4 +612,26 @@ mod tests {
         assert!(refiner.absorb(0.01, 0.0005, vec![bad, bad]).is_err());
         assert!(refiner.step().is_err(), "a step before every point is in must fail");
     }
+
+    #[test]
+    fn fall_only_pair_refines_on_its_falls_and_has_no_rise_table() {
+        // The rise quantities of a clear point are unknown, and a bend in them must not count
+        let model = |slew: f64, load: f64, _: usize| Measured { cell_rise: f64::NAN, rise_transition: f64::NAN, ..linear(slew, load) };
+        let mut refiner = Refiner::new(4, &SLEWS, &LOADS, Limits::standard()).unwrap().falls_only();
+        assert!(matches!(run(&mut refiner, &model), Step::Done));
+        let miss = refiner.unseen_error().unwrap();
+        println!("fall-only pair: grid {}x{}, worst unseen {}", refiner.slews.len(), refiner.loads.len(), miss.describe());
+        assert!(miss.quantity == "cell_fall" || miss.quantity == "fall_transition");
+        assert!(refiner.table(None, 1).is_ok() && refiner.table(Some(3), 3).is_ok());
+        let err = refiner.table(None, 0).unwrap_err();
+        assert!(err.message.contains("cell_rise is not measured"), "{err}");
+
+        // A fall that is not a number still fails, and a full pair refuses an unknown rise
+        let mut bad = Refiner::new(1, &SLEWS, &LOADS, Limits::standard()).unwrap().falls_only();
+        let garbled = Measured { cell_fall: f64::NAN, ..model(0.01, 0.0005, 0) };
+        assert!(bad.absorb(0.01, 0.0005, vec![garbled]).is_err());
+        let mut full = Refiner::new(1, &SLEWS, &LOADS, Limits::standard()).unwrap();
+        let err = full.absorb(0.01, 0.0005, vec![model(0.01, 0.0005, 0)]).unwrap_err();
+        assert!(err.message.contains("cell_rise is not a number"), "{err}");
+    }
 }

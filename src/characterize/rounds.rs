@@ -25,7 +25,7 @@ const FIRST_GUESS_SEQUENTIAL_S: f64 = 0.5e-9;
 /// Decks a round of a flip-flop is split into. Each of its transients runs through the state-setting
 /// edges at the point's own step, so one deck would hold a worker for tens of minutes while the
 /// others wait.
-const SEQUENTIAL_DECKS: usize = 4;
+const SEQUENTIAL_DECKS: usize = 8;
 
 fn corner_scale(corner: &Corner) -> f64 {
     match corner.name.as_str() {

@@ -42,8 +42,8 @@ off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` wi
 | ss | ss | 1.44 | -40 | `ss_n40C_1v44` |
 
 The limits files `signoff/hd.limits.toml` and `signoff/hdll.limits.toml` are locked and never edited
-here. dfrtp_1 is not characterised yet and stands in `signoff/pending`, with the cells
-that a corner left out for a miss. A row there on an accuracy gate (kit median, arcs, unseen points,
+here. dfrtp_1's setup, hold, recovery, removal and minimum pulse width are not characterised yet and
+stand in `signoff/pending`, with the cells that a corner left out for a miss. A row there on an accuracy gate (kit median, arcs, unseen points,
 reproduced dips, the wire and path benches) may only say that its part is not built yet. A row that
 quotes a figure for such a gate fails CI. A cell left out for a miss stands under its own presence key
 (`hd:liberty:CELL/CORNER/present`) with its measured error.
@@ -66,8 +66,8 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
 one library and corner, with a cell in every written library and corner. It holds hd nand3_2 at tt,
-hd ebufn_2 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1 at tt and hdll
-nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
+hd ebufn_2 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll dfrtp_1 at tt, hdll inv_1
+at tt and hdll nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
 templates are named from their size and a hash of their index values for the same reason.
@@ -292,6 +292,87 @@ undecided in both libraries and stands as a listed miss in that test: the kit's 
 and of Pinor's runs, so both of Pinor's values lie below both of the kit's. The order at ff is held by
 the same deck code that `disable_arc_agrees_with_a_second_deck` checks at tt.
 
+### Flip-flops
+
+A cell with an `ff` group (dfrtp_1: Q takes D on the rising edge of CLK, and RESET_B low clears it) is
+characterised from that group. Its output function must be the group's state (`IQ`), its clock must
+load on the rising edge, and it must have a clear and no preset; any other flip-flop, and every latch
+or state table, is left out of the library by name. The written cell keeps the kit's `ff` group, Q's
+function and `clock : "true"` on CLK.
+
+| arc of dfrtp_1 | `timing_type` | `timing_sense` | cell_rise and rise_transition | cell_fall and fall_transition |
+|---|---|---|---|---|
+| CLK to Q, RESET_B high | `rising_edge` | `non_unate` | CLK rises with D high (Q from 0 to 1) | CLK rises with D low (Q from 1 to 0) |
+| RESET_B to Q, each level of CLK and D | `clear` | `positive_unate` | none | RESET_B falls with Q high |
+
+The clear arc is written once without `when`, holding the largest delay and slew of its four states,
+and once for each state with its `when` (`!CLK&!D` and so on). The CLK to Q arc has one state, so it is
+written once, as the hd kit has it. The hdll kit splits it into a rise group and a fall group with
+`when` on D.
+
+#### Setting the state
+
+Every transient sets the flip-flop's state with the cell's own inputs before its measured edge, so no
+internal node is named or forced. The phases are built from the lead, which is the longest ramp index
+of the pin pair's kit grid (1.5 ns at tt and ff, 5 ns at ss), and every preparing edge is a ramp of
+the 0.01 ns index.
+
+| phase | how long | why |
+|---|---|---|
+| clear | from the DC operating point until RESET_B is released at the first time step | a cleared latch pair has one DC solution, so every transient starts from the same state |
+| recovery | half a lead from the release to the first clock edge | the kits' largest recovery is 0.17 ns (tt), 0.15 ns (ff) and 1.47 ns (ss) |
+| loading, where Q must start high | a clock edge with D high, then three output times (the point's window less its ramp) for Q to settle, after which the clock falls and D takes the point's level | Q rises through the point's own load, which at ss and 0.2 pF takes about 13 ns to reach its rail |
+| rest | one lead from the last preparing edge to the measured edge | the kits' largest setup is 0.11, 0.06 and 0.65 ns for a data edge this fast, and 0.63, 0.40 and 3.68 ns for any data ramp of their tables |
+| measured edge | the point's ramp, and its window as for a combinational point | |
+
+Q rises from the clear alone (D high from DC, no loading edge), so that transient has the recovery
+phase and the measured edge only. Q falls after a loading edge with D low in the rest phase. The clear
+point loads Q high, sets CLK and D to the state's levels and then lowers RESET_B. The whole transient
+runs at the point's maximum step from the step rule, so the preparing phases count in the report's
+seconds a point.
+
+Q must lie within 1 % of the supply of its starting rail when the measured edge starts. A point whose Q
+is not there runs again with twice the window, which doubles the settling time, at most three times,
+and then fails with "did not reach its state before the measured edge". A Q that crosses its threshold
+before the input does fails its point at once with "moved before the CLK edge".
+
+#### Pin capacitance
+
+Each input's charge is taken over its own ramp, and the largest rise and fall over its states are
+written.
+
+| pin | states | rising edge | falling edge |
+|---|---|---|---|
+| CLK | D high and D low | the measured edge of the CLK to Q transient | CLK falls once Q has settled |
+| D | CLK low and CLK high | D rises a lead after the last preparing edge | D falls a lead later |
+| RESET_B | the four clear states | RESET_B rises again once Q has settled | the clear edge |
+
+#### Cost and checks
+
+A flip-flop's round is dealt over eight decks, all states of one ramp and load in the same deck,
+because its transients are long. hd dfrtp_1 at tt took 31 core-minutes in a run of that cell alone
+(1419 points, 8 min 43 s on 6 cores), 76 % of it for the 1180 clear points.
+
+signoff simulates the CLK to Q and clear arcs again. The step rule on this cell's preparing phases is
+checked in `tests/ngspice.rs` against a deck written apart, with its own clock, a reset pulse and a
+0.1 ps step and maximum step, at one grid point of hd dfrtp_1 at each corner. Pinor's point runs at the
+step rule's maximum step for the second deck's output times. Every value must agree within 0.2 % or
+0.1 ps.
+
+| test | corner, ramp, load | figure | Pinor | second deck |
+|---|---|---|---|---|
+| `clock_to_q_agrees_with_a_second_deck_at_tt` | tt, 0.0531329 ns, 9.35082 fF | cell_rise and rise_transition | 253.192 and 107.601 ps | 253.099 and 107.587 ps |
+| | | cell_fall and fall_transition | 247.471 and 56.350 ps | 247.489 and 56.343 ps |
+| `clock_to_q_agrees_with_a_second_deck_at_ff` | ff, 0.0531329 ns, 11.097 fF | cell_rise and rise_transition | 209.864 and 108.319 ps | 209.819 and 108.312 ps |
+| | | cell_fall and fall_transition | 190.348 and 54.873 ps | 190.354 and 54.863 ps |
+| `clock_to_q_agrees_with_a_second_deck_at_ss` | ss, 0.0793701 ns, 10.0546 fF | cell_rise and rise_transition | 673.607 and 326.432 ps | 673.463 and 326.404 ps |
+| | | cell_fall and fall_transition | 619.943 and 102.612 ps | 619.980 and 102.610 ps |
+
+The largest difference is 0.144 ps (ss cell_rise), against a bound of 1.347 ps there.
+
+Setup, hold, recovery, removal and minimum pulse width are not characterised yet, and stand in
+`signoff/pending` under `pinor:liberty:constraints`.
+
 ## Mapping
 
 `make map`, part of `make test`, maps a small design written for Pinor
@@ -373,7 +454,7 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `src/kit` | kit Liberty parser, header, cells, netlist look-up and CDL conversion |
 | `src/liberty` | functions, arcs, interpolation and the Liberty writer |
 | `src/spice` | deck filling, the ngspice runner and measurement lines |
-| `src/characterize` | run files, cell set-up, the step rule, cell decks, grid refinement, the unseen-point check, pin capacitance and the written libraries |
+| `src/characterize` | run files, cell set-up, the step rule, cell decks and the flip-flop sequences, grid refinement, the unseen-point check, pin capacitance and the written libraries |
 | `src/bench` | run reports, the falling entries, the disable arcs against the kit and the comparison of two written libraries |
 | `src/mapping.rs` | the Yosys mapping and OpenSTA check |
 | `decks` | SPICE deck templates |
