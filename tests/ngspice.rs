@@ -664,3 +664,41 @@ fn clock_to_q_agrees_with_a_second_deck_at_ff() {
 fn clock_to_q_agrees_with_a_second_deck_at_ss() {
     clock_to_q_case("ss", 0.0793701, 0.0100546, 4e-9);
 }
+
+#[test]
+fn clock_pin_capacitance_agrees_with_a_second_deck() {
+    // Rise and fall differ by 11 % here, so a swapped edge or a factor of 2 shows
+    let folder = scratch("clock-capacitance");
+    let second = second_deck(&folder, "dfrtp_1_clk_capacitance.sp");
+    let want = |key: &str| second.require(key).unwrap();
+    assert!((want("q_end_v") - 1.8).abs() < 0.018, "the second deck's clock edge must load Q high");
+    let (setup, slews, loads) = kit_cell(Library::Hd, "tt", "dfrtp_1", "Q", "CLK", &folder);
+    let middle = slews[(slews.len() - 1) / 2];
+    assert_eq!((middle, loads[0]), (0.122474, 0.0005), "the second deck's ramp and load are written for these");
+
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let point = DeckPoint {
+        pair: 0,
+        state: 0,
+        input: "CLK".to_string(),
+        output: "Q".to_string(),
+        sides: vec![("RESET_B".to_string(), true), ("D".to_string(), true)],
+        sense: Sense::Positive,
+        kind: PointKind::Capacitance,
+        plan: PointPlan { slew: middle, load: loads[0], window: 1.5e-9 },
+        maxstep: [1e-12, 1e-12],
+        rerun: false,
+        arc: ArcKind::RisingEdge,
+        edge_sides: [Vec::new(), Vec::new()],
+        driven_high: None,
+        register: Some(Register { clock: "CLK".to_string(), data: "D".to_string(), clear: "RESET_B".to_string(), clear_high: false }),
+        lead: slews.last().unwrap() * 1e-9,
+    };
+    let result = CellJob { setup: &setup, label: "dfrtp_1_clock".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
+    let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.unwrap();
+    for (what, own, reference) in [("rise", rise * 1e3, want("rise_ff")), ("fall", fall * 1e3, want("fall_ff"))] {
+        println!("CLK {what}: {own:.4} fF against {reference:.4} fF from the second deck");
+        assert!(close(own, reference, 0.01), "CLK {what}: {own} fF against {reference} fF");
+    }
+    assert!((want("rise_ff") - want("fall_ff")).abs() > 0.05 * want("rise_ff"), "the point must tell rise from fall");
+}

@@ -2451,4 +2451,40 @@ mod tests {
         let err = job(&setup, vec![point]).run(&runner, &Settings::standard()).err().expect("must fail");
         assert!(err.message.contains("has no flip-flop"), "{err}");
     }
+
+    #[test]
+    fn flip_flop_delay_is_judged_just_past_zero() {
+        // A delay of nothing is a Q that moved with its input, and the least positive one passes
+        let setup = dfrtp(Library::Hd);
+        for (delay, passes) in [("0", false), ("1e-15", true)] {
+            let runner = fake_runner(&format!("flop-delay-{delay}"), &[("FAKE_Q_DELAY", delay.to_string())]);
+            let result = job(&setup, vec![flop_point(PointKind::Table, ArcKind::Clear, true, true)]).run(&runner, &Settings::standard()).unwrap();
+            println!("delay {delay} s: {:?}", result.points[0].as_ref().map(|done| done.measured).map_err(|err| err.message.clone()));
+            assert_eq!(result.points[0].is_ok(), passes, "delay {delay} s");
+        }
+    }
+
+    #[test]
+    fn flip_flop_point_with_a_missing_or_silent_measurement_fails() {
+        let setup = dfrtp(Library::Hd);
+
+        // A template that no longer reads the output before the edge
+        let decks = copied_decks("flop-no-begin");
+        let text = std::fs::read_to_string(decks.join("sequential_point.sp")).unwrap();
+        let cut: String = text.lines().filter(|line| !line.starts_with("meas tran begin_")).map(|line| format!("{line}\n")).collect();
+        std::fs::write(decks.join("sequential_point.sp"), cut).unwrap();
+        let mut runner = fake_runner("flop-no-begin", &[]);
+        runner.decks = decks;
+        let result = job(&setup, vec![flop_point(PointKind::Table, ArcKind::RisingEdge, false, false)]).run(&runner, &Settings::standard()).unwrap();
+        let err = error(&result, 0);
+        println!("{err}");
+        assert!(err.contains("'begin_first' printed no number"), "{err}");
+
+        // A point that prints nothing
+        let silent = fake_runner("flop-silent", &[("FAKE_SILENT_ARC", "RESET_B->Q".to_string())]);
+        let result = job(&setup, vec![flop_point(PointKind::Table, ArcKind::Clear, false, true)]).run(&silent, &Settings::standard()).unwrap();
+        let err = error(&result, 0);
+        println!("{err}");
+        assert!(err.contains("printed nothing"), "{err}");
+    }
 }

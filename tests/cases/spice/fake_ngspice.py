@@ -28,6 +28,7 @@
 # FAKE_DRIVER_CURRENT: amperes through the Z source at the end of an output capacitance point (0 unless set)
 # FAKE_Q_BEGIN: volts between a flip-flop's output and the rail it must start at, toward mid-rail, when its measured edge starts
 # FAKE_Q_EARLY: a flip-flop's output crosses before its input does, so its delay reads negative
+# FAKE_Q_DELAY: seconds of every flip-flop delay, in place of the fixed ones
 import os
 import re
 import sys
@@ -84,6 +85,7 @@ stuck_disable = os.environ.get("FAKE_STUCK_DISABLE") == "1"
 disable_move = float(os.environ["FAKE_DISABLE_MOVE"]) if "FAKE_DISABLE_MOVE" in os.environ else None
 q_begin = os.environ.get("FAKE_Q_BEGIN")
 q_early = os.environ.get("FAKE_Q_EARLY") == "1"
+q_delay = os.environ.get("FAKE_Q_DELAY")
 control = deck.split(".control", 1)[1].split(".endc", 1)[0]
 
 variables = {}
@@ -217,6 +219,8 @@ for raw in control.splitlines():
         variables[f"{quantity}_{edge}"] = values[(quantity, edge)]
         if quantity == "d" and q_early and "on the measured edge" in current_title:
             variables[f"{quantity}_{edge}"] = -values[(quantity, edge)]
+        if quantity == "d" and q_delay is not None and "on the measured edge" in current_title:
+            variables[f"{quantity}_{edge}"] = float(q_delay)
     elif quantity == "q" and "and its return edge" in current_title:
         # A flip-flop pin draws charge on its rising edge and returns it on its falling one
         capacitance_point = True

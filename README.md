@@ -370,6 +370,12 @@ step rule's maximum step for the second deck's output times. Every value must ag
 
 The largest difference is 0.144 ps (ss cell_rise), against a bound of 1.347 ps there.
 
+signoff compares pin capacitance only within a factor of 1.35, which would not tell a rising edge
+from a falling one. `clock_pin_capacitance_agrees_with_a_second_deck` runs the CLK point with D high at
+tt (the kit axis' middle ramp, 0.122474 ns, and 0.5 fF on Q) and a second deck that clocks the cell
+itself at a 0.1 ps step: Pinor gives 1.3231 fF rise and 1.1859 fF fall, the second deck 1.3235 and
+1.1861 fF, within the test's 1 %.
+
 Setup, hold, recovery, removal and minimum pulse width are not characterised yet, and stand in
 `signoff/pending` under `pinor:liberty:constraints`.
 
