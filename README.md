@@ -418,7 +418,7 @@ OpenSTA puts a clock with the period above on the `clk` port. Every other input 
 clock's rising edge with the transition above, and every output drives the load above and is
 required at the next rising edge. Paths into a flip-flop's D pin are timed only where the library
 gives that pin a setup check. Both corners take the same clock and stimulus, so you can read the
-paths of tt and ss side by side. The kit's ss grids of the seven cells run from 0.01 to 5 ns and
+paths of tt and ss side by side. The kit's ss grids of every cell run from 0.01 to 5 ns and
 from 0.0005 pF to at least 0.046 pF, and Pinor keeps the kit's ends, so the stimulus lies well
 inside them.
 
