@@ -982,12 +982,7 @@ impl CellJob<'_> {
             expected.push((format!("load_{edge}"), load, load.max(1e-18)));
             expected.push((format!("stop_{edge}"), sequence.stop, sequence.stop));
         }
-        for (key, planned, scale) in expected {
-            let held = line.require(&key)?;
-            if !held_close(held, planned, scale) {
-                return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
-            }
-        }
+        compare_held(line, &expected)?;
         read_steps(line, point)
     }
 
@@ -1132,12 +1127,7 @@ impl CellJob<'_> {
         for edge in ["first", "second"] {
             expected.push((format!("stop_{edge}"), stop, stop));
         }
-        for (key, planned, scale) in expected {
-            let held = line.require(&key)?;
-            if !held_close(held, planned, scale) {
-                return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
-            }
-        }
+        compare_held(line, &expected)?;
 
         read_steps(line, point)
     }
@@ -1411,6 +1401,17 @@ impl CellJob<'_> {
             .collect();
         Ok(result)
     }
+}
+
+/// Every value that ngspice holds must be the plan's within the read-back share of its scale
+fn compare_held(line: &measure::EchoLine, expected: &[(String, f64, f64)]) -> Result<()> {
+    for (key, planned, scale) in expected {
+        let held = line.require(key)?;
+        if !held_close(held, *planned, *scale) {
+            return Err(Error::new(format!("ngspice holds {key} = {held:e} where the plan has {planned:e}")));
+        }
+    }
+    Ok(())
 }
 
 /// The largest step and the time-point count of each transient of a point, which must lie within
