@@ -690,6 +690,24 @@ mod tests {
     }
 
     #[test]
+    fn cell_whose_netlist_the_models_cannot_bin_is_left_out_and_a_crash_fails() {
+        let (outcome, _) = fake_run("unbinned", &["dfrtp_1"], &[("FAKE_MODE", "unbinned")]);
+        let outcome = outcome.unwrap();
+        let (_, _, library, omitted) = &outcome.libraries[0];
+        println!("failures {:?}, left out {omitted:?}", outcome.failures);
+        assert!(outcome.failures.is_empty() && library.cells.is_empty());
+        assert_eq!(omitted.len(), 1);
+        assert!(omitted[0].contains("sky130_fd_sc_hd__dfrtp_1: CLK->Q rising_edge: left out: the kit's netlist does not simulate with this run's models"), "{}", omitted[0]);
+        assert!(omitted[0].contains("could not find a valid modelname"), "{}", omitted[0]);
+
+        // Any other crash still fails the run
+        let (outcome, _) = fake_run("crashed", &["nand3_2"], &[("FAKE_MODE", "crash")]);
+        let outcome = outcome.unwrap();
+        println!("failures {:?}", outcome.failures);
+        assert_eq!(outcome.failures.len(), 3);
+    }
+
+    #[test]
     fn flip_flop_gets_its_edge_and_clear_arcs_its_ff_group_and_every_pin_capacitance() {
         let (outcome, work) = fake_run("flip-flop", &["dfrtp_1"], &[]);
         let outcome = outcome.unwrap();

@@ -22,6 +22,9 @@ const FIRST_GUESS_OHMS: f64 = 10e3;
 /// Delay at tt before a flip-flop's output moves at all, for the same first guess
 const FIRST_GUESS_SEQUENTIAL_S: f64 = 0.5e-9;
 
+/// What ngspice says of a device whose width or length lies in no bin of its model
+const UNBINNED: &str = "could not find a valid modelname";
+
 /// Decks a round of a flip-flop is split into. Each of its transients runs through the state-setting
 /// edges at the point's own step, so one deck would hold a worker for tens of minutes while the
 /// others wait.
@@ -212,9 +215,15 @@ fn gather(pairs: &mut [PairWork], job: &CellJob, result: Result<CellResult>) {
     let result = match result {
         Ok(result) => result,
         Err(err) => {
+            // A netlist that the models cannot bin leaves its cell out, named with ngspice's words
+            let status = if err.message.contains(UNBINNED) {
+                PairStatus::Refused(format!("the kit's netlist does not simulate with this run's models: {}", err.message))
+            } else {
+                PairStatus::Failed(err.message.clone())
+            };
             for point in &job.points {
                 if matches!(pairs[point.pair].status, PairStatus::Active) {
-                    pairs[point.pair].status = PairStatus::Failed(err.message.clone());
+                    pairs[point.pair].status = status.clone();
                 }
             }
             return;

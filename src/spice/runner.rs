@@ -96,7 +96,12 @@ impl Runner {
         if !output.status.success() {
             let stderr = String::from_utf8_lossy(&output.stderr);
             let tail: Vec<&str> = stderr.lines().rev().take(3).collect();
-            return Err(Error::new(format!("ngspice exited with {} ({})", output.status, tail.join(" | "))));
+            let logged = std::fs::read_to_string(&log_path).unwrap_or_default();
+            let said = match logged.lines().position(|line| line.starts_with("Error")) {
+                Some(at) => format!("; its log says: {}", logged.lines().skip(at).take(3).map(str::trim).collect::<Vec<_>>().join(" ")),
+                None => String::new(),
+            };
+            return Err(Error::new(format!("ngspice exited with {} ({}){said}", output.status, tail.join(" | "))));
         }
         let log = std::fs::read_to_string(&log_path)
             .map_err(|err| Error::new(format!("ngspice left no log {}: {err}", log_path.display())))?;

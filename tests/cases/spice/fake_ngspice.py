@@ -5,7 +5,8 @@
 # time is at least FAKE_SETTLE_S seconds; otherwise its measurements fail inside their window, as
 # ngspice's do. An alter of a source that the deck does not hold prints ngspice's error.
 #
-# FAKE_MODE: normal, silent (no point prints), no-log, crash, crash-once, error-outside (an Error line beside valid values
+# FAKE_MODE: normal, silent (no point prints), no-log, crash, crash-once, unbinned (ngspice's error for a device that no
+# model bin holds, then exit 1), error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
 # reads back at the other rail), wrong-fixture (a three-state output's hold switch reads back the other way)
 # FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
@@ -60,6 +61,11 @@ def finish(code=0):
 
 if mode == "crash":
     sys.exit(3)
+if mode == "unbinned":
+    out.append("Error on line 770 or its substitute:")
+    out.append("  m.xdut.xmi42.msky130_fd_pr__nfet_01v8 xdut.db xdut.clkneg xdut.m0 0 xdut.xmi42.nshort_model")
+    out.append("could not find a valid modelname")
+    finish(1)
 if mode == "no-log":
     sys.exit(0)
 if mode == "crash-once":
