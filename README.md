@@ -66,7 +66,7 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 
 `runs/ci.toml` is the CI sample: whole cells, one for each kind of arc that the libraries hold, each in
 one library and corner, with a cell in every written library and corner. It holds hd nand3_2 at tt,
-hd ebufn_2 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll dfrtp_1 at tt, hdll inv_1
+hd ebufn_2 at tt, hd dfrtp_1 at tt, hd buf_1 at ss, hd mux2i_1 at ff, hdll a21oi_4 at ss, hdll inv_1
 at tt and hdll nand2_1 at ff. `pinor subset --run runs/ci.toml --from lib --to build/lib/committed` cuts the same cells out of the
 committed libraries, and `pinor subset LIB --cells NAME,... -o FILE` does it for one file. A subset is
 written through the same writer, so it equals the file written from those cells alone. Lookup-table
