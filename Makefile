@@ -5,6 +5,11 @@ CARGO ?= cargo
 MAP_DESIGN := tests/cases/map/adder_compare_mux.v
 MAP_TOP := adder_compare_mux
 MAP_CLOCK := clk
+# The hdll libraries hold no flip-flop, so they map the logic alone against a virtual clock
+MAP_TOP_hd := $(MAP_TOP)
+MAP_CLOCK_hd := --clock $(MAP_CLOCK)
+MAP_TOP_hdll := adder_compare_mux_logic
+MAP_CLOCK_hdll :=
 MAP_PERIOD := 10
 MAP_TRANSITION := 0.1
 MAP_LOAD := 0.01
@@ -45,10 +50,11 @@ committed-sample: build
 # Both corners take the same clock and stimulus, which lies inside every table's grid of both.
 map: build
 	$(call timed,mapping check,for library in hd hdll; do \
+		case $$library in hd) top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)";; *) top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)";; esac; \
 		for corner in tt ss; do \
 			test -f lib/$$library/$$corner.lib || { echo "make: lib/$$library/$$corner.lib is missing"; exit 2; }; \
-			$(PINOR) map --lib lib/$$library/$$corner.lib --design $(MAP_DESIGN) --top $(MAP_TOP) \
-				--clock $(MAP_CLOCK) --clock-period $(MAP_PERIOD) \
+			$(PINOR) map --lib lib/$$library/$$corner.lib --design $(MAP_DESIGN) --top $$top \
+				$$clock --clock-period $(MAP_PERIOD) \
 				--input-transition $(MAP_TRANSITION) --output-load $(MAP_LOAD) \
 				--work build/map/$${library}_$$corner || exit 2; \
 		done; \
@@ -57,7 +63,8 @@ map: build
 # Write the mapped netlists that are kept under tests/cases/map
 map-netlists: build
 	for library in hd hdll; do \
-		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $(MAP_TOP) --clock $(MAP_CLOCK) \
+		case $$library in hd) top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)";; *) top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)";; esac; \
+		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $$top $$clock \
 			--work build/map/$$library --netlist tests/cases/map/$(MAP_TOP)_$$library.v || exit 2; \
 	done
 

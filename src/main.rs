@@ -86,9 +86,9 @@ struct MapArgs {
     /// Also copy the mapped Verilog here, headed by the command that made it
     #[arg(long)]
     netlist: Option<PathBuf>,
-    /// Input port of the design's clock
-    #[arg(long, default_value = "clk")]
-    clock: String,
+    /// Input port of the design's clock; a design without one is timed against a virtual clock
+    #[arg(long)]
+    clock: Option<String>,
     /// Clock period in ns
     #[arg(long, default_value_t = 10.0)]
     clock_period: f64,

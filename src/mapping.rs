@@ -25,10 +25,11 @@ const WORST_MARK: &str = "Pinor report: worst path";
 const CLOCKED_MARK: &str = "Pinor report: clocked path";
 
 /// The clock and stimulus under which OpenSTA times the mapped netlist. Every input but the
-/// clock arrives at the clock's rising edge, and every output is required at the next one.
+/// clock arrives at the clock's rising edge, and every output is required at the next one. A
+/// design without registers has no clock port and is timed against a virtual clock.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Constraints {
-    pub clock: String,
+    pub clock: Option<String>,
     pub period_ns: f64,
     pub input_transition_ns: f64,
     pub output_load_pf: f64,
@@ -36,7 +37,9 @@ pub struct Constraints {
 
 impl Constraints {
     fn check(&self) -> Result<()> {
-        check_name(&self.clock, "clock port")?;
+        if let Some(clock) = &self.clock {
+            check_name(clock, "clock port")?;
+        }
         if !self.period_ns.is_finite() || self.period_ns <= 0.0 {
             return Err(Error::new(format!("clock period {} ns is not a positive number", self.period_ns)));
         }
@@ -85,11 +88,11 @@ impl TimedPath {
 }
 
 /// The path of least slack, and the path of least slack among those that start at a
-/// flip-flop's clock pin
+/// flip-flop's clock pin, which a design timed against a virtual clock has none of
 #[derive(Clone, Debug, PartialEq)]
 pub struct Timing {
     pub worst: TimedPath,
-    pub clocked: TimedPath,
+    pub clocked: Option<TimedPath>,
 }
 
 #[derive(Clone, Debug, PartialEq)]
@@ -112,10 +115,14 @@ impl MapReport {
     pub fn markdown(&self, library_name: &str) -> String {
         let mut text = String::new();
         let _ = writeln!(text, "# Mapping of {} onto {library_name}\n", self.top);
+        let clock = match &self.constraints.clock {
+            Some(port) => format!("a clock of {} ns on port `{port}`", self.constraints.period_ns),
+            None => format!("a virtual clock of {} ns", self.constraints.period_ns),
+        };
         let _ = writeln!(
             text,
             "Yosys and ABC mapped `{}` onto {} instances of {} cells of library `{}`, whose inverter is {}. \
-             OpenSTA timed the mapped netlist against a clock of {} ns on port `{}`. Every other input arrives at the \
+             OpenSTA timed the mapped netlist against {clock}. Every other input arrives at the \
              clock's rising edge with a transition of {} ns, and every output drives a load of {} pF and is required \
              at the next rising edge.\n",
             self.top,
@@ -123,8 +130,6 @@ impl MapReport {
             self.counts.len(),
             self.library,
             self.inverters.join(" and "),
-            self.constraints.period_ns,
-            self.constraints.clock,
             self.constraints.input_transition_ns,
             self.constraints.output_load_pf
         );
@@ -150,7 +155,8 @@ impl MapReport {
         let _ =
             writeln!(text, "| Chip area from Yosys stat | {:.*} µm² |", self.stat_area.decimals, self.stat_area.area);
         let _ = writeln!(text, "| Sum of the library's cell areas | {:.4} µm² |", self.library_area);
-        for (label, path) in [("Worst", &self.timing.worst), ("Clocked", &self.timing.clocked)] {
+        let paths = std::iter::once(("Worst", &self.timing.worst)).chain(self.timing.clocked.iter().map(|path| ("Clocked", path)));
+        for (label, path) in paths {
             let _ = writeln!(text, "| {label} path start | {} |", path.start_text());
             let _ = writeln!(text, "| {label} path end | {} |", path.end);
             let _ = writeln!(text, "| {label} path data arrival | {:.4} ns |", path.arrival_ns);
@@ -265,8 +271,10 @@ pub fn timing(library: &Path, netlist: &Path, top: &str, work: &Path, constraint
     if !output.success {
         return Err(Error::new(format!("OpenSTA failed on {}:\n{}", netlist.display(), last_lines(&output.text, 20))));
     }
-    let timing = read_timing(&output.text)?;
-    clock_pin_start(&read_library(&library_path)?, &timing.clocked)?;
+    let timing = read_timing(&output.text, constraints.clock.is_some())?;
+    if let Some(clocked) = &timing.clocked {
+        clock_pin_start(&read_library(&library_path)?, clocked)?;
+    }
     Ok(timing)
 }
 
@@ -458,10 +466,10 @@ pub fn compare_areas(stat: StatArea, library_area: f64) -> Result<()> {
     Ok(())
 }
 
-/// Reads the two reports of the OpenSTA log: the worst path, and the worst path from a
-/// register's clock pin. Each report may hold one path for each path group, and the path of least
-/// slack is kept. A warning or error anywhere in the log fails.
-pub fn read_timing(log: &str) -> Result<Timing> {
+/// Reads the two reports of the OpenSTA log: the worst path, and, for a design with a clock, the
+/// worst path from a register's clock pin. Each report may hold one path for each path group, and
+/// the path of least slack is kept. A warning or error anywhere in the log fails.
+pub fn read_timing(log: &str, clocked: bool) -> Result<Timing> {
     let complaints: Vec<&str> = log.lines().filter(|line| line.contains("Warning") || line.contains("Error")).collect();
     if !complaints.is_empty() {
         return Err(Error::new(format!("OpenSTA complained:\n{}", complaints.join("\n"))));
@@ -477,6 +485,12 @@ pub fn read_timing(log: &str) -> Result<Timing> {
         }
     };
     let worst_at = mark(WORST_MARK)?;
+    if !clocked {
+        if lines.iter().any(|line| line.trim() == CLOCKED_MARK) {
+            return Err(Error::new("OpenSTA's log gives a clocked path for a design timed against a virtual clock".to_string()));
+        }
+        return Ok(Timing { worst: least_slack(&lines[worst_at + 1..], "worst")?, clocked: None });
+    }
     let clocked_at = mark(CLOCKED_MARK)?;
     if clocked_at < worst_at {
         return Err(Error::new("OpenSTA's log gives the clocked path before the worst path".to_string()));
@@ -491,7 +505,7 @@ pub fn read_timing(log: &str) -> Result<Timing> {
             clocked.start
         )));
     }
-    Ok(Timing { worst, clocked })
+    Ok(Timing { worst, clocked: Some(clocked) })
 }
 
 fn least_slack(lines: &[&str], what: &str) -> Result<TimedPath> {
@@ -654,20 +668,38 @@ fn sta_script(library: &Path, netlist: &Path, top: &str, constraints: &Constrain
     let library = braced_for_tcl(library)?;
     let netlist = braced_for_tcl(netlist)?;
     let Constraints { clock, period_ns, input_transition_ns, output_load_pf } = constraints;
+    let (clock_lines, clocked_lines) = match clock {
+        Some(clock) => (
+            format!(
+                "create_clock -name {clock} -period {period_ns} [get_ports {clock}]\n\
+                 set_input_delay 0 -clock {clock} [all_inputs -no_clocks]\n\
+                 set_output_delay 0 -clock {clock} [all_outputs]\n"
+            ),
+            format!(
+                "puts \"{CLOCKED_MARK}\"\n\
+                 report_checks -path_delay max -from [all_registers -clock_pins] -digits 4 -fields {{slew cap}}\n"
+            ),
+        ),
+        None => (
+            format!(
+                "create_clock -name virtual_clock -period {period_ns}\n\
+                 set_input_delay 0 -clock virtual_clock [all_inputs]\n\
+                 set_output_delay 0 -clock virtual_clock [all_outputs]\n"
+            ),
+            String::new(),
+        ),
+    };
     Ok(format!(
         "read_liberty {library}\n\
          read_verilog {netlist}\n\
          link_design {top}\n\
-         create_clock -name {clock} -period {period_ns} [get_ports {clock}]\n\
-         set_input_delay 0 -clock {clock} [all_inputs -no_clocks]\n\
-         set_output_delay 0 -clock {clock} [all_outputs]\n\
+         {clock_lines}\
          set_input_transition {input_transition_ns} [all_inputs]\n\
          set_load {output_load_pf} [all_outputs]\n\
          check_setup -verbose\n\
          puts \"{WORST_MARK}\"\n\
          report_checks -path_delay max -digits 4 -fields {{slew cap}}\n\
-         puts \"{CLOCKED_MARK}\"\n\
-         report_checks -path_delay max -from [all_registers -clock_pins] -digits 4 -fields {{slew cap}}\n"
+         {clocked_lines}"
     ))
 }
 
@@ -937,11 +969,11 @@ Path Type: max
     #[test]
     fn opensta_paths_are_read() {
         println!("reading the worst and the clocked path of an OpenSTA log");
-        let timing = read_timing(&sta_log(CLOCKED_PATH, CLOCKED_PATH)).unwrap();
-        assert_eq!(timing, Timing { worst: clocked_path(), clocked: clocked_path() });
+        let timing = read_timing(&sta_log(CLOCKED_PATH, CLOCKED_PATH), true).unwrap();
+        assert_eq!(timing, Timing { worst: clocked_path(), clocked: Some(clocked_path()) });
 
         println!("reading a path from an input port");
-        let timing = read_timing(&sta_log(INPUT_PATH, CLOCKED_PATH)).unwrap();
+        let timing = read_timing(&sta_log(INPUT_PATH, CLOCKED_PATH), true).unwrap();
         let from_port = TimedPath {
             start: "carry_in".to_string(),
             start_cell: None,
@@ -953,8 +985,14 @@ Path Type: max
 
         println!("keeping the least slack of two path groups");
         let groups = format!("{INPUT_PATH}\n{CLOCKED_PATH}");
-        let timing = read_timing(&sta_log(&groups, &groups)).unwrap();
-        assert_eq!(timing, Timing { worst: clocked_path(), clocked: clocked_path() });
+        let timing = read_timing(&sta_log(&groups, &groups), true).unwrap();
+        assert_eq!(timing, Timing { worst: clocked_path(), clocked: Some(clocked_path()) });
+
+        println!("reading the worst path alone against a virtual clock, where a clocked report fails");
+        let alone = format!("{WORST_MARK}\n{INPUT_PATH}\n");
+        assert_eq!(read_timing(&alone, false).unwrap(), Timing { worst: from_port.clone(), clocked: None });
+        assert!(read_timing(&sta_log(INPUT_PATH, CLOCKED_PATH), false).is_err());
+        assert!(read_timing(&alone, true).is_err());
     }
 
     #[test]
@@ -967,7 +1005,7 @@ Path Type: max
         ] {
             println!("rejecting an OpenSTA log with '{line}'");
             let log = format!("{line}\n{}", sta_log(CLOCKED_PATH, CLOCKED_PATH));
-            let err = read_timing(&log).unwrap_err().message;
+            let err = read_timing(&log, true).unwrap_err().message;
             assert!(err.contains(line), "{err}");
         }
     }

@@ -25,16 +25,41 @@ module adder_compare_mux (
         end
     end
 
+    adder_compare_mux_logic logic_stage (
+        .a(a_held),
+        .b(b_held),
+        .carry_in(carry_in),
+        .pick_larger(pick_larger),
+        .result(result),
+        .carry_out(carry_out),
+        .a_greater(a_greater),
+        .equal(equal)
+    );
+
+endmodule
+
+// The logic alone, mapped where a library holds no flip-flop
+module adder_compare_mux_logic (
+    input  [3:0] a,
+    input  [3:0] b,
+    input        carry_in,
+    input        pick_larger,
+    output [3:0] result,
+    output       carry_out,
+    output       a_greater,
+    output       equal
+);
+
     // Add with carry
     wire [3:0] sum;
-    assign {carry_out, sum} = a_held + b_held + carry_in;
+    assign {carry_out, sum} = a + b + carry_in;
 
     // Compare magnitudes
-    assign a_greater = a_held > b_held;
-    assign equal = a_held == b_held;
+    assign a_greater = a > b;
+    assign equal = a == b;
 
     // Pick the sum or the larger operand
-    wire [3:0] larger = a_greater ? a_held : b_held;
+    wire [3:0] larger = a_greater ? a : b;
     assign result = pick_larger ? larger : sum;
 
 endmodule

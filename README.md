@@ -405,14 +405,16 @@ from the registers run through the library's gates.
 | `equal` | output | 1 | held operands are equal |
 
 Yosys first maps the registers onto the library's flip-flop with `dfflibmap`, which picks `dfrtp_1`
-for a register cleared by an active-low reset, and then maps the logic with ABC.
+for a register cleared by an active-low reset, and then maps the logic with ABC. The hdll libraries
+hold no flip-flop, because hdll dfrtp_1 is left out (see Flip-flops), so they map the logic alone, the
+module `adder_compare_mux_logic` of the same file, against a virtual clock and without `--clock`.
 
-| library | clock period | input transition | output load | work folder |
-|---|---|---|---|---|
-| `lib/hd/tt.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
-| `lib/hd/ss.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
-| `lib/hdll/tt.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
-| `lib/hdll/ss.lib` | 10 ns | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
+| library | top | clock | input transition | output load | work folder |
+|---|---|---|---|---|---|
+| `lib/hd/tt.lib` | `adder_compare_mux` | 10 ns on `clk` | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
+| `lib/hd/ss.lib` | `adder_compare_mux` | 10 ns on `clk` | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
+| `lib/hdll/tt.lib` | `adder_compare_mux_logic` | 10 ns, virtual | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
+| `lib/hdll/ss.lib` | `adder_compare_mux_logic` | 10 ns, virtual | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
 
 OpenSTA puts a clock with the period above on the `clk` port. Every other input arrives at the
 clock's rising edge with the transition above, and every output drives the load above and is
@@ -433,8 +435,8 @@ The check fails when any of the four libraries is missing, when a library holds 
 cannot map without one), when Yosys or OpenSTA is missing or fails, when any instance of the mapped
 netlist is a generic cell or a cell that is not in the library, and when the area that
 `stat -liberty` prints differs from the sum of the cells' areas in the library. It also fails when
-OpenSTA prints a warning or an error, when it reports no worst path, and when it reports no path
-that starts at the clock pin of a flip-flop of the library. The transition and load must lie inside
+OpenSTA prints a warning or an error, when it reports no worst path, and, for a design mapped with
+`--clock`, when it reports no path that starts at the clock pin of a flip-flop of the library. The transition and load must lie inside
 every table's grid.
 
 A library without a flip-flop that `dfflibmap` can use for the design's registers fails the check
