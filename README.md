@@ -310,6 +310,13 @@ and once for each state with its `when` (`!CLK&!D` and so on). The CLK to Q arc 
 written once, as the hd kit has it. The hdll kit splits it into a rise group and a fall group with
 `when` on D.
 
+hdll dfrtp_1 is left out of every hdll library. Its kit CDL gives four nfet_01v8 devices (MI4, MI42,
+MI649 and MI655, the clocked pass devices of its latches) a width of 0.36 um, and the combined models
+hold no bin of nfet_01v8 that narrow, so ngspice stops on the first deck with "could not find a valid
+modelname", as signoff's own run of the same netlist does. The hd netlist gives its devices of that
+width the model special_nfet_01v8. A deck that fails with that message leaves its cell out, named with
+ngspice's words in `CORNER.omitted` and in the run's report, where any other failed deck fails the run.
+
 #### Setting the state
 
 Every transient sets the flip-flop's state with the cell's own inputs before its measured edge, so no
