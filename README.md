@@ -357,8 +357,9 @@ written.
 #### Cost and checks
 
 A flip-flop's round is dealt over eight decks, all states of one ramp and load in the same deck,
-because its transients are long. hd dfrtp_1 at tt took 31 core-minutes in a run of that cell alone
-(1419 points, 8 min 43 s on 6 cores), 76 % of it for the 1180 clear points.
+because its transients are long. In the baseline run from commit 57a34ef (`reports/baseline.md`), hd
+dfrtp_1 took 2029 ngspice seconds at tt, 1945 at ff and 4026 at ss, three quarters of it for the clear
+points, and the whole run took 4233 s of wall time on 8 workers.
 
 signoff simulates the CLK to Q and clear arcs again. The step rule on this cell's preparing phases is
 checked in `tests/ngspice.rs` against a deck written apart, with its own clock, a reset pulse and a
