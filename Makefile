@@ -50,7 +50,7 @@ committed-sample: build
 # Both corners take the same clock and stimulus, which lies inside every table's grid of both.
 map: build
 	$(call timed,mapping check,for library in hd hdll; do \
-		case $$library in hd) top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)";; *) top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)";; esac; \
+		if [ $$library = hd ]; then top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)"; else top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)"; fi; \
 		for corner in tt ss; do \
 			test -f lib/$$library/$$corner.lib || { echo "make: lib/$$library/$$corner.lib is missing"; exit 2; }; \
 			$(PINOR) map --lib lib/$$library/$$corner.lib --design $(MAP_DESIGN) --top $$top \
@@ -63,7 +63,7 @@ map: build
 # Write the mapped netlists that are kept under tests/cases/map
 map-netlists: build
 	for library in hd hdll; do \
-		case $$library in hd) top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)";; *) top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)";; esac; \
+		if [ $$library = hd ]; then top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)"; else top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)"; fi; \
 		$(PINOR) map --lib lib/$$library/tt.lib --design $(MAP_DESIGN) --top $$top $$clock \
 			--work build/map/$$library --netlist tests/cases/map/$(MAP_TOP)_$$library.v || exit 2; \
 	done
