@@ -46,12 +46,12 @@ ci-lib: build
 committed-sample: build
 	$(call timed,committed sample,$(PINOR) subset --run runs/ci.toml --from lib --to build/lib/committed)
 
-# Map the test design onto the tt and ss libraries of both kits with Yosys and time it with OpenSTA
-# Both corners take the same clock and stimulus, which lies inside every table's grid of both.
+# Map the test design onto the tt, ff and ss libraries of both kits with Yosys and time it with OpenSTA
+# Every corner takes the same clock and stimulus, which lies inside every table's grid of each.
 map: build
 	$(call timed,mapping check,for library in hd hdll; do \
 		if [ $$library = hd ]; then top=$(MAP_TOP_hd); clock="$(MAP_CLOCK_hd)"; else top=$(MAP_TOP_hdll); clock="$(MAP_CLOCK_hdll)"; fi; \
-		for corner in tt ss; do \
+		for corner in tt ff ss; do \
 			test -f lib/$$library/$$corner.lib || { echo "make: lib/$$library/$$corner.lib is missing"; exit 2; }; \
 			$(PINOR) map --lib lib/$$library/$$corner.lib --design $(MAP_DESIGN) --top $$top \
 				$$clock --clock-period $(MAP_PERIOD) \

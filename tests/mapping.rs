@@ -94,7 +94,7 @@ fn yosys(folder: &Path, script: &str) {
 #[test]
 fn committed_libraries_map() {
     for name in ["hd", "hdll"] {
-        for corner_name in ["tt", "ss"] {
+        for corner_name in ["tt", "ff", "ss"] {
             let label = format!("{name} {corner_name}");
             let (top, constraints) = mapped(name);
             println!("{label}: mapping {top} onto lib/{name}/{corner_name}.lib");

@@ -60,10 +60,11 @@ pub struct Limits {
 
 impl Limits {
     /// Interpolation must stay within 5 % or 2 ps at unseen points. Refinement works to half of
-    /// that, and an axis holds at most 15 points.
+    /// that, and an axis holds at most 17 points, which the bend of hdll a21oi_4 B1->Y
+    /// rise_transition at ff needs on its ramp axis.
     pub fn standard() -> Limits {
         Limits {
-            axis_points: 15,
+            axis_points: 17,
             refine: Bound { percent: 2.5, absolute: 0.001 },
             unseen: Bound { percent: 5.0, absolute: 0.002 },
         }
@@ -361,17 +362,19 @@ impl Refiner {
             return Ok(Step::Done);
         }
 
-        // Refuse when an axis can't take the midpoints it needs
+        // Refuse when an axis that still misses is full
         let worst = slew_misses.values().chain(load_misses.values()).cloned().fold(None, Miss::worse).expect("miss");
-        if self.slews.len() + slew_misses.len() > self.limits.axis_points
-            || self.loads.len() + load_misses.len() > self.limits.axis_points
-        {
+        let slew_room = self.limits.axis_points.saturating_sub(self.slews.len());
+        let load_room = self.limits.axis_points.saturating_sub(self.loads.len());
+        if (!slew_misses.is_empty() && slew_room == 0) || (!load_misses.is_empty() && load_room == 0) {
             return Ok(Step::Refused(worst));
         }
 
-        // Split every interval that missed
-        let new_slews: Vec<f64> = slew_misses.keys().map(|&i| 0.5 * (self.slews[i] + self.slews[i + 1])).collect();
-        let new_loads: Vec<f64> = load_misses.keys().map(|&j| 0.5 * (self.loads[j] + self.loads[j + 1])).collect();
+        // Split the intervals that missed, largest error first while the axis has room
+        let new_slews: Vec<f64> =
+            largest_first(&slew_misses, slew_room).into_iter().map(|i| 0.5 * (self.slews[i] + self.slews[i + 1])).collect();
+        let new_loads: Vec<f64> =
+            largest_first(&load_misses, load_room).into_iter().map(|j| 0.5 * (self.loads[j] + self.loads[j + 1])).collect();
         self.slews.extend(new_slews);
         self.slews.sort_by(f64::total_cmp);
         self.loads.extend(new_loads);
@@ -390,6 +393,15 @@ impl Refiner {
         }
         worst.ok_or_else(|| Error::new("no unseen points to judge".to_string()))
     }
+}
+
+/// The intervals to split on one axis: all that missed when they fit, else the `room` of largest
+/// error, the lower interval first between equal errors.
+fn largest_first(misses: &BTreeMap<usize, Miss>, room: usize) -> Vec<usize> {
+    let mut intervals: Vec<(usize, f64)> = misses.iter().map(|(&interval, miss)| (interval, miss.ratio)).collect();
+    intervals.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.cmp(&b.0)));
+    intervals.truncate(room);
+    intervals.into_iter().map(|(interval, _)| interval).collect()
 }
 
 fn pick(states: &[Measured], state: Option<usize>, quantity: usize) -> f64 {
@@ -506,7 +518,7 @@ mod tests {
         let mut refiner = Refiner::new(1, &SLEWS, &LOADS, Limits::standard()).unwrap();
         assert!(matches!(run(&mut refiner, &curved), Step::Done));
         assert!(refiner.loads.len() > 7, "load axis was not refined");
-        assert!(refiner.loads.len() <= 15);
+        assert!(refiner.loads.len() <= Limits::standard().axis_points);
     }
 
     #[test]
@@ -518,7 +530,7 @@ mod tests {
         };
         let mut refiner = Refiner::new(1, &SLEWS, &LOADS, Limits::standard()).unwrap();
         assert!(matches!(run(&mut refiner, &step), Step::Refused(_)));
-        assert!(refiner.loads.len() <= 15);
+        assert!(refiner.loads.len() <= Limits::standard().axis_points);
     }
 
     #[test]
@@ -554,6 +566,61 @@ mod tests {
             let step = refiner.step().unwrap();
             assert_eq!(matches!(step, Step::Refused(_)), refused, "limit {axis_points}");
         }
+    }
+
+    // A bump of `height` over one interval, zero at its ends and linear to its centre, so one
+    // split makes it exact on the grid
+    fn tent(axis: &[f64], interval: usize, height: f64, value: f64) -> f64 {
+        let centre = tent_centre(axis, interval);
+        let half = 0.5 * (axis[interval + 1] - axis[interval]);
+        height * (1.0 - (value - centre).abs() / half).max(0.0)
+    }
+
+    fn tent_centre(axis: &[f64], interval: usize) -> f64 {
+        0.5 * (axis[interval] + axis[interval + 1])
+    }
+
+    #[test]
+    fn a_full_axis_takes_the_interval_of_largest_error_first_in_both_orders() {
+        // tent bumps over the first and last ramp intervals, room for one more ramp
+        let (slews, _) = initial_grid(&SLEWS, &LOADS).unwrap();
+        let (first, last) = (tent_centre(&slews, 0), tent_centre(&slews, slews.len() - 2));
+        for (first_bump, last_bump) in [(0.5, 0.3), (0.3, 0.5)] {
+            let axis = slews.clone();
+            let model = move |s: f64, _l: f64, _| {
+                let delay = 0.1 + tent(&axis, 0, first_bump, s) + tent(&axis, axis.len() - 2, last_bump, s);
+                Measured { cell_rise: delay, cell_fall: 0.1, rise_transition: 0.1, fall_transition: 0.1 }
+            };
+            let mut limits = Limits::standard();
+            limits.axis_points = slews.len() + 1;
+            let mut refiner = Refiner::new(1, &SLEWS, &LOADS, limits).unwrap();
+            fill(&mut refiner, &model);
+            assert!(matches!(refiner.step().unwrap(), Step::Continue), "bumps {first_bump}, {last_bump}");
+            let (split, kept) = if first_bump > last_bump { (first, last) } else { (last, first) };
+            assert!(refiner.slews.contains(&split) && !refiner.slews.contains(&kept), "bumps {first_bump}, {last_bump}");
+
+            // The smaller bump still misses on the full axis
+            fill(&mut refiner, &model);
+            match refiner.step().unwrap() {
+                Step::Refused(miss) => assert_eq!(miss.slew, kept, "bumps {first_bump}, {last_bump}"),
+                _ => panic!("bumps {first_bump}, {last_bump}: a full axis that misses must refuse"),
+            }
+        }
+    }
+
+    #[test]
+    fn an_axis_with_room_for_every_miss_splits_them_all() {
+        let (slews, _) = initial_grid(&SLEWS, &LOADS).unwrap();
+        let axis = slews.clone();
+        let model = move |s: f64, _l: f64, _| {
+            let delay = 0.1 + tent(&axis, 0, 0.3, s) + tent(&axis, axis.len() - 2, 0.3, s);
+            Measured { cell_rise: delay, cell_fall: 0.1, rise_transition: 0.1, fall_transition: 0.1 }
+        };
+        let mut limits = Limits::standard();
+        limits.axis_points = slews.len() + 2;
+        let mut refiner = Refiner::new(1, &SLEWS, &LOADS, limits).unwrap();
+        assert!(matches!(run(&mut refiner, &model), Step::Done));
+        assert_eq!(refiner.slews.len(), slews.len() + 2);
     }
 
     #[test]

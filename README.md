@@ -13,7 +13,7 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 | command | what it does |
 |---|---|
 | `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the tt and ss libraries of both kits |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the tt, ff and ss libraries of both kits |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
@@ -390,7 +390,7 @@ Setup, hold, recovery, removal and minimum pulse width are not characterised yet
 ## Mapping
 
 `make map`, part of `make test`, maps a small design written for Pinor
-(`tests/cases/map/adder_compare_mux.v`) onto the tt and ss libraries of each kit with Yosys and
+(`tests/cases/map/adder_compare_mux.v`) onto the tt, ff and ss libraries of each kit with Yosys and
 times it with OpenSTA:
 
     pinor map --lib lib/hd/ss.lib --design tests/cases/map/adder_compare_mux.v --top adder_compare_mux \
@@ -420,17 +420,19 @@ module `adder_compare_mux_logic` of the same file, against a virtual clock and w
 | library | top | clock | input transition | output load | work folder |
 |---|---|---|---|---|---|
 | `lib/hd/tt.lib` | `adder_compare_mux` | 10 ns on `clk` | 0.1 ns | 0.01 pF | `build/map/hd_tt` |
+| `lib/hd/ff.lib` | `adder_compare_mux` | 10 ns on `clk` | 0.1 ns | 0.01 pF | `build/map/hd_ff` |
 | `lib/hd/ss.lib` | `adder_compare_mux` | 10 ns on `clk` | 0.1 ns | 0.01 pF | `build/map/hd_ss` |
 | `lib/hdll/tt.lib` | `adder_compare_mux_logic` | 10 ns, virtual | 0.1 ns | 0.01 pF | `build/map/hdll_tt` |
+| `lib/hdll/ff.lib` | `adder_compare_mux_logic` | 10 ns, virtual | 0.1 ns | 0.01 pF | `build/map/hdll_ff` |
 | `lib/hdll/ss.lib` | `adder_compare_mux_logic` | 10 ns, virtual | 0.1 ns | 0.01 pF | `build/map/hdll_ss` |
 
 OpenSTA puts a clock with the period above on the `clk` port. Every other input arrives at the
 clock's rising edge with the transition above, and every output drives the load above and is
 required at the next rising edge. Paths into a flip-flop's D pin are timed only where the library
-gives that pin a setup check. Both corners take the same clock and stimulus, so you can read the
-paths of tt and ss side by side. The kit's ss grids of every cell run from 0.01 to 5 ns and
-from 0.0005 pF to at least 0.046 pF, and Pinor keeps the kit's ends, so the stimulus lies well
-inside them.
+gives that pin a setup check. Every corner takes the same clock and stimulus, so you can read the
+paths of tt, ff and ss side by side. At every corner the kit's grids of every table run from at
+most 0.01 ns to at least 1.5 ns and from at most 0.0036 pF to at least 0.045 pF, and Pinor keeps
+the kit's ends, so the stimulus lies inside them.
 
 | result | what the report gives |
 |---|---|
@@ -439,7 +441,7 @@ inside them.
 | worst path | the start, end, data arrival and slack of the path of least slack |
 | clocked path | the same for the path of least slack that starts at a flip-flop's clock pin, such as `_137_/CLK` of `dfrtp_1` |
 
-The check fails when any of the four libraries is missing, when a library holds no inverter (ABC
+The check fails when any of the six libraries is missing, when a library holds no inverter (ABC
 cannot map without one), when Yosys or OpenSTA is missing or fails, when any instance of the mapped
 netlist is a generic cell or a cell that is not in the library, and when the area that
 `stat -liberty` prints differs from the sum of the cells' areas in the library. It also fails when
