@@ -28,12 +28,13 @@ GATE_WORDS = {
 
 KEY = re.compile(r"[^\s:]+:[^\s:]+(:\S+)?")
 # Figures
-# A figure is a number that starts a word, with an optional sign, a leading dot, an exponent and a unit
-# glued on (2ms, 5fF, 10kohm, 1e-3). A number that a letter, digit, underscore or dot comes before,
-# or a letter, digit or underscore after, is part of a name such as a21oi_4, x1e3 or ss_n40C_1v44.
-UNIT = r"(?:meg|[afpnuµmkgt])?(?:s|sec|f|v|a|ohms?|Ω|hz|m|°?c|w)?"
+# A figure is a number that starts a word, with an optional sign, a leading dot, an exponent and any
+# letters glued on (2ms, 5fF, 3x, 6dB, 1e-3). A number that a letter, digit, underscore or dot comes
+# before, or a digit or underscore after it or after its letters, is part of a name such as a21oi_4,
+# x1e3 or ss_n40C_1v44. An ordinal such as 2nd counts as a figure, so spell it out in a gate row.
+LETTERS = r"[^\W\d_]*"
 NUMBER = r"[+-]?(?:\d{1,3}(?:,\d{3})+(?:\.\d+)?|\d+(?:\.\d+)?|\.\d+)(?:e[+-]?\d+)?"
-FIGURE = re.compile(rf"(?<![\w.]){NUMBER}{UNIT}(?!\w)", re.IGNORECASE)
+FIGURE = re.compile(rf"(?<![\w.]){NUMBER}{LETTERS}(?!\w)", re.IGNORECASE)
 NOT = re.compile(r"\bnot\b", re.IGNORECASE)
 YET = re.compile(r"\byet\b", re.IGNORECASE)
 TOOL = re.compile(r"\btool:", re.IGNORECASE)

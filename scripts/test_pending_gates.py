@@ -85,12 +85,23 @@ cases = [
     ("a gate row with a thousands comma", write("pinor:wire:solver  not built yet, 1,000 nets\n"), False),
     ("a gate row with a temperature glued on", write("pinor:paths:timed  not compared yet at -40C\n"), False),
 
+    # Figures with any letters glued on
+    ("a gate row with a ratio glued on", write("pinor:paths:timed  not compared yet, 3x over\n"), False),
+    ("a gate row with decibels glued on", write("pinor:probe:reproduced  not reproduced yet, 6dB short\n"), False),
+    ("a gate row with gigabytes glued on", write("pinor:wire:solver  not built yet, 4GB a run\n"), False),
+    ("a gate row with megabytes alone", write("pinor:wire:solver  not built yet, 12MB\n"), False),
+    ("a gate row with minutes glued on", write("pinor:paths:timed  not compared yet, 5min a cell\n"), False),
+    ("a gate row with hours glued on", write("pinor:wire:opensta  not compared yet, 2h a run\n"), False),
+    ("a gate row with an ordinal", write("pinor:wire:solver  the 2nd solver is not built yet\n"), False),
+
     # Figure-like parts of names
     ("a gate row naming nand2_1, not built yet",
      write("pinor:paths:timed  paths through nand2_1 are not compared yet\n"), True),
     ("a gate row naming cellx1e3, not built yet", write("pinor:wire:solver  the net of cellx1e3 is not solved yet\n"), True),
     ("a gate row naming the ss_n40C_1v44 corner, not built yet",
      write("pinor:paths:timed  paths at ss_n40C_1v44 are not compared yet\n"), True),
+    ("a gate row naming a21oi_4, not built yet", write("pinor:paths:timed  paths through a21oi_4 are not compared yet\n"), True),
+    ("a gate row naming x1e3, not built yet", write("pinor:wire:solver  the net of x1e3 is not solved yet\n"), True),
     ("a gate row naming a cell v1.5 with a dot, not built yet",
      write("pinor:wire:solver  the solver of v1.5 is not built yet\n"), True),
 
