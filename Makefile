@@ -37,7 +37,7 @@ lib: build
 test: unit ci-lib committed-sample map
 
 unit: build
-	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice --test mapping \
+	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice --test mapping --test design_review \
 		&& python3 scripts/test_signoff_figures.py && python3 scripts/test_pending_gates.py)
 
 ci-lib: build

@@ -97,7 +97,7 @@ Limits, errors and mode changes
      - ``characterize::sweep`` tests ``late_point_doubles_its_window_and_succeeds``,
        ``late_retry_limit_is_judged_just_past_its_limit``, ``one_crash_is_retried_with_the_same_deck``
        and ``crash_is_retried_once_and_then_fails``, and the ngspice test
-       ``one_point_agrees_with_a_second_deck_and_survives_a_short_window``, which runs hd
+       ``one_point_agrees_with_a_second_deck_and_a_late_point_runs_again_alone``, which runs hd
        nand3_2 with a window too short by half.
 
 Budgets
@@ -138,7 +138,7 @@ Budgets
      - medium
      - Every template saves only the nodes it measures and destroys the plot after each point.
        Workers are held to the 2 GiB budget divided by a 150 MB deck peak.
-     - ``spice::deck`` test ``templates_save_only_measured_nodes_and_destroy_plots`` and the
+     - ``spice::deck`` test ``templates_alter_save_only_measured_nodes_and_destroy_plots`` and the
        peak memory column of ``reports/baseline.md``.
    * - B5
      - Ramp-start variants gave no spread at a 1 ps step, so every dip went to tightened runs.
@@ -294,7 +294,7 @@ repair.
      - Output pins had no ``max_transition``.
      - medium
      - An output's ``max_transition`` is the largest transition in its written tables.
-     - ``characterize`` tests ``output_max_transition_is_the_largest_written_transition`` and
+     - ``characterize`` tests ``output_max_transition_is_the_largest_written_transition_in_both_orders`` and
        ``capacitance_of_a_pin_is_its_largest_state_rise_and_fall_apart``.
    * - A12
      - The CI sample was the whole committed set, which cannot hold once more cells and corners
