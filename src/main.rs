@@ -5,7 +5,7 @@ use std::process::ExitCode;
 
 use clap::{Args, Parser, Subcommand};
 
-use pinor::bench::{compare, falls, report, three_state};
+use pinor::bench::{compare, report};
 use pinor::characterize::run::RunSpec;
 use pinor::characterize;
 use pinor::liberty::reader;
@@ -136,23 +136,12 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             let mut outcome = characterize::characterize(&spec, &root, &work, &options)?;
             let wall_seconds = started.elapsed().as_secs_f64();
             let pdk_root = pinor::kit::pdk_root()?;
-            let mut sections = falls::section(&outcome.libraries, &pdk_root)?;
-
-            // Refuse to write disable arcs whose rise and fall lie the wrong way round against the kit
-            let (disable, rows) = three_state::section(&outcome.libraries, &pdk_root)?;
-            sections.push_str(&disable);
-            for row in rows.iter().filter(|row| row.swapped()) {
-                outcome.failures.push(format!(
-                    "{} {} {} {}: the three_state_disable cell_rise and cell_fall lie the wrong way round against the kit's",
-                    row.library, row.corner, row.cell, row.arc
-                ));
-            }
-            for row in rows.iter().filter(|row| !row.right_way_round && !row.swapped()) {
-                eprintln!("pinor: {} {} {} {}: the disable pair's order against the kit is undecided, see the report", row.library, row.corner, row.cell, row.arc);
-            }
-            let text = report::markdown(&spec.name, &code, &outcome, floor, wall_seconds, &sections);
-            print!("{text}");
-            for path in characterize::finish(&outcome, &lib_dir, &work, &text)? {
+            let render = |outcome: &characterize::Outcome, sections: &str| {
+                report::markdown(&spec.name, &code, outcome, floor, wall_seconds, sections)
+            };
+            let concluded = characterize::conclude(&mut outcome, &pdk_root, &lib_dir, &work, &render)?;
+            print!("{}", concluded.report);
+            for path in &concluded.written {
                 eprintln!("pinor: wrote {}", path.display());
             }
             for (_, _, written, omitted) in &outcome.libraries {

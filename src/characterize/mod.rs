@@ -19,7 +19,7 @@ use refine::{Limits, Miss, Refiner};
 use run::RunSpec;
 use sweep::{PointKind, PointResult};
 
-pub use write::{finish, library_path, subset_run};
+pub use write::{Concluded, conclude, finish, library_path, subset_run};
 
 /// Peak memory of one table deck, used to hold the worker count to the memory budget
 pub const DECK_PEAK_MB: u64 = 150;

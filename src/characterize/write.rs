@@ -6,7 +6,8 @@ use std::path::{Path, PathBuf};
 
 use super::run::RunSpec;
 use super::setup::Cells;
-use super::{PairStatus, PairWork, TableRow};
+use super::{Outcome, PairStatus, PairWork, TableRow};
+use crate::bench::{falls, three_state};
 use crate::kit::Library;
 use crate::kit::header::KitCell;
 use crate::liberty::{Cell, LibraryOut, Pin, Sense, Table, TimingArc, writer};
@@ -145,10 +146,45 @@ pub fn points_csv(cells: &Cells) -> String {
     text
 }
 
+/// What the end of a run wrote, with the report it wrote
+pub struct Concluded {
+    pub report: String,
+    pub written: Vec<PathBuf>,
+}
+
+/// Compare the run's libraries with the kit's Liberty under `pdk_root` for the report, then write
+/// the libraries, their left-out lists and the report. The report is rendered from the outcome and
+/// the text of the sections that compare it with the kit.
+pub fn conclude(
+    outcome: &mut Outcome,
+    pdk_root: &Path,
+    lib_dir: &Path,
+    work: &Path,
+    render: &dyn Fn(&Outcome, &str) -> String,
+) -> Result<Concluded> {
+    let mut sections = falls::section(&outcome.libraries, pdk_root)?;
+
+    // Refuse to write disable arcs whose rise and fall lie the wrong way round against the kit
+    let (disable, rows) = three_state::section(&outcome.libraries, pdk_root)?;
+    sections.push_str(&disable);
+    for row in rows.iter().filter(|row| row.swapped()) {
+        outcome.failures.push(format!(
+            "{} {} {} {}: the three_state_disable cell_rise and cell_fall lie the wrong way round against the kit's",
+            row.library, row.corner, row.cell, row.arc
+        ));
+    }
+    for row in rows.iter().filter(|row| !row.right_way_round && !row.swapped()) {
+        eprintln!("pinor: {} {} {} {}: the disable pair's order against the kit is undecided, see the report", row.library, row.corner, row.cell, row.arc);
+    }
+    let report = render(outcome, &sections);
+    let written = finish(outcome, lib_dir, work, &report)?;
+    Ok(Concluded { report, written })
+}
+
 /// Write every library of a successful run, its list of cells left out and the run's report. A run
 /// in which a table failed writes none of them, so that the library folder and the reports never
 /// disagree, and its report goes to the work folder under another name.
-pub fn finish(outcome: &super::Outcome, lib_dir: &Path, work: &Path, report: &str) -> Result<Vec<PathBuf>> {
+pub fn finish(outcome: &Outcome, lib_dir: &Path, work: &Path, report: &str) -> Result<Vec<PathBuf>> {
     if !outcome.failures.is_empty() {
         std::fs::write(work.join("report.failed.md"), report)?;
         return Err(Error::new(format!(
