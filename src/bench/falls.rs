@@ -12,6 +12,9 @@ use crate::liberty::arcs::{ArcKind, ArcSpec, derive, derive_sequential, derive_t
 use crate::liberty::{Cell, LibraryOut, Sense, Table, TimingArc, function};
 use crate::{Error, Result};
 
+/// Heading of the section in the run report
+pub const HEADING: &str = "Falling entries";
+
 /// Relative distance within which a kit index point is taken as a point of Pinor's grid. Kit
 /// points pass into Pinor's grid unchanged, so this only absorbs rounding in a change of unit.
 const ON_GRID: f64 = 1e-9;
@@ -526,7 +529,7 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
 /// values at each kit fall. A kit file or cell that cannot be read fails the section.
 pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<String> {
     let mut text = String::new();
-    let _ = writeln!(text, "\n## Falling entries\n");
+    let _ = writeln!(text, "\n## {HEADING}\n");
     let _ = writeln!(
         text,
         "An entry falls when it is smaller than the entry at the next smaller load in its ramp row, and equal neighbours do not fall. The lists cover the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group of the written cells, Pinor's from this run and the kit's from its Liberty of the same corner for the same pin pairs."

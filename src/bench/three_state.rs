@@ -13,6 +13,9 @@ use crate::liberty::interp::bilinear;
 use crate::liberty::{Cell, LibraryOut, Table};
 use crate::{Error, Result};
 
+/// Heading of the section in the run report
+pub const HEADING: &str = "Three-state disable arcs";
+
 /// Relative distance within which a kit point is taken as the end of Pinor's axis. Pinor keeps the
 /// kit's ends, so this only absorbs rounding in a change of unit.
 const AT_END: f64 = 1e-9;
@@ -238,7 +241,7 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<(String, Vec<Ro
         sources.push(format!("{library} {corner} is compared with `{named}`, the kit's {kit_corner} corner."));
     }
     let mut text = String::new();
-    let _ = writeln!(text, "\n## Three-state disable arcs\n");
+    let _ = writeln!(text, "\n## {HEADING}\n");
     let _ = writeln!(
         text,
         "Following the timing_type table of the Liberty Reference Manual, the cell_rise of a three_state_disable group holds the 0->Z delay and its cell_fall the 1->Z delay. Pinor measures both against a {:.0} kOhm pull resistor to the opposite rail, to where the output has moved {:.0} % of VDD, so its values include the pull's RC time and differ from the kit's, which are measured otherwise. Only the order of the pair is compared here, to catch a cell_rise and cell_fall written the wrong way round.",
@@ -292,7 +295,7 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<(String, Vec<Ro
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use std::path::PathBuf;
 
     use super::*;
@@ -699,7 +702,7 @@ mod tests {
     /// A Pinor-like ebufn_2 on the kit's own disable grids. Its delays are the kit's plus an offset
     /// that grows with load, as the pull resistor's RC time adds to Pinor's, and swapped turns
     /// cell_rise and cell_fall round.
-    fn pinor_like_ebufn_2(library: Library, kit: &KitCell, swapped: bool) -> Cell {
+    pub(crate) fn pinor_like_ebufn_2(library: Library, kit: &KitCell, swapped: bool) -> Cell {
         let made = |kind: &str, types: &[&str]| {
             let source = kit_table(kit, "Z", "TE_B", kind, types).unwrap();
             let values = source.values.iter().map(|row| row.iter().zip(&source.index_2).map(|(value, load)| value + 0.005 + 5.0 * load).collect()).collect();

@@ -152,9 +152,14 @@ pub struct Concluded {
     pub written: Vec<PathBuf>,
 }
 
-/// Compare the run's libraries with the kit's Liberty under `pdk_root` for the report, then write
+/// Compare the run's libraries with the kit's Liberty under `pdk_root` for the report, and write
 /// the libraries, their left-out lists and the report. The report is rendered from the outcome and
 /// the text of the sections that compare it with the kit.
+///
+/// The disable pairs are judged first, because a swapped pair is a failure that keeps every library
+/// unwritten. The falling entries are built only once the libraries are on disk, so that an error
+/// in them cannot lose a finished run. A section that cannot be built puts its error under its
+/// heading in the report and fails the run after the libraries are written.
 pub fn conclude(
     outcome: &mut Outcome,
     pdk_root: &Path,
@@ -162,23 +167,64 @@ pub fn conclude(
     work: &Path,
     render: &dyn Fn(&Outcome, &str) -> String,
 ) -> Result<Concluded> {
-    let mut sections = falls::section(&outcome.libraries, pdk_root)?;
-
     // Refuse to write disable arcs whose rise and fall lie the wrong way round against the kit
-    let (disable, rows) = three_state::section(&outcome.libraries, pdk_root)?;
-    sections.push_str(&disable);
-    for row in rows.iter().filter(|row| row.swapped()) {
-        outcome.failures.push(format!(
-            "{} {} {} {}: the three_state_disable cell_rise and cell_fall lie the wrong way round against the kit's",
-            row.library, row.corner, row.cell, row.arc
-        ));
+    let disable = three_state::section(&outcome.libraries, pdk_root).map(|(text, rows)| {
+        for row in rows.iter().filter(|row| row.swapped()) {
+            outcome.failures.push(format!(
+                "{} {} {} {}: the three_state_disable cell_rise and cell_fall lie the wrong way round against the kit's",
+                row.library, row.corner, row.cell, row.arc
+            ));
+        }
+        for row in rows.iter().filter(|row| !row.right_way_round && !row.swapped()) {
+            eprintln!("pinor: {} {} {} {}: the disable pair's order against the kit is undecided, see the report", row.library, row.corner, row.cell, row.arc);
+        }
+        text
+    });
+    let unjudged = if outcome.failures.is_empty() {
+        "The libraries were written all the same, with the order of their disable pairs unjudged."
+    } else {
+        ""
+    };
+    let disable_text = section_text(three_state::HEADING, &disable, unjudged);
+
+    // Build the falls of a failed run at once, since it writes no library to lose
+    let waiting = format!(
+        "\n## {}\n\nThis section is built after the libraries are written, and the run ended before it was.\n",
+        falls::HEADING
+    );
+    let first = if outcome.failures.is_empty() { Ok(waiting) } else { falls::section(&outcome.libraries, pdk_root) };
+    let written = finish(outcome, lib_dir, work, &render(outcome, &(section_text(falls::HEADING, &first, "") + &disable_text)))?;
+
+    // Write the report again with the falls of the written libraries
+    let falls = falls::section(&outcome.libraries, pdk_root);
+    let report = render(outcome, &(section_text(falls::HEADING, &falls, "") + &disable_text));
+    let report_path = work.join("report.md");
+    std::fs::write(&report_path, &report)?;
+
+    // Fail the run on each section that could not be built
+    let problems: Vec<String> = [(falls::HEADING, &falls), (three_state::HEADING, &disable)]
+        .into_iter()
+        .filter_map(|(heading, built)| built.as_ref().err().map(|err| format!("the section \"{heading}\" could not be built: {err}")))
+        .collect();
+    if !problems.is_empty() {
+        let paths: Vec<String> = written.iter().map(|path| path.display().to_string()).collect();
+        return Err(Error::new(format!(
+            "{}\nThe libraries were written all the same ({}), and {} holds the report with the error.",
+            problems.join("\n"),
+            if paths.is_empty() { "none".to_string() } else { paths.join(", ") },
+            report_path.display()
+        )));
     }
-    for row in rows.iter().filter(|row| !row.right_way_round && !row.swapped()) {
-        eprintln!("pinor: {} {} {} {}: the disable pair's order against the kit is undecided, see the report", row.library, row.corner, row.cell, row.arc);
-    }
-    let report = render(outcome, &sections);
-    let written = finish(outcome, lib_dir, work, &report)?;
     Ok(Concluded { report, written })
+}
+
+/// A built section, or its heading over the error that kept it from being built and a note
+fn section_text(heading: &str, built: &Result<String>, note: &str) -> String {
+    match built {
+        Ok(text) => text.clone(),
+        Err(err) if note.is_empty() => format!("\n## {heading}\n\nThe section could not be built, so the run fails: {err}\n"),
+        Err(err) => format!("\n## {heading}\n\nThe section could not be built, so the run fails: {err}\n\n{note}\n"),
+    }
 }
 
 /// Write every library of a successful run, its list of cells left out and the run's report. A run
@@ -393,4 +439,171 @@ fn pair_timings(pair: &PairWork) -> Result<Vec<TimingArc>> {
         }
     }
     Ok(timings)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bench::report;
+    use crate::bench::three_state::tests::pinor_like_ebufn_2;
+    use crate::kit::header::read_cell;
+    use crate::kit::{Corner, liberty, pdk_root};
+    use crate::liberty::writer::tests::header;
+
+    /// A table on the made-up kit's grid that rises along every row from `base` ns
+    fn rising(base: f64) -> Table {
+        Table { index_1: vec![0.01, 1.5], index_2: vec![0.001, 0.002], values: vec![vec![base, base + 0.1], vec![base + 0.2, base + 0.3]] }
+    }
+
+    fn pin(name: &str, direction: &str, function: Option<&str>, timings: Vec<TimingArc>) -> Pin {
+        let input = direction == "input";
+        Pin {
+            name: name.to_string(),
+            direction: direction.to_string(),
+            clock: false,
+            function: function.map(str::to_string),
+            three_state: None,
+            rise_capacitance: input.then_some(0.002),
+            fall_capacitance: input.then_some(0.002),
+            max_capacitance: (!input).then_some(0.002),
+            max_transition: None,
+            timings,
+        }
+    }
+
+    /// Pinor's side of the made-up kit's nand2, one group without when whose tables hold no fall
+    fn nand2() -> Cell {
+        let arc = TimingArc {
+            related_pin: "A".to_string(),
+            timing_type: "combinational".to_string(),
+            timing_sense: Sense::Negative,
+            when: None,
+            sdf_cond: None,
+            cell_rise: Some(rising(0.3)),
+            cell_fall: rising(0.1),
+            rise_transition: Some(rising(0.05)),
+            fall_transition: rising(0.04),
+        };
+        Cell {
+            name: "nokit__nand2".to_string(),
+            area: 3.75,
+            pg_pins: Vec::new(),
+            ff: None,
+            pins: vec![pin("A", "input", None, Vec::new()), pin("B", "input", None, Vec::new()), pin("Y", "output", Some("(!A) | (!B)"), vec![arc])],
+        }
+    }
+
+    /// A run of one hd tt library holding the cells, with one cell left out
+    fn outcome(cells: Vec<Cell>) -> Outcome {
+        let written = LibraryOut {
+            name: "pinor_sky130_fd_sc_hd__tt_025C_1v80".to_string(),
+            header: header(),
+            comment: "Made up for a test".to_string(),
+            cells,
+        };
+        Outcome {
+            libraries: vec![(Library::Hd, "tt".to_string(), written, vec!["nokit__dlxtp_1: not characterised: made up for a test".to_string()])],
+            rows: Vec::new(),
+            log: Vec::new(),
+            workers: 1,
+            failures: Vec::new(),
+            partial: Vec::new(),
+        }
+    }
+
+    /// Empty library and work folders of a test, and a kit root beside them that holds the hd tt
+    /// Liberty copied from a test case, or nothing
+    fn folders(name: &str, kit_case: Option<&str>) -> (PathBuf, PathBuf, PathBuf) {
+        let base = std::env::temp_dir().join(format!("pinor-conclude-{name}-{}", std::process::id()));
+        if base.exists() {
+            std::fs::remove_dir_all(&base).unwrap();
+        }
+        let (kit_root, lib_dir, work) = (base.join("nokit"), base.join("lib"), base.join("work"));
+        std::fs::create_dir_all(&kit_root).unwrap();
+        std::fs::create_dir_all(&work).unwrap();
+        if let Some(case) = kit_case {
+            let kit = Library::Hd.liberty_path(&kit_root, &Corner::standard("tt").unwrap().kit_corner);
+            std::fs::create_dir_all(kit.parent().unwrap()).unwrap();
+            std::fs::copy(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/kit").join(case), &kit).unwrap();
+        }
+        (kit_root, lib_dir, work)
+    }
+
+    fn render(outcome: &Outcome, sections: &str) -> String {
+        report::markdown("nokit-run", "a tree outside git", outcome, false, 1.0, sections)
+    }
+
+    fn read(path: &Path) -> String {
+        std::fs::read_to_string(path).unwrap_or_else(|err| panic!("cannot read {}: {err}", path.display()))
+    }
+
+    #[test]
+    fn garbled_kit_when_leaves_the_libraries_written_and_fails() {
+        let (kit_root, lib_dir, work) = folders("garbled-when", Some("garbled_when.lib"));
+        let mut outcome = outcome(vec![nand2()]);
+        println!("concluding a run against a kit whose nand2 A->Y when \"(B&)\" does not parse");
+        let err = conclude(&mut outcome, &kit_root, &lib_dir, &work, &render).err().expect("must fail");
+        println!("  {err}");
+
+        let library = library_path(&lib_dir, Library::Hd, "tt");
+        println!("reading {} and its left-out list", library.display());
+        assert!(library.exists(), "no library was written to {}", library.display());
+        assert!(read(&library).contains("cell (\"nokit__nand2\")"));
+        assert!(read(&library.with_extension("omitted")).contains("nokit__dlxtp_1"));
+
+        println!("reading the report");
+        let text = read(&work.join("report.md"));
+        let falls = text.find("\n## Falling entries\n\nThe section could not be built, so the run fails: ").unwrap_or_else(|| panic!("{text}"));
+        assert!(text[falls..].contains("when \"(B&)\""), "{text}");
+        assert!(text.contains("No written cell has a three_state_disable group"), "{text}");
+        assert!(!work.join("report.failed.md").exists());
+        assert!(err.message.contains("the section \"Falling entries\" could not be built"), "{err}");
+        assert!(err.message.contains("when \"(B&)\""), "{err}");
+    }
+
+    #[test]
+    fn unreadable_kit_file_fails_both_sections_after_the_libraries_are_written() {
+        let (kit_root, lib_dir, work) = folders("no-kit-file", None);
+        let mut outcome = outcome(vec![nand2()]);
+        println!("concluding a run against a kit root without the hd tt Liberty");
+        let err = conclude(&mut outcome, &kit_root, &lib_dir, &work, &render).err().expect("must fail");
+        println!("  {err}");
+
+        let library = library_path(&lib_dir, Library::Hd, "tt");
+        assert!(library.exists(), "no library was written to {}", library.display());
+        let text = read(&work.join("report.md"));
+        for heading in ["Falling entries", "Three-state disable arcs"] {
+            println!("  section {heading}");
+            let at = text.find(&format!("\n## {heading}\n\nThe section could not be built, so the run fails: ")).unwrap_or_else(|| panic!("{text}"));
+            assert!(text[at..].lines().nth(3).is_some_and(|line| line.contains("cannot open")), "{text}");
+            assert!(err.message.contains(&format!("the section \"{heading}\" could not be built")), "{err}");
+        }
+        assert!(text.contains("with the order of their disable pairs unjudged"), "{text}");
+    }
+
+    #[test]
+    fn swapped_disable_pair_writes_no_library_and_a_right_way_pair_does() {
+        let kit_root = pdk_root().unwrap();
+        let path = Library::Hd.liberty_path(&kit_root, "tt_025C_1v80");
+        let kit = read_cell(&liberty::read(&path).unwrap(), &path.display().to_string(), "sky130_fd_sc_hd__ebufn_2").unwrap();
+        for swapped in [false, true] {
+            let (_, lib_dir, work) = folders(if swapped { "swapped" } else { "right-way" }, None);
+            let mut outcome = outcome(vec![pinor_like_ebufn_2(Library::Hd, &kit, swapped)]);
+            println!("concluding a run whose ebufn_2 disable pair is swapped: {swapped}");
+            let result = conclude(&mut outcome, &kit_root, &lib_dir, &work, &render);
+            let library = library_path(&lib_dir, Library::Hd, "tt");
+            println!("  {:?}, library written: {}", result.as_ref().map(|concluded| &concluded.written), library.exists());
+            if swapped {
+                let err = result.err().expect("must fail");
+                assert!(err.message.contains("TE_B->Z: the three_state_disable cell_rise and cell_fall lie the wrong way round"), "{err}");
+                assert!(!library.exists() && !work.join("report.md").exists());
+                let text = read(&work.join("report.failed.md"));
+                assert!(text.contains("| swapped |") && text.contains("Pinor's tables hold"), "{text}");
+            } else {
+                assert_eq!(result.unwrap().written, [library.clone()]);
+                let text = read(&work.join("report.md"));
+                assert!(text.contains("| right way round |") && text.contains("Pinor's tables hold"), "{text}");
+            }
+        }
+    }
 }
