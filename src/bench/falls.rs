@@ -762,6 +762,61 @@ mod tests {
     }
 
     #[test]
+    fn pinor_values_at_a_kit_fall_hold_equal_only_when_equal() {
+        println!("judging Pinor's values at a kit fall, equal and apart in both orders");
+        for (values, want) in [
+            ([633.38, 633.38], "holds equal"),
+            ([633.38, 633.38 - 1e-9], "falls 0.00 ps (0.000 %)"),
+            ([633.38, 633.38 + 1e-9], "rises 0.00 ps"),
+            ([633.38, 633.37], "falls 0.01 ps (0.002 %)"),
+            ([633.37, 633.38], "rises 0.01 ps"),
+        ] {
+            let (lower, higher, verdict) = answer_text(&Answer::Values(values));
+            println!("  {values:?}: {lower} | {higher} | {verdict}");
+            assert_eq!(verdict, want, "{values:?}");
+        }
+
+        println!("Pinor's entry at 1.39 fF equal to its neighbour at the kit's nand3_2 fall");
+        let (group, file) = kit_hdll_ss();
+        let (_, mut level) = nand3_2();
+        let row = &mut level.cells[0].pins[3].timings[0].rise_transition.as_mut().unwrap().values[6];
+        row[1] = row[0];
+        let text = library_section(Library::Hdll, "ss", &level, group, file).unwrap();
+        assert!(text.contains("Pinor's tables hold 0 falling entries and the kit's hold 1."), "{text}");
+        assert!(text.contains("| 2.75 | 633.38 | 633.38 | holds equal |"), "{text}");
+    }
+
+    #[test]
+    fn kit_groups_of_pin_pairs_pinor_did_not_write_are_left_out() {
+        // Pinor wrote A->Z alone, and the kit's TE_B->Z groups come first or last in its order
+        let [combinational, _, _] = ebufn_groups();
+        let cell = ebufn(vec![combinational]);
+        let [kit_combinational, kit_enable, kit_disable] = kit_ebufn_groups();
+        for kit_order in [
+            vec![kit_combinational.clone(), kit_enable.clone(), kit_disable.clone()],
+            vec![kit_enable, kit_disable, kit_combinational],
+        ] {
+            let kit = kit_ebufn(kit_order);
+            let timings = kit_timings(&kit, &cell, "nokit.lib").unwrap();
+            let kept: Vec<(&str, &str)> = timings.iter().map(|timing| (timing.related_pin, timing.timing_type)).collect();
+            println!("  kit groups {:?}: kept {kept:?}", kit.timings.iter().map(|timing| &timing.related_pin).collect::<Vec<_>>());
+            assert_eq!(kept, [("A", "combinational")]);
+            let listed = list("kit", &kit.name, &timings).unwrap();
+            assert_eq!(listed.iter().map(summary).collect::<Vec<_>>(), [("A->Z".to_string(), "-", "combinational", "cell_fall", 1.5, [0.0005, 0.01])]);
+            assert!(scalar_tables(&kit.name, &timings).is_empty());
+        }
+
+        println!("the hdll ss nand3_2 with B->Y alone written");
+        let (group, file) = kit_hdll_ss();
+        let (_, mut written) = nand3_2();
+        written.cells[0].pins[3].timings.retain(|arc| arc.related_pin == "B");
+        let text = library_section(Library::Hdll, "ss", &written, group, file).unwrap();
+        println!("{text}");
+        assert!(text.contains("Pinor's tables hold 0 falling entries and the kit's hold 0."), "{text}");
+        assert!(!text.contains("A->Y"), "{text}");
+    }
+
+    #[test]
     fn missing_kit_file_or_cell_fails_the_section() {
         let (_, written) = nand3_2();
         let nowhere = std::env::temp_dir().join("nokit");
