@@ -600,7 +600,7 @@ mod tests {
                 let text = read(&work.join("report.failed.md"));
                 assert!(text.contains("| swapped |") && text.contains("Pinor's tables hold"), "{text}");
             } else {
-                assert_eq!(result.unwrap().written, [library.clone()]);
+                assert_eq!(result.unwrap().written, [library]);
                 let text = read(&work.join("report.md"));
                 assert!(text.contains("| right way round |") && text.contains("Pinor's tables hold"), "{text}");
             }
