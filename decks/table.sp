@@ -17,7 +17,9 @@ xdut {ports} {cell}
 set num_threads=1
 save {saved}
 {points}
-* options that the circuit ran with
+* supply and options that the circuit ran with
+let held_supply = @vpwr[dc]
+echo "pinor-supply vdd=$&held_supply"
 option
 .endc
 .end

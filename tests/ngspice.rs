@@ -3,7 +3,7 @@
 use std::path::{Path, PathBuf};
 
 use pinor::characterize::step::{self, Settings};
-use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, PointKind, PointPlan};
+use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, OutputFunction, PointKind, PointPlan};
 use pinor::kit::header::{self, kit_header};
 use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
@@ -38,6 +38,8 @@ fn nand3_2(library: Library, folder: &Path) -> CellSetup {
         inputs: vec!["A".to_string(), "B".to_string(), "C".to_string()],
         outputs: vec!["Y".to_string()],
         three_state: Vec::new(),
+        functions: vec![OutputFunction { output: "Y".to_string(), function: "(!A) | (!B) | (!C)".to_string(), three_state: None }],
+        flip_flop: None,
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,
@@ -252,6 +254,13 @@ fn kit_cell(library: Library, corner: &str, short: &str, output: &str, input: &s
         inputs: pins("input"),
         outputs: pins("output"),
         three_state: kit_cell.three_state_outputs(),
+        functions: kit_cell
+            .pins
+            .iter()
+            .filter(|pin| pin.direction == "output")
+            .map(|pin| OutputFunction { output: pin.name.clone(), function: pin.function.clone().expect("a function"), three_state: pin.three_state.clone() })
+            .collect(),
+        flip_flop: kit_cell.ff.clone(),
         netlist: path,
         models: model_file(&pdk),
         transistors: subckt.transistors,
@@ -437,11 +446,56 @@ fn model_load_deck_runs_in_ngspice() {
     // With every input low the output of the NAND sits at the supply
     let log = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_load.log")).unwrap();
     let lines = measure::parse(&log).unwrap();
-    let output = lines[0].require("output").unwrap();
+    let output = lines[0].require("out_y").unwrap();
     println!("operating point of the load deck: Y at {output} V");
     assert!(close(output, 1.8, 1e-3), "Y at {output} V");
     assert!(!log.lines().any(|line| line.trim().to_ascii_lowercase().starts_with("error")), "{log}");
     assert!(log.contains("reltol      (current) = 1e-06"), "the load deck must print the options it ran with");
+
+    // ngspice prints tt's 25 C in kelvin among its options, and the deck the supply it held
+    let scan = measure::scan(&log, "load").unwrap();
+    println!("the load deck ran at {:?} K with a supply of {:?} V", scan.temp_kelvin, scan.supply);
+    assert_eq!((scan.temp_kelvin, scan.supply), (Some(298.15), Some(1.8)));
+}
+
+#[test]
+fn load_deck_of_a_cell_with_its_supply_pins_swapped_fails() {
+    // The NAND's output still lies between the rails, but far from the supply that its function gives
+    let folder = scratch("swapped-supply");
+    let mut setup = nand3_2(Library::Hd, &folder);
+    let power = setup.ports.iter().position(|port| port == "VPWR").unwrap();
+    let ground = setup.ports.iter().position(|port| port == "VGND").unwrap();
+    setup.ports.swap(power, ground);
+    let runner = Runner::new(&root().join("decks"), &folder.join("work"));
+    let err = job(&setup, Vec::new()).load_seconds(&runner, &Settings::standard()).err().expect("swapped supply pins must fail");
+    println!("{err}");
+    assert!(err.message.contains("output Y sits at") && err.message.contains("where its function puts it at 1.8 V with every input low"), "{err}");
+    let deck = std::fs::read_to_string(folder.join("work/worker0/nand3_2_a_load.sp")).unwrap();
+    let instance = deck.lines().find(|line| line.starts_with("xdut ")).unwrap();
+    println!("{instance}");
+    assert!(instance.starts_with("xdut in_a in_b in_c vpwr 0 vpwr 0 out_y "), "VGND must take the supply and VPWR ground: {instance}");
+}
+
+#[test]
+fn deck_with_a_second_temp_line_fails_in_ngspice() {
+    // The later .temp line wins, so the deck runs at 27 C where tt has 25 C
+    let folder = scratch("second-temp");
+    let decks = folder.join("decks");
+    std::fs::create_dir_all(&decks).unwrap();
+    for name in ["table.sp", "table_point.sp", "spiceinit"] {
+        std::fs::copy(root().join("decks").join(name), decks.join(name)).unwrap();
+    }
+    let text = std::fs::read_to_string(decks.join("table.sp")).unwrap();
+    let changed = text.replacen(".temp {temp}\n", ".temp {temp}\n.temp 27\n", 1);
+    assert_ne!(text, changed);
+    std::fs::write(decks.join("table.sp"), changed).unwrap();
+
+    let setup = nand3_2(Library::Hd, &folder);
+    let runner = Runner::new(&decks, &folder.join("work"));
+    let point = PointPlan { slew: 0.1224745, load: 0.01140219, window: 1.5e-9 };
+    let err = job(&setup, vec![a_to_y(PointKind::Table, point)]).run(&runner, &Settings::standard()).err().expect("a second .temp line must fail");
+    println!("{err}");
+    assert!(err.message.contains("nand3_2_a_0: ngspice ran at 300.150 K (27.000 C) where corner tt has 298.150 K (25.000 C)"), "{err}");
 }
 
 #[test]

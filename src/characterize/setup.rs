@@ -5,7 +5,7 @@ use std::path::Path;
 
 use super::refine::{Limits, Refiner};
 use super::run::{CellRequest, RunSpec};
-use super::sweep::CellSetup;
+use super::sweep::{CellSetup, OutputFunction};
 use super::PairWork;
 use crate::kit::header::{self, Header, KitCell};
 use crate::kit::{Corner, Library, liberty, netlist};
@@ -79,6 +79,16 @@ pub fn set_up(run: &RunSpec, pdk_root: &Path, work: &Path, limits: Limits) -> Re
                 inputs: pins_of("input"),
                 outputs: pins_of("output"),
                 three_state: kit_cell.three_state_outputs(),
+                functions: kit_cell
+                    .pins
+                    .iter()
+                    .filter(|pin| pin.direction == "output")
+                    .filter_map(|pin| {
+                        let function = pin.function.clone()?;
+                        Some(OutputFunction { output: pin.name.clone(), function, three_state: pin.three_state.clone() })
+                    })
+                    .collect(),
+                flip_flop: kit_cell.ff.clone(),
                 netlist: netlist_path,
                 models: run.models.clone(),
                 transistors: subckt.transistors,

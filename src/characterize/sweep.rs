@@ -7,8 +7,8 @@ use crate::characterize::refine::Measured;
 use crate::characterize::step::{PointSettings, Settings};
 use crate::kit::header::Header;
 use crate::kit::{Corner, Library};
-use crate::liberty::Sense;
 use crate::liberty::arcs::{ArcKind, Register};
+use crate::liberty::{FlipFlop, Sense, function};
 use crate::spice::deck::{self, Values, number};
 use crate::spice::measure;
 use crate::spice::runner::Runner;
@@ -55,6 +55,17 @@ pub const SETTLE_OUTPUT_TIMES: f64 = 3.0;
 pub const RELEASE_LEADS: f64 = 0.5;
 pub const SETTLE_LEADS: f64 = 1.0;
 
+/// Kelvin at 0 C, to compare the corner with the temperature that ngspice prints
+const KELVIN_AT_ZERO_C: f64 = 273.15;
+
+/// An output's Liberty function, and the three_state expression under which it floats
+#[derive(Clone, Debug, PartialEq)]
+pub struct OutputFunction {
+    pub output: String,
+    pub function: String,
+    pub three_state: Option<String>,
+}
+
 /// A cell ready to simulate at one corner.
 pub struct CellSetup {
     pub library: Library,
@@ -66,6 +77,9 @@ pub struct CellSetup {
     pub outputs: Vec<String>,
     /// Outputs with a three_state expression, which get the hold switch and pull resistor
     pub three_state: Vec<String>,
+    /// Each output's function, and the ff group that a flip-flop's functions name
+    pub functions: Vec<OutputFunction>,
+    pub flip_flop: Option<FlipFlop>,
     pub netlist: PathBuf,
     pub models: PathBuf,
     pub transistors: usize,
@@ -88,6 +102,70 @@ impl CellSetup {
             )));
         }
         Ok(slew_index * header.time_scale_s() * self.derate() / (rise_span / 100.0))
+    }
+
+    /// The level of an output with the inputs at the given levels, from its function, or None where
+    /// the output floats or holds a state that neither its clear nor its preset sets.
+    pub fn output_level(&self, output: &str, input_high: &dyn Fn(&str) -> bool) -> Result<Option<bool>> {
+        let fail = |message: String| Error::new(format!("{}: output {output}: {message}", self.cell));
+        let entry = self
+            .functions
+            .iter()
+            .find(|entry| entry.output == output)
+            .ok_or_else(|| fail("no function".to_string()))?;
+        let input_expr = |text: &str| -> Result<function::Expr> {
+            let expr = function::parse(text).map_err(|err| fail(format!("\"{text}\": {}", err.message)))?;
+            match expr.variables().iter().find(|name| !self.inputs.contains(name)) {
+                Some(name) => Err(fail(format!("\"{text}\" names {name}, which is not an input of the cell"))),
+                None => Ok(expr),
+            }
+        };
+
+        // Float under the three_state expression
+        if let Some(text) = &entry.three_state {
+            if input_expr(text)?.eval(input_high) {
+                return Ok(None);
+            }
+        }
+
+        // Set the flip-flop's state from its clear and preset
+        let state = match &self.flip_flop {
+            Some(flip_flop) => {
+                let active = |text: &Option<String>| -> Result<bool> {
+                    Ok(match text {
+                        Some(text) => input_expr(text)?.eval(input_high),
+                        None => false,
+                    })
+                };
+                match (active(&flip_flop.clear)?, active(&flip_flop.preset)?) {
+                    (true, false) => Some(false),
+                    (false, true) => Some(true),
+                    _ => None,
+                }
+            }
+            None => None,
+        };
+
+        // Evaluate the function over the inputs and the state
+        let expr = function::parse(&entry.function).map_err(|err| fail(format!("\"{}\": {}", entry.function, err.message)))?;
+        let mut known: Vec<(String, bool)> = Vec::new();
+        for name in expr.variables() {
+            let level = if self.inputs.contains(&name) {
+                Some(input_high(&name))
+            } else {
+                match &self.flip_flop {
+                    Some(flip_flop) if name == flip_flop.state => state,
+                    Some(flip_flop) if name == flip_flop.state_inverted => state.map(|high| !high),
+                    _ => return Err(fail(format!("\"{}\" names {name}, which is neither an input nor a state of the cell", entry.function))),
+                }
+            };
+            match level {
+                Some(high) => known.push((name, high)),
+                None => return Ok(None),
+            }
+        }
+        let lookup = |name: &str| known.iter().any(|(known, high)| known == name && *high);
+        Ok(Some(expr.eval(&lookup)))
     }
 
     fn port_nodes(&self) -> Result<String> {
@@ -1261,20 +1339,49 @@ impl CellJob<'_> {
     }
     /// Seconds of the cell's deck with a DC operating point in place of its points, which loads
     /// the models and sets up the devices. ngspice in batch mode fails a deck with no analysis. The
-    /// deck must print its first output's operating point between the rails and no error.
+    /// deck prints every output's operating point. Each output whose level the deck's input levels
+    /// decide must lie within the settling share of that rail, and at least one output must be
+    /// decided. A CMOS output lies between its rails whatever its supply pins, so only its own rail
+    /// tells a cell that works from one that does not.
     pub fn load_seconds(&self, runner: &Runner, settings: &Settings) -> Result<f64> {
+        let setup = self.setup;
         let name = format!("{}_load", self.label);
-        let output = self.setup.outputs.first().ok_or_else(|| Error::new(format!("{}: the cell has no output", self.setup.cell)))?;
-        let blocks = format!("op\nlet held_output = v({})\necho \"pinor point=0 output=$&held_output\"\n", output_node(output));
+        if setup.outputs.is_empty() {
+            return Err(Error::new(format!("{}: the cell has no output", setup.cell)));
+        }
+
+        // Print every output's operating point
+        let mut blocks = String::from("op\n");
+        for output in &setup.outputs {
+            let node = output_node(output);
+            blocks.push_str(&format!("let held_output = v({node})\necho \"pinor point=0 {node}=$&held_output\"\n"));
+        }
         let text = self.cell_deck(&runner.decks, settings, blocks, false)?;
         let run = runner.run(&name, &text)?;
-
-        // Check the operating point
         let scan = measure::scan(&run.log, &name)?;
-        let vdd = self.setup.corner.vdd;
-        let level = scan.line(0).ok_or_else(|| Error::new(format!("{name}: the operating point printed nothing")))?.require("output")?;
-        if !(level >= -SETTLED_SHARE * vdd && level <= (1.0 + SETTLED_SHARE) * vdd) {
-            return Err(Error::new(format!("{name}: output {output} sits at {level} V, outside the rails")));
+        check_deck(&name, &scan, settings, &setup.corner)?;
+
+        // Judge each output against the rail that its function gives with every input at 0 V, where
+        // the cell deck's sources hold them until a point alters them
+        let vdd = setup.corner.vdd;
+        let line = scan.line(0).ok_or_else(|| Error::new(format!("{name}: the operating point printed nothing")))?;
+        let mut judged = 0;
+        for output in &setup.outputs {
+            let level = line.require(&output_node(output)).map_err(|err| Error::new(format!("{name}: {err}")))?;
+            let Some(high) = setup.output_level(output, &|_| false)? else { continue };
+            let rail = if high { vdd } else { 0.0 };
+            if !settled(level, rail, vdd) {
+                return Err(Error::new(format!(
+                    "{name}: output {output} sits at {level} V where its function puts it at {rail} V with every input low"
+                )));
+            }
+            judged += 1;
+        }
+        if judged == 0 {
+            return Err(Error::new(format!(
+                "{name}: no output of {} has a level that its inputs decide when all are low, so the operating point cannot be judged",
+                setup.cell
+            )));
         }
         Ok(run.seconds)
     }
@@ -1304,11 +1411,7 @@ impl CellJob<'_> {
             result.peak_kb = result.peak_kb.max(run.peak_kb);
             result.decks += 1;
             let scan = measure::scan(&run.log, &name)?;
-            match scan.reltol {
-                Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
-                Some(reltol) => return Err(Error::new(format!("{name}: ngspice ran with reltol {reltol:e} where the plan has {:e}", settings.reltol))),
-                None => return Err(Error::new(format!("{name}: ngspice printed no reltol among its options"))),
-            }
+            check_deck(&name, &scan, settings, &self.setup.corner)?;
 
             // Split the deck's time into each point's transients and a share of the rest
             let mut previous = 0.0;
@@ -1400,6 +1503,34 @@ impl CellJob<'_> {
             })
             .collect();
         Ok(result)
+    }
+}
+
+/// Compare the reltol, the temperature and the supply that a deck ran with, as ngspice printed
+/// them once after its last analysis, with the plan and the corner, each within the read-back share.
+fn check_deck(name: &str, scan: &measure::Scan, settings: &Settings, corner: &Corner) -> Result<()> {
+    match scan.reltol {
+        Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
+        Some(reltol) => return Err(Error::new(format!("{name}: ngspice ran with reltol {reltol:e} where the plan has {:e}", settings.reltol))),
+        None => return Err(Error::new(format!("{name}: ngspice printed no reltol among its options"))),
+    }
+    let kelvin = corner.temp + KELVIN_AT_ZERO_C;
+    match scan.temp_kelvin {
+        Some(held) if held_close(held, kelvin, kelvin) => {}
+        Some(held) => {
+            return Err(Error::new(format!(
+                "{name}: ngspice ran at {held:.3} K ({:.3} C) where corner {} has {kelvin:.3} K ({:.3} C)",
+                held - KELVIN_AT_ZERO_C,
+                corner.name,
+                corner.temp
+            )));
+        }
+        None => return Err(Error::new(format!("{name}: ngspice printed no temperature among its options"))),
+    }
+    match scan.supply {
+        Some(held) if held_close(held, corner.vdd, corner.vdd) => Ok(()),
+        Some(held) => Err(Error::new(format!("{name}: ngspice ran with a supply of {held} V where corner {} has {} V", corner.name, corner.vdd))),
+        None => Err(Error::new(format!("{name}: the deck printed no supply"))),
     }
 }
 
@@ -1545,10 +1676,16 @@ mod tests {
             inputs: ["A", "B", "C"].iter().map(|pin| pin.to_string()).collect(),
             outputs: vec!["Y".to_string()],
             three_state: Vec::new(),
+            functions: vec![output_function("Y", "(!A) | (!B) | (!C)", None)],
+            flip_flop: None,
             netlist: PathBuf::from("nand3_2.sp"),
             models: PathBuf::from("models.lib"),
             transistors: 12,
         }
+    }
+
+    fn output_function(output: &str, function: &str, three_state: Option<&str>) -> OutputFunction {
+        OutputFunction { output: output.to_string(), function: function.to_string(), three_state: three_state.map(str::to_string) }
     }
 
     const WIDTH: f64 = 1e-9;
@@ -1761,14 +1898,72 @@ mod tests {
     }
 
     #[test]
-    fn load_deck_output_is_judged_just_past_the_rails() {
-        let setup = setup(Library::Hd);
-        for (level, passes) in [(1.009, true), (1.011, false), (-0.009, true), (-0.011, false)] {
-            let runner = fake_runner(&format!("load-level-{level}"), &[("FAKE_OUTPUT_LEVEL", level.to_string())]);
-            let outcome = job(&setup, plan()).load_seconds(&runner, &Settings::standard());
-            println!("output at {level} of the supply: {outcome:?}");
-            assert_eq!(outcome.is_ok(), passes, "output at {level} of the supply");
+    fn load_deck_output_is_judged_just_past_the_share_of_its_own_rail() {
+        // With every input low nand3_2's Y is high, ebufn_2's Z follows A low and dfrtp_1's Q is cleared
+        let nand = setup(Library::Hd);
+        let ebufn = ebufn(Library::Hd);
+        let flop = dfrtp(Library::Hd);
+        let cases = [
+            (&nand, "Y", [(0.991, true), (0.989, false), (1.009, true), (1.011, false), (0.47, false)]),
+            (&ebufn, "Z", [(0.009, true), (0.011, false), (-0.009, true), (-0.011, false), (0.47, false)]),
+            (&flop, "Q", [(0.009, true), (0.011, false), (-0.009, true), (-0.011, false), (1.0, false)]),
+        ];
+        for (setup, output, levels) in cases {
+            for (level, passes) in levels {
+                let runner = fake_runner(&format!("load-level-{output}-{level}"), &[("FAKE_OUTPUT_LEVEL", level.to_string())]);
+                let outcome = job(setup, Vec::new()).load_seconds(&runner, &Settings::standard());
+                println!("{} {output} at {level} of the supply: {:?}", setup.cell, outcome.as_ref().map_err(|err| err.message.clone()));
+                assert_eq!(outcome.is_ok(), passes, "{output} at {level} of the supply");
+                if let Err(err) = outcome {
+                    assert!(err.message.contains(&format!("output {output} sits at")) && err.message.contains("with every input low"), "{err}");
+                }
+            }
         }
+    }
+
+    #[test]
+    fn load_deck_without_a_decided_output_or_with_a_garbled_one_fails() {
+        // An output that floats with every input low, and a flip-flop that nothing clears, decide nothing
+        let floating = CellSetup { functions: vec![output_function("Z", "(A)", Some("(!TE_B)"))], ..ebufn(Library::Hd) };
+        let unset = CellSetup { flip_flop: dfrtp(Library::Hd).flip_flop.map(|flip_flop| FlipFlop { clear: None, ..flip_flop }), ..dfrtp(Library::Hd) };
+        for setup in [&floating, &unset] {
+            let runner = fake_runner(&format!("load-undecided-{}", setup.cell), &[]);
+            let err = job(setup, Vec::new()).load_seconds(&runner, &Settings::standard()).err().expect("must fail");
+            println!("{err}");
+            assert!(err.message.contains("has a level that its inputs decide"), "{err}");
+        }
+
+        // A function that does not parse, one that names no pin of the cell, and a level that is no number
+        let garbled = CellSetup { functions: vec![output_function("Y", "(!A | ", None)], ..setup(Library::Hd) };
+        let stranger = CellSetup { functions: vec![output_function("Y", "!D", None)], ..setup(Library::Hd) };
+        let runner = fake_runner("load-garbled", &[]);
+        for (setup, words) in [(&garbled, "output Y: \"(!A | \""), (&stranger, "names D")] {
+            let err = job(setup, Vec::new()).load_seconds(&runner, &Settings::standard()).err().expect("must fail");
+            println!("{err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+        let nothing = fake_runner("load-nan", &[("FAKE_OUTPUT_LEVEL", "nan".to_string())]);
+        let err = job(&setup(Library::Hd), Vec::new()).load_seconds(&nothing, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("'out_y' printed no number"), "{err}");
+    }
+
+    #[test]
+    fn output_level_takes_a_flip_flop_state_from_its_clear_or_its_preset() {
+        // With every input low an active-low clear clears IQ, so IQ_N is high; a preset sets IQ
+        let low = |_: &str| false;
+        let flop = dfrtp(Library::Hd);
+        let inverted = CellSetup { functions: vec![output_function("Q", "IQ_N", None)], ..dfrtp(Library::Hd) };
+        let ff = flop.flip_flop.clone().unwrap();
+        let preset = CellSetup { flip_flop: Some(FlipFlop { clear: None, preset: Some("!RESET_B".to_string()), ..ff.clone() }), ..dfrtp(Library::Hd) };
+        let both = CellSetup { flip_flop: Some(FlipFlop { preset: Some("!D".to_string()), ..ff.clone() }), ..dfrtp(Library::Hd) };
+        let released = CellSetup { flip_flop: Some(FlipFlop { clear: Some("RESET_B".to_string()), ..ff }), ..dfrtp(Library::Hd) };
+        for (what, setup, level) in [("cleared IQ", &flop, Some(false)), ("cleared IQ_N", &inverted, Some(true)), ("preset IQ", &preset, Some(true)), ("clear and preset", &both, None), ("released", &released, None)] {
+            let found = setup.output_level("Q", &low).unwrap();
+            println!("{what}: {found:?}");
+            assert_eq!(found, level, "{what}");
+        }
+        assert!(flop.output_level("QN", &low).unwrap_err().message.contains("output QN: no function"));
     }
 
     #[test]
@@ -1788,6 +1983,172 @@ mod tests {
         silent.decks = decks;
         let err = job(&setup, plan()).run(&silent, &Settings::standard()).err().expect("must fail");
         assert!(err.message.contains("printed no reltol"), "{err}");
+    }
+
+    /// One point of every deck kind, with the cell it belongs to
+    fn every_deck_kind() -> Vec<(&'static str, CellSetup, Option<DeckPoint>)> {
+        let enable_capacitance = DeckPoint {
+            sides: vec![("A".to_string(), true)],
+            edge_sides: [Vec::new(), Vec::new()],
+            driven_high: Some(true),
+            ..three_state_point(PointKind::Capacitance, ArcKind::Enable)
+        };
+        let output_capacitance = DeckPoint {
+            sides: vec![("A".to_string(), true), ("TE_B".to_string(), true)],
+            edge_sides: [Vec::new(), Vec::new()],
+            plan: PointPlan { slew: 0.1, load: 0.0, window: WIDTH },
+            ..three_state_point(PointKind::OutputCapacitance, ArcKind::Disable)
+        };
+        vec![
+            ("table", setup(Library::Hd), Some(point(0.1, 0.01, WIDTH))),
+            ("capacitance", setup(Library::Hd), Some(capacitance_point())),
+            ("enable", ebufn(Library::Hd), Some(three_state_point(PointKind::Table, ArcKind::Enable))),
+            ("disable", ebufn(Library::Hd), Some(three_state_point(PointKind::Table, ArcKind::Disable))),
+            ("enable capacitance", ebufn(Library::Hd), Some(enable_capacitance)),
+            ("output capacitance", ebufn(Library::Hd), Some(output_capacitance)),
+            ("sequential", dfrtp(Library::Hd), Some(flop_point(PointKind::Table, ArcKind::RisingEdge, false, false))),
+            ("sequential capacitance", dfrtp(Library::Hd), Some(flop_point(PointKind::Capacitance, ArcKind::Clear, true, false))),
+            ("load", setup(Library::Hd), None),
+        ]
+    }
+
+    fn run_deck(setup: &CellSetup, point: &Option<DeckPoint>, runner: &Runner) -> Result<()> {
+        match point {
+            Some(point) => job(setup, vec![point.clone()]).run(runner, &Settings::standard()).map(|_| ()),
+            None => job(setup, Vec::new()).load_seconds(runner, &Settings::standard()).map(|_| ()),
+        }
+    }
+
+    #[test]
+    fn every_deck_kind_fails_at_another_temperature_or_supply() {
+        // 27 C where tt has 25 C, and a supply 0.05 V under tt's 1.8 V
+        let changes = [
+            ("FAKE_TEMP", "300.15", "ngspice ran at 300.150 K (27.000 C) where corner tt has 298.150 K (25.000 C)"),
+            ("FAKE_VDD", "1.75", "ngspice ran with a supply of 1.75 V where corner tt has 1.8 V"),
+        ];
+        for (kind, setup, point) in every_deck_kind() {
+            let plain = fake_runner(&format!("deck-kind-{kind}"), &[]);
+            run_deck(&setup, &point, &plain).unwrap_or_else(|err| panic!("{kind} deck at the corner: {err}"));
+            for (key, value, words) in changes {
+                let runner = fake_runner(&format!("deck-kind-{kind}-{key}"), &[(key, value.to_string())]);
+                let err = run_deck(&setup, &point, &runner).err().unwrap_or_else(|| panic!("{kind} deck with {key}={value} must fail"));
+                println!("{kind} deck with {key}={value}: {err}");
+                assert!(err.message.contains(words), "{err}");
+            }
+        }
+    }
+
+    #[test]
+    fn temperature_and_supply_are_judged_just_past_their_read_back_limit() {
+        // The read-back share is 1e-5: 2.98 mK of tt's 298.15 K and 18 uV of its 1.8 V, on either side
+        let setup = setup(Library::Hd);
+        let cases = [
+            ("FAKE_TEMP", "298.1529", true),
+            ("FAKE_TEMP", "298.1531", false),
+            ("FAKE_TEMP", "298.1471", true),
+            ("FAKE_TEMP", "298.1469", false),
+            ("FAKE_VDD", "1.800017", true),
+            ("FAKE_VDD", "1.800019", false),
+            ("FAKE_VDD", "1.799983", true),
+            ("FAKE_VDD", "1.799981", false),
+        ];
+        for (key, value, passes) in cases {
+            let runner = fake_runner(&format!("read-back-{key}-{value}"), &[(key, value.to_string())]);
+            let outcome = job(&setup, plan()).run(&runner, &Settings::standard());
+            println!("{key}={value}: {:?}", outcome.as_ref().err().map(|err| err.message.clone()));
+            assert_eq!(outcome.is_ok(), passes, "{key}={value}");
+            let load = job(&setup, plan()).load_seconds(&runner, &Settings::standard());
+            assert_eq!(load.is_ok(), passes, "load deck with {key}={value}");
+        }
+    }
+
+    #[test]
+    fn deck_with_a_second_temp_line_or_no_supply_line_fails() {
+        // A second .temp line after the corner's wins in ngspice, and the stand-in prints the last one
+        let setup = setup(Library::Hd);
+        let decks = copied_decks("second-temp");
+        let text = std::fs::read_to_string(decks.join("table.sp")).unwrap();
+        let changed = text.replacen(".temp {temp}\n", ".temp {temp}\n.temp 27\n", 1);
+        assert_ne!(text, changed);
+        std::fs::write(decks.join("table.sp"), changed).unwrap();
+        let mut runner = fake_runner("second-temp", &[]);
+        runner.decks = decks;
+        for outcome in [job(&setup, plan()).run(&runner, &Settings::standard()).map(|_| ()), job(&setup, plan()).load_seconds(&runner, &Settings::standard()).map(|_| ())] {
+            let err = outcome.err().expect("must fail");
+            println!("{err}");
+            assert!(err.message.contains("ngspice ran at 300.150 K (27.000 C) where corner tt has 298.150 K (25.000 C)"), "{err}");
+        }
+
+        // A template that no longer prints the supply
+        let decks = copied_decks("no-supply");
+        let text = std::fs::read_to_string(decks.join("table.sp")).unwrap();
+        let cut: String = text.lines().filter(|line| !line.contains("pinor-supply")).map(|line| format!("{line}\n")).collect();
+        assert_ne!(text, cut);
+        std::fs::write(decks.join("table.sp"), cut).unwrap();
+        let mut runner = fake_runner("no-supply", &[]);
+        runner.decks = decks;
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("the deck printed no supply"), "{err}");
+    }
+
+    #[test]
+    fn ramp_read_back_that_differs_from_the_plan_fails_the_deck() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("wrong-ramp", &[("FAKE_MODE", "wrong-ramp".to_string())]);
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds ramp_first = 3.333334e-10 where the plan has 1.666666"), "{err}");
+    }
+
+    #[test]
+    fn ramp_start_read_back_that_differs_from_the_plan_fails_the_deck() {
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("wrong-start", &[("FAKE_MODE", "wrong-start".to_string())]);
+        let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds start_first = 2e-12 where the plan has 1e-12"), "{err}");
+    }
+
+    #[test]
+    fn ramp_rail_read_back_that_differs_from_the_plan_fails_the_deck() {
+        // The rising edge starts at 0 V and ends at the supply
+        let setup = setup(Library::Hd);
+        for (mode, words) in [("wrong-from", "ngspice holds vfrom_first = 1.8e0 where the plan has 0e0"), ("wrong-to", "ngspice holds vto_first = 0e0 where the plan has 1.8e0")] {
+            let runner = fake_runner(mode, &[("FAKE_MODE", mode.to_string())]);
+            let err = job(&setup, plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+            println!("{mode}: {err}");
+            assert!(err.message.contains(words), "{err}");
+        }
+    }
+
+    #[test]
+    fn stop_time_read_back_that_differs_from_the_plan_fails_the_deck() {
+        // A combinational point and a flip-flop point, whose stops are planned apart
+        let runner = fake_runner("wrong-stop", &[("FAKE_MODE", "wrong-stop".to_string())]);
+        let err = job(&setup(Library::Hd), plan()).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds stop_first = 5.005e-10 where the plan has 1.001"), "{err}");
+        let flop = dfrtp(Library::Hd);
+        let err = job(&flop, vec![flop_point(PointKind::Table, ArcKind::Clear, false, true)]).run(&runner, &Settings::standard()).err().expect("must fail");
+        println!("{err}");
+        assert!(err.message.contains("ngspice holds stop_first = "), "{err}");
+    }
+
+    #[test]
+    fn capacitance_point_integrates_each_edge_over_its_own_ramp() {
+        // Each edge runs its own transient, so both windows start at the ramp's start and end at its end
+        let setup = setup(Library::Hd);
+        let runner = fake_runner("capacitance-windows", &[]);
+        job(&setup, vec![capacitance_point()]).run(&runner, &Settings::standard()).unwrap();
+        let deck = std::fs::read_to_string(runner.work.join("worker0/test_0.sp")).unwrap();
+        let ramp_end = number(1e-12 + setup.ramp_seconds(0.01).unwrap());
+        for (edge, source) in [("first", "alter @vin_a[pwl] = [ 0 0 1.000000e-12 0"), ("second", "alter @vin_a[pwl] = [ 0 1.800000e0 1.000000e-12 1.800000e0")] {
+            let window = deck.lines().find(|line| line.starts_with(&format!("meas tran q_{edge} "))).expect("a charge measurement");
+            println!("{edge} edge: {window}");
+            assert_eq!(window, format!("meas tran q_{edge} integ i(vin_a) from=1.000000e-12 to={ramp_end}"));
+            assert!(deck.contains(&format!("{source} {ramp_end} ")), "the {edge} edge must ramp over its window");
+        }
     }
 
     #[test]
@@ -2028,6 +2389,7 @@ mod tests {
             inputs: vec!["A".to_string(), "TE_B".to_string()],
             outputs: vec!["Z".to_string()],
             three_state: vec!["Z".to_string()],
+            functions: vec![output_function("Z", "(A)", Some("(TE_B)"))],
             transistors: 12,
             ..setup(library)
         }
@@ -2250,6 +2612,15 @@ mod tests {
             ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|port| port.to_string()).collect(),
             inputs: vec!["CLK".to_string(), "D".to_string(), "RESET_B".to_string()],
             outputs: vec!["Q".to_string()],
+            functions: vec![output_function("Q", "IQ", None)],
+            flip_flop: Some(FlipFlop {
+                state: "IQ".to_string(),
+                state_inverted: "IQ_N".to_string(),
+                clocked_on: "CLK".to_string(),
+                next_state: "D".to_string(),
+                clear: Some("!RESET_B".to_string()),
+                preset: None,
+            }),
             transistors: 28,
             ..setup(library)
         }

@@ -71,6 +71,10 @@ pub struct Scan {
     pub transient_seconds: BTreeMap<usize, f64>,
     /// The relative tolerance that ngspice's `option` command printed
     pub reltol: Option<f64>,
+    /// The circuit's temperature in kelvin, as ngspice's `option` command printed it
+    pub temp_kelvin: Option<f64>,
+    /// The supply source's DC value, as the deck printed it on its `pinor-supply` line
+    pub supply: Option<f64>,
 }
 
 impl Scan {
@@ -99,6 +103,8 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
     let mut transient_seconds: BTreeMap<usize, f64> = BTreeMap::new();
     let mut echoed = String::new();
     let mut reltol = None;
+    let mut temp_kelvin = None;
+    let mut supply = None;
     for (number, raw) in log.lines().enumerate() {
         let text = raw.trim();
         if let Some(point) = marker_point(text, "pinor-begin ")? {
@@ -140,6 +146,26 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
             if reltol.replace(value).is_some() {
                 return Err(Error::new(format!("{deck}: line {}: reltol is printed again", number + 1)));
             }
+        } else if let Some(rest) = text.strip_prefix("temp").and_then(|rest| rest.trim_start().strip_prefix('=')) {
+            let value = rest
+                .trim()
+                .parse::<f64>()
+                .ok()
+                .filter(|value| value.is_finite() && *value > 0.0)
+                .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled temperature: {text}", number + 1)))?;
+            if temp_kelvin.replace(value).is_some() {
+                return Err(Error::new(format!("{deck}: line {}: the temperature is printed again", number + 1)));
+            }
+        } else if let Some(rest) = text.strip_prefix("pinor-supply ") {
+            let value = rest
+                .trim()
+                .strip_prefix("vdd=")
+                .and_then(|value| value.parse::<f64>().ok())
+                .filter(|value| value.is_finite())
+                .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled supply: {text}", number + 1)))?;
+            if supply.replace(value).is_some() {
+                return Err(Error::new(format!("{deck}: line {}: the supply is printed again", number + 1)));
+            }
         } else if text.to_ascii_lowercase().starts_with("error") {
             match current {
                 Some((point, true)) => failed.entry(point).or_default().push(text.to_string()),
@@ -147,7 +173,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
             }
         }
     }
-    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds, reltol })
+    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds, reltol, temp_kelvin, supply })
 }
 
 #[cfg(test)]
@@ -249,6 +275,41 @@ mod tests {
         assert!(scan(&format!("{log}reltol      (current) = 1e-06\n"), "deck").is_err());
         assert!(scan("reltol      (current) = x\n", "deck").is_err());
         assert!(scan("reltol      (current) = 0\n", "deck").is_err());
+    }
+
+    #[test]
+    fn temperature_is_read_from_the_options_once() {
+        // ngspice-45 prints the circuit's temperature and the model's nominal one in kelvin
+        let log = format!("{POINT}Temperatures:\ntemp = 233.150000\ntnom = 300.150000\n");
+        let read = scan(&log, "deck").unwrap();
+        println!("temperature {:?} K", read.temp_kelvin);
+        assert_eq!(read.temp_kelvin, Some(233.15));
+        assert_eq!(scan(POINT, "deck").unwrap().temp_kelvin, None);
+        assert!(scan("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", "deck").unwrap().temp_kelvin.is_none());
+
+        // Printed twice, garbled or not above 0 K fails
+        for bad in [format!("{log}temp = 233.150000\n"), "temp = x\n".to_string(), "temp =\n".to_string(), "temp = 0\n".to_string()] {
+            let err = scan(&bad, "deck").unwrap_err();
+            println!("{}: {err}", bad.lines().last().unwrap());
+            assert!(err.message.contains("temperature"), "{err}");
+        }
+    }
+
+    #[test]
+    fn supply_is_read_from_its_own_line_once() {
+        let log = format!("{POINT}pinor-supply vdd=1.8\n");
+        let read = scan(&log, "deck").unwrap();
+        println!("supply {:?} V", read.supply);
+        assert_eq!(read.supply, Some(1.8));
+        assert_eq!(read.line(0).unwrap().get("vdd"), None, "the supply is no value of a point");
+        assert_eq!(scan(POINT, "deck").unwrap().supply, None);
+
+        // Printed twice, without a number or without its key fails
+        for bad in [format!("{log}pinor-supply vdd=1.8\n"), "pinor-supply vdd=\n".to_string(), "pinor-supply 1.8\n".to_string()] {
+            let err = scan(&bad, "deck").unwrap_err();
+            println!("{}: {err}", bad.lines().last().unwrap());
+            assert!(err.message.contains("supply"), "{err}");
+        }
     }
 
     #[test]

@@ -8,7 +8,10 @@
 # FAKE_MODE: normal, silent (no point prints), no-log, crash, crash-once, unbinned (ngspice's error for a device that no
 # model bin holds, then exit 1), error-outside (an Error line beside valid values
 # outside any point), wrong-load (every read-back load is twice the plan), wrong-side (a side input
-# reads back at the other rail), wrong-fixture (a three-state output's hold switch reads back the other way)
+# reads back at the other rail), wrong-fixture (a three-state output's hold switch reads back the other way),
+# wrong-ramp (the driven input's ramp reads back twice as long), wrong-start (the driven input's ramp
+# reads back 1 ps late), wrong-from and wrong-to (the driven input's first or last level reads back
+# at the other rail), wrong-stop (every transient's last time point is half its stop time)
 # FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
 # FAKE_SLEW_FIRST_S: output threshold-to-threshold time of the rising-input edge (30 ps unless set)
 # FAKE_CAP_END_OFFSET: volts between the capacitance point's output and its rail at the end
@@ -19,8 +22,10 @@
 # and 10 fs over the maximum step
 # FAKE_STEP_SCALE: the largest step of each transient as a multiple of its maximum step (1 unless set)
 # FAKE_RELTOL: the reltol that the options print (the deck's own unless set)
+# FAKE_TEMP: the temperature in kelvin that the options print (the deck's last .temp line unless set)
+# FAKE_VDD: volts that the supply source reads back (the deck's own unless set)
 # FAKE_TIME_POINTS: the time-point count that every transient reports, "none" for no number
-# FAKE_OUTPUT_LEVEL: the output's operating point in the load deck, as a share of the supply (1 unless set)
+# FAKE_OUTPUT_LEVEL: every output's operating point in the load deck, as a share of the supply (1 unless set)
 # FAKE_BEGIN_FIRST, FAKE_BEGIN_SECOND: volts of a three-state output at the edge's start, in place of its
 # hold source (enable) or its driven rail (disable)
 # FAKE_STUCK_DISABLE: a disabled output keeps its level, so its measurements fail and it never moves
@@ -81,6 +86,8 @@ if mode == "error-outside":
 # Read the circuit's sources and loads
 vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
 reltol = os.environ.get("FAKE_RELTOL") or re.search(r"^\.option reltol=(\S+)", deck, re.M).group(1)
+temp_kelvin = float(os.environ.get("FAKE_TEMP") or float(re.findall(r"^\.temp (\S+)", deck, re.M)[-1]) + 273.15)
+supply = float(os.environ.get("FAKE_VDD") or vdd)
 sources = {name: [0.0, 0.0, 1e-12, 0.0, 2e-12, 0.0] for name in re.findall(r"^(vin_\w+) ", deck, re.M)}
 sources.update({name: [0.0, 0.0, 1.0, 0.0] for name in re.findall(r"^(vhold_\w+|vzsrc_\w+|vpull_\w+) ", deck, re.M)})
 loads = {name: 1e-15 for name in re.findall(r"^(cload_\w+) ", deck, re.M)}
@@ -118,6 +125,8 @@ def value_of(expression):
             return [v if i % 2 == 0 else 1.0 - v for i, v in enumerate(held)]
         if field == "pwl":
             return list(sources[name])
+        if field == "dc" and name == "vpwr":
+            return supply
         return loads[name] * (2 if mode == "wrong-load" else 1)
     match = re.fullmatch(r"(\w+)\[(\d+)\]", expression)
     if match:
@@ -163,7 +172,11 @@ for raw in control.splitlines():
             capacitance_point = False
         text = line[len("echo "):].strip('"')
         text = re.sub(r"\$&(\w+)", lambda m: "" if variables.get(m.group(1)) is None else f"{variables[m.group(1)]:.6e}", text)
-        emit(text)
+        # The supply line follows the points, so a silent point does not silence it
+        if text.startswith("pinor-supply "):
+            out.append(text)
+        else:
+            emit(text)
         continue
     match = re.fullmatch(r"alter @(\w+)\[(\w+)\] = (.*)", line)
     if match:
@@ -180,7 +193,7 @@ for raw in control.splitlines():
         count = int(stop / maxstep) + 2
         if time_points:
             count = None if time_points == "none" else float(time_points)
-        read = {"points": count, "steps": None, "largest": maxstep * step_scale, "stop": stop}
+        read = {"points": count, "steps": None, "largest": maxstep * step_scale, "stop": stop / 2 if mode == "wrong-stop" else stop}
         variables[f"{quantity}_{edge}"] = read[quantity]
         continue
     if re.fullmatch(r"let held_output = v\(\w+\)", line):
@@ -192,6 +205,17 @@ for raw in control.splitlines():
         held = value_of(expression)
         if name in ("held_side", "held_wave") and mode == "wrong-side":
             held = [vdd - v if i % 2 == 1 else v for i, v in enumerate(held)]
+        if name == "held_input":
+            held = list(held)
+            if mode == "wrong-ramp":
+                held[4] = held[2] + 2 * (held[4] - held[2])
+            elif mode == "wrong-start":
+                held[2] += 1e-12
+                held[4] += 1e-12
+            elif mode == "wrong-from":
+                held[1] = vdd - held[1]
+            elif mode == "wrong-to":
+                held[5] = vdd - held[5]
         variables[name] = held
         continue
     if line.startswith("tran "):
@@ -203,6 +227,9 @@ for raw in control.splitlines():
     if line == "op":
         continue
     if line == "option":
+        out.append("Temperatures:")
+        out.append(f"temp = {temp_kelvin:.6f}")
+        out.append("tnom = 300.150000")
         out.append("Tolerances (relative):")
         out.append(f"reltol      (current) = {reltol}")
         continue
