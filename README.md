@@ -124,11 +124,22 @@ signoff's arcs check does.
 One deck holds every point of one cell for one round of the sweep, over all its pin pairs and side
 states, so that the models load once a cell and round (9 to 11 s a process). Every input pin has its
 own PWL source and every output its own load. Between transients the deck changes the sources and the
-load with `alter`: the driven input gets its ramp, and every other input a flat level of its side
-state. ngspice exits 0 after a failed `alter` and simulates the circuit it had, so after the `alter`
-lines of each edge the deck reads back the ramp, its rails, the load and every side level that the
-circuit holds and echoes them with the point's settings. The runner compares them with the plan and
-fails the deck on any difference.
+load with `alter`, giving the driven input its ramp and every other input a flat level of its side
+state. ngspice exits 0 after a failed `alter` and simulates the circuit it had, so the deck reads back
+from ngspice what each transient holds and ran with, and the runner fails the deck on any difference
+from the plan. After the `alter` lines of each edge the deck reads the driven input's ramp start, its
+ramp and both its rails, the load, and the first and last level of every side input. A three-state
+output's fixture is read back as well, with the levels and release time of its switch, the levels and
+start of its source, and its pull resistor and pull level. A flip-flop point reads back every time and
+level of every input's waveform in place of the ramp and the side levels, and its load. After each
+transient the deck reads the stop time, the largest step and the count of time points from the time
+vector. Once a deck, after its last analysis, ngspice's `option` command prints the reltol and the
+temperature, and the deck prints the DC value of its supply source. The load deck reads back the same
+reltol, temperature and supply and prints every output's operating point. Each output whose function
+gives it a level with every input low must lie within 1 % of the supply of that rail, and at least one
+output must. The measurement thresholds, the times at which a measurement reads the output, the charge
+windows, the time step, the fixture's switch model and the load deck's input levels are written into
+the deck and are not read back, so you know them from the plan alone.
 
 ngspice writes its output and its errors to one log (`-o`), in order. Each edge of a point opens with
 a marker line, and a second marker opens its measurements. An `Error` line inside a point's
