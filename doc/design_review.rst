@@ -2,9 +2,10 @@ Design review findings
 ======================
 
 These tables hold every finding of the design review of the Pinor plan, every case of the second
-review, the repairs after the first landing and the findings of the review of the step rule, each
-with what Pinor does about it and the test or run that covers it. A finding whose
-part is not built yet says so and names the part and its row in ``signoff/pending``.
+review, the repairs after the first landing, the findings of the review of the step rule and the
+repairs after the third and fourth reviews, each with what Pinor does about it and the test or run
+that covers it. A finding whose part is not built yet says so and names the part and its row in
+``signoff/pending``.
 
 Ordinary operation
 ------------------
@@ -398,8 +399,9 @@ run. Each row names the test that covers its repair.
    * - T2
      - A test asserted that the model load took more than 1 s.
      - high
-     - The load deck prints its first output's operating point, which must lie between the rails,
-       and fails on any ``Error`` line.
+     - The load deck fails on any ``Error`` line and prints every output's operating point. Each
+       output that its function decides with every input low must lie within 1 % of the supply of
+       that rail (F2).
      - ngspice test ``model_load_deck_runs_in_ngspice`` and ``characterize::sweep`` test
        ``model_load_deck_runs_an_operating_point_alone``.
    * - T3
@@ -407,8 +409,10 @@ run. Each row names the test that covers its repair.
      - high
      - The charge is integrated over the input ramp alone, at the middle ramp of the kit's grid.
      - ngspice test ``pin_capacitance_agrees_with_a_second_deck`` (hd mux2i_1 S, each edge within
-       1 % of a deck at 0.1 ps and reltol 1e-7) and ``characterize`` test
-       ``committed_select_capacitance_differs_by_edge``.
+       1 % of a deck at 0.1 ps and reltol 1e-7) and ``characterize::sweep`` test
+       ``capacitance_point_integrates_each_edge_over_its_own_ramp``, which reads both charge windows
+       from the deck that the code writes. ``committed_select_capacitance_differs_by_edge`` judges
+       the committed library only.
    * - T4
      - Step, reltol, start, stop, maximum step and the re-run flag were echoed from the deck's own
        placeholders, so their comparison with the plan could not fail.
@@ -429,3 +433,136 @@ run. Each row names the test that covers its repair.
        and ``pointwise_max`` is removed.
      - ``characterize::sweep`` test ``late_point_is_run_again_alone`` and
        ``scripts/test_pending_gates.py``.
+
+Repairs after the fourth review
+-------------------------------
+
+These cases were found when the checks around the sweep were read and planted mutations were run
+against the tests. Each row names the test that covers its repair, and each test failed before
+its repair.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in Pinor
+     - covered by
+   * - F1
+     - hdll a21oi_4 at ff was left out. B1->Y rise_transition with A1 high and A2 low at 0.5 fF
+       bends between ramps of 0.1225 and 0.1624 ns, and the ramp axis reached its limit of 15
+       points with the centre 0.142454 ns missing by 3.01 % (1.918 ps) against 2.5 % or 1 ps.
+     - medium
+     - The axis limit is 17 points, the count that this table needs, and no bound is eased. An
+       axis with room for fewer midpoints than it missed splits the intervals of largest error
+       first. The largest-first split alone did not bring the table in, because its ramp axis was
+       full.
+     - ``refine`` tests
+       ``a_full_axis_takes_the_interval_of_largest_error_first_in_both_orders``,
+       ``an_axis_with_room_for_every_miss_splits_them_all`` and
+       ``axis_limit_is_judged_just_past_its_limit``, the baseline run, and signoff on
+       ``lib/hdll/ff.lib``.
+   * - F2
+     - With VPWR and VGND swapped, the hd nand3_2 load deck printed Y between the rails and passed,
+       because a CMOS output always lies between its rails.
+     - high
+     - The load deck prints every output. Each output that its function decides with every input
+       low must lie within 1 % of the supply of that rail, and the deck fails when no output is
+       decided.
+     - ``characterize::sweep`` tests
+       ``load_deck_output_is_judged_just_past_the_share_of_its_own_rail``,
+       ``load_deck_without_a_decided_output_or_with_a_garbled_one_fails`` and
+       ``output_level_takes_a_flip_flop_state_from_its_clear_or_its_preset``, and ngspice test
+       ``load_deck_of_a_cell_with_its_supply_pins_swapped_fails``.
+   * - F3
+     - A kit ``when`` that does not parse, a kit table that fails its check or a kit file removed
+       during the run stopped the falling-entries section after the sweep, and the run ended with
+       only ``points.csv``.
+     - high
+     - The libraries, their left-out lists and the report are written first, and the falls are
+       built after. A section that cannot be built puts its error under its heading in the report
+       and fails the run.
+     - ``characterize::write`` tests ``garbled_kit_when_leaves_the_libraries_written_and_fails``
+       and ``unreadable_kit_file_fails_both_sections_after_the_libraries_are_written``.
+   * - F4
+     - An error of the three-state section, such as an unreadable kit file, lost the run in the
+       same way. Moving the section after the writing would let a swapped disable pair into the
+       library folder.
+     - high
+     - The three-state section still runs before the libraries are written, so a swapped pair
+       keeps every library unwritten. Its own error goes under its heading, and the run fails
+       after the libraries are written with their disable order unjudged.
+     - ``characterize::write`` tests
+       ``unreadable_kit_file_fails_both_sections_after_the_libraries_are_written`` and
+       ``swapped_disable_pair_writes_no_library_and_a_right_way_pair_does``.
+   * - F5
+     - A second ``.temp 27`` line after the corner's in the table template ran an ss deck at 27 C,
+       and every check passed. A wrong supply went unseen as well.
+     - high
+     - Every deck, the load deck included, reads the temperature from ngspice's ``option`` print
+       and the supply from its source, and compares both with the corner within 1e-5.
+     - ``characterize::sweep`` tests ``every_deck_kind_fails_at_another_temperature_or_supply``,
+       ``temperature_and_supply_are_judged_just_past_their_read_back_limit`` and
+       ``deck_with_a_second_temp_line_or_no_supply_line_fails``, ``spice::measure`` tests
+       ``temperature_is_read_from_the_options_once`` and ``supply_is_read_from_its_own_line_once``,
+       and ngspice test ``deck_with_a_second_temp_line_fails_in_ngspice``.
+   * - F6
+     - A gate row of the pending list that quoted "3x over", "6dB short", "4GB a run", "12MB",
+       "5min a cell" or "2h a run" passed, because its unit was not in the check's list.
+     - medium
+     - The pending check counts any number that starts a word, with any letters glued on, as a
+       figure. A number joined to a name by a letter, digit, underscore or dot stays part of the
+       name, as in a21oi_4, x1e3 and ss_n40C_1v44.
+     - ``scripts/test_pending_gates.py``.
+   * - F7
+     - Putting the falling edge's charge window back to start at 0 passed every unit test. The
+       only test that would notice read the committed library, not the code.
+     - medium
+     - A unit test reads both charge windows from the deck that the code writes.
+     - ``characterize::sweep`` test ``capacitance_point_integrates_each_edge_over_its_own_ramp``.
+   * - F8
+     - ``make map`` and the README's mapping section covered tt and ss only, with no reason given.
+     - low
+     - The ff libraries of both kits are mapped and timed too.
+     - mapping test ``committed_libraries_map`` and ``make map`` in CI.
+   * - F9
+     - The README said that a deck echoes what it reads back with the point's settings, which no
+       deck has done since the settings are read from ngspice.
+     - low
+     - The README's Decks section says what each deck reads back and what is planned only.
+     - Not a test. The section was rewritten against the templates and the judging code.
+   * - F10
+     - Equal Pinor values at a kit fall could be reported as a fall, with ``<`` changed to ``<=``,
+       and every test still passed.
+     - medium
+     - No product change. A test covers equal values, values 1e-9 apart in both orders and a
+       whole section row.
+     - ``bench::falls`` test ``pinor_values_at_a_kit_fall_hold_equal_only_when_equal``.
+   * - F11
+     - The kit groups of pin pairs that Pinor did not write could be listed, with the pin-pair
+       filter made always true, and every test still passed.
+     - medium
+     - No product change. A test writes a subset of the pin pairs and expects the kit's other
+       groups left out.
+     - ``bench::falls`` test ``kit_groups_of_pin_pairs_pinor_did_not_write_are_left_out``.
+   * - F12
+     - The stop-time read-back could go uncompared with the plan and every test still passed, and
+       the ramp, ramp start and rail read-backs had no failing case of their own.
+     - medium
+     - The stand-in ngspice gains a mode for each of the ramp, the ramp start, each rail and the
+       stop time, each with a test that the deck fails naming the value.
+     - ``characterize::sweep`` tests ``ramp_read_back_that_differs_from_the_plan_fails_the_deck``,
+       ``ramp_start_read_back_that_differs_from_the_plan_fails_the_deck``,
+       ``ramp_rail_read_back_that_differs_from_the_plan_fails_the_deck`` and
+       ``stop_time_read_back_that_differs_from_the_plan_fails_the_deck``.
+   * - F13
+     - Rows B4, L5 and A11 named their covering tests by names that no longer exist, and nothing
+       checked them.
+     - low
+     - The names are mended, and a test checks every test name of each covered-by cell against
+       the tests of the tree. It fails on a table that it cannot parse.
+     - ``design_review_names_only_tests_that_exist``, ``name_that_is_no_test_fails``,
+       ``row_missing_its_covered_by_cell_fails``, ``garbled_tables_fail`` and
+       ``tests_are_found_after_other_attributes_only``.

@@ -156,6 +156,8 @@ its plan fails.
 | maximum step | the largest step between points of the time vector, which must not pass the plan by more than 1e-5 |
 | count of time points | the length of the time vector, kept in `points.csv` |
 | reltol | printed once a deck by ngspice's `option` command after the last transient, within 1e-5 of the run's |
+| temperature | printed in kelvin once a deck by the same `option` command, within 1e-5 of the corner's |
+| supply | the DC value of the supply source, printed once a deck, within 1e-5 of the corner's |
 | time step | planned only (the `tran` line's first field) |
 | re-run flag | planned only; it is Pinor's own record, not a simulator setting |
 
