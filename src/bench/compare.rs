@@ -1131,14 +1131,7 @@ mod tests {
             name: "nokit__dff".to_string(),
             area: 25.0,
             pg_pins: vec![supply("VGND", "primary_ground"), supply("VPWR", "primary_power")],
-            ff: Some(crate::liberty::FlipFlop {
-                state: "IQ".to_string(),
-                state_inverted: "IQ_N".to_string(),
-                clocked_on: "CLK".to_string(),
-                next_state: "D".to_string(),
-                clear: Some("!RESET_B".to_string()),
-                preset: None,
-            }),
+            ff: Some(crate::liberty::FlipFlop::dfrtp()),
             pins: vec![Pin { clock: true, ..input("CLK") }, input("D"), input("RESET_B"), output],
         }
     }

@@ -1334,14 +1334,7 @@ mod tests {
             name: "nokit__dff".to_string(),
             area: 1.0,
             pg_pins: Vec::new(),
-            ff: Some(crate::liberty::FlipFlop {
-                state: "IQ".to_string(),
-                state_inverted: "IQ_N".to_string(),
-                clocked_on: "CLK".to_string(),
-                next_state: "D".to_string(),
-                clear: Some("!RESET_B".to_string()),
-                preset: None,
-            }),
+            ff: Some(crate::liberty::FlipFlop::dfrtp()),
             pins: vec![
                 Pin { clock: true, ..pin("CLK", "input", None, Vec::new()) },
                 pin("D", "input", None, Vec::new()),

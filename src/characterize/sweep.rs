@@ -2613,14 +2613,7 @@ mod tests {
             inputs: vec!["CLK".to_string(), "D".to_string(), "RESET_B".to_string()],
             outputs: vec!["Q".to_string()],
             functions: vec![output_function("Q", "IQ", None)],
-            flip_flop: Some(FlipFlop {
-                state: "IQ".to_string(),
-                state_inverted: "IQ_N".to_string(),
-                clocked_on: "CLK".to_string(),
-                next_state: "D".to_string(),
-                clear: Some("!RESET_B".to_string()),
-                preset: None,
-            }),
+            flip_flop: Some(FlipFlop::dfrtp()),
             transistors: 28,
             ..setup(library)
         }

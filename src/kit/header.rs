@@ -1025,24 +1025,13 @@ mod tests {
         }
     }
 
-    fn dfrtp_flip_flop() -> FlipFlop {
-        FlipFlop {
-            state: "IQ".to_string(),
-            state_inverted: "IQ_N".to_string(),
-            clocked_on: "CLK".to_string(),
-            next_state: "D".to_string(),
-            clear: Some("!RESET_B".to_string()),
-            preset: None,
-        }
-    }
-
     #[test]
     fn read_cell_reads_the_ff_group_and_clock_pins() {
         println!("reading the ff group and clock pins of the small case");
         let (group, file) = read_case("sequential.lib");
         let cell = read_cell(&group, &file, "nokit__dff").unwrap();
         println!("  {:?}", cell.ff);
-        assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+        assert_eq!(cell.ff, Some(FlipFlop::dfrtp()));
         let clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
         println!("  clock pins {clocks:?}");
         assert_eq!(clocks, [("CLK", true), ("D", false), ("Q", false), ("RESET_B", false)]);
@@ -1080,7 +1069,7 @@ mod tests {
             let cell = read_cell(group, file, &name).unwrap();
             println!("  {:?}", cell.ff);
             assert!(cell.sequential);
-            assert_eq!(cell.ff, Some(dfrtp_flip_flop()));
+            assert_eq!(cell.ff, Some(FlipFlop::dfrtp()));
             let mut clocks: Vec<(&str, bool)> = cell.pins.iter().map(|pin| (pin.name.as_str(), pin.clock)).collect();
             clocks.sort();
             println!("  clock pins {clocks:?}");

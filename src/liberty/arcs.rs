@@ -602,21 +602,10 @@ mod tests {
         assert!(derive(&names(&["A", "Y"]), "Y", "!A").is_err());
     }
 
-    fn dfrtp() -> FlipFlop {
-        FlipFlop {
-            state: "IQ".to_string(),
-            state_inverted: "IQ_N".to_string(),
-            clocked_on: "CLK".to_string(),
-            next_state: "D".to_string(),
-            clear: Some("!RESET_B".to_string()),
-            preset: None,
-        }
-    }
-
     #[test]
     fn flip_flop_gets_a_rising_edge_arc_and_a_clear_arc_in_every_clock_and_data_level() {
         println!("deriving dfrtp_1 arcs");
-        let specs = derive_sequential(&names(&["CLK", "D", "RESET_B"]), "Q", "IQ", &dfrtp()).unwrap();
+        let specs = derive_sequential(&names(&["CLK", "D", "RESET_B"]), "Q", "IQ", &FlipFlop::dfrtp()).unwrap();
         assert_eq!(specs.len(), 2);
         let (edge, clear) = (&specs[0], &specs[1]);
         assert_eq!((edge.input.as_str(), edge.kind, edge.sense), ("CLK", ArcKind::RisingEdge, Sense::NonUnate));
@@ -628,7 +617,7 @@ mod tests {
         assert_eq!((register.clock.as_str(), register.data.as_str(), register.clear.as_str(), register.released()), ("CLK", "D", "RESET_B", true));
 
         // An active-high clear moves the output against its input
-        let high = FlipFlop { clear: Some("(RESET)".to_string()), ..dfrtp() };
+        let high = FlipFlop { clear: Some("(RESET)".to_string()), ..FlipFlop::dfrtp() };
         let specs = derive_sequential(&names(&["CLK", "D", "RESET"]), "Q", "IQ", &high).unwrap();
         assert_eq!((specs[1].sense, whens(&specs[0])), (Sense::Negative, vec!["!RESET".to_string()]));
     }
@@ -637,23 +626,23 @@ mod tests {
     fn flip_flop_that_is_not_characterised_yet_is_refused() {
         let inputs = names(&["CLK", "D", "RESET_B"]);
         let cases = [
-            (FlipFlop { preset: Some("!SET_B".to_string()), ..dfrtp() }, "IQ", "preset \"!SET_B\" is not characterised yet"),
-            (FlipFlop { clocked_on: "!CLK".to_string(), ..dfrtp() }, "IQ", "loads on the falling edge"),
-            (FlipFlop { next_state: "!D".to_string(), ..dfrtp() }, "IQ", "next_state \"!D\" is inverted"),
-            (FlipFlop { clear: None, ..dfrtp() }, "IQ", "without clear"),
-            (FlipFlop { clear: Some("!SET_B".to_string()), ..dfrtp() }, "IQ", "names SET_B, which is not an input"),
-            (FlipFlop { clear: Some("RESET_B&!RESET_B".to_string()), ..dfrtp() }, "IQ", "does not depend on RESET_B"),
-            (FlipFlop { clocked_on: "CLK&D".to_string(), ..dfrtp() }, "IQ", "must name one input, it names 2"),
-            (FlipFlop { next_state: "CLK".to_string(), ..dfrtp() }, "IQ", "must be three inputs"),
-            (dfrtp(), "IQ_N", "is not the state IQ"),
-            (FlipFlop { clocked_on: "CLK(".to_string(), ..dfrtp() }, "IQ", "clocked_on \"CLK(\""),
+            (FlipFlop { preset: Some("!SET_B".to_string()), ..FlipFlop::dfrtp() }, "IQ", "preset \"!SET_B\" is not characterised yet"),
+            (FlipFlop { clocked_on: "!CLK".to_string(), ..FlipFlop::dfrtp() }, "IQ", "loads on the falling edge"),
+            (FlipFlop { next_state: "!D".to_string(), ..FlipFlop::dfrtp() }, "IQ", "next_state \"!D\" is inverted"),
+            (FlipFlop { clear: None, ..FlipFlop::dfrtp() }, "IQ", "without clear"),
+            (FlipFlop { clear: Some("!SET_B".to_string()), ..FlipFlop::dfrtp() }, "IQ", "names SET_B, which is not an input"),
+            (FlipFlop { clear: Some("RESET_B&!RESET_B".to_string()), ..FlipFlop::dfrtp() }, "IQ", "does not depend on RESET_B"),
+            (FlipFlop { clocked_on: "CLK&D".to_string(), ..FlipFlop::dfrtp() }, "IQ", "must name one input, it names 2"),
+            (FlipFlop { next_state: "CLK".to_string(), ..FlipFlop::dfrtp() }, "IQ", "must be three inputs"),
+            (FlipFlop::dfrtp(), "IQ_N", "is not the state IQ"),
+            (FlipFlop { clocked_on: "CLK(".to_string(), ..FlipFlop::dfrtp() }, "IQ", "clocked_on \"CLK(\""),
         ];
         for (ff, function, words) in cases {
             let err = derive_sequential(&inputs, "Q", function, &ff).unwrap_err();
             println!("{ff:?} with Q = {function}: {err}");
             assert!(err.message.contains(words), "{err}");
         }
-        let err = derive_sequential(&names(&["CLK", "D", "RESET_B", "SCE"]), "Q", "IQ", &dfrtp()).unwrap_err();
+        let err = derive_sequential(&names(&["CLK", "D", "RESET_B", "SCE"]), "Q", "IQ", &FlipFlop::dfrtp()).unwrap_err();
         assert!(err.message.contains("input SCE is neither clock, data nor clear"), "{err}");
     }
 }

@@ -105,6 +105,21 @@ pub struct FlipFlop {
     pub preset: Option<String>,
 }
 
+#[cfg(test)]
+impl FlipFlop {
+    /// The flip-flop of the kits' dfrtp cells, with a rising clock and an active-low clear
+    pub fn dfrtp() -> FlipFlop {
+        FlipFlop {
+            state: "IQ".to_string(),
+            state_inverted: "IQ_N".to_string(),
+            clocked_on: "CLK".to_string(),
+            next_state: "D".to_string(),
+            clear: Some("!RESET_B".to_string()),
+            preset: None,
+        }
+    }
+}
+
 impl FlipFlop {
     pub const ATTRIBUTES: [&str; 4] = ["clear", "clocked_on", "next_state", "preset"];
 

@@ -807,14 +807,7 @@ pub(crate) mod tests {
                 pg_pin("VPB", "nwell", None, Some("device_layer")),
                 pg_pin("VPWR", "primary_power", Some("VPB"), None),
             ],
-            ff: Some(FlipFlop {
-                state: "IQ".to_string(),
-                state_inverted: "IQ_N".to_string(),
-                clocked_on: "CLK".to_string(),
-                next_state: "D".to_string(),
-                clear: Some("!RESET_B".to_string()),
-                preset: None,
-            }),
+            ff: Some(FlipFlop::dfrtp()),
             pins: vec![clock, input("D", 0.0019, 0.0017), input("RESET_B", 0.0015, 0.0016), output],
         };
         let header = Header { library: "nokit__tt".to_string(), ..header() };
