@@ -81,12 +81,16 @@ falling entries lists every entry of a written delay or transition table that is
 entry at the next smaller load in its ramp row, beside the same list from the kit's tables of those
 cells at that corner, and gives Pinor's values at each kit fall. Groups are matched by their
 `timing_type` as well as their pin pair and `when`, and a kit table without a load axis (the kit's
-scalar disable transitions) is counted and named rather than listed. The report fails when the kit's
-Liberty or one of its cells cannot be read.
+scalar disable transitions) is counted and named rather than listed. This section is built after the
+libraries, their left-out lists and the report are written. When the kit's Liberty or one of its cells
+cannot be read, the section says so and why in the report, and the run fails with the libraries
+written.
 
 The report's section on three-state disable arcs compares each written `three_state_disable` group
 with the kit's at one point, to catch a cell_rise and cell_fall written the wrong way round (see
-Three-state outputs below). A run in which a pair lies the wrong way round writes no library.
+Three-state outputs below). It is built before anything is written, and a run in which a pair lies
+the wrong way round writes no library. When the section itself cannot be built, the libraries are
+written with their disable order unjudged, the report says why, and the run fails.
 
 ## Method
 
@@ -205,11 +209,20 @@ table with an error that names the cell, arc, state and point, and no value is e
 The grid of a pin pair starts from the kit's index with the midpoints of slew intervals 2 to 5
 added. The centre of every interval in each axis is then simulated at every grid line of the other
 axis, and an interval whose centre misses bilinear interpolation by more than 2.5 % or 1 ps,
-whichever is larger, is split. An axis holds at most 15 points. Finally a fixed list of 18 points,
+whichever is larger, is split. An axis holds at most 17 points. When an axis has room for fewer
+midpoints than it missed, the intervals of largest error are split first, as many as fit, and a grid
+whose full axis still misses leaves its cell out. The limit is a count that bounds the cost of a table
+that cannot converge, not an accuracy bound. It was 15 points until hdll a21oi_4 at ff needed 17 on
+the ramp axis of B1 to Y, whose rise_transition with A1 high and A2 low at 0.5 fF bends between ramps
+of 0.1225 and 0.1624 ns. At 15 points that table missed by 3.01 % (1.918 ps) with its ramp axis full,
+so splitting by error alone could not bring it in. In the baseline run from commit 0424f63 it took
+1953 points on a 17x13 grid against 1593 points when it was refused, and the hdll ff run took 11154
+points against 10794 with the same ngspice seconds within their run-to-run spread (1314 against
+1331). Every other table of that run has the grid it had with the old limit. Finally a fixed list of 18 points,
 at one third and two thirds into the first, middle and last intervals of the kit's grid, is compared
 with interpolation on the final grid. Every table of a written cell is within 5 % or 2 ps there. A
 cell with a table that misses is left out of the written library, listed in `CORNER.omitted` beside
-that library (`lib/hdll/ff.omitted` holds hdll a21oi_4) and in the run's report with its measured error.
+that library (`lib/hdll/ff.omitted` holds hdll dfrtp_1) and in the run's report with its measured error.
 
 Pin capacitance is the charge that the input source delivers over its own ramp, from the ramp's start
 to its end, divided by the swing, for the rising and the falling edge apart, in every side state in
@@ -370,9 +383,9 @@ written.
 #### Cost and checks
 
 A flip-flop's round is dealt over eight decks, all states of one ramp and load in the same deck,
-because its transients are long. In the baseline run from commit 57a34ef (`reports/baseline.md`), hd
-dfrtp_1 took 2029 ngspice seconds at tt, 1945 at ff and 4026 at ss, three quarters of it for the clear
-points, and the whole run took 4233 s of wall time on 8 workers.
+because its transients are long. In the baseline run from commit 0424f63 (`reports/baseline.md`), hd
+dfrtp_1 took 2130 ngspice seconds at tt, 1892 at ff and 4120 at ss, three quarters of it for the clear
+points, and the whole run took 5006 s of wall time on 6 workers.
 
 signoff simulates the CLK to Q and clear arcs again. The step rule on this cell's preparing phases is
 checked in `tests/ngspice.rs` against a deck written apart, with its own clock, a reset pulse and a
