@@ -427,10 +427,17 @@ fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference() {
     step_rule_case(Library::Hd, "tt", "buf_1", "A", "X", &[], Sense::Positive);
 }
 
+// The two ss cases run as tests of their own, because each takes minutes and CI runs the tests
+// two at a time
 #[test]
 fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss() {
-    // The longest ramps of the set, and the slowest output of the set at its largest load
+    // The longest ramps of the set
     step_rule_case(Library::Hdll, "ss", "nand3_2", "A", "Y", &[("B", true), ("C", true)], Sense::Negative);
+}
+
+#[test]
+fn step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss_on_the_slowest_output() {
+    // The slowest output of the set at its largest load
     step_rule_case(Library::Hd, "ss", "a21oi_4", "B1", "Y", &[("A1", false), ("A2", false)], Sense::Negative);
 }
 

@@ -176,14 +176,14 @@ pub fn markdown(run: &str, code: &str, outcome: &Outcome, floor: bool, wall_seco
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for row in &outcome.rows {
         let (share, percent, picoseconds) = unseen_text(row);
-        let per_point = if row.points > 0 { row.seconds / row.points as f64 } else { f64::NAN };
+        let per_point = if row.points > 0 { format!("{:.3}", row.seconds / row.points as f64) } else { "-".to_string() };
         let ratio = match row.floor_seconds {
             Some(floor) if floor > 0.0 => format!("{:.2}", row.seconds / floor),
             _ => "-".to_string(),
         };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {} | {:.3} | {} | {:.0} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {}x{} | {} | {} | {} | {} | {} | {} | {:.0} | {} | {} | {} |",
             row.library,
             row.corner,
             row.cell,
@@ -307,6 +307,26 @@ mod tests {
         assert!(at("## By library and corner") < at("## Falling entries"));
         assert!(at("## Falling entries") < at("## Failed tables"));
         assert!(text.contains("| hd | tt | 1 | 100 | 20 | 0.200 | 2.00 | 2 | 1 | 80 |"), "{text}");
+    }
+
+    #[test]
+    fn pin_pair_left_out_before_any_point_gives_no_seconds_a_point() {
+        let mut refused = row(Library::Hdll, "tt", (0, 0.0, 0, 0, 0), None);
+        refused.outcome = "left out: the kit's netlist does not simulate with this run's models".to_string();
+        let outcome = Outcome {
+            libraries: Vec::new(),
+            rows: vec![refused, row(Library::Hd, "tt", (100, 20.0, 80 * 1024, 2, 1), None)],
+            log: Vec::new(),
+            workers: 2,
+            failures: Vec::new(),
+            partial: Vec::new(),
+        };
+        let text = markdown("report-test", "a tree outside git", &outcome, false, 30.0, "");
+        let lines: Vec<&str> = text.lines().filter(|line| line.starts_with("| hd") && line.contains("x")).collect();
+        println!("{}", lines.join("\n"));
+        assert!(!text.contains("NaN"), "{text}");
+        assert!(lines.iter().any(|line| line.contains("| 0 | - | - | 0 |")), "{text}");
+        assert!(lines.iter().any(|line| line.contains("| 100 | 0.200 | - | 80 |")), "{text}");
     }
 
     #[test]

@@ -1,8 +1,8 @@
 // Rounds of cell decks
 
 use std::collections::BTreeMap;
-
-use rayon::prelude::*;
+use std::sync::Mutex;
+use std::sync::atomic::{AtomicUsize, Ordering as AtomicOrdering};
 
 use super::refine::{Limits, Measured, Refiner, Step};
 use super::setup::Cells;
@@ -73,7 +73,8 @@ pub fn sweep(cells: &mut Cells, runner: &Runner, settings: &Settings, pool: &ray
         }
         eprintln!("pinor: round {round}: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points.len()).sum::<usize>());
 
-        let results: Vec<Result<CellResult>> = pool.install(|| jobs.par_iter().map(|job| job.run(runner, settings)).collect());
+        let costs: Vec<f64> = jobs.iter().map(|job| expected_seconds(job, pairs)).collect();
+        let results = run_dearest_first(&jobs, &costs, pool, |job| job.run(runner, settings));
         for (job, result) in jobs.iter().zip(results) {
             gather(pairs, job, result);
         }
@@ -186,6 +187,60 @@ fn deck_point(
         register: pair.spec.register.clone(),
         lead: longest * setup.header.time_scale_s(),
     }
+}
+
+/// Model load of a deck in ngspice seconds, for ordering decks only
+const MODEL_LOAD_S: f64 = 10.0;
+
+/// Seconds a point before a pin pair has any, for ordering decks only: a flip-flop point runs its
+/// state-setting edges too
+const FIRST_GUESS_POINT_S: f64 = 0.1;
+const FIRST_GUESS_SEQUENTIAL_POINT_S: f64 = 1.0;
+
+/// A deck's expected ngspice seconds: each point at its pin pair's mean seconds a point so far, or
+/// a first guess scaled by corner, and one model load
+fn expected_seconds(job: &CellJob, pairs: &[PairWork]) -> f64 {
+    let scale = corner_scale(&job.setup.corner);
+    let point_seconds = |point: &DeckPoint| {
+        let records = &pairs[point.pair].records;
+        if records.is_empty() {
+            let guess = if point.register.is_some() { FIRST_GUESS_SEQUENTIAL_POINT_S } else { FIRST_GUESS_POINT_S };
+            guess * scale
+        } else {
+            records.iter().map(|record| record.result.seconds).sum::<f64>() / records.len() as f64
+        }
+    };
+    MODEL_LOAD_S + job.points.iter().map(point_seconds).sum::<f64>()
+}
+
+/// Deck order of a round, dearest first and in planned order between equal costs
+fn dearest_first(costs: &[f64]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..costs.len()).collect();
+    order.sort_by(|&a, &b| costs[b].total_cmp(&costs[a]).then(a.cmp(&b)));
+    order
+}
+
+/// Run every deck of a round on the pool, each worker taking the dearest deck left, and return the
+/// results in the decks' own order. Rounds wait for their last deck, so a long deck that starts
+/// last holds every other worker idle.
+fn run_dearest_first<J: Sync, T: Send>(jobs: &[J], costs: &[f64], pool: &rayon::ThreadPool, run: impl Fn(&J) -> T + Sync) -> Vec<T> {
+    let order = dearest_first(costs);
+    let next = AtomicUsize::new(0);
+    let slots: Vec<Mutex<Option<T>>> = jobs.iter().map(|_| Mutex::new(None)).collect();
+    pool.scope(|scope| {
+        for _ in 0..pool.current_num_threads() {
+            scope.spawn(|_| {
+                while let Some(&index) = order.get(next.fetch_add(1, AtomicOrdering::SeqCst)) {
+                    let result = run(&jobs[index]);
+                    *slots[index].lock().unwrap_or_else(|poisoned| poisoned.into_inner()) = Some(result);
+                }
+            });
+        }
+    });
+    slots
+        .into_iter()
+        .map(|slot| slot.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).expect("every deck of the round ran"))
+        .collect()
 }
 
 /// Deal a cell's points round its decks so that each deck gets its share of every pin pair. Every
@@ -344,8 +399,8 @@ pub fn floor(cells: &Cells, runner: &Runner, settings: &Settings, pool: &rayon::
     }
 
     eprintln!("pinor: floor: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.points.len()).sum::<usize>());
-    let results: Vec<(Result<CellResult>, Result<f64>)> =
-        pool.install(|| jobs.par_iter().map(|job| (job.run(runner, settings), job.load_seconds(runner, settings))).collect());
+    let costs: Vec<f64> = jobs.iter().map(|job| expected_seconds(job, &cells.pairs)).collect();
+    let results = run_dearest_first(&jobs, &costs, pool, |job| (job.run(runner, settings), job.load_seconds(runner, settings)));
 
     let mut decks = Vec::new();
     for (job, (result, load)) in jobs.iter().zip(results) {
@@ -431,6 +486,41 @@ mod tests {
         let more = spread_floor(&decks, 8);
         assert!((more.values().sum::<f64>() - (29.0 - 15.0 + 15.0)).abs() < 1e-12);
         assert!(spread_floor(&[], 2).is_empty());
+    }
+
+    #[test]
+    fn decks_are_ordered_dearest_first_in_both_orders_and_ties_keep_their_plan() {
+        for (costs, expected) in [
+            (vec![5.0, 90.0, 20.0], vec![1, 2, 0]),
+            (vec![90.0, 5.0, 20.0], vec![0, 2, 1]),
+            (vec![20.0, 5.0, 90.0], vec![2, 0, 1]),
+            (vec![7.0, 7.0, 7.5], vec![2, 0, 1]),
+        ] {
+            println!("costs {costs:?}: order {:?}", dearest_first(&costs));
+            assert_eq!(dearest_first(&costs), expected);
+        }
+        assert!(dearest_first(&[]).is_empty());
+    }
+
+    #[test]
+    fn one_worker_starts_the_dearest_deck_first_and_results_keep_the_deck_order() {
+        let jobs = ["inv_1", "dfrtp_1", "nand3_2", "ebufn_2"];
+        let costs = [12.0, 700.0, 40.0, 80.0];
+        for workers in [1, 2] {
+            let pool = rayon::ThreadPoolBuilder::new().num_threads(workers).build().unwrap();
+            let started = Mutex::new(Vec::new());
+            let results = run_dearest_first(&jobs, &costs, &pool, |job| {
+                started.lock().unwrap().push(*job);
+                format!("{job} ran")
+            });
+            let started = started.into_inner().unwrap();
+            println!("{workers} workers started {started:?}");
+            assert_eq!(results, ["inv_1 ran", "dfrtp_1 ran", "nand3_2 ran", "ebufn_2 ran"]);
+            assert_eq!(started.len(), 4);
+            if workers == 1 {
+                assert_eq!(started, ["dfrtp_1", "ebufn_2", "nand3_2", "inv_1"]);
+            }
+        }
     }
 
     #[test]

@@ -126,7 +126,10 @@ signoff's arcs check does.
 ### Decks
 
 One deck holds every point of one cell for one round of the sweep, over all its pin pairs and side
-states, so that the models load once a cell and round (9 to 11 s a process). Every input pin has its
+states, so that the models load once a cell and round (9 to 11 s a process). A round ends with its
+last deck, so each worker takes the dearest deck left, costed at its pin pairs' mean seconds a point
+so far (0.1 s a point before any, 1 s for a flip-flop, scaled by corner). The order changes no
+result. Every input pin has its
 own PWL source and every output its own load. Between transients the deck changes the sources and the
 load with `alter`, giving the driven input its ramp and every other input a flat level of its side
 state. ngspice exits 0 after a failed `alter` and simulates the circuit it had, so the deck reads back
@@ -188,7 +191,8 @@ of the kit's grid, both edges. Every value must agree within 0.2 % or 0.1 ps, wh
 | test in `tests/ngspice.rs` | pin pairs | worst share of the bound |
 |---|---|---|
 | `step_rule_agrees_with_a_tenth_of_a_picosecond_reference` | hd nand3_2 A to Y and hd buf_1 A to X at tt, buf_1 being a two-stage cell with a fast internal node that the output time does not see | 0.083 |
-| `step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss` | hdll nand3_2 A to Y at ss (5 ns ramps, 0.229 pF) and hd a21oi_4 B1 to Y at ss with A1 and A2 low (5 ns ramps, 0.210 pF, a 5.2 ns delay) | 0.253 |
+| `step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss` | hdll nand3_2 A to Y at ss (5 ns ramps, 0.229 pF) | 0.189 |
+| `step_rule_agrees_with_a_tenth_of_a_picosecond_reference_at_ss_on_the_slowest_output` | hd a21oi_4 B1 to Y at ss with A1 and A2 low (5 ns ramps, 0.210 pF, a 5.2 ns delay) | 0.253 |
 
 Every point records the settings it ran with (time step, maximum step of each edge, reltol, ramp
 start, stop time, whether it was a re-run, and the largest step and time-point count that ngspice took
