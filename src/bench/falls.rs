@@ -62,6 +62,75 @@ pub fn falls(table: &Table) -> Result<Vec<Fall>> {
     Ok(found)
 }
 
+/// An entry of a slew table smaller than the entry at the next shorter ramp in its load column.
+/// The load, ramps and values are in library units, the shorter ramp first.
+#[derive(Clone, Debug, PartialEq)]
+pub struct RampFall {
+    pub load: f64,
+    pub ramps: [f64; 2],
+    pub values: [f64; 2],
+}
+
+impl RampFall {
+    pub fn size(&self) -> f64 {
+        self.values[0] - self.values[1]
+    }
+}
+
+/// Every entry of one table that falls along the ramp axis, column by column. Equal neighbours are
+/// no fall, and a table that fails its check fails here too.
+pub fn ramp_falls(table: &Table) -> Result<Vec<RampFall>> {
+    table.check()?;
+    let mut found = Vec::new();
+    for (column, &load) in table.index_2.iter().enumerate() {
+        for row in 1..table.index_1.len() {
+            let values = [table.values[row - 1][column], table.values[row][column]];
+            if values[1] < values[0] {
+                found.push(RampFall { load, ramps: [table.index_1[row - 1], table.index_1[row]], values });
+            }
+        }
+    }
+    Ok(found)
+}
+
+/// The ramp-axis falls of one of Pinor's slew tables: their count and the largest of them
+#[derive(Clone, Debug, PartialEq)]
+pub struct RampCount {
+    pub cell: String,
+    pub arc: String,
+    pub state: String,
+    pub kind: TableKind,
+    pub count: usize,
+    pub largest: RampFall,
+}
+
+/// Count the ramp-axis falls of every rise_transition and fall_transition table of a cell's groups.
+/// Tables without a fall are left out of the list and counted in the second value.
+fn ramp_counts(cell: &str, timings: &[Timing]) -> Result<(Vec<RampCount>, usize)> {
+    let mut counts = Vec::new();
+    let mut flat = 0;
+    for timing in timings {
+        let state = state_text(timing, timings);
+        for (kind, table) in timing.tables.iter().filter(|(kind, _)| matches!(kind, TableKind::RiseTransition | TableKind::FallTransition)) {
+            let found = ramp_falls(table).map_err(|err| {
+                Error::new(format!("Pinor {cell} {}->{} {state} {}: {}", timing.related_pin, timing.pin, kind.liberty_name(), err.message))
+            })?;
+            let largest = found.iter().cloned().reduce(|kept, next| if next.size() > kept.size() { next } else { kept });
+            match largest {
+                Some(largest) => counts.push(RampCount {
+                    cell: cell.to_string(),
+                    arc: format!("{}->{}", timing.related_pin, timing.pin),
+                    state: state.clone(),
+                    kind: *kind,
+                    count: found.len(),
+                    largest,
+                }),
+                None => flat += 1,
+            }
+        }
+    }
+    Ok((counts, flat))
+}
 
 /// The arc kind of a kit group's timing_type, and for a type that ends in _rise or _fall the output
 /// edge whose tables it holds alone (0 rise, 1 fall)
@@ -457,9 +526,15 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
     let mut pinor_falls = Vec::new();
     let mut kit_falls = Vec::new();
     let mut kit_scalars = Vec::new();
+    let mut ramp_rows = Vec::new();
+    let mut flat_slew_tables = 0;
     for cell in &written.cells {
         let kit_cell = read_cell(kit, file, &cell.name)?;
-        pinor_falls.extend(list("Pinor", &cell.name, &pinor_timings(cell)?)?);
+        let timings = pinor_timings(cell)?;
+        pinor_falls.extend(list("Pinor", &cell.name, &timings)?);
+        let (counts, flat) = ramp_counts(&cell.name, &timings)?;
+        ramp_rows.extend(counts);
+        flat_slew_tables += flat;
         let timings = kit_timings(&kit_cell, cell, file)?;
         kit_falls.extend(list(&format!("kit {file}"), &cell.name, &timings)?);
         kit_scalars.extend(scalar_tables(&cell.name, &timings));
@@ -496,6 +571,7 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
             let _ = writeln!(text, "{}", fall_row("kit", listed, kit_units));
         }
     }
+    text.push_str(&ramp_text(&ramp_rows, flat_slew_tables, pinor_units));
     if kit_falls.is_empty() {
         return Ok(text);
     }
@@ -524,6 +600,41 @@ fn library_section(library: Library, corner: &str, written: &LibraryOut, kit: &l
     Ok(text)
 }
 
+/// The count of Pinor's ramp-axis slew falls of one library and corner, with a row for each table
+/// that holds one
+fn ramp_text(rows: &[RampCount], flat: usize, units: Units) -> String {
+    let mut text = String::new();
+    let total: usize = rows.iter().map(|row| row.count).sum();
+    let _ = writeln!(
+        text,
+        "\nAlong the ramp axis, Pinor's rise_transition and fall_transition tables hold {total} falling entries in {} of their {} tables.",
+        rows.len(),
+        rows.len() + flat
+    );
+    if rows.is_empty() {
+        return text;
+    }
+    let _ = writeln!(text, "\n| cell | arc | state | table | falls | largest fall (ps) | load (fF) | ramp (ns) | next ramp (ns) |");
+    let _ = writeln!(text, "|---|---|---|---|---:|---:|---:|---:|---:|");
+    for row in rows {
+        let largest = &row.largest;
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {:.4} | {:.3} | {:.4} | {:.4} |",
+            row.cell,
+            row.arc,
+            cell_text(&row.state),
+            row.kind.liberty_name(),
+            row.count,
+            largest.size() * units.picoseconds,
+            largest.load * units.femtofarads,
+            largest.ramps[0] * units.picoseconds / 1000.0,
+            largest.ramps[1] * units.picoseconds / 1000.0
+        );
+    }
+    text
+}
+
 /// The "Falling entries" section of a run report. For each written library and corner it lists
 /// the falls of Pinor's tables and of the kit's tables of the same pin pairs, and gives Pinor's
 /// values at each kit fall. A kit file or cell that cannot be read fails the section.
@@ -533,6 +644,10 @@ pub fn section(libraries: &[Written], pdk_root: &Path) -> Result<String> {
     let _ = writeln!(
         text,
         "An entry falls when it is smaller than the entry at the next smaller load in its ramp row, and equal neighbours do not fall. The lists cover the cell_rise, cell_fall, rise_transition and fall_transition tables of every timing group of the written cells, Pinor's from this run and the kit's from its Liberty of the same corner for the same pin pairs."
+    );
+    let _ = writeln!(
+        text,
+        "Along the ramp axis, an entry of a slew table falls when it is smaller than the entry at the next shorter ramp in its load column. These falls are counted for Pinor's rise_transition and fall_transition tables, each table with the largest of its falls, and are not listed one by one."
     );
     let _ = writeln!(
         text,
@@ -634,6 +749,48 @@ mod tests {
             let result = falls(&grid);
             println!("  {name}: {result:?}");
             assert!(result.is_err(), "{name}");
+        }
+    }
+
+    #[test]
+    fn ramp_axis_falls_are_found_column_by_column_and_equal_neighbours_are_none() {
+        // Every entry differs; column 0 falls from ramp 0.1 to 1.5, column 2 from 0.01 to 0.1, and
+        // column 1 holds an equal pair and a drop of 1e-12 just past it
+        let grid = table(
+            &[0.01, 0.1, 1.5],
+            &[0.0005, 0.01, 0.1],
+            &[&[0.20, 0.31, 0.95], &[0.26, 0.31, 0.90], &[0.25, 0.31 - 1e-12, 1.40]],
+        );
+        let found = ramp_falls(&grid).unwrap();
+        println!("ramp-axis falls of a 3 by 3 table: {found:?}");
+        assert_eq!(
+            found,
+            vec![
+                RampFall { load: 0.0005, ramps: [0.1, 1.5], values: [0.26, 0.25] },
+                RampFall { load: 0.01, ramps: [0.1, 1.5], values: [0.31, 0.31 - 1e-12] },
+                RampFall { load: 0.1, ramps: [0.01, 0.1], values: [0.95, 0.90] },
+            ]
+        );
+        assert!(ramp_falls(&table(&[0.01, 1.5], &[0.0005, 0.01], &[&[0.3, f64::NAN], &[0.5, 0.6]])).is_err());
+        assert!(ramp_falls(&table(&[1.5, 0.01], &[0.0005, 0.01], &[&[0.3, 0.2], &[0.5, 0.6]])).is_err());
+    }
+
+    #[test]
+    fn ramp_count_keeps_the_largest_fall_in_both_orders() {
+        // The larger fall first in one table and last in the other
+        let arc = |slew: Table| TimingArc { fall_transition: slew, ..arc("A", None, Sense::Negative) };
+        for (name, rows) in [
+            ("larger first", [[0.30, 0.50], [0.20, 0.49]]),
+            ("larger last", [[0.30, 0.50], [0.29, 0.40]]),
+        ] {
+            let slew = table(&[0.01, 1.5], &[0.0005, 0.01], &[&rows[0], &rows[1]]);
+            let cell = Cell { pins: vec![pin("A", "input", None, vec![]), pin("Y", "output", Some("!A"), vec![arc(slew)])], ..mux2i() };
+            let (counts, flat) = ramp_counts(&cell.name, &pinor_timings(&cell).unwrap()).unwrap();
+            println!("{name}: {counts:?}, {flat} flat");
+            let falls: Vec<&RampCount> = counts.iter().filter(|row| row.kind == TableKind::FallTransition).collect();
+            assert_eq!(falls.len(), 1);
+            assert_eq!(falls[0].count, 2);
+            assert!((falls[0].largest.size() - 0.10).abs() < 1e-12, "{name}: {:?}", falls[0].largest);
         }
     }
 

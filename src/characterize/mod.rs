@@ -21,6 +21,10 @@ use sweep::{PointKind, PointResult};
 
 pub use write::{Concluded, conclude, finish, library_path, subset_run};
 
+/// Files of a run's store beside `points.csv`: the run itself, and the libraries that it wrote
+pub const STORED_RUN: &str = "run.toml";
+pub const STORED_LIBRARIES: &str = "libraries.txt";
+
 /// Peak memory of one table deck, used to hold the worker count to the memory budget
 pub const DECK_PEAK_MB: u64 = 150;
 
@@ -294,6 +298,7 @@ pub fn characterize(run: &RunSpec, root: &Path, work: &Path, options: &Options) 
     rounds::sweep(&mut cells, &runner, &run.settings, &pool, limits)?;
     let floors = if options.floor { rounds::floor(&cells, &runner, &run.settings, &pool, workers)? } else { Default::default() };
     std::fs::write(work.join("points.csv"), write::points_csv(&cells))?;
+    std::fs::write(work.join(STORED_RUN), run.to_toml()?)?;
 
     let (libraries, rows, failures) = write::assemble(run, &cells, &floors)?;
     let log = runner.log.lock().expect("runner log").clone();
@@ -676,6 +681,14 @@ mod tests {
         (characterize(&run, root, &work, &options), work)
     }
 
+    /// A deck of a run, from the folder of whichever worker ran it
+    fn deck_of(work: &Path, name: &str) -> String {
+        let folders = std::fs::read_dir(work.join("ngspice")).unwrap();
+        let found: Vec<PathBuf> = folders.map(|entry| entry.unwrap().path().join(name)).filter(|path| path.exists()).collect();
+        assert_eq!(found.len(), 1, "{name} must be in one worker folder: {found:?}");
+        std::fs::read_to_string(&found[0]).unwrap()
+    }
+
     #[test]
     fn cells_without_a_deck_are_left_out_and_the_others_written() {
         let (outcome, _) = fake_run("unsupported", &["nand3_2", "ebufn_2", "dlxtp_1"], &[]);
@@ -781,7 +794,7 @@ mod tests {
         assert!(close(a.rise_capacitance, 0.005) && close(a.fall_capacitance, 0.010));
 
         // Both A levels were measured for TE_B and for Z, so each deck holds four capacitance points
-        let deck = std::fs::read_to_string(work.join("ngspice/worker0/hd_tt_ebufn_2_r0_0.sp")).unwrap();
+        let deck = deck_of(&work, "hd_tt_ebufn_2_r0_0.sp");
         assert_eq!(deck.matches("capacitance with its driver off").count(), 2);
         assert_eq!(deck.matches("charge over swing from the enable source").count(), 2);
         let points = std::fs::read_to_string(work.join("points.csv")).unwrap();
@@ -797,7 +810,7 @@ mod tests {
         let cell = &outcome.libraries[0].2.cells[0];
 
         // The charge runs over the ramp of the kit axis' middle point, 0.122474 ns over 0.6 in hd
-        let deck = std::fs::read_to_string(work.join("ngspice/worker0/hd_tt_a21oi_4_r0_0.sp")).unwrap();
+        let deck = deck_of(&work, "hd_tt_a21oi_4_r0_0.sp");
         let windows: Vec<&str> = deck.lines().filter(|line| line.starts_with("meas tran q_first")).collect();
         println!("charge windows {windows:?}");
         assert!(!windows.is_empty());
@@ -869,5 +882,12 @@ mod tests {
         assert_eq!(written, vec![library_path(&lib_dir, Library::Hd, "tt")]);
         assert!(std::fs::read_to_string(&written[0]).unwrap().contains("cell (\"sky130_fd_sc_hd__nand3_2\")"));
         assert!(work.join("report.md").exists());
+
+        // The store names the run and the libraries it wrote
+        let listed = std::fs::read_to_string(work.join(STORED_LIBRARIES)).unwrap();
+        println!("stored libraries: {listed}");
+        assert_eq!(listed, format!("hd tt {}\n", written[0].display()));
+        let stored = RunSpec::parse(&std::fs::read_to_string(work.join(STORED_RUN)).unwrap(), "stored run").unwrap();
+        assert_eq!((stored.name.as_str(), stored.cells.len()), ("written", 1));
     }
 }

@@ -142,6 +142,44 @@ impl RunSpec {
         RunSpec::parse(&text, &path.display().to_string())
     }
 
+    /// The run as a run file with a `[[cell]]` list, which parses back to the same run. The store of
+    /// a finished run keeps it, so that the probe replays with the run's own models and settings.
+    pub fn to_toml(&self) -> Result<String> {
+        let mut text = String::new();
+        let quoted = |value: &str| toml::Value::String(value.to_string()).to_string();
+        let models = self
+            .models
+            .to_str()
+            .ok_or_else(|| Error::new(format!("{}: the model path {} is not text", self.name, self.models.display())))?;
+        text.push_str(&format!("name = {}\nnetlist = \"plain\"\nmodels = {}\n\n", quoted(&self.name), quoted(models)));
+        let settings = &self.settings;
+        if settings.start_steps != 1.0 {
+            return Err(Error::new(format!("{}: a run file cannot hold a ramp start of {} steps", self.name, settings.start_steps)));
+        }
+        text.push_str(&format!(
+            "[options]\nstep_ps = {:?}\nreltol = {:?}\noutput_steps = {:?}\nmaxstep_cap_ps = {:?}\npilot_maxstep_ps = {:?}\nrerun_below_steps = {:?}\n",
+            settings.step * 1e12,
+            settings.reltol,
+            settings.output_steps,
+            settings.maxstep_cap * 1e12,
+            settings.pilot_maxstep * 1e12,
+            settings.rerun_below_steps
+        ));
+        for request in &self.cells {
+            text.push_str(&format!(
+                "\n[[cell]]\nlibrary = \"{}\"\ncorner = {}\nname = {}\n",
+                request.library.short(),
+                quoted(&request.corner.name),
+                quoted(&request.cell)
+            ));
+            if let Some(arcs) = &request.arcs {
+                let listed: Vec<String> = arcs.iter().map(|arc| quoted(arc)).collect();
+                text.push_str(&format!("arcs = [{}]\n", listed.join(", ")));
+            }
+        }
+        Ok(text)
+    }
+
     /// Every library and corner of the run, in the order first named.
     pub fn library_corners(&self) -> Vec<(Library, Corner)> {
         let mut found: Vec<(Library, Corner)> = Vec::new();
@@ -170,6 +208,29 @@ mod tests {
 
     fn root() -> &'static Path {
         Path::new(env!("CARGO_MANIFEST_DIR"))
+    }
+
+    #[test]
+    fn run_written_as_a_file_parses_back_to_the_same_run() {
+        for mut run in [RunSpec::baseline().unwrap(), RunSpec::read(&root().join("tests/cases/twin_netlist.toml")).unwrap()] {
+            run.settings.reltol = 3e-7;
+            let text = run.to_toml().unwrap();
+            let again = RunSpec::parse(&text, "written run").unwrap();
+            println!("{}: {} cells, settings {:?}", run.name, again.cells.len(), again.settings);
+            assert_eq!((again.name.as_str(), &again.cells, &again.models), (run.name.as_str(), &run.cells, &run.models));
+            for (written, first) in [
+                (again.settings.step, run.settings.step),
+                (again.settings.reltol, run.settings.reltol),
+                (again.settings.maxstep_cap, run.settings.maxstep_cap),
+                (again.settings.pilot_maxstep, run.settings.pilot_maxstep),
+            ] {
+                assert!((written - first).abs() <= 1e-12 * first, "{written:e} against {first:e}");
+            }
+            assert_eq!((again.settings.output_steps, again.settings.rerun_below_steps), (run.settings.output_steps, run.settings.rerun_below_steps));
+        }
+        let mut moved = RunSpec::baseline().unwrap();
+        moved.settings.start_steps = 1.5;
+        assert!(moved.to_toml().is_err());
     }
 
     #[test]

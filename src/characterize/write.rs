@@ -251,6 +251,10 @@ pub fn finish(outcome: &Outcome, lib_dir: &Path, work: &Path, report: &str) -> R
     }
 
     let mut written = Vec::new();
+    let mut listed = String::new();
+    for ((library, corner, _, _), (path, _, _)) in outcome.libraries.iter().zip(&files) {
+        let _ = writeln!(listed, "{} {corner} {}", library.short(), path.display());
+    }
     for (path, text, omitted_text) in files {
         std::fs::create_dir_all(path.parent().expect("library folder"))?;
         std::fs::write(&path, text)?;
@@ -265,6 +269,7 @@ pub fn finish(outcome: &Outcome, lib_dir: &Path, work: &Path, report: &str) -> R
         written.push(path);
     }
     std::fs::write(work.join("report.md"), report)?;
+    std::fs::write(work.join(super::STORED_LIBRARIES), listed)?;
     Ok(written)
 }
 
