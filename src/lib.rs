@@ -5,6 +5,7 @@ pub mod characterize;
 pub mod kit;
 pub mod liberty;
 pub mod mapping;
+pub mod probe;
 pub mod spice;
 
 use std::fmt;

@@ -48,6 +48,14 @@ enum Command {
     },
     /// Map a design onto a library that pinor wrote with Yosys and time it with OpenSTA
     Map(MapArgs),
+    /// Replay the dips and corners of a finished run's tables, class each dip and report the noise figure
+    Probe {
+        /// Name of the finished run, whose store is build/runs/NAME
+        run: String,
+        /// Probe this pin pair alone, as LIBRARY:CORNER:CELL:ARC (hdll:ss:a21oi_4:B1->Y); may be given again
+        #[arg(long = "pair")]
+        pairs: Vec<String>,
+    },
 }
 
 #[derive(Args)]
@@ -151,6 +159,28 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
                 }
             }
             Ok(ExitCode::SUCCESS)
+        }
+        Command::Probe { run, pairs } => {
+            let root = std::env::current_dir()?;
+            let request = pinor::probe::Request {
+                store: root.join("build/runs").join(&run),
+                pairs,
+                simulator: pinor::characterize::Simulator::default(),
+            };
+            eprintln!("pinor: probing run {run} from {}", request.store.display());
+            let probed = pinor::probe::run(&request, &report::code_version(&root))?;
+            print!("{}", probed.report);
+            eprintln!("pinor: wrote {}", request.store.join("probe.md").display());
+            for path in &probed.rewritten {
+                eprintln!("pinor: left refused cells out of {}", path.display());
+            }
+            if probed.probe.refusals.is_empty() {
+                return Ok(ExitCode::SUCCESS);
+            }
+            for refusal in &probed.probe.refusals {
+                eprintln!("pinor: refused {}: {}", probed.probe.tables[refusal.table].name(), refusal.reason);
+            }
+            Ok(ExitCode::from(1))
         }
         Command::Compare { old, new, old_run, new_run } => {
             let read = |path: &PathBuf| -> pinor::Result<pinor::liberty::LibraryOut> {

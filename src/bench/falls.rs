@@ -184,7 +184,7 @@ pub struct Listed {
 }
 
 impl Listed {
-    fn arc(&self) -> String {
+    pub fn arc(&self) -> String {
         format!("{}->{}", self.related_pin, self.pin)
     }
 }
@@ -443,13 +443,31 @@ pub enum Answer {
 }
 
 fn answer(cell: &Cell, kit_fall: &Listed, kit: Units, pinor: Units) -> Result<Answer> {
+    Ok(match locate(cell, kit_fall, kit, pinor)? {
+        Located::At { arc, row, columns } => {
+            let table = kit_fall.kind.of(arc).expect("a located table");
+            Answer::Values(columns.map(|column| table.values[row][column] * pinor.picoseconds))
+        }
+        Located::Missing(answer) => answer,
+    })
+}
+
+/// Where a kit fall lies in Pinor's tables: the group that stands for the kit group's states, with
+/// the row of the kit's ramp and the columns of its two loads in that group's table of the fall's
+/// kind, or the answer that tells why it lies nowhere
+pub enum Located<'a> {
+    At { arc: &'a TimingArc, row: usize, columns: [usize; 2] },
+    Missing(Answer),
+}
+
+pub fn locate<'a>(cell: &'a Cell, kit_fall: &Listed, kit: Units, pinor: Units) -> Result<Located<'a>> {
     let Some(arc) =
         matching_arc(cell, &kit_fall.pin, &kit_fall.related_pin, &kit_fall.timing_type, kit_fall.when.as_deref(), kit_fall.sense)?
     else {
-        return Ok(Answer::NoArc);
+        return Ok(Located::Missing(Answer::NoArc));
     };
     let Some(table) = kit_fall.kind.of(arc) else {
-        return Ok(Answer::NoTable);
+        return Ok(Located::Missing(Answer::NoTable));
     };
     table.check().map_err(|err| Error::new(format!("Pinor {} {} {}: {}", cell.name, kit_fall.arc(), kit_fall.kind.liberty_name(), err.message)))?;
     let find = |axis: &[f64], scale: f64, wanted: f64| {
@@ -459,17 +477,28 @@ fn answer(cell: &Cell, kit_fall: &Listed, kit: Units, pinor: Units) -> Result<An
     // Find the ramp and both loads on Pinor's grid
     let ramp = kit_fall.fall.ramp * kit.picoseconds;
     let Some(row) = find(&table.index_1, pinor.picoseconds, ramp) else {
-        return Ok(Answer::OffGrid(format!("no {:.4} ns ramp", ramp / 1000.0)));
+        return Ok(Located::Missing(Answer::OffGrid(format!("no {:.4} ns ramp", ramp / 1000.0))));
     };
     let mut columns = [0; 2];
     for (column, load) in columns.iter_mut().zip(kit_fall.fall.loads) {
         let load = load * kit.femtofarads;
         match find(&table.index_2, pinor.femtofarads, load) {
             Some(found) => *column = found,
-            None => return Ok(Answer::OffGrid(format!("no {load:.3} fF load"))),
+            None => return Ok(Located::Missing(Answer::OffGrid(format!("no {load:.3} fF load")))),
         }
     }
-    Ok(Answer::Values(columns.map(|column| table.values[row][column] * pinor.picoseconds)))
+    Ok(Located::At { arc, row, columns })
+}
+
+/// Every fall of the kit's tables of the pin pairs of a written library, with the kit's units
+pub fn kit_falls(written: &LibraryOut, kit: &liberty::Group, file: &str) -> Result<(Vec<Listed>, Units)> {
+    let units = Units::of(&read_header(kit, file)?);
+    let mut found = Vec::new();
+    for cell in &written.cells {
+        let kit_cell = read_cell(kit, file, &cell.name)?;
+        found.extend(list(&format!("kit {file}"), &cell.name, &kit_timings(&kit_cell, cell, file)?)?);
+    }
+    Ok((found, units))
 }
 
 /// Escapes the bar of a Liberty OR, which would split a Markdown table cell

@@ -9,7 +9,7 @@ use crate::kit::header::Header;
 
 /// Picoseconds per library time unit and femtofarads per library capacitance unit
 #[derive(Clone, Copy, Debug, PartialEq)]
-pub(crate) struct Units {
+pub struct Units {
     pub picoseconds: f64,
     pub femtofarads: f64,
 }

@@ -158,7 +158,7 @@ fn plan_points(setup: &CellSetup, pair: &PairWork, pair_index: usize, settings: 
     Ok(points)
 }
 
-fn deck_point(
+pub fn deck_point(
     setup: &CellSetup,
     pair: &PairWork,
     pair_index: usize,
@@ -186,6 +186,7 @@ fn deck_point(
         driven_high: None,
         register: pair.spec.register.clone(),
         lead: longest * setup.header.time_scale_s(),
+        variant: None,
     }
 }
 
@@ -542,6 +543,7 @@ mod tests {
             driven_high: None,
             register: None,
             lead: 1.5e-9,
+            variant: None,
         };
         let mut points = Vec::new();
         for (slew, load) in [(0.01, 0.0005), (0.01, 0.002), (0.1, 0.0005), (0.1, 0.002), (1.5, 0.0005)] {

@@ -237,6 +237,20 @@ pub struct DeckPoint {
     pub register: Option<Register>,
     /// Seconds between a flip-flop's preparing edges: the longest ramp of the kit's grid of the pin pair
     pub lead: f64,
+    /// Settings of this point alone, for the probe; none where the point runs at the deck's own
+    pub variant: Option<Variant>,
+}
+
+/// A point's own time step, ramp start and reltol, which the probe sets one at a time. The deck sets
+/// the reltol before the point's transients, prints the options that ngspice then holds, and sets
+/// its own reltol back. Such a point is never run again with a longer window or another step, so
+/// that it runs exactly as planned or fails.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Variant {
+    pub step: f64,
+    /// The input ramp starts this many of the point's own time steps in
+    pub start_steps: f64,
+    pub reltol: f64,
 }
 
 /// One transient of a flip-flop point: every input's waveform as time and volt pairs, the measured
@@ -280,6 +294,14 @@ impl Wave {
 }
 
 impl DeckPoint {
+    /// The deck's settings with the point's own variant, if it has one
+    pub fn settings(&self, deck: &Settings) -> Settings {
+        match self.variant {
+            Some(variant) => Settings { step: variant.step, start_steps: variant.start_steps, reltol: variant.reltol, ..deck.clone() },
+            None => deck.clone(),
+        }
+    }
+
     /// Transients of the point: a clear point and every flip-flop capacitance point run one
     pub fn transients(&self) -> usize {
         match (self.kind, self.arc) {
@@ -539,24 +561,33 @@ impl CellJob<'_> {
                 templates.insert(point.template(), deck::load_template(decks, point.template())?);
             }
             let template = &templates[point.template()];
+            let own = point.settings(settings);
+            if let Some(variant) = point.variant {
+                blocks.push_str(&format!("option reltol={:e}\n", variant.reltol));
+            }
             if point.sequential() {
-                for values in self.sequential_values(settings, *index, point)? {
+                for values in self.sequential_values(&own, *index, point)? {
                     blocks.push_str(&deck::fill(template, &values)?);
                     blocks.push('\n');
                 }
-                continue;
+            } else {
+                let values = match (point.kind, point.arc) {
+                    (PointKind::Table, ArcKind::Combinational) => self.point_values(&own, *index, point)?,
+                    (PointKind::Capacitance, ArcKind::Combinational) => {
+                        let mut values = self.shared_values(&own, *index, point)?;
+                        values.insert("sense", point.sense.liberty_name().to_string());
+                        values
+                    }
+                    _ => self.three_state_values(&own, *index, point)?,
+                };
+                blocks.push_str(&deck::fill(template, &values)?);
+                blocks.push('\n');
             }
-            let values = match (point.kind, point.arc) {
-                (PointKind::Table, ArcKind::Combinational) => self.point_values(settings, *index, point)?,
-                (PointKind::Capacitance, ArcKind::Combinational) => {
-                    let mut values = self.shared_values(settings, *index, point)?;
-                    values.insert("sense", point.sense.liberty_name().to_string());
-                    values
-                }
-                _ => self.three_state_values(settings, *index, point)?,
-            };
-            blocks.push_str(&deck::fill(template, &values)?);
-            blocks.push('\n');
+
+            // Print the options that the point ran with, and restore the deck's reltol
+            if point.variant.is_some() {
+                blocks.push_str(&format!("echo \"pinor-options point={index}\"\noption\noption reltol={:e}\n\n", settings.reltol));
+            }
         }
         let charges = points.iter().any(|(_, point)| point.kind != PointKind::Table);
         self.cell_deck(decks, settings, blocks, charges)
@@ -1435,10 +1466,14 @@ impl CellJob<'_> {
             for (index, (slot, point, late)) in pending.into_iter().enumerate() {
                 seconds[slot] += spent[index];
                 transient_seconds[slot] += transient[index];
+                let own = point.settings(settings);
+                if point.variant.is_some() {
+                    check_options(&name, &scan, index, &own, &self.setup.corner).map_err(|err| Error::new(format!("{err}: {}", point.describe())))?;
+                }
                 let held = match scan.line(index) {
                     Some(line) => {
                         let held = self
-                            .check_held(settings, line, &point)
+                            .check_held(&own, line, &point)
                             .map_err(|err| Error::new(format!("{name}: {}: {err}", point.describe())))?;
                         if !scan.transient_seconds.contains_key(&index) {
                             return Err(Error::new(format!("{name}: {} printed no transient time", point.describe())));
@@ -1447,7 +1482,10 @@ impl CellJob<'_> {
                     }
                     None => Held { largest_step: [f64::NAN; 2], time_points: [0; 2] },
                 };
-                match self.verdict(settings, &scan, index, &point, held) {
+                match self.verdict(&own, &scan, index, &point, held) {
+                    Ok(Verdict::Late(what)) if point.variant.is_some() => {
+                        outcomes[slot] = Some(Err(Error::new(format!("{}: {}: {what} at its planned stop time", self.setup.cell, point.describe()))));
+                    }
                     Ok(Verdict::Late(_)) if late < LATE_RETRIES => {
                         late_count += 1;
                         let plan = PointPlan { window: 2.0 * point.plan.window, ..point.plan };
@@ -1463,6 +1501,7 @@ impl CellJob<'_> {
                     Ok(Verdict::Done(done, times)) => {
                         let short = point.kind == PointKind::Table
                             && !point.rerun
+                            && point.variant.is_none()
                             && (0..point.transients()).any(|edge| settings.needs_rerun(times[edge], point.maxstep[edge]));
                         if short {
                             match (settings.maxstep(times[0]), settings.maxstep(times[1])) {
@@ -1503,6 +1542,25 @@ impl CellJob<'_> {
             })
             .collect();
         Ok(result)
+    }
+}
+
+/// Compare the reltol and the temperature that ngspice printed after one point with its own
+/// settings and the corner, each within the read-back share.
+fn check_options(name: &str, scan: &measure::Scan, index: usize, settings: &Settings, corner: &Corner) -> Result<()> {
+    let Some(options) = scan.point_options.get(&index) else {
+        return Err(Error::new(format!("{name}: point {index} printed no options")));
+    };
+    match options.reltol {
+        Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
+        Some(reltol) => return Err(Error::new(format!("{name}: point {index} ran with reltol {reltol:e} where its plan has {:e}", settings.reltol))),
+        None => return Err(Error::new(format!("{name}: point {index} printed no reltol among its options"))),
+    }
+    let kelvin = corner.temp + KELVIN_AT_ZERO_C;
+    match options.temp_kelvin {
+        Some(held) if held_close(held, kelvin, kelvin) => Ok(()),
+        Some(held) => Err(Error::new(format!("{name}: point {index} ran at {held} K where the corner is at {kelvin} K"))),
+        None => Err(Error::new(format!("{name}: point {index} printed no temperature among its options"))),
     }
 }
 
@@ -1707,6 +1765,7 @@ mod tests {
             driven_high: None,
             register: None,
             lead: 0.0,
+            variant: None,
         }
     }
 

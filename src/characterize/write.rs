@@ -98,11 +98,40 @@ pub fn assemble(run: &RunSpec, cells: &Cells, floors: &BTreeMap<usize, f64>) -> 
     Ok((libraries, rows, failures))
 }
 
+/// Columns of the run store's `points.csv`, in order
+pub const POINT_COLUMNS: [&str; 27] = [
+    "library",
+    "corner",
+    "cell",
+    "arc",
+    "state",
+    "kind",
+    "slew",
+    "load",
+    "step_s",
+    "maxstep_rise_input_s",
+    "maxstep_fall_input_s",
+    "reltol",
+    "start_s",
+    "stop_s",
+    "rerun",
+    "late_retries",
+    "largest_step_rise_input_s",
+    "largest_step_fall_input_s",
+    "time_points_rise_input",
+    "time_points_fall_input",
+    "cell_rise",
+    "cell_fall",
+    "rise_transition",
+    "fall_transition",
+    "rise_capacitance",
+    "fall_capacitance",
+    "seconds",
+];
+
 /// Every simulated point with the settings it ran with, as CSV for the run store.
 pub fn points_csv(cells: &Cells) -> String {
-    let mut text = String::from(
-        "library,corner,cell,arc,state,kind,slew,load,step_s,maxstep_rise_input_s,maxstep_fall_input_s,reltol,start_s,stop_s,rerun,late_retries,largest_step_rise_input_s,largest_step_fall_input_s,time_points_rise_input,time_points_fall_input,cell_rise,cell_fall,rise_transition,fall_transition,rise_capacitance,fall_capacitance,seconds\n",
-    );
+    let mut text = POINT_COLUMNS.join(",") + "\n";
     for pair in &cells.pairs {
         let setup = &cells.setups[pair.setup_index];
         for record in &pair.records {

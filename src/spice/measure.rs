@@ -74,7 +74,15 @@ pub struct Scan {
     /// The circuit's temperature in kelvin, as ngspice's `option` command printed it
     pub temp_kelvin: Option<f64>,
     /// The supply source's DC value, as the deck printed it on its `pinor-supply` line
-    pub supply: Option<f64>,
+    pub supply: Option<f64>,    /// The options that ngspice printed after a point's own `pinor-options` marker, by point
+    pub point_options: BTreeMap<usize, Options>,
+}
+
+/// The reltol and the temperature in kelvin of one print of ngspice's `option` command
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct Options {
+    pub reltol: Option<f64>,
+    pub temp_kelvin: Option<f64>,
 }
 
 impl Scan {
@@ -102,11 +110,26 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
     let mut failed: BTreeMap<usize, Vec<String>> = BTreeMap::new();
     let mut transient_seconds: BTreeMap<usize, f64> = BTreeMap::new();
     let mut echoed = String::new();
-    let mut reltol = None;
-    let mut temp_kelvin = None;
+    let mut deck_options = Options::default();
     let mut supply = None;
+    let mut point_options: BTreeMap<usize, Options> = BTreeMap::new();
+    let mut options_of: Option<usize> = None;
     for (number, raw) in log.lines().enumerate() {
         let text = raw.trim();
+        if let Some(point) = marker_point(text, "pinor-options ")? {
+            if point_options.insert(point, Options::default()).is_some() {
+                return Err(Error::new(format!("{deck}: line {}: point {point} printed its options twice", number + 1)));
+            }
+            options_of = Some(point);
+            continue;
+        }
+        if text.starts_with("pinor-begin ") || text.starts_with("pinor-supply ") {
+            options_of = None;
+        }
+        let options = match options_of {
+            Some(point) => point_options.get_mut(&point).expect("options of the marked point"),
+            None => &mut deck_options,
+        };
         if let Some(point) = marker_point(text, "pinor-begin ")? {
             current = Some((point, false));
         } else if let Some(point) = marker_point(text, "pinor-measure ")? {
@@ -143,7 +166,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
                 .and_then(|value| value.trim().parse::<f64>().ok())
                 .filter(|value| value.is_finite() && *value > 0.0)
                 .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled reltol: {text}", number + 1)))?;
-            if reltol.replace(value).is_some() {
+            if options.reltol.replace(value).is_some() {
                 return Err(Error::new(format!("{deck}: line {}: reltol is printed again", number + 1)));
             }
         } else if let Some(rest) = text.strip_prefix("temp").and_then(|rest| rest.trim_start().strip_prefix('=')) {
@@ -153,7 +176,7 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
                 .ok()
                 .filter(|value| value.is_finite() && *value > 0.0)
                 .ok_or_else(|| Error::new(format!("{deck}: line {}: garbled temperature: {text}", number + 1)))?;
-            if temp_kelvin.replace(value).is_some() {
+            if options.temp_kelvin.replace(value).is_some() {
                 return Err(Error::new(format!("{deck}: line {}: the temperature is printed again", number + 1)));
             }
         } else if let Some(rest) = text.strip_prefix("pinor-supply ") {
@@ -173,7 +196,15 @@ pub fn scan(log: &str, deck: &str) -> Result<Scan> {
             }
         }
     }
-    Ok(Scan { lines: parse(&echoed)?, failed, transient_seconds, reltol, temp_kelvin, supply })
+    Ok(Scan {
+        lines: parse(&echoed)?,
+        failed,
+        transient_seconds,
+        reltol: deck_options.reltol,
+        temp_kelvin: deck_options.temp_kelvin,
+        supply,
+        point_options,
+    })
 }
 
 #[cfg(test)]
@@ -293,6 +324,26 @@ mod tests {
             println!("{}: {err}", bad.lines().last().unwrap());
             assert!(err.message.contains("temperature"), "{err}");
         }
+    }
+
+    #[test]
+    fn options_after_a_point_marker_belong_to_that_point_and_the_deck_keeps_its_own() {
+        // Two points print their own options, and the deck prints its own after the supply line
+        let log = "pinor-begin point=0\npinor point=0 d_first=1e-11\npinor-options point=0\nreltol      (current) = 1e-07\ntemp = 233.150000\n\
+                   pinor-begin point=1\npinor point=1 d_first=2e-11\npinor-options point=1\nreltol      (current) = 1e-05\ntemp = 233.150000\n\
+                   pinor-supply vdd=1.44\nreltol      (current) = 1e-06\ntemp = 233.150000\n";
+        let read = scan(log, "deck").unwrap();
+        println!("point options {:?}, deck reltol {:?}", read.point_options, read.reltol);
+        assert_eq!(read.point_options[&0], Options { reltol: Some(1e-7), temp_kelvin: Some(233.15) });
+        assert_eq!(read.point_options[&1], Options { reltol: Some(1e-5), temp_kelvin: Some(233.15) });
+        assert_eq!((read.reltol, read.temp_kelvin), (Some(1e-6), Some(233.15)));
+
+        // A marker without a print leaves the point's options empty, and a second marker or print fails
+        let silent = scan("pinor-begin point=0\npinor-options point=0\npinor-supply vdd=1.44\n", "deck").unwrap();
+        assert_eq!(silent.point_options[&0], Options::default());
+        assert!(scan("pinor-options point=0\npinor-options point=0\n", "deck").is_err());
+        assert!(scan("pinor-options point=0\nreltol      (current) = 1e-07\nreltol      (current) = 1e-07\n", "deck").is_err());
+        assert!(scan("pinor-options point=x\n", "deck").is_err());
     }
 
     #[test]

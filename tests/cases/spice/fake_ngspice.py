@@ -11,7 +11,8 @@
 # reads back at the other rail), wrong-fixture (a three-state output's hold switch reads back the other way),
 # wrong-ramp (the driven input's ramp reads back twice as long), wrong-start (the driven input's ramp
 # reads back 1 ps late), wrong-from and wrong-to (the driven input's first or last level reads back
-# at the other rail), wrong-stop (every transient's last time point is half its stop time)
+# at the other rail), wrong-stop (every transient's last time point is half its stop time), fixed-reltol
+# (an `option reltol=` line changes nothing, so every options print gives the deck's own reltol)
 # FAKE_SILENT_ARC: an arc such as B->Y whose points print nothing
 # FAKE_SLEW_FIRST_S: output threshold-to-threshold time of the rising-input edge (30 ps unless set)
 # FAKE_CAP_END_OFFSET: volts between the capacitance point's output and its rail at the end
@@ -172,8 +173,9 @@ for raw in control.splitlines():
             capacitance_point = False
         text = line[len("echo "):].strip('"')
         text = re.sub(r"\$&(\w+)", lambda m: "" if variables.get(m.group(1)) is None else f"{variables[m.group(1)]:.6e}", text)
-        # The supply line follows the points, so a silent point does not silence it
-        if text.startswith("pinor-supply "):
+        # The supply line follows the points and a point's options follow its measurements, so a
+        # silent point silences neither
+        if text.startswith("pinor-supply ") or text.startswith("pinor-options "):
             out.append(text)
         else:
             emit(text)
@@ -223,6 +225,11 @@ for raw in control.splitlines():
         stop = float(fields[2])
         maxstep = float(fields[4])
         transient_total += float(transient_each) if transient_each else 0.02 + 1e-14 / maxstep
+        continue
+    match = re.fullmatch(r"option reltol=(\S+)", line)
+    if match:
+        if mode != "fixed-reltol" and not os.environ.get("FAKE_RELTOL"):
+            reltol = match.group(1)
         continue
     if line == "op":
         continue
