@@ -1442,7 +1442,10 @@ impl CellJob<'_> {
             result.peak_kb = result.peak_kb.max(run.peak_kb);
             result.decks += 1;
             let scan = measure::scan(&run.log, &name)?;
-            check_deck(&name, &scan, settings, &self.setup.corner)?;
+            // ngspice's last options print gives the reltol that the last transient ran with, which
+            // a point with its own reltol sets, since setting it back takes effect only at the next analysis
+            let last = listed.last().map_or_else(|| settings.clone(), |(_, point)| point.settings(settings));
+            check_deck(&name, &scan, &Settings { reltol: last.reltol, ..settings.clone() }, &self.setup.corner)?;
 
             // Split the deck's time into each point's transients and a share of the rest
             let mut previous = 0.0;

@@ -24,7 +24,8 @@ use crate::spice::runner::Runner;
 use crate::{Error, Result};
 use classes::{Class, Verdict};
 use plan::{BATCH_POINTS, BATCHES, Records, RunKey, Setting, TIGHTENED_ENTRIES, WrittenTable};
-use store::Store;
+use crate::characterize::refine::Measured;
+use store::{Store, StoredPoint};
 
 /// Points a probe deck holds at most, so that a cell's runs spread over the workers
 const DECK_POINTS: usize = 40;
@@ -429,7 +430,7 @@ pub fn class_by_tightened(probe: &mut Probe) -> Result<()> {
     Ok(())
 }
 
-fn runner(work: &Path, simulator: &Simulator) -> Runner {
+pub fn runner(work: &Path, simulator: &Simulator) -> Runner {
     let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
     let decks = if decks.exists() { decks } else { PathBuf::from("decks") };
     let mut runner = Runner::new(&decks, &work.join("ngspice"));
@@ -546,6 +547,45 @@ fn simulate(
     phase: &str,
     probe: &mut Probe,
 ) -> Result<BTreeMap<RunKey, PointResult>> {
+    let simulated = run_keys(runner, cells, records, settings, keys, phase)?;
+    probe.runs += simulated.results.len();
+    probe.seconds += simulated.seconds;
+    probe.log.extend(simulated.log);
+    Ok(simulated.results)
+}
+
+/// What a set of probe runs gave, with their decks' seconds and the runner's log
+pub struct Simulated {
+    pub results: BTreeMap<RunKey, PointResult>,
+    pub seconds: f64,
+    pub log: Vec<String>,
+}
+
+/// Run one stored point's replay and the variants of its base spread in one deck, and give each
+/// setting's measurement, the replay first
+pub fn base_spread(runner: &Runner, cells: &Cells, pair: usize, point: &StoredPoint, settings: &Settings) -> Result<Vec<(Setting, Measured)>> {
+    let points = std::slice::from_ref(point);
+    let records = Records::new(points, cells);
+    let settings_list: Vec<Setting> = std::iter::once(Setting::Replay).chain(Setting::SPREAD).collect();
+    let keys: Vec<RunKey> = settings_list
+        .iter()
+        .map(|setting| {
+            let (variant, maxstep) = setting.of(point, settings.start_steps);
+            RunKey::new(pair, point.state, point, variant, maxstep)
+        })
+        .collect();
+    let simulated = run_keys(runner, cells, &records, settings, keys.clone(), "spread")?;
+    settings_list
+        .into_iter()
+        .zip(keys)
+        .map(|(setting, key)| {
+            let measured = simulated.results.get(&key).and_then(|result| result.measured);
+            measured.map(|measured| (setting, measured)).ok_or_else(|| Error::new(format!("{} measured nothing", setting.name())))
+        })
+        .collect()
+}
+
+fn run_keys(runner: &Runner, cells: &Cells, records: &Records, settings: &Settings, keys: Vec<RunKey>, phase: &str) -> Result<Simulated> {
     let mut by_setup: BTreeMap<usize, Vec<RunKey>> = BTreeMap::new();
     for key in keys {
         by_setup.entry(cells.pairs[key.pair].setup_index).or_default().push(key);
@@ -581,7 +621,7 @@ fn simulate(
         .map_err(|err| Error::new(format!("worker pool: {err}")))?;
     let outcomes: Vec<_> = pool.install(|| jobs.par_iter().map(|(job, _, _)| job.run(runner, settings)).collect());
 
-    let mut results = BTreeMap::new();
+    let mut simulated = Simulated { results: BTreeMap::new(), seconds: 0.0, log: Vec::new() };
     let mut failures = Vec::new();
     for ((job, keys, _), outcome) in jobs.iter().zip(outcomes) {
         let outcome = match outcome {
@@ -591,22 +631,21 @@ fn simulate(
                 continue;
             }
         };
-        probe.seconds += outcome.seconds;
+        simulated.seconds += outcome.seconds;
         for (key, point) in keys.iter().zip(outcome.points) {
             match point {
                 Ok(point) => {
-                    probe.runs += 1;
-                    results.insert(*key, point);
+                    simulated.results.insert(*key, point);
                 }
                 Err(err) => failures.push(err.message),
             }
         }
     }
-    probe.log.extend(runner.log.lock().expect("runner log").drain(..));
+    simulated.log.extend(runner.log.lock().expect("runner log").drain(..));
     if !failures.is_empty() {
         return Err(Error::new(format!("{} probe points failed, so the probe stops:\n{}", failures.len(), failures.join("\n"))));
     }
-    Ok(results)
+    Ok(simulated)
 }
 
 fn value_of(results: &BTreeMap<RunKey, PointResult>, key: &RunKey, quantity: usize) -> Result<f64> {

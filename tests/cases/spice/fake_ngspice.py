@@ -87,6 +87,7 @@ if mode == "error-outside":
 # Read the circuit's sources and loads
 vdd = float(re.search(r"^vpwr vpwr 0 (\S+)", deck, re.M).group(1))
 reltol = os.environ.get("FAKE_RELTOL") or re.search(r"^\.option reltol=(\S+)", deck, re.M).group(1)
+next_reltol = reltol
 temp_kelvin = float(os.environ.get("FAKE_TEMP") or float(re.findall(r"^\.temp (\S+)", deck, re.M)[-1]) + 273.15)
 supply = float(os.environ.get("FAKE_VDD") or vdd)
 sources = {name: [0.0, 0.0, 1e-12, 0.0, 2e-12, 0.0] for name in re.findall(r"^(vin_\w+) ", deck, re.M)}
@@ -221,15 +222,17 @@ for raw in control.splitlines():
         variables[name] = held
         continue
     if line.startswith("tran "):
+        reltol = next_reltol
         fields = line.split()
         stop = float(fields[2])
         maxstep = float(fields[4])
         transient_total += float(transient_each) if transient_each else 0.02 + 1e-14 / maxstep
         continue
+    # As in ngspice, a reltol set in the control section reaches the options print at the next analysis
     match = re.fullmatch(r"option reltol=(\S+)", line)
     if match:
         if mode != "fixed-reltol" and not os.environ.get("FAKE_RELTOL"):
-            reltol = match.group(1)
+            next_reltol = match.group(1)
         continue
     if line == "op":
         continue
