@@ -18,23 +18,26 @@ MAP_LOAD := 0.01
 timed = @echo "make: $(1)"; started=$$(date +%s); ( $(2) ); status=$$?; \
 	echo "make: $(1) took $$(( $$(date +%s) - started )) s"; exit $$status
 
-.PHONY: all build lib test unit ci-lib committed-sample map map-netlists compare-lib signoff-report clean
+.PHONY: all build lib test unit ci-lib ci-probe committed-sample map map-netlists compare-lib signoff-report clean
 
 all: build
 
 build:
 	$(CARGO) build --release --locked
 
-# Characterise the built-in run into lib/ and keep its report
+# Characterise the built-in run into lib/, probe its tables and keep both reports. A table that the
+# probe refuses leaves its cell out of lib/ and fails the target once the reports are kept.
 lib: build
 	$(PINOR) characterize --floor --lib-dir lib
 	mkdir -p reports
 	cp build/runs/baseline/report.md reports/baseline.md
+	$(PINOR) probe baseline > build/runs/baseline/probe.out; status=$$?; \
+		cp build/runs/baseline/probe.md reports/probe.md; exit $$status
 
-# What CI runs: unit tests, the CI sample characterised again into build/lib/ci, the same
-# cells cut out of the committed libraries into build/lib/committed for signoff's [[rebuilt]],
-# and the mapping check of the committed libraries
-test: unit ci-lib committed-sample map
+# What CI runs: unit tests, the CI sample characterised again into build/lib/ci and its probed
+# table, the same cells cut out of the committed libraries into build/lib/committed for signoff's
+# [[rebuilt]], and the mapping check of the committed libraries
+test: unit ci-lib ci-probe committed-sample map
 
 unit: build
 	$(call timed,unit tests,$(CARGO) test --release --locked --lib --test ngspice --test mapping --test design_review \
@@ -42,6 +45,12 @@ unit: build
 
 ci-lib: build
 	$(call timed,CI sample,$(PINOR) characterize runs/ci.toml --lib-dir build/lib/ci)
+
+# Probe the CI sample's own hdll a21oi_4 B1 to Y pin pair at ss
+CI_PROBE_PAIR := hdll:ss:a21oi_4:B1->Y
+
+ci-probe: ci-lib
+	$(call timed,CI probe,$(PINOR) probe ci --pair '$(CI_PROBE_PAIR)')
 
 committed-sample: build
 	$(call timed,committed sample,$(PINOR) subset --run runs/ci.toml --from lib --to build/lib/committed)

@@ -2,12 +2,19 @@
 
 use std::path::{Path, PathBuf};
 
-use pinor::characterize::step::{self, Settings};
+use pinor::characterize::Simulator;
+use pinor::characterize::refine::{Limits, Measured};
+use pinor::characterize::run::RunSpec;
+use pinor::characterize::setup;
+use pinor::characterize::step::{self, PointSettings, Settings};
 use pinor::characterize::sweep::{CellJob, CellSetup, DeckPoint, OutputFunction, PointKind, PointPlan};
 use pinor::kit::header::{self, kit_header};
 use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
 use pinor::liberty::arcs::{ArcKind, Register};
+use pinor::probe::classes;
+use pinor::probe::plan::QUANTITY_NAMES;
+use pinor::probe::store::StoredPoint;
 use pinor::spice::deck::{self, Values, number};
 use pinor::spice::measure;
 use pinor::spice::runner::Runner;
@@ -63,6 +70,7 @@ fn a_to_y(kind: PointKind, plan: PointPlan) -> DeckPoint {
         driven_high: None,
         register: None,
         lead: 0.0,
+        variant: None,
     }
 }
 
@@ -218,6 +226,7 @@ fn pin_capacitance_agrees_with_a_second_deck() {
         driven_high: None,
         register: None,
         lead: 0.0,
+        variant: None,
     };
     let result = CellJob { setup: &setup, label: "mux2i_1_s".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
     let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.expect("a capacitance point was asked for");
@@ -379,6 +388,7 @@ fn step_rule_case(library: Library, corner: &str, short: &str, input: &str, outp
         driven_high: None,
         register: None,
         lead: 0.0,
+        variant: None,
     };
     let grid = [(shortest, smallest), (longest, smallest), (longest, largest)];
 
@@ -546,6 +556,7 @@ fn te_b_to_z(kind: PointKind, arc: ArcKind, plan: PointPlan, sides: Vec<(String,
         driven_high: None,
         register: None,
         lead: 0.0,
+        variant: None,
     }
 }
 
@@ -693,6 +704,7 @@ fn clock_to_q_case(corner: &str, slew: f64, load: f64, unit: f64) {
         driven_high: None,
         register: Some(Register { clock: "CLK".to_string(), data: "D".to_string(), clear: "RESET_B".to_string(), clear_high: false }),
         lead: slews.last().unwrap() * 1e-9,
+        variant: None,
     };
     let runner = Runner::new(&root().join("decks"), &folder.join("work"));
     let result = CellJob { setup: &setup, label: format!("dfrtp_1_{corner}"), points: vec![point] }.run(&runner, &settings).unwrap();
@@ -754,6 +766,7 @@ fn clock_pin_capacitance_agrees_with_a_second_deck() {
         driven_high: None,
         register: Some(Register { clock: "CLK".to_string(), data: "D".to_string(), clear: "RESET_B".to_string(), clear_high: false }),
         lead: slews.last().unwrap() * 1e-9,
+        variant: None,
     };
     let result = CellJob { setup: &setup, label: "dfrtp_1_clock".to_string(), points: vec![point] }.run(&runner, &Settings::standard()).unwrap();
     let (rise, fall) = result.points[0].as_ref().unwrap().capacitance.unwrap();
@@ -762,4 +775,125 @@ fn clock_pin_capacitance_agrees_with_a_second_deck() {
         assert!(close(own, reference, 0.01), "CLK {what}: {own} fF against {reference} fF");
     }
     assert!((want("rise_ff") - want("fall_ff")).abs() > 0.05 * want("rise_ff"), "the point must tell rise from fall");
+}
+
+#[test]
+fn base_spread_agrees_with_a_second_deck() {
+    // The low-load, long-ramp corner of the kit's grid, where SPICE noise is largest
+    let folder = scratch("base-spread");
+    let (_, slews, loads) = kit_cell(Library::Hd, "tt", "nand3_2", "Y", "A", &folder);
+    let (slew, load) = (*slews.last().unwrap(), loads[0]);
+    assert_eq!((slew, load), (1.5, 0.0005), "the second deck is written for this ramp and load");
+
+    // Set up the run of hd nand3_2 at tt alone
+    let pdk = pdk_root().expect("PDK_ROOT must be set for the ngspice tests");
+    let mut run = RunSpec::baseline().unwrap();
+    run.cells.retain(|request| request.library == Library::Hd && request.corner.name == "tt" && request.cell == "nand3_2");
+    assert_eq!(run.cells.len(), 1);
+    let cells = setup::set_up(&run, &pdk, &folder.join("setup"), Limits::standard()).unwrap();
+    let pair = cells.pairs.iter().position(|pair| pair.name() == "A->Y").expect("nand3_2 has A->Y");
+
+    // Size the maximum steps by the step rule for the output times of a 1 ps pilot, 141 ps falling
+    // and 151 ps rising. The output has settled well before 0.995 of a 4 ns window.
+    let settings = &run.settings;
+    let maxstep = [settings.maxstep(141e-12).unwrap(), settings.maxstep(151e-12).unwrap()];
+    let (step, start, window, reltol) = (1e-12, 1e-12, 4e-9, 1e-6);
+    println!("hd nand3_2 A->Y at tt, ramp {slew} ns, load {load} pF, maximum steps {maxstep:?} s");
+
+    // Build the stored point, whose measured values and step counts a replay does not read
+    let point = StoredPoint {
+        library: Library::Hd,
+        corner: "tt".to_string(),
+        cell: Library::Hd.cell_name("nand3_2"),
+        arc: "A->Y".to_string(),
+        state: 0,
+        slew,
+        load,
+        settings: PointSettings { step, reltol, start, stop: start + window, maxstep, rerun: false, largest_step: maxstep, time_points: [0, 0] },
+        late_retries: 0,
+        measured: Measured { cell_rise: f64::NAN, cell_fall: f64::NAN, rise_transition: f64::NAN, fall_transition: f64::NAN },
+        seconds: 0.0,
+    };
+
+    // Run the probe's replay and its nine variants
+    let runner = pinor::probe::runner(&folder.join("probe"), &Simulator::default());
+    let probed = pinor::probe::base_spread(&runner, &cells, pair, &point, settings).unwrap();
+    assert_eq!(probed.len(), 10);
+    let replay = probed[0].1;
+    println!("probe replay: fall_transition {:.3} ps, rise_transition {:.3} ps", replay.fall_transition * 1e3, replay.rise_transition * 1e3);
+    assert!(close(replay.fall_transition, 0.141, 0.01) && close(replay.rise_transition, 0.151, 0.01), "the maximum steps were sized for other output times");
+
+    // Write the same ten settings by hand: time step, ramp start, reltol and a factor on both maximum steps
+    let runs = [
+        ("replay", step, start, reltol, 1.0),
+        ("start 1.01 steps", step, 1.01 * step, reltol, 1.0),
+        ("start 1.02 steps", step, 1.02 * step, reltol, 1.0),
+        ("start 1.05 steps", step, 1.05 * step, reltol, 1.0),
+        ("start 1.10 steps", step, 1.10 * step, reltol, 1.0),
+        ("start 1.50 steps", step, 1.50 * step, reltol, 1.0),
+        ("half step", step / 2.0, start, reltol, 0.5),
+        ("double step", step * 2.0, start, reltol, 2.0),
+        ("reltol a decade below", step, start, 1e-7, 1.0),
+        ("reltol a decade above", step, start, 1e-5, 1.0),
+    ];
+    let ramp = 2.5e-9;
+    let mut text = String::new();
+    for (index, (name, run_step, run_start, run_reltol, factor)) in runs.iter().enumerate() {
+        let (end, stop) = (run_start + ramp, run_start + window);
+        let [fall_max, rise_max] = maxstep.map(|value| value * factor);
+        text.push_str(&format!(
+            "* {name}\n\
+             option reltol={run_reltol:e}\n\
+             alter @va[pwl] = [ 0 0 {run_start:e} 0 {end:e} 1.8 ]\n\
+             tran {run_step:e} {stop:e} 0 {fall_max:e}\n\
+             meas tran fall_delay trig v(a) val=0.9 rise=1 targ v(y) val=0.9 fall=1\n\
+             meas tran fall_slew trig v(y) val=1.44 fall=1 targ v(y) val=0.36 fall=1\n\
+             echo \"pinor point={index} fall_delay=$&fall_delay fall_slew=$&fall_slew\"\n\
+             destroy all\n\
+             alter @va[pwl] = [ 0 1.8 {run_start:e} 1.8 {end:e} 0 ]\n\
+             tran {run_step:e} {stop:e} 0 {rise_max:e}\n\
+             meas tran rise_delay trig v(a) val=0.9 fall=1 targ v(y) val=0.9 rise=1\n\
+             meas tran rise_slew trig v(y) val=0.36 rise=1 targ v(y) val=1.44 rise=1\n\
+             echo \"pinor point={index} rise_delay=$&rise_delay rise_slew=$&rise_slew\"\n\
+             destroy all\n\n"
+        ));
+    }
+    let template = deck::load_template(&root().join("tests/cases/spice"), "nand3_2_base_spread.sp").unwrap();
+    let mut values = Values::new();
+    values.insert("pdk_root", pdk.display().to_string());
+    values.insert("runs", text);
+    let lines = measure::parse(&run_ngspice(&folder, "second.sp", &deck::fill(&template, &values).unwrap())).unwrap();
+    assert_eq!(lines.len(), runs.len(), "the second deck must print every run");
+
+    // Compare each setting's values, in ps and in the order of QUANTITY_NAMES. Both decks run one
+    // circuit at one setting, so each value must agree to ngspice's six printed digits, 0.001 ps at
+    // these sizes. A setting run wrongly shows here even where it leaves the spread within its bound.
+    let mut own: [Vec<f64>; 4] = Default::default();
+    let mut second: [Vec<f64>; 4] = Default::default();
+    for ((setting, measured), line) in probed.iter().zip(&lines) {
+        let name = runs[line.point].0;
+        assert_eq!(setting.name(), name, "the probe and the second deck must run the settings in one order");
+        let theirs = ["rise_delay", "fall_delay", "rise_slew", "fall_slew"].map(|key| line.require(key).unwrap() * 1e12);
+        println!("{name}:");
+        for quantity in 0..4 {
+            let value = measured.get(quantity) * 1e3;
+            println!("  {}: {value:.4} ps against {:.4} ps from the second deck", QUANTITY_NAMES[quantity], theirs[quantity]);
+            assert!((value - theirs[quantity]).abs() <= 0.002, "{name} {}: {value} ps against {} ps", QUANTITY_NAMES[quantity], theirs[quantity]);
+            own[quantity].push(value);
+            second[quantity].push(theirs[quantity]);
+        }
+    }
+
+    // Check each quantity's spread, the largest value less the smallest
+    let mut largest: f64 = 0.0;
+    for quantity in 0..4 {
+        let probe_spread = classes::spread(&own[quantity]).unwrap();
+        let most = second[quantity].iter().copied().fold(f64::NEG_INFINITY, f64::max);
+        let least = second[quantity].iter().copied().fold(f64::INFINITY, f64::min);
+        let second_spread = most - least;
+        largest = largest.max((probe_spread - second_spread).abs());
+        println!("{} spread: {probe_spread:.4} ps from the probe, {second_spread:.4} ps from the second deck", QUANTITY_NAMES[quantity]);
+        assert!((probe_spread - second_spread).abs() <= 0.05, "{} spread: {probe_spread} ps against {second_spread} ps", QUANTITY_NAMES[quantity]);
+    }
+    println!("largest difference of the spreads: {largest:.4} ps");
 }

@@ -1551,43 +1551,34 @@ impl CellJob<'_> {
 /// Compare the reltol and the temperature that ngspice printed after one point with its own
 /// settings and the corner, each within the read-back share.
 fn check_options(name: &str, scan: &measure::Scan, index: usize, settings: &Settings, corner: &Corner) -> Result<()> {
-    let Some(options) = scan.point_options.get(&index) else {
-        return Err(Error::new(format!("{name}: point {index} printed no options")));
-    };
+    let options = scan.point_options.get(&index).ok_or_else(|| Error::new(format!("{name}: point {index} printed no options")))?;
+    judge_options(&format!("{name}: point {index}"), options, settings, corner)
+}
+
+/// Judge one print of ngspice's options against the plan's reltol and the corner's temperature
+fn judge_options(who: &str, options: &measure::Options, settings: &Settings, corner: &Corner) -> Result<()> {
     match options.reltol {
         Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
-        Some(reltol) => return Err(Error::new(format!("{name}: point {index} ran with reltol {reltol:e} where its plan has {:e}", settings.reltol))),
-        None => return Err(Error::new(format!("{name}: point {index} printed no reltol among its options"))),
+        Some(reltol) => return Err(Error::new(format!("{who}: ngspice ran with reltol {reltol:e} where the plan has {:e}", settings.reltol))),
+        None => return Err(Error::new(format!("{who}: ngspice printed no reltol among its options"))),
     }
     let kelvin = corner.temp + KELVIN_AT_ZERO_C;
     match options.temp_kelvin {
         Some(held) if held_close(held, kelvin, kelvin) => Ok(()),
-        Some(held) => Err(Error::new(format!("{name}: point {index} ran at {held} K where the corner is at {kelvin} K"))),
-        None => Err(Error::new(format!("{name}: point {index} printed no temperature among its options"))),
+        Some(held) => Err(Error::new(format!(
+            "{who}: ngspice ran at {held:.3} K ({:.3} C) where corner {} has {kelvin:.3} K ({:.3} C)",
+            held - KELVIN_AT_ZERO_C,
+            corner.name,
+            corner.temp
+        ))),
+        None => Err(Error::new(format!("{who}: ngspice printed no temperature among its options"))),
     }
 }
 
 /// Compare the reltol, the temperature and the supply that a deck ran with, as ngspice printed
 /// them once after its last analysis, with the plan and the corner, each within the read-back share.
 fn check_deck(name: &str, scan: &measure::Scan, settings: &Settings, corner: &Corner) -> Result<()> {
-    match scan.reltol {
-        Some(reltol) if held_close(reltol, settings.reltol, settings.reltol) => {}
-        Some(reltol) => return Err(Error::new(format!("{name}: ngspice ran with reltol {reltol:e} where the plan has {:e}", settings.reltol))),
-        None => return Err(Error::new(format!("{name}: ngspice printed no reltol among its options"))),
-    }
-    let kelvin = corner.temp + KELVIN_AT_ZERO_C;
-    match scan.temp_kelvin {
-        Some(held) if held_close(held, kelvin, kelvin) => {}
-        Some(held) => {
-            return Err(Error::new(format!(
-                "{name}: ngspice ran at {held:.3} K ({:.3} C) where corner {} has {kelvin:.3} K ({:.3} C)",
-                held - KELVIN_AT_ZERO_C,
-                corner.name,
-                corner.temp
-            )));
-        }
-        None => return Err(Error::new(format!("{name}: ngspice printed no temperature among its options"))),
-    }
+    judge_options(name, &measure::Options { reltol: scan.reltol, temp_kelvin: scan.temp_kelvin }, settings, corner)?;
     match scan.supply {
         Some(held) if held_close(held, corner.vdd, corner.vdd) => Ok(()),
         Some(held) => Err(Error::new(format!("{name}: ngspice ran with a supply of {held} V where corner {} has {} V", corner.name, corner.vdd))),

@@ -12,8 +12,8 @@ and `PDK_ROOT` pointing at the process kits. Two commands cover the work:
 
 | command | what it does |
 |---|---|
-| `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib` and copies its report to `reports/baseline.md` |
-| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/`, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the tt, ff and ss libraries of both kits |
+| `make lib` | characterises the built-in run into `lib/LIB/CORNER.lib`, probes every written table with `pinor probe baseline`, and copies the two reports to `reports/baseline.md` and `reports/probe.md` |
+| `make test` | what CI runs: the unit tests, the CI sample (`runs/ci.toml`) characterised again into `build/lib/ci/` with its hdll a21oi_4 B1 to Y tables at ss probed, the same cells cut out of the committed libraries into `build/lib/committed/`, and the mapping check of the tt, ff and ss libraries of both kits |
 
 `.ci/run` calls `make test`, then runs `signoff run` on both configurations and judges the pending list with
 `scripts/pending_gates.py`. It prints the wall seconds of each step. After a `signoff run` of both
@@ -76,15 +76,11 @@ A run writes its libraries, the list of cells it left out (`build/lib/LIB/CORNER
 report only when every table was simulated. When a table fails, nothing is written to the library
 folder and the report goes to `build/runs/NAME/report.failed.md`.
 
-The report gives each pin pair's figures and the same figures by library and corner. Its section on
-falling entries lists every entry of a written delay or transition table that is smaller than the
-entry at the next smaller load in its ramp row, beside the same list from the kit's tables of those
-cells at that corner, and gives Pinor's values at each kit fall. Groups are matched by their
-`timing_type` as well as their pin pair and `when`, and a kit table without a load axis (the kit's
-scalar disable transitions) is counted and named rather than listed. This section is built after the
-libraries, their left-out lists and the report are written. When the kit's Liberty or one of its cells
-cannot be read, the section says so and why in the report, and the run fails with the libraries
-written.
+The report gives each pin pair's figures and the same figures by library and corner, and a section
+on falling entries, which the user guide (`doc/user_guide.md`, Falling entries) describes. Every
+point goes to the run's store in `build/runs/NAME/` with the settings it ran with (user guide, The
+run store), and `pinor probe NAME` replays the dips and corners of the run's tables from there and
+classes each dip (user guide, Noise probe).
 
 The report's section on three-state disable arcs compares each written `three_state_disable` group
 with the kit's at one point, to catch a cell_rise and cell_fall written the wrong way round (see
@@ -504,6 +500,7 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `src/spice` | deck filling, the ngspice runner and measurement lines |
 | `src/characterize` | run files, cell set-up, the step rule, cell decks and the flip-flop sequences, grid refinement, the unseen-point check, pin capacitance and the written libraries |
 | `src/bench` | run reports, the falling entries, the disable arcs against the kit and the comparison of two written libraries |
+| `src/probe` | the run store reader, the probe's runs and their settings, dip classes, the noise figure and the probe report |
 | `src/mapping.rs` | the Yosys mapping and OpenSTA check |
 | `decks` | SPICE deck templates |
 | `runs` | run files |
@@ -511,6 +508,6 @@ bug. signoff applies it to a copy of the project, runs its build and expects the
 | `signoff` | sign-off configurations and the pending list |
 | `reports` | short reports, each naming the run that made it |
 | `scripts` | the generator of `reports/signoff.md`, the pending-list gate check, and their tests |
-| `doc` | the design review table |
+| `doc` | the user guide and the design review table |
 | `tests/cases` | test inputs written for Pinor, the mapping design and its mapped netlists, and the run file of the twin-netlist fault |
 | `tests/faults` | planted bugs |
