@@ -2,9 +2,9 @@ Design review findings
 ======================
 
 These tables hold every finding of the design review of the Pinor plan, every case of the second
-review, the repairs after the first landing, the findings of the review of the step rule and the
-repairs after the third and fourth reviews, each with what Pinor does about it and the test or run
-that covers it. A finding whose part is not built yet says so and names the part and its row in
+review, the repairs after the first landing, the findings of the review of the step rule, the
+repairs after the third and fourth reviews and the findings of the review of the probe and fault
+plan, each with what Pinor does about it and the test or run that covers it. A finding whose part is not built yet says so and names the part and its row in
 ``signoff/pending``.
 
 Ordinary operation
@@ -23,9 +23,12 @@ Ordinary operation
      - A 1 fs fall of an hdll inv_1 slew within a 4 fs spread refused the whole table, so
        inv_1 left the library and ABC could no longer map.
      - high
-     - Not built yet. The noise probe will write noise and real dips into the table and refuse
-       a table only for an entry that does not reproduce or a dip of class accuracy.
-     - Not built yet: a probe test on a flat slew run (``pinor:probe:classes``).
+     - The noise probe writes noise and real dips into the table and refuses a table only for an
+       entry that does not reproduce, a dip of class accuracy or a load-axis dip that its counts
+       leave without a class. Ramp-axis dips are counted, not classed yet
+       (``pinor:probe:classes:ramp-axis``).
+     - ``probe`` tests ``flat_slew_run_with_step_sequence_dips_is_classed_noise_and_written`` and
+       ``replay_one_digit_off_refuses_its_table``.
    * - O2
      - Dropping sa, sb and sd from the hdll CDL moves inv_1 delays by 5.2 % and 11.7 %.
      - medium
@@ -87,8 +90,11 @@ Limits, errors and mode changes
    * - L4
      - The full-set budget left out the probe.
      - medium
-     - Not built yet. The probe will have its own budget line and capped points.
-     - Not built yet (``pinor:probe:spread``).
+     - The probe runs after the sweep from the run's store, with its own cost in its report:
+       points, ngspice seconds, seconds a point and the ratio to the sweep's seconds of the same
+       pin pairs. Its runs are capped by count, and a cell's runs share decks.
+     - The cost section of ``reports/probe.md`` from the probe of the baseline run, and the
+       ``probe`` test ``table_still_unclassed_after_the_batch_limit_is_refused_with_its_count``.
    * - L5
      - A point whose output has not crossed by the stop time was retried with the same deck.
      - medium
@@ -132,8 +138,11 @@ Budgets
    * - B3
      - Tightened re-runs of every dip took the CI sample to 66 minutes on two cores.
      - high
-     - Not built yet (probe).
-     - Not built yet (``pinor:probe:classes``).
+     - Tightened runs are made only for dips larger than their base spread, largest first, at
+       most 8 entries a table, and CI probes one fixed pin pair (hdll a21oi_4 B1 to Y at ss).
+     - ``probe`` tests ``tightened_entries_go_to_the_largest_dips_in_either_order_within_their_limit``
+       and ``dip_just_past_its_spread_waits_for_its_tightened_size_and_its_class_follows_d_t``, and
+       the CI probe step's time that ``.ci/run`` prints.
    * - B4
      - Without ``destroy`` a 49-point a21oi_4 deck at ss peaked at 844 MB.
      - medium
@@ -144,8 +153,12 @@ Budgets
    * - B5
      - Ramp-start variants gave no spread at a 1 ps step, so every dip went to tightened runs.
      - medium
-     - Not built yet (probe).
-     - Not built yet (``pinor:probe:noise-figure``).
+     - The base spread also holds the entry's own step halved and doubled and reltol a decade
+       either way, so an entry whose ramp starts change nothing still has a spread. The noise
+       figure crosses the six ramp starts with fixed steps of 1, 5, 10 and 20 ps and the table's
+       own rule, and the report counts the entries whose ramp starts changed nothing.
+     - The noise-figure and base-spread sections of ``reports/probe.md``, and the ``probe`` test
+       ``noise_figure_of_five_values_matches_a_hand_calculation``.
 
 Second review
 -------------
@@ -342,11 +355,14 @@ Review of the step rule, the deck per cell and the CI sample
      - high
      - Every point records its settings (time step, maximum step of each edge, reltol, ramp
        start, stop time and whether it was a re-run), and the run store keeps them in
-       ``points.csv`` with what ngspice read back (see T4 below). The probe that will
-       replay exactly those, with the base spread taken over ramp-start variants at the point's own
-       step and at half of it, is not built yet.
-     - ``characterize::sweep`` test ``settings_of_each_point_are_read_back_and_kept``. The probe is not
-       built yet (``pinor:probe:spread``, ``pinor:probe:classes``).
+       ``points.csv`` with what ngspice read back (see T4 below). The probe replays exactly
+       those, and its base spread is taken around each entry's own settings: five more ramp
+       starts, its step halved and doubled, and reltol a decade either way. Counts are batches of
+       24 points a table, at most 10, and a table with a load-axis dip left unclassed is refused.
+     - ``characterize::sweep`` test ``settings_of_each_point_are_read_back_and_kept``, and ``probe``
+       tests ``fake_run_replays_its_corner_entries_and_runs_each_variant_at_its_own_settings``,
+       ``flat_slew_run_with_step_sequence_dips_is_classed_noise_and_written`` and
+       ``base_spread_and_tightened_run_agree_with_a_second_deck``.
    * - D4
      - Templates numbered by first use are renumbered in a file holding fewer cells, so a subset
        made by copying text fails ``[[rebuilt]]``.
@@ -566,3 +582,42 @@ its repair.
      - ``design_review_names_only_tests_that_exist``, ``name_that_is_no_test_fails``,
        ``row_missing_its_covered_by_cell_fails``, ``garbled_tables_fail`` and
        ``tests_are_found_after_other_attributes_only``.
+
+Review of the probe and fault plan
+----------------------------------
+
+These cases were found when the probe and fault issues were read with the design before they were
+filed. Each row names the test or run that covers what Pinor does about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix in Pinor
+     - covered by
+   * - R13
+     - A base spread of variants at least as accurate as the table made the TSTEP-offset dip
+       vanish when tightened and come out as accuracy, never noise.
+     - high
+     - The base spread is taken around each entry's own settings, so a coarse entry carries its
+       own wide spread, and the classes use d, s and one tightened run d_t. The TSTEP-offset
+       fault itself is not planted yet (``pinor:fault:tstep-offset``).
+     - ``probe`` tests ``each_variant_changes_one_setting_around_the_point_own``,
+       ``dip_no_larger_than_its_spread_is_noise_and_just_past_it_needs_a_tightened_run`` and
+       ``tightened_size_past_the_spread_is_real_and_at_it_is_accuracy``.
+   * - R14
+     - A kit fall that Pinor's runs do not show would have refused Pinor's hdll ss nand3_2 table
+       as an entry that does not reproduce.
+     - medium
+     - A kit fall is run on Pinor's netlist at the table's settings and tightened. When neither
+       falls it is reported as absent from Pinor's runs, and a kit fall never refuses a table.
+     - ``probe`` test ``kit_fall_absent_from_both_of_pinor_runs_is_reported_so_and_one_that_falls_is_classed``,
+       and the kit-fall section of ``reports/probe.md``.
+   * - R15
+     - An exact read-back of the largest step fails every coarse variant in a short window.
+     - medium
+     - The largest step of a probe point is held to at most its plan, and a step below it passes.
+     - ``probe`` test ``probe_point_that_prints_no_value_fails_and_a_largest_step_is_judged_just_past_its_plan``.

@@ -13,7 +13,7 @@ use pinor::kit::{Corner, Library, liberty, model_file, netlist, pdk_root};
 use pinor::liberty::Sense;
 use pinor::liberty::arcs::{ArcKind, Register};
 use pinor::probe::classes;
-use pinor::probe::plan::QUANTITY_NAMES;
+use pinor::probe::plan::{QUANTITY_NAMES, Setting};
 use pinor::probe::store::StoredPoint;
 use pinor::spice::deck::{self, Values, number};
 use pinor::spice::measure;
@@ -778,7 +778,7 @@ fn clock_pin_capacitance_agrees_with_a_second_deck() {
 }
 
 #[test]
-fn base_spread_agrees_with_a_second_deck() {
+fn base_spread_and_tightened_run_agree_with_a_second_deck() {
     // The low-load, long-ramp corner of the kit's grid, where SPICE noise is largest
     let folder = scratch("base-spread");
     let (_, slews, loads) = kit_cell(Library::Hd, "tt", "nand3_2", "Y", "A", &folder);
@@ -838,9 +838,11 @@ fn base_spread_agrees_with_a_second_deck() {
     ];
     let ramp = 2.5e-9;
     let mut text = String::new();
-    for (index, (name, run_step, run_start, run_reltol, factor)) in runs.iter().enumerate() {
+    let mut listed: Vec<(&str, f64, f64, f64, [f64; 2])> =
+        runs.iter().map(|(name, run_step, run_start, run_reltol, factor)| (*name, *run_step, *run_start, *run_reltol, maxstep.map(|value| value * factor))).collect();
+    listed.push(("tightened", 0.1e-12, start, 1e-7, [0.1e-12; 2]));
+    for (index, (name, run_step, run_start, run_reltol, [fall_max, rise_max])) in listed.iter().enumerate() {
         let (end, stop) = (run_start + ramp, run_start + window);
-        let [fall_max, rise_max] = maxstep.map(|value| value * factor);
         text.push_str(&format!(
             "* {name}\n\
              option reltol={run_reltol:e}\n\
@@ -863,15 +865,16 @@ fn base_spread_agrees_with_a_second_deck() {
     values.insert("pdk_root", pdk.display().to_string());
     values.insert("runs", text);
     let lines = measure::parse(&run_ngspice(&folder, "second.sp", &deck::fill(&template, &values).unwrap())).unwrap();
-    assert_eq!(lines.len(), runs.len(), "the second deck must print every run");
+    assert_eq!(lines.len(), listed.len(), "the second deck must print every run");
 
-    // Compare each setting's values, in ps and in the order of QUANTITY_NAMES. Both decks run one
+    // Compare each setting's values and the tightened run's, in ps and in the order of QUANTITY_NAMES. Both decks run one
     // circuit at one setting, so each value must agree to ngspice's six printed digits, 0.001 ps at
     // these sizes. A setting run wrongly shows here even where it leaves the spread within its bound.
     let mut own: [Vec<f64>; 4] = Default::default();
     let mut second: [Vec<f64>; 4] = Default::default();
-    for ((setting, measured), line) in probed.iter().zip(&lines) {
-        let name = runs[line.point].0;
+    let tightened = pinor::probe::run_settings(&runner, &cells, pair, &point, settings, &[Setting::Tightened]).unwrap();
+    for ((setting, measured), line) in probed.iter().chain(&tightened).zip(&lines) {
+        let name = listed[line.point].0;
         assert_eq!(setting.name(), name, "the probe and the second deck must run the settings in one order");
         let theirs = ["rise_delay", "fall_delay", "rise_slew", "fall_slew"].map(|key| line.require(key).unwrap() * 1e12);
         println!("{name}:");
@@ -879,8 +882,10 @@ fn base_spread_agrees_with_a_second_deck() {
             let value = measured.get(quantity) * 1e3;
             println!("  {}: {value:.4} ps against {:.4} ps from the second deck", QUANTITY_NAMES[quantity], theirs[quantity]);
             assert!((value - theirs[quantity]).abs() <= 0.002, "{name} {}: {value} ps against {} ps", QUANTITY_NAMES[quantity], theirs[quantity]);
-            own[quantity].push(value);
-            second[quantity].push(theirs[quantity]);
+            if *setting != Setting::Tightened {
+                own[quantity].push(value);
+                second[quantity].push(theirs[quantity]);
+            }
         }
     }
 

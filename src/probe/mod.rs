@@ -564,9 +564,15 @@ pub struct Simulated {
 /// Run one stored point's replay and the variants of its base spread in one deck, and give each
 /// setting's measurement, the replay first
 pub fn base_spread(runner: &Runner, cells: &Cells, pair: usize, point: &StoredPoint, settings: &Settings) -> Result<Vec<(Setting, Measured)>> {
+    let listed: Vec<Setting> = std::iter::once(Setting::Replay).chain(Setting::SPREAD).collect();
+    run_settings(runner, cells, pair, point, settings, &listed)
+}
+
+/// Run one stored point at each of the given settings in one deck, and give each setting's measurement
+pub fn run_settings(runner: &Runner, cells: &Cells, pair: usize, point: &StoredPoint, settings: &Settings, listed: &[Setting]) -> Result<Vec<(Setting, Measured)>> {
     let points = std::slice::from_ref(point);
     let records = Records::new(points, cells);
-    let settings_list: Vec<Setting> = std::iter::once(Setting::Replay).chain(Setting::SPREAD).collect();
+    let settings_list = listed.to_vec();
     let keys: Vec<RunKey> = settings_list
         .iter()
         .map(|setting| {
@@ -700,30 +706,38 @@ fn noise_figure(probe: &Probe, results: &BTreeMap<RunKey, PointResult>, table: u
         .filter(|other| other.pair == pair && other.which == plan::Which::State(0))
         .map(|other| other.quantity)
         .collect();
-    let rules: Vec<Option<usize>> = std::iter::once(None).chain((0..plan::FIXED_STEPS.len()).map(Some)).collect();
-    let mut rows = Vec::new();
-    for rule in rules {
-        let mut spreads = Vec::new();
-        let mut largest: f64 = 0.0;
-        let entries: BTreeSet<(usize, usize)> = keys.iter().map(|run| run.entry).collect();
-        for entry in entries {
-            let runs: Vec<&RunKey> = keys.iter().filter(|run| run.rule == rule && run.entry == entry).map(|run| &run.key).collect();
-            for key in &runs {
-                let result = results.get(key).ok_or_else(|| Error::new(format!("noise-figure point {key:?} has no result")))?;
-                largest = largest.max(result.settings.largest_step[0]).max(result.settings.largest_step[1]);
-            }
-            for &quantity in &quantities {
-                let values = runs.iter().map(|key| value_of(results, key, quantity)).collect::<Result<Vec<f64>>>()?;
-                spreads.push(classes::relative_spread(&values)?);
-            }
-        }
-        let name = match rule {
-            None => "table's own rule".to_string(),
-            Some(step) => format!("{:.0} ps fixed", plan::FIXED_STEPS[step] * 1e12),
-        };
-        rows.push(FigureRow { table, rule: name, median: classes::median(&spreads)?, largest_step: largest, values: spreads.len(), spreads });
+    let rules = std::iter::once(None).chain((0..plan::FIXED_STEPS.len()).map(Some));
+    rules.map(|rule| Ok(FigureRow { table, ..figure_row(results, keys, rule, &quantities)? })).collect()
+}
+
+/// The noise figure of one step rule: the median relative spread over the ramp starts of every entry
+/// and quantity, and the largest step of any of its runs
+fn figure_row(results: &BTreeMap<RunKey, PointResult>, keys: &[FigureRun], rule: Option<usize>, quantities: &[usize]) -> Result<FigureRow> {
+    let mut spreads = Vec::new();
+    let mut largest: f64 = 0.0;
+    let entries: BTreeSet<(usize, usize)> = keys.iter().filter(|run| run.rule == rule).map(|run| run.entry).collect();
+    if entries.is_empty() {
+        return Err(Error::new(format!("the noise figure has no runs at {}", rule_name(rule))));
     }
-    Ok(rows)
+    for entry in entries {
+        let runs: Vec<&RunKey> = keys.iter().filter(|run| run.rule == rule && run.entry == entry).map(|run| &run.key).collect();
+        for key in &runs {
+            let result = results.get(key).ok_or_else(|| Error::new(format!("noise-figure point {key:?} has no result")))?;
+            largest = largest.max(result.settings.largest_step[0]).max(result.settings.largest_step[1]);
+        }
+        for &quantity in quantities {
+            let values = runs.iter().map(|key| value_of(results, key, quantity)).collect::<Result<Vec<f64>>>()?;
+            spreads.push(classes::relative_spread(&values)?);
+        }
+    }
+    Ok(FigureRow { table: 0, rule: rule_name(rule), median: classes::median(&spreads)?, largest_step: largest, values: spreads.len(), spreads })
+}
+
+fn rule_name(rule: Option<usize>) -> String {
+    match rule {
+        None => "table's own rule".to_string(),
+        Some(step) => format!("{:.0} ps fixed", plan::FIXED_STEPS[step] * 1e12),
+    }
 }
 
 /// The kit's falls of every library and corner that holds a probed table, each located in Pinor's
@@ -1081,6 +1095,91 @@ mod tests {
         assert_eq!(verdict, "falls in Pinor's runs, class noise");
         higher.tightened = None;
         assert!(report::kit_verdict(&lower, &higher).0.starts_with("not run tightened"));
+    }
+
+    #[test]
+    fn dip_takes_the_larger_spread_of_its_two_entries_in_either_order() {
+        let values = vec![vec![0.60, 0.61, 0.62, 0.90], vec![1.00, 1.01, 1.02, 1.30], vec![1.5, 1.4999, 1.51, 1.6]];
+        for (lower, higher) in [(0.00002, 0.00015), (0.00015, 0.00002)] {
+            let mut probe = with_dips(probe_of(vec![table(values.clone())]), 0.0);
+            for (at, spread) in [(0, lower), (1, higher)] {
+                probe.entries[at].variants[5].1 = probe.entries[at].written + spread;
+            }
+            let waiting = class_by_spread(&mut probe).unwrap();
+            println!("spreads {lower:e} and {higher:e}: s {:?}, {:?}", probe.dips[0].s, probe.dips[0].verdict);
+            assert!((probe.dips[0].s.unwrap() - 0.00015).abs() < 1e-12);
+            assert!(waiting.is_empty(), "a 0.1 ps dip within a 0.15 ps spread is noise");
+        }
+    }
+
+    #[test]
+    fn noise_figure_takes_the_median_spread_and_the_largest_step_of_each_rule() {
+        use crate::characterize::refine::Measured;
+        use crate::characterize::step::PointSettings;
+
+        // Four corner entries, each run at six starts with a 20 ps fixed step; the fall slews of
+        // one entry spread by 1, 2, 3 and 4 ps, and the largest step lies in the first or last run
+        let mut probe = probe_of(vec![table(vec![vec![0.60, 0.61, 0.62, 0.90], vec![1.00, 1.01, 1.02, 1.30], vec![1.5, 1.51, 1.52, 1.6]])]);
+        probe.tables[0].quantity = 3;
+        let point = StoredPoint {
+            library: Library::Hd,
+            corner: "ss".to_string(),
+            cell: "nokit__cell".to_string(),
+            arc: "A->Y".to_string(),
+            state: 0,
+            slew: 5.0,
+            load: 0.0005,
+            settings: PointSettings { step: 1e-12, reltol: 1e-6, start: 1e-12, stop: 8e-9, maxstep: [5e-12; 2], rerun: false, largest_step: [5e-12; 2], time_points: [10, 10] },
+            late_retries: 0,
+            measured: Measured { cell_rise: 1.0, cell_fall: 1.0, rise_transition: 1.0, fall_transition: 1.0 },
+            seconds: 0.0,
+        };
+        for last_largest in [false, true] {
+            let mut runs = Vec::new();
+            let mut results = BTreeMap::new();
+            for (entry, (row, column)) in probe.tables[0].corner_entries().into_iter().enumerate() {
+                for start in 0..plan::START_FACTORS.len() {
+                    let (variant, maxstep) = Setting::Fixed { step: 3, start }.of(&point, 1.0);
+                    let key = RunKey::new(0, 0, &StoredPoint { slew: probe.tables[0].grid.index_1[row], load: probe.tables[0].grid.index_2[column], ..point.clone() }, variant, maxstep);
+                    let spread = 0.001 * (entry + 1) as f64;
+                    let value = 1.0 + if start == 2 { spread } else { 0.0 };
+                    let largest = if (start == 0 && !last_largest) || (start == 5 && last_largest && entry == 3) { 19.9e-12 } else { 7e-12 };
+                    let settings = PointSettings { largest_step: [largest, 6e-12], ..point.settings };
+                    let measured = Measured { fall_transition: value, ..point.measured };
+                    results.insert(key, PointResult { measured: Some(measured), capacitance: None, settings, late_retries: 0, seconds: 0.0, transient_seconds: 0.0 });
+                    runs.push(FigureRun { rule: Some(3), entry: (row, column), key });
+                }
+            }
+            let rows = noise_figure(&probe, &results, 0, &runs).unwrap_err();
+            println!("a rule without runs fails: {rows}");
+            let row = figure_row(&results, &runs, Some(3), &[3]).unwrap();
+            println!("median {:.6}, largest step {:e} s over {} values", row.median, row.largest_step, row.values);
+            // Spreads of 1 to 4 ps over a mean of 1.0 ns and a little more: the median lies between 2 and 3 ps
+            let share = |ps: f64| ps * 1e-3 / (1.0 + ps * 1e-3 / 6.0);
+            assert!((row.median - 0.5 * (share(2.0) + share(3.0))).abs() < 1e-12);
+            assert_eq!((row.largest_step, row.values), (19.9e-12, 4));
+        }
+    }
+
+    #[test]
+    fn garbled_pin_pair_or_a_missing_store_fails() {
+        let cells = crate::characterize::setup::Cells {
+            setups: Vec::new(),
+            kit_cells: Vec::new(),
+            whole: Vec::new(),
+            headers: BTreeMap::new(),
+            pairs: Vec::new(),
+            unsupported: Vec::new(),
+            partial: Vec::new(),
+        };
+        for text in ["hdll:ss:a21oi_4", "nokit:ss:a21oi_4:B1->Y", "hdll:ss:a21oi_4:B1->Y"] {
+            let err = chosen_pairs(&[text.to_string()], &cells).unwrap_err();
+            println!("{text}: {err}");
+        }
+        assert_eq!(chosen_pairs(&[], &cells).unwrap(), None);
+        let err = Store::read(Path::new("/nonexistent/pinor-store")).err().expect("a missing store fails");
+        println!("{err}");
+        assert!(err.message.contains("the run store has no"));
     }
 
     // Whole probes through the fake ngspice

@@ -376,4 +376,45 @@ mod tests {
         let first = Setting::Start(0).of(&point, 1.0);
         assert_eq!(RunKey::new(0, 0, &point, replay.0, replay.1), RunKey::new(0, 0, &point, first.0, first.1));
     }
+
+    #[test]
+    fn entry_of_the_largest_of_states_is_varied_in_the_state_that_gave_it_in_either_order() {
+        for (values, want) in [([0.62, 0.61, 0.60], 0), ([0.60, 0.61, 0.62], 2), ([0.60, 0.62, 0.61], 1)] {
+            let points: Vec<StoredPoint> = values
+                .iter()
+                .enumerate()
+                .map(|(state, value)| {
+                    let mut point = stored(1e-12, [4e-12, 7e-12], 1e-6);
+                    point.state = state;
+                    point.measured.fall_transition = *value;
+                    point
+                })
+                .collect();
+            let records = Records { by_pair: (0..3).map(|state| ((0, state), vec![&points[state]])).collect() };
+            let table = WrittenTable {
+                library: Library::Hd,
+                corner: "tt".to_string(),
+                cell: "nokit__cell".to_string(),
+                pair: 0,
+                arc: "A->Y".to_string(),
+                output: "Y".to_string(),
+                related_pin: "A".to_string(),
+                timing_type: "combinational".to_string(),
+                state: "-".to_string(),
+                which: Which::Largest,
+                quantity: 3,
+                grid: Table { index_1: vec![0.1], index_2: vec![0.002], values: vec![vec![values.iter().copied().fold(0.0, f64::max)]] },
+            };
+            let (replayed, varied) = entry_states(&table, &records, 3, 0, 0).unwrap();
+            println!("states {values:?}: replayed {replayed:?}, varied {varied}");
+            assert_eq!((replayed, varied), (vec![0, 1, 2], want));
+        }
+
+        // A state without a stored point fails
+        let points = [stored(1e-12, [4e-12, 7e-12], 1e-6)];
+        let records = Records { by_pair: [((0, 0), vec![&points[0]])].into_iter().collect() };
+        assert!(records.at(0, 1, 0.1, 0.002).is_err());
+        assert!(records.at(0, 0, 0.1, 0.0021).is_err(), "a load off the stored one by 5 % is no match");
+        assert!(records.at(0, 0, 0.1 * (1.0 + 1e-7), 0.002).is_ok(), "the writer's rounding is absorbed");
+    }
 }

@@ -198,7 +198,7 @@ fn corner_section(text: &mut String, probe: &Probe) {
         let units = probe.units[&(*library, corner.clone())];
         let spreads: Vec<(f64, f64)> = entries.iter().filter_map(|entry| entry.spread().map(|spread| (spread, spread / entry.written.abs()))).collect();
         let median = classes::median(&spreads.iter().map(|(spread, _)| *spread).collect::<Vec<_>>()).ok();
-        let largest = spreads.iter().copied().fold(None, |kept: Option<(f64, f64)>, next| if kept.is_none_or(|kept| next.0 > kept.0) { Some(next) } else { kept });
+        let largest = largest_spread(&spreads);
         let _ = writeln!(
             text,
             "| {library} | {corner} | {} | {} | {} | {} | {} | {} | {} | {} |",
@@ -221,6 +221,11 @@ fn corner_section(text: &mut String, probe: &Probe) {
             let _ = writeln!(text, "{}", dip_row(probe, dip));
         }
     }
+}
+
+/// The largest spread of a list of spreads and their shares, with its share
+fn largest_spread(spreads: &[(f64, f64)]) -> Option<(f64, f64)> {
+    spreads.iter().copied().fold(None, |kept: Option<(f64, f64)>, next| if kept.is_none_or(|kept| next.0 > kept.0) { Some(next) } else { kept })
 }
 
 fn kit_section(text: &mut String, probe: &Probe) {
@@ -385,4 +390,38 @@ fn widest(entry: &Entry) -> Option<Setting> {
         .filter(|(_, value)| *value != replay)
         .max_by(|a, b| (a.1 - replay).abs().total_cmp(&(b.1 - replay).abs()))
         .map(|(setting, _)| *setting)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::probe::plan::Setting;
+
+    #[test]
+    fn largest_spread_and_widest_variant_are_picked_in_either_order() {
+        for spreads in [[(0.02, 0.001), (0.05, 0.0004), (0.01, 0.002)], [(0.01, 0.002), (0.02, 0.001), (0.05, 0.0004)]] {
+            println!("{spreads:?}: {:?}", largest_spread(&spreads));
+            assert_eq!(largest_spread(&spreads), Some((0.05, 0.0004)));
+        }
+        assert_eq!(largest_spread(&[]), None);
+
+        // The variant farthest from the replay, below it in one order and above it in the other
+        let entry = |variants: Vec<(Setting, f64)>| Entry {
+            table: 0,
+            row: 0,
+            column: 0,
+            replay_states: vec![0],
+            varied_state: 0,
+            written: 1.0,
+            replay: Some(1.0),
+            variants,
+            tightened: None,
+            reached: true,
+        };
+        let one = entry(vec![(Setting::HalfStep, 1.002), (Setting::DoubleStep, 0.995), (Setting::ReltolAbove, 1.0)]);
+        let other = entry(vec![(Setting::DoubleStep, 1.005), (Setting::HalfStep, 0.998), (Setting::ReltolAbove, 1.0)]);
+        println!("{:?} and {:?}", widest(&one), widest(&other));
+        assert_eq!((widest(&one), widest(&other)), (Some(Setting::DoubleStep), Some(Setting::DoubleStep)));
+        assert_eq!(widest(&entry(vec![(Setting::HalfStep, 1.0)])), None, "no variant moved");
+    }
 }
