@@ -224,7 +224,8 @@ fn dearest_first(costs: &[f64]) -> Vec<usize> {
 /// Run every deck of a round on the pool, each worker taking the dearest deck left, and return the
 /// results in the decks' own order. Rounds wait for their last deck, so a long deck that starts
 /// last holds every other worker idle.
-fn run_dearest_first<J: Sync, T: Send>(jobs: &[J], costs: &[f64], pool: &rayon::ThreadPool, run: impl Fn(&J) -> T + Sync) -> Vec<T> {
+/// Run jobs on the pool, each worker taking the dearest job left, and give their results in the jobs' order
+pub fn run_dearest_first<J: Sync, T: Send>(jobs: &[J], costs: &[f64], pool: &rayon::ThreadPool, run: impl Fn(&J) -> T + Sync) -> Vec<T> {
     let order = dearest_first(costs);
     let next = AtomicUsize::new(0);
     let slots: Vec<Mutex<Option<T>>> = jobs.iter().map(|_| Mutex::new(None)).collect();

@@ -8,12 +8,10 @@ pub mod store;
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use rayon::prelude::*;
-
 use crate::bench::Units;
 use crate::bench::falls::{self, Located};
 use crate::characterize::refine::Limits;
-use crate::characterize::rounds::deck_point;
+use crate::characterize::rounds::{deck_point, run_dearest_first};
 use crate::characterize::setup::{self, Cells};
 use crate::characterize::step::Settings;
 use crate::characterize::sweep::{CellJob, DeckPoint, PointKind, PointPlan, PointResult};
@@ -27,7 +25,8 @@ use plan::{BATCH_POINTS, BATCHES, Records, RunKey, Setting, TIGHTENED_ENTRIES, W
 use crate::characterize::refine::Measured;
 use store::{Store, StoredPoint};
 
-/// Points a probe deck holds at most, so that a cell's runs spread over the workers
+/// Points a probe deck holds at least before a cell's runs are split into more decks. A deck holds
+/// its share of two decks a worker, so that a large probe loads the models about once a cell.
 const DECK_POINTS: usize = 40;
 
 /// What to probe: the store of a finished run, and optionally some of its pin pairs alone
@@ -596,11 +595,31 @@ fn run_keys(runner: &Runner, cells: &Cells, records: &Records, settings: &Settin
     for key in keys {
         by_setup.entry(cells.pairs[key.pair].setup_index).or_default().push(key);
     }
+    // Cost each run at its stored seconds, scaled by how much finer its step is
+    let mut costs = BTreeMap::new();
+    for key in by_setup.values().flatten() {
+        let stored = records.at(key.pair, key.state, key.slew(), key.load())?;
+        costs.insert(*key, stored.seconds * (stored.settings.maxstep[0] / key.maxstep()[0]).max(1.0));
+    }
+    let target = costs.values().sum::<f64>() / (2 * workers()) as f64;
+
+    // Deal each cell's runs into decks of about an even share of the cost
     let mut jobs = Vec::new();
     for (setup_index, keys) in &by_setup {
         let setup = &cells.setups[*setup_index];
         let short = setup.cell.rsplit("__").next().unwrap_or(&setup.cell);
-        for (part, chunk) in keys.chunks(DECK_POINTS).enumerate() {
+        let mut chunks: Vec<Vec<RunKey>> = vec![Vec::new()];
+        let mut spent = 0.0;
+        for key in keys {
+            let last = chunks.last_mut().expect("a deck");
+            if spent >= target && last.len() >= DECK_POINTS {
+                chunks.push(Vec::new());
+                spent = 0.0;
+            }
+            chunks.last_mut().expect("a deck").push(*key);
+            spent += costs[key];
+        }
+        for (part, chunk) in chunks.iter().enumerate() {
             let mut points = Vec::new();
             for key in chunk {
                 let pair = &cells.pairs[key.pair];
@@ -609,23 +628,18 @@ fn run_keys(runner: &Runner, cells: &Cells, records: &Records, settings: &Settin
                 let point = deck_point(setup, pair, key.pair, key.state, PointKind::Table, plan, key.maxstep(), true);
                 points.push(DeckPoint { variant: Some(key.variant()), ..point });
             }
-            let mut cost = 0.0;
-            for key in chunk {
-                let stored = records.at(key.pair, key.state, key.slew(), key.load())?;
-                cost += stored.seconds * (stored.settings.maxstep[0] / key.maxstep()[0]).max(1.0);
-            }
+            let cost: f64 = chunk.iter().map(|key| costs[key]).sum();
             let label = format!("{}_{}_{short}_probe_{phase}_{part}", setup.library, setup.corner.name);
             jobs.push((CellJob { setup, label, points }, chunk.to_vec(), cost));
         }
     }
-    jobs.sort_by(|a, b| b.2.total_cmp(&a.2));
     eprintln!("pinor: probe {phase}: {} decks, {} points", jobs.len(), jobs.iter().map(|job| job.1.len()).sum::<usize>());
-
     let pool = rayon::ThreadPoolBuilder::new()
         .num_threads(workers())
         .build()
         .map_err(|err| Error::new(format!("worker pool: {err}")))?;
-    let outcomes: Vec<_> = pool.install(|| jobs.par_iter().map(|(job, _, _)| job.run(runner, settings)).collect());
+    let job_costs: Vec<f64> = jobs.iter().map(|(_, _, cost)| *cost).collect();
+    let outcomes = run_dearest_first(&jobs, &job_costs, &pool, |(job, _, _)| job.run(runner, settings));
 
     let mut simulated = Simulated { results: BTreeMap::new(), seconds: 0.0, log: Vec::new() };
     let mut failures = Vec::new();

@@ -29,10 +29,10 @@ kit table without a load axis (the kit's scalar disable transitions) is counted 
 listed.
 
 Along the ramp axis, an entry of a slew table falls when it is smaller than the entry at the next
-shorter ramp in its load column. These falls are many and small (959 to 1505 a library and corner in
-the libraries of the run from commit 0424f63, 90 to 96 % of them by 0.1 ps or less), so the section
-counts them for each of Pinor's rise_transition and fall_transition tables and gives the largest fall
-of each table with its load and ramps, rather than listing them. They are not classed yet and stand in
+shorter ramp in its load column. These falls are many and small (1216 to 1666 a library and corner
+in the baseline run from commit 2fa7528, `reports/baseline.md`, counted over every group's slew
+tables), so the section counts them for each of Pinor's rise_transition and fall_transition tables
+and gives the largest fall of each table with its load and ramps, rather than listing them. They are not classed yet and stand in
 `signoff/pending` under `pinor:probe:classes:ramp-axis`.
 
 The section is built after the libraries, their left-out lists and the report are written. When the
