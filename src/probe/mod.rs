@@ -256,14 +256,11 @@ pub fn probe(
     let mut order: BTreeMap<usize, Vec<usize>> = BTreeMap::new();
     for (index, table) in tables.iter().enumerate() {
         let corner: Vec<(usize, usize)> = table.corner_entries();
-        let mut found = Vec::new();
-        for (row, values) in table.grid.values.iter().enumerate() {
-            for column in 1..values.len() {
-                if values[column] < values[column - 1] {
-                    found.push((values[column - 1] - values[column], row, column));
-                }
-            }
-        }
+        let at = |axis: &[f64], value: f64| axis.iter().position(|&point| point == value).expect("a fall lies on its table's axes");
+        let mut found: Vec<(f64, usize, usize)> = falls::falls(&table.grid)?
+            .into_iter()
+            .map(|fall| (fall.size(), at(&table.grid.index_1, fall.ramp), at(&table.grid.index_2, fall.loads[1])))
+            .collect();
 
         // Largest dips first, then the corner's entries
         found.sort_by(|a, b| b.0.total_cmp(&a.0).then(a.1.cmp(&b.1)).then(a.2.cmp(&b.2)));

@@ -357,7 +357,7 @@ fn spread_section(text: &mut String, probe: &Probe) {
     let varied = probe.entries.iter().filter(|entry| entry.starts_alike().is_some()).count();
     let _ = writeln!(
         text,
-        "At {alike} of {varied} entries every ramp start gave exactly the replay's value, because ngspice holds the circuit at its operating point until the source's first corner and breaks there; the step and reltol variants carry the spread of those entries.\n"
+        "At {alike} of {varied} entries every ramp start gave exactly the replay's value to the six significant digits that ngspice prints, so the step and reltol variants carry the spread of those entries. ngspice holds the circuit at its operating point until the source's first corner and breaks there, so a later start mostly moves the waveform in time.\n"
     );
     let carried: BTreeMap<String, usize> = probe.entries.iter().filter_map(|entry| widest(entry).map(|setting| setting.name())).fold(BTreeMap::new(), |mut counts, name| {
         *counts.entry(name).or_default() += 1;

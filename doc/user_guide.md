@@ -78,9 +78,14 @@ Its variants and tightened run are made in the state that gave its value in the 
 report's dip tables name.
 
 The base spread of an entry is its largest value less its smallest over its replay and the nine
-variants. At a fine step the ramp start often changes nothing, because ngspice holds the circuit at
-its operating point until the source's first corner and breaks there, so the waveform only moves in
-time. The report counts these entries, and the step variants carry their spread.
+variants. At a fine step the ramp start often changes nothing that ngspice prints: it holds the
+circuit at its operating point until the source's first corner and breaks there, so the waveform
+mostly moves in time. The report counts these entries, and the step variants carry their spread.
+
+Every value is read from ngspice's `echo`, which prints six significant digits, so a value of 100 to
+999 ps is known to 0.001 ps and one of 1 to 10 ns to 0.01 ps. The smallest spreads and dips of the
+long-ramp entries lie at that resolution, and the report's lowest histogram bins count print
+rounding as much as simulator noise.
 
 ### Read-back
 
