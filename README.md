@@ -82,6 +82,26 @@ point goes to the run's store in `build/runs/NAME/` with the settings it ran wit
 run store), and `pinor probe NAME` replays the dips and corners of the run's tables from there and
 classes each dip (user guide, Noise probe).
 
+### Results
+
+`reports/baseline.md` holds the baseline run from commit 2fa7528: 69798 points in 8252 ngspice
+seconds and 1998 s of wall time on 6 workers, with libraries byte-identical to those of the run from
+commit 0424f63. `reports/probe.md` holds `pinor probe baseline` from commit ee97617, which took 12.1
+minutes of wall time on 8 cores (4539 ngspice seconds for 12933 points, 0.55 times the sweep's
+seconds for the same pin pairs).
+
+| figure | value |
+|---|---|
+| tables probed | 1026 delay and slew tables of 126 pin pairs, every written table of the six libraries |
+| entries replayed | 4114, every one equal to its table's value to the printed digits |
+| load-axis dips | 16, all real: hd and hdll a21oi_4 B1 to Y fall_transition at ss with A1 high and A2 low, in that state's group and in the group without `when` (d 0.63 to 6.38 ps, s at most 0.180 ps, d_t within 0.034 ps of d) |
+| kit falls | hdll ss nand3_2 A to Y rise_transition (B&C) at 5 ns, 0.5 to 1.388 fF: absent from Pinor's runs, which rise from 524.12 to 558.91 ps at the table's settings and tightened |
+| refused tables | none |
+| noise figure over every chosen table | median relative spread over six ramp starts: 0.0000 % at the table's own rule and at 1 ps, 0.0027 % at 5 ps, 0.0060 % at 10 ps and 0.0219 % at 20 ps, against the reference's 0.5 % |
+
+The CI sample's probe of hdll a21oi_4 B1 to Y at ss finds 6 of those dips, all real, and took 62 s
+within `make test` in a CI run of commit cb1a00f on two cores.
+
 The report's section on three-state disable arcs compares each written `three_state_disable` group
 with the kit's at one point, to catch a cell_rise and cell_fall written the wrong way round (see
 Three-state outputs below). It is built before anything is written, and a run in which a pair lies
