@@ -144,6 +144,27 @@ pub struct Probe {
     pub log: Vec<String>,
 }
 
+impl Probe {
+    /// A probe of the given tables before anything is found or run
+    pub fn new(run: &str, tables: Vec<WrittenTable>, units: BTreeMap<(Library, String), Units>) -> Probe {
+        Probe {
+            run: run.to_string(),
+            tables,
+            units,
+            entries: Vec::new(),
+            dips: Vec::new(),
+            kit_falls: Vec::new(),
+            refusals: Vec::new(),
+            figures: Vec::new(),
+            runs: 0,
+            seconds: 0.0,
+            sweep_seconds: 0.0,
+            table_runs: BTreeMap::new(),
+            log: Vec::new(),
+        }
+    }
+}
+
 /// What the probe wrote
 pub struct Probed {
     pub probe: Probe,
@@ -284,21 +305,7 @@ pub fn probe(
         }
     }
 
-    let mut probe = Probe {
-        run: store.run.name.clone(),
-        tables,
-        units,
-        entries,
-        dips,
-        kit_falls,
-        refusals: Vec::new(),
-        figures: Vec::new(),
-        runs: 0,
-        seconds: 0.0,
-        sweep_seconds: 0.0,
-        table_runs: BTreeMap::new(),
-        log: Vec::new(),
-    };
+    let mut probe = Probe { entries, dips, kit_falls, ..Probe::new(&store.run.name, tables, units) };
     let start_steps = store.run.settings.start_steps;
     let runner = runner(work, simulator);
 
@@ -888,21 +895,7 @@ mod tests {
 
     fn probe_of(tables: Vec<WrittenTable>) -> Probe {
         let units = Units { picoseconds: 1000.0, femtofarads: 1000.0 };
-        Probe {
-            run: "test".to_string(),
-            tables,
-            units: [((Library::Hd, "ss".to_string()), units)].into_iter().collect(),
-            entries: Vec::new(),
-            dips: Vec::new(),
-            kit_falls: Vec::new(),
-            refusals: Vec::new(),
-            figures: Vec::new(),
-            runs: 0,
-            seconds: 0.0,
-            sweep_seconds: 0.0,
-            table_runs: BTreeMap::new(),
-            log: Vec::new(),
-        }
+        Probe::new("test", tables, [((Library::Hd, "ss".to_string()), units)].into_iter().collect())
     }
 
     /// An entry replayed at its table's value, with variants spread `spread` ns around it

@@ -217,8 +217,8 @@ mod tests {
 
     #[test]
     fn stored_libraries_are_read_and_a_garbled_line_fails() {
-        let listed = parse_libraries("hd tt build/lib/hd/tt.lib\nhdll ss /tmp/a b/ss.lib\n", "test").unwrap();
-        assert_eq!(listed[1], (Library::Hdll, "ss".to_string(), PathBuf::from("/tmp/a b/ss.lib")));
+        let listed = parse_libraries("hd tt build/lib/hd/tt.lib\nhdll ss build/lib a/hdll/ss.lib\n", "test").unwrap();
+        assert_eq!(listed[1], (Library::Hdll, "ss".to_string(), PathBuf::from("build/lib a/hdll/ss.lib")));
         assert!(parse_libraries("hd tt\n", "test").is_err());
         assert!(parse_libraries("nokit tt x.lib\n", "test").is_err());
         assert!(parse_libraries("", "test").is_err());
