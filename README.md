@@ -99,8 +99,8 @@ seconds for the same pin pairs).
 | refused tables | none |
 | noise figure over every chosen table | median relative spread over six ramp starts: 0.0000 % at the table's own rule and at 1 ps, 0.0027 % at 5 ps, 0.0060 % at 10 ps and 0.0219 % at 20 ps, against the reference's 0.5 % |
 
-The CI sample's probe of hdll a21oi_4 B1 to Y at ss finds 6 of those dips, all real, and took 62 s
-within `make test` in a CI run of commit cb1a00f on two cores.
+The CI sample's probe of hdll a21oi_4 B1 to Y at ss finds 6 of those dips, all real, and took 60 s
+of the 1343 s that `.ci/run` took for commit bd829a8 on two cores.
 
 The report's section on three-state disable arcs compares each written `three_state_disable` group
 with the kit's at one point, to catch a cell_rise and cell_fall written the wrong way round (see

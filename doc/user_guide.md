@@ -126,7 +126,7 @@ their number and the largest.
 
 A refused table leaves its cell out of the library of its corner: the probe writes the library again
 without the cell, adds the reason and the measured figure to `CORNER.omitted`, and exits with status 1.
-The cell then stands in `signoff/pending` under its presence key.
+The cell must then stand in `signoff/pending` under its presence key with that figure until its table passes.
 
 ### Kit falls
 
