@@ -1246,6 +1246,34 @@ mod tests {
     }
 
     #[test]
+    fn table_whose_entry_does_not_reproduce_leaves_its_cell_out_of_its_library() {
+        let store = fake_store("refused");
+        let path = store.join("lib/hd/tt.lib");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let mut library = reader::read(&text, "fake library").unwrap();
+
+        // Move one corner entry of A->Y's fall slew up by 0.1 ps, past the digits that the replay
+        // gives, which also makes a dip that the replay does not show
+        let arc = library.cells[0].pins.iter_mut().flat_map(|pin| pin.timings.iter_mut()).find(|arc| arc.related_pin == "A").unwrap();
+        let last = arc.fall_transition.values.len() - 1;
+        arc.fall_transition.values[last][0] += 1e-4;
+        std::fs::write(&path, writer::write(&library).unwrap()).unwrap();
+
+        let probed = run(&request(&store, &[]), "test").unwrap();
+        println!("refusals {:?}", probed.probe.refusals.iter().map(|refusal| &refusal.reason).collect::<Vec<_>>());
+        assert_eq!(probed.probe.refusals.len(), 2);
+        assert!(probed.probe.refusals[0].reason.contains("does not reproduce"));
+        assert!(probed.probe.refusals[1].reason.contains("is of class accuracy"));
+        assert_eq!(probed.rewritten, vec![path.clone()]);
+        let written = reader::read(&std::fs::read_to_string(&path).unwrap(), "rewritten library").unwrap();
+        assert!(written.cells.is_empty(), "the cell is left out");
+        let omitted = std::fs::read_to_string(path.with_extension("omitted")).unwrap();
+        println!("{omitted}");
+        assert!(omitted.starts_with("sky130_fd_sc_hd__nand2_1: left out by the probe: A->Y - fall_transition: the entry at ramp"));
+        assert!(probed.report.contains("## Refused tables") && probed.report.contains("does not reproduce"));
+    }
+
+    #[test]
     fn variant_whose_reltol_or_start_did_not_reach_ngspice_fails_the_probe() {
         let store = fake_store("not-reached");
         for mode in ["fixed-reltol", "wrong-start"] {
