@@ -164,6 +164,7 @@ fn run(cli: Cli) -> pinor::Result<ExitCode> {
             let root = std::env::current_dir()?;
             let request = pinor::probe::Request {
                 store: root.join("build/runs").join(&run),
+                decks: root.join("decks"),
                 pairs,
                 simulator: pinor::characterize::Simulator::default(),
             };

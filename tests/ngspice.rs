@@ -816,7 +816,7 @@ fn base_spread_and_tightened_run_agree_with_a_second_deck() {
     };
 
     // Run the probe's replay and its nine variants
-    let runner = pinor::probe::runner(&folder.join("probe"), &Simulator::default());
+    let runner = pinor::probe::runner(&root().join("decks"), &folder.join("probe"), &Simulator::default());
     let probed = pinor::probe::base_spread(&runner, &cells, pair, &point, settings).unwrap();
     assert_eq!(probed.len(), 10);
     let replay = probed[0].1;

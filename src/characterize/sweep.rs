@@ -2092,6 +2092,39 @@ mod tests {
     }
 
     #[test]
+    fn point_options_are_judged_just_past_their_read_back_limit_and_a_missing_print_fails() {
+        // A point's own reltol of 1e-7 and tt's 298.15 K, each within the read-back share of 1e-5
+        let settings = Settings { reltol: 1e-7, ..Settings::standard() };
+        let corner = Corner::standard("tt").unwrap();
+        let scan_of = |reltol: Option<f64>, temp_kelvin: Option<f64>| measure::Scan {
+            lines: Vec::new(),
+            failed: BTreeMap::new(),
+            transient_seconds: BTreeMap::new(),
+            reltol: None,
+            temp_kelvin: None,
+            supply: None,
+            point_options: [(3, measure::Options { reltol, temp_kelvin })].into_iter().collect(),
+        };
+        let cases = [
+            (Some(1.000009e-7), Some(298.15), true),
+            (Some(1.000011e-7), Some(298.15), false),
+            (Some(0.999989e-7), Some(298.15), false),
+            (Some(1e-6), Some(298.15), false),
+            (Some(1e-7), Some(298.1529), true),
+            (Some(1e-7), Some(298.1531), false),
+            (None, Some(298.15), false),
+            (Some(1e-7), None, false),
+        ];
+        for (reltol, temp, passes) in cases {
+            let outcome = check_options("deck", &scan_of(reltol, temp), 3, &settings, &corner);
+            println!("reltol {reltol:?}, {temp:?} K: {:?}", outcome.as_ref().err().map(|err| err.message.clone()));
+            assert_eq!(outcome.is_ok(), passes, "reltol {reltol:?}, {temp:?} K");
+        }
+        let err = check_options("deck", &scan_of(Some(1e-7), Some(298.15)), 4, &settings, &corner).unwrap_err();
+        assert!(err.message.contains("point 4 printed no options"), "{err}");
+    }
+
+    #[test]
     fn temperature_and_supply_are_judged_just_past_their_read_back_limit() {
         // The read-back share is 1e-5: 2.98 mK of tt's 298.15 K and 18 uV of its 1.8 V, on either side
         let setup = setup(Library::Hd);

@@ -32,6 +32,8 @@ const DECK_POINTS: usize = 40;
 /// What to probe: the store of a finished run, and optionally some of its pin pairs alone
 pub struct Request {
     pub store: PathBuf,
+    /// The deck templates
+    pub decks: PathBuf,
     /// Pin pairs as LIBRARY:CORNER:CELL:ARC, such as hdll:ss:a21oi_4:B1->Y; every table when empty
     pub pairs: Vec<String>,
     pub simulator: Simulator,
@@ -190,7 +192,8 @@ pub fn run(request: &Request, code: &str) -> Result<Probed> {
         let text = std::fs::read_to_string(path).map_err(|err| Error::new(format!("cannot read {}: {err}", path.display())))?;
         libraries.push((*library, corner.clone(), reader::read(&text, &path.display().to_string())?));
     }
-    let mut probe = probe(&store, &cells, &libraries, &request.pairs, &pdk_root, &work, &request.simulator)?;
+    let runner = runner(&request.decks, &work, &request.simulator);
+    let mut probe = probe(&store, &cells, &libraries, &request.pairs, &pdk_root, &runner)?;
 
     // Leave the cells of refused tables out of their libraries
     let mut rewritten = Vec::new();
@@ -233,8 +236,7 @@ pub fn probe(
     libraries: &[(Library, String, LibraryOut)],
     pairs: &[String],
     pdk_root: &Path,
-    work: &Path,
-    simulator: &Simulator,
+    runner: &Runner,
 ) -> Result<Probe> {
     let mut tables = plan::written_tables(libraries, cells)?;
     let chosen = chosen_pairs(pairs, cells)?;
@@ -307,7 +309,6 @@ pub fn probe(
 
     let mut probe = Probe { entries, dips, kit_falls, ..Probe::new(&store.run.name, tables, units) };
     let start_steps = store.run.settings.start_steps;
-    let runner = runner(work, simulator);
 
     // Replay every entry and run its variants, within each table's count
     let mut wanted: BTreeSet<RunKey> = BTreeSet::new();
@@ -322,7 +323,7 @@ pub fn probe(
     let figure_keys = figure_keys(&probe, cells, &records, chosen.as_ref(), start_steps)?;
     wanted.extend(figure_keys.iter().flat_map(|(_, runs)| runs.iter().map(|run| run.key)));
     let settings = &store.run.settings;
-    let mut results = simulate(&runner, cells, &records, settings, wanted.into_iter().collect(), "spread", &mut probe)?;
+    let mut results = simulate(runner, cells, &records, settings, wanted.into_iter().collect(), "spread", &mut probe)?;
     for entry in 0..probe.entries.len() {
         take_spread(&mut probe, &records, &results, entry, start_steps)?;
     }
@@ -334,7 +335,7 @@ pub fn probe(
     for &entry in tight_entries.values().flatten() {
         tight.insert(tight_key(&probe, &records, entry, start_steps)?);
     }
-    results.extend(simulate(&runner, cells, &records, settings, tight.into_iter().collect(), "tightened", &mut probe)?);
+    results.extend(simulate(runner, cells, &records, settings, tight.into_iter().collect(), "tightened", &mut probe)?);
     for &entry in tight_entries.values().flatten() {
         let key = tight_key(&probe, &records, entry, start_steps)?;
         let quantity = probe.tables[probe.entries[entry].table].quantity;
@@ -433,10 +434,9 @@ pub fn class_by_tightened(probe: &mut Probe) -> Result<()> {
     Ok(())
 }
 
-pub fn runner(work: &Path, simulator: &Simulator) -> Runner {
-    let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
-    let decks = if decks.exists() { decks } else { PathBuf::from("decks") };
-    let mut runner = Runner::new(&decks, &work.join("ngspice"));
+/// A runner of the deck templates in `decks` whose run folders lie under `work`
+pub fn runner(decks: &Path, work: &Path, simulator: &Simulator) -> Runner {
+    let mut runner = Runner::new(decks, &work.join("ngspice"));
     runner.program = simulator.program.clone();
     runner.environment = simulator.environment.clone();
     runner
@@ -1125,19 +1125,7 @@ mod tests {
         // one entry spread by 1, 2, 3 and 4 ps, and the largest step lies in the first or last run
         let mut probe = probe_of(vec![table(vec![vec![0.60, 0.61, 0.62, 0.90], vec![1.00, 1.01, 1.02, 1.30], vec![1.5, 1.51, 1.52, 1.6]])]);
         probe.tables[0].quantity = 3;
-        let point = StoredPoint {
-            library: Library::Hd,
-            corner: "ss".to_string(),
-            cell: "nokit__cell".to_string(),
-            arc: "A->Y".to_string(),
-            state: 0,
-            slew: 5.0,
-            load: 0.0005,
-            settings: PointSettings { step: 1e-12, reltol: 1e-6, start: 1e-12, stop: 8e-9, maxstep: [5e-12; 2], rerun: false, largest_step: [5e-12; 2], time_points: [10, 10] },
-            late_retries: 0,
-            measured: Measured { cell_rise: 1.0, cell_fall: 1.0, rise_transition: 1.0, fall_transition: 1.0 },
-            seconds: 0.0,
-        };
+        let point = plan::tests::stored(1e-12, [5e-12; 2], 1e-6);
         for last_largest in [false, true] {
             let mut runs = Vec::new();
             let mut results = BTreeMap::new();
@@ -1216,7 +1204,12 @@ mod tests {
     }
 
     fn request(store: &Path, environment: &[(&str, &str)]) -> Request {
-        Request { store: store.to_path_buf(), pairs: vec!["hd:tt:nand2_1:A->Y".to_string()], simulator: fake(environment) }
+        Request {
+            store: store.to_path_buf(),
+            decks: Path::new(env!("CARGO_MANIFEST_DIR")).join("decks"),
+            pairs: vec!["hd:tt:nand2_1:A->Y".to_string()],
+            simulator: fake(environment),
+        }
     }
 
     #[test]

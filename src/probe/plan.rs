@@ -314,12 +314,12 @@ pub fn entry_states(table: &WrittenTable, records: &Records, states: usize, row:
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::characterize::refine::Measured;
     use crate::characterize::step::PointSettings;
 
-    fn stored(step: f64, maxstep: [f64; 2], reltol: f64) -> StoredPoint {
+    pub(crate) fn stored(step: f64, maxstep: [f64; 2], reltol: f64) -> StoredPoint {
         StoredPoint {
             library: Library::Hd,
             corner: "tt".to_string(),

@@ -69,6 +69,20 @@ fn dip_row(probe: &Probe, dip: &Dip) -> String {
     )
 }
 
+/// The dips inside or outside their tables' corners, as a table, or a line that there are none
+fn dips_text(text: &mut String, probe: &Probe, in_corner: bool) {
+    let listed: Vec<&Dip> = probe.dips.iter().filter(|dip| dip.in_corner == in_corner).collect();
+    if listed.is_empty() {
+        let place = if in_corner { "inside" } else { "outside" };
+        let _ = writeln!(text, "No written table falls along the load axis {place} its low-load, long-ramp corner.");
+        return;
+    }
+    let _ = writeln!(text, "{DIP_HEADER}");
+    for dip in listed {
+        let _ = writeln!(text, "{}", dip_row(probe, dip));
+    }
+}
+
 const DIP_HEADER: &str = "| library | corner | cell | arc | state | table | ramp (ns) | load (fF) | next load (fF) | value (ps) | next value (ps) | d (ps) | s (ps) | d_t (ps) | class | state run |\n|---|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---|---:|";
 
 /// The probe's report in Markdown
@@ -132,15 +146,7 @@ pub fn markdown(probe: &Probe, run: &str, code: &str) -> String {
 
     // Dips outside the corner, then the corner apart
     let _ = writeln!(text, "\n## Dips along the load axis\n");
-    let outside: Vec<&Dip> = probe.dips.iter().filter(|dip| !dip.in_corner).collect();
-    if outside.is_empty() {
-        let _ = writeln!(text, "No written table falls along the load axis outside its low-load, long-ramp corner.");
-    } else {
-        let _ = writeln!(text, "{DIP_HEADER}");
-        for dip in outside {
-            let _ = writeln!(text, "{}", dip_row(probe, dip));
-        }
-    }
+    dips_text(&mut text, probe, false);
     corner_section(&mut text, probe);
     kit_section(&mut text, probe);
     figure_section(&mut text, probe);
@@ -212,15 +218,8 @@ fn corner_section(text: &mut String, probe: &Probe) {
             largest.map_or("-".to_string(), |(_, share)| format!("{:.4}", 100.0 * share)),
         );
     }
-    let inside: Vec<&Dip> = probe.dips.iter().filter(|dip| dip.in_corner).collect();
-    if inside.is_empty() {
-        let _ = writeln!(text, "\nNo written table falls along the load axis inside its corner.");
-    } else {
-        let _ = writeln!(text, "\nDips inside the corner:\n\n{DIP_HEADER}");
-        for dip in inside {
-            let _ = writeln!(text, "{}", dip_row(probe, dip));
-        }
-    }
+    let _ = writeln!(text, "\nDips inside the corner:\n");
+    dips_text(text, probe, true);
 }
 
 /// The largest spread of a list of spreads and their shares, with its share

@@ -74,7 +74,8 @@ pub struct Scan {
     /// The circuit's temperature in kelvin, as ngspice's `option` command printed it
     pub temp_kelvin: Option<f64>,
     /// The supply source's DC value, as the deck printed it on its `pinor-supply` line
-    pub supply: Option<f64>,    /// The options that ngspice printed after a point's own `pinor-options` marker, by point
+    pub supply: Option<f64>,
+    /// The options that ngspice printed after a point's own `pinor-options` marker, by point
     pub point_options: BTreeMap<usize, Options>,
 }
 
