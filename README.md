@@ -60,7 +60,7 @@ A run is a TOML file under `runs/`. The baseline run is built into the program, 
 | `corners` | `tt`, `ff`, `ss` (model section, supply and temperature of the kit's own corner) |
 | `cells` | short cell names, such as `nand3_2`, characterised in every library and corner of the run |
 | `[[cell]]` | in place of the three keys above, a list of cells each with its `library`, `corner` and `name`, and optionally `arcs` (such as `["A1->Y"]`) to characterise those pin pairs alone |
-| `netlist` | `plain`, the kit's SPICE for hd and its CDL for hdll |
+| `netlist` | `plain`, the kit's SPICE for hd and its CDL for hdll. These netlists hold no layout parasitics, so the written delays, slews and pin capacitances are smaller than those of the drawn cells, and a design timed with them is optimistic. Libraries from extracted netlists are not built yet. |
 | `models` | the model library, loaded once a deck with `.lib FILE SECTION` |
 | `options` | the time step (`step_ps`), `reltol`, the divisor of the expected output time (`output_steps`), the largest maximum step (`maxstep_cap_ps`), the pilot points' maximum step (`pilot_maxstep_ps`) and the count of maximum steps below which a point runs again (`rerun_below_steps`) |
 
@@ -97,7 +97,7 @@ seconds for the same pin pairs).
 | load-axis dips | 16, all real: hd and hdll a21oi_4 B1 to Y fall_transition at ss with A1 high and A2 low, in that state's group and in the group without `when` (d 0.63 to 6.38 ps, s at most 0.180 ps, d_t within 0.034 ps of d) |
 | kit falls | hdll ss nand3_2 A to Y rise_transition (B&C) at 5 ns, 0.5 to 1.388 fF: absent from Pinor's runs, which rise from 524.12 to 558.91 ps at the table's settings and tightened |
 | refused tables | none |
-| noise figure over every chosen table | median relative spread over six ramp starts: 0.0000 % at the table's own rule and at 1 ps, 0.0027 % at 5 ps, 0.0060 % at 10 ps and 0.0219 % at 20 ps, against the reference's 0.5 % |
+| noise figure over every chosen table | median relative spread over six ramp starts: 0.0000 % at the table's own rule and at 1 ps, 0.0027 % at 5 ps, 0.0060 % at 10 ps and 0.0219 % at 20 ps (ebufn_2's rows are 0 by construction, see the user guide, Noise figure), against the reference's 0.5 % |
 
 The CI sample's probe of hdll a21oi_4 B1 to Y at ss finds 6 of those dips, all real, and took 60 s
 of the 1343 s that `.ci/run` took for commit bd829a8 on two cores.

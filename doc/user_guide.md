@@ -146,6 +146,10 @@ group. The report gives, for each table and step, the median over the corner's e
 and the largest step that ngspice took, and the same over every chosen table beside the reference's
 0.5 %. It is a measurement and never a pass mark.
 
+On ebufn_2 the idle three-state fixture has corners at the ramp start and 1 ps after it, which move
+with the start, so the six starts give the same values there. Its rows read 0 and measure no noise,
+and they are counted in the figure over every chosen table.
+
 ### Report
 
 | section | contents |
